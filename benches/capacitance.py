@@ -1,0 +1,87 @@
+import csv
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMIT_PCT = 1.0
+
+
+class Failed(Exception):
+    pass
+
+
+def simulated(text):
+    """csp_ff from ngspice's output; no line, two lines or a garbled number is an error."""
+    found = re.findall(r"^csp_ff = (\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise Failed(f"ngspice printed {len(found)} lines of csp_ff, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise Failed(f"csp_ff = {found[0]} is no number") from None
+    if not value > 0:
+        raise Failed(f"csp_ff = {found[0]} is no capacitance")
+    return value
+
+
+def reported(path, cell, capacitor):
+    """The compiler's capacitance of one capacitor of a cell, from its report."""
+    path = Path(path)
+    if not path.is_file():
+        raise Failed(f"{path}: no such file")
+    with path.open() as file:
+        rows = [row for row in csv.DictReader(file) if row.get("cell") == cell and row.get("capacitor") == capacitor]
+    if len(rows) != 1:
+        raise Failed(f"{path}: {len(rows)} rows for {cell} {capacitor}, not one")
+    try:
+        return float(rows[0]["femtofarads"])
+    except (TypeError, ValueError):
+        raise Failed(f"{path}: the capacitance of {cell} {capacitor} is no number") from None
+
+
+def compare(simulation, compiler, limit=LIMIT_PCT):
+    """The difference in per cent of the compiler's value; beyond limit either way is an error."""
+    error = (simulation - compiler) / compiler * 100
+    if abs(error) > limit:
+        raise Failed(f"ngspice gives {simulation:.2f} fF and the compiler {compiler:.2f} fF, {error:+.2f} %, beyond {limit} %")
+    return error
+
+
+def run(cell, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = ROOT / "netlist" / f"{cell}.spice"
+    if not netlist.is_file():
+        raise Failed(f"{netlist}: no such file")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise Failed("PDK_ROOT is not set")
+    (folder / "models.spice").write_text(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n")
+    shutil.copy(netlist, folder / "cell.spice")
+    (folder / "capacitance.sp").write_text((ROOT / "benches/capacitance.sp").read_text().replace("CELL", cell))
+    done = subprocess.run(["ngspice", "-b", "capacitance.sp"], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"OMP_NUM_THREADS": "1"}, timeout=600)
+    (folder / "ngspice.txt").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise Failed(f"ngspice exited with {done.returncode}; see {folder}/ngspice.txt")
+    return done.stdout
+
+
+def main():
+    cell, capacitor = "caparray_32", "csp"
+    try:
+        value = simulated(run(cell, ROOT / "build/capacitance"))
+        compiler = reported(ROOT / "build/report/capacitors.csv", cell, capacitor)
+        error = compare(value, compiler)
+    except (Failed, OSError, subprocess.SubprocessError) as problem:
+        print(f"FAIL capacitance {cell} {capacitor}: {problem}")
+        return 1
+    print(f"capacitance {cell} {capacitor}: ngspice {value:.2f} fF, compiler {compiler:.2f} fF, {error:+.3f} %")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

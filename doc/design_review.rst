@@ -1,0 +1,189 @@
+Design review
+=============
+
+The plan of Plaxel was reviewed once before any design work, from the requirements and the plan
+alone, and a second time by reading the plan and the specification. Each finding below gives the
+case that fails, the change that the design carries for it, and the test or run that covers it.
+A finding whose part is not built yet says so, and its item stays in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - The x2 residue bench with a pure voltage-controlled source of gain 1e5 does not run: the
+       loop through the flip and share switches has two poles near 4 to 5e10 rad/s and almost
+       no phase margin, so the time step collapses at the first phase-2 edge. Without a hold on
+       the amplifier inputs during phase 1 the open-loop output runs to -6.1 V and the gain error
+       reads 13 %.
+     - The bench amplifier has a DC gain of 1e5 and one pole at 1 GHz gain-bandwidth, and bench
+       switches hold the amplifier inputs at vcm during phase 1. The datasheet states both.
+     - The residue bench at TT (gain_error) and its run time. Not built yet.
+   * - R2
+     - high
+     - With one inverting driver per side, the complement of phase 1 rises 1.2 ns before phase 1
+       falls at TT, so the sampling pfets open before the top switch although the true rails show
+       a positive advance. The gain error reads +1.90 %.
+     - The fall of each delayed phase is released only after the early phase and its complement
+       have both switched at the switch gates. The advance is measured across the true and
+       complement rails and holds at every corner and temperature.
+     - The clocks bench (advance) and the residue bench (gain_error). Not built yet.
+   * - R3
+     - high
+     - A level-shifter channel with one inverting driver per side misses 3 ns at SS and 125 °C.
+     - The channel is a latch with a two-stage buffer on each side, sized for least area with
+       about 15 % margin at -40 and 125 °C.
+     - The shifter bench (ls_delay, ls_delay_corners). Not built yet.
+   * - R4
+     - high
+     - With 2 µm pull-downs the halved-pull-down fault still meets 3 ns, so it cannot be caught,
+       and an output that never switches would void the run rather than fail it.
+     - Least-area pull-downs of 0.84 µm, so that the halved ones miss 3 ns. The shifter bench
+       reports an output that does not cross within its window as the window length, which fails
+       the row.
+     - The fault half_pulldown and the tests of the delay measurement. Not built yet.
+   * - R5
+     - high
+     - The flip switch's turn-off charge reaches the amplifier input through the share switch,
+       which opens on the same edge, and returns in the next conversion as a memory of -0.125 %
+       of the previous output.
+     - The flip switch is clocked by the delayed phase 2, so the share switch opens first. The
+       residue bench starts with a conversion at zero input.
+     - The residue bench with the preceding conversion at +0.4 V and at -0.4 V. Not built yet.
+   * - R6
+     - high
+     - Magic's rule capm.8 flags a via2 under a unit. The kit's KLayout deck with its front-end
+       rules on also flags met2 closer than 1.2 µm under a top plate, which the sign-off's run
+       does not.
+     - Each bottom plate carries its via2 on a tab outside the top plate, and ordinary met2 rules
+       apply under the array. The bottom-plate wires are spread to 1.2 µm where a column has
+       room.
+     - DRC of ``caparray_4`` to ``caparray_32``, clean in the sign-off. The first-stage tile is
+       not built yet.
+   * - R7
+     - high
+     - At a 10 ps step the 51 transients of the tile would take about 60 minutes on two cores.
+     - A maximum step of 50 ps with breakpoints at the clock edges, short benches, and a CI
+       budget of 45 minutes, to be replaced by measured run times of the extracted tile.
+     - CI wall time on two cores. The tile benches are not built yet.
+   * - R8
+     - medium
+     - Decisions dp = dn = 1 close the vrefp and vrefn switches onto one Cs, and with vddh up and
+       vdd down every shifter latch holds a random state.
+     - The decision is decoded in the vdd logic so that both high select vcm, and the datasheet
+       states that vdd comes up before vddh.
+     - A residue bench case with dp = dn = 1 and its supply current. Not built yet.
+   * - R9
+     - medium
+     - The next-release rows on the locked pending list mean that no first release can be cut.
+     - Kept on purpose. The list holds every item that is not built.
+     - The pending list printed by CI.
+   * - R10
+     - medium
+     - A capacitor written as one device with m = 8 makes the kit's mismatch term divide by one
+       unit's area, and the Monte Carlo 3σ reads 0.126 % instead of about 0.045 %.
+     - The netlister writes every unit as its own instance.
+     - The netlister test ``every_unit_is_its_own_instance``. The Monte Carlo row gain_mc is not
+       built yet.
+   * - R11
+     - medium
+     - A clock generator in line with the switch row stretches the tile to about 118 µm by
+       136 µm, over the 15,000 µm² limit.
+     - The clock generator stands beside the array, to its left.
+     - The area row from the GDS of the tile. Not built yet.
+   * - R12
+     - low
+     - The ungated φ2d channel carried the load of one DAC switch while each gated copy drives
+       two.
+     - The dummy load of the φ2d channel equals two DAC switches.
+     - The clocks bench figures of φ2d against the gated nets. Not built yet.
+
+Second review
+-------------
+
+The second review read the plan and the specification and simulated nothing. Cases 1, 3 and 4
+concern the clock generator and the tile, which are not built, so each rule below is part of the
+description of that block and the case has its own row in ``signoff/pending``. Case 2 was shown by
+the deck ``tests/cases/review/sense_well.sp``: at tt and 27 °C a pfet_g5v0d10v5 of 1 µm by 0.5 µm
+with its source at 1.8 V draws 3.0 mA into an n-well held at 0 V, 0.21 mA with the well at 0.9 V,
+and under 1 nA once the well reaches 1.5 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R13
+     - high
+     - The nonoverlap loop senses the three gated φ2d nets but not the ungated φ2d of the flip
+       switches, which carries twice their load and more once the later stage is attached. Phase
+       1 can then rise while a flip switch is still on, and sample_f joins vin to vout.
+     - φ2d and its complement are also sensed at the far end of their route, and phase 1 rises
+       only after both have switched. The clocks bench loads φ2d with the later stage and the
+       comparators.
+     - The clocks bench (gap) with the later-stage load. Pending as
+       ``unbuilt:cell:clkgen:sense_phi2d``.
+   * - R14
+     - high
+     - The sense inverters are thick-oxide devices supplied from vdd. In the vddh n-well ring,
+       the required power-up order (vdd before vddh) forward-biases each pfet's source junction,
+       feeds vddh from vdd and injects into the substrate.
+     - The sense inverters' pfets stand in their own n-well tied to vdd, apart from the vddh
+       well, and the rings check knows both wells.
+     - The deck above shows the current. Pending as ``unbuilt:cell:clkgen:sense_well``.
+   * - R15
+     - medium
+     - The decisions are gated in the vdd logic ahead of the level shifters, so they must be valid
+       one channel delay (about 2.2 ns at SS) earlier than the switch gates suggest. A decision
+       that uses its whole budget lets dac_z open as dac_p closes, with no gap between them.
+     - The setup and hold of dp and dn are specified at the tile pins against φ2d at the gating
+       logic, and the channel delay is taken from the comparator budget. The RC delay grows if
+       too little remains.
+     - A clocks bench case with a late decision. Pending as
+       ``unbuilt:cell:stage1_tile:decision_timing``.
+   * - R16
+     - medium
+     - The tile has no phase outputs, so a second stage that shares the amplifier can only be
+       timed from clk. It then closes its share switch while the tile's share switch is still
+       on, which joins the two summing nodes.
+     - The four phases and their complements become output ports with a stated maximum load.
+       The clocks bench applies that load, and the residue bench times its amplifier-input
+       switches from these ports.
+     - The clocks and residue benches. Pending as ``unbuilt:cell:stage1_tile:phase_ports``.
+
+Findings in layout
+------------------
+
+Two rules of Magic that the plan did not foresee changed the array while it was drawn. Both are
+covered by the DRC and LVS of the four arrays in ``signoff run signoff/mdac.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - ID
+     - Case
+     - Change
+   * - L1
+     - Magic measures capm.8 from its via2 contact, which it reads as the cut grown by 40 nm, so a
+       cut 0.1 µm from a top plate fails. Every unit failed with a tab of 0.37 µm.
+     - The cut stands 0.14 µm clear of the top plate and the tab reaches 0.41 µm below it. The
+       unit pitch across the tabs is 7.19 µm instead of 7.15 µm.
+   * - L2
+     - Magic does not stack a via4 on a top-plate via3. A via4 over a unit's contact left that
+       unit's top plate unconnected in LVS.
+     - The summing-node trunks stand over the gaps beside the outer columns, and every row's met4
+       strip reaches both of them.

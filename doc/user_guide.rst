@@ -1,0 +1,150 @@
+User guide
+==========
+
+Capacitor arrays
+----------------
+
+A capacitor array holds the four capacitors of one fully differential flip-around MDAC stage:
+Cs and Cf of the p half (``csp``, ``cfp``) and of the n half (``csn``, ``cfn``), N units each.
+The unit is a cap_mim_m3_1 with a top plate of 5.44 µm by 5.44 µm. The kit's model gives
+2.0 fF/µm² over the drawn sides grown by 0.15 µm each, so one unit is
+2.0 × (5.44 + 0.15)² = 62.50 fF and eight units are 499.97 fF.
+
+The top plate (capm) is the summing-node side and reaches met4 through a 2 by 2 via3 array at
+its centre. The met3 bottom plate reaches 0.14 µm beyond the top plate on three sides and 0.41 µm
+on the fourth, where a via2 tab stands 0.14 µm clear of the top plate. The unit pitch is 6.92 µm
+along the tabs and 7.19 µm across them.
+
+The active units stand on a grid of 4 rows by N columns (2 by 2 for N = 1). The p half takes the
+outer rows and the n half the inner ones, and Cs and Cf alternate in a checkerboard, so the
+centroid of every capacitor is the array centre. A ring of dummy units surrounds the grid with
+both plates on vss. A met4 line over the centres of the ring takes the dummies' top plates, and a
+met4 stub reaches a via3 on each dummy's bottom plate, which is widened on the side away from the
+array.
+
+Each row of active units shares one summing node, so a 1.2 µm met4 strip over the row joins its
+top plates, and every unit's connection is the same via3 array straight under the strip. The
+strips reach two met5 trunks, ``sump`` over the gap left of the first column and ``sumn`` over
+the gap right of the last, so each trunk crosses the strips of the other half equally. Each
+bottom plate runs on its own met2 wire under the units below it to four met1 buses beneath the
+array. The wires under one column are 1.5 µm apart, which leaves 1.2 µm between them.
+
+The netlist writes every unit as its own instance, so the kit's mismatch term sees the area of
+one unit.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Function
+   * - sump, sumn
+     - met5
+     - top plates of the p and n halves, the summing nodes
+   * - csp, cfp, csn, cfn
+     - met1
+     - bottom plates of Cs and Cf of each half
+   * - vss
+     - met4
+     - both plates of every dummy unit
+
+.. list-table:: Cells
+   :header-rows: 1
+
+   * - Cell
+     - N
+     - Active grid
+     - Size (µm)
+     - Area (µm²)
+     - Capacitor (fF)
+     - Worst centroid (pitch)
+   * - caparray_4
+     - 1
+     - 2 by 2
+     - 27.10 by 32.46
+     - 879.67
+     - 62.50
+     - 0.721
+   * - caparray_8
+     - 2
+     - 2 by 4
+     - 27.10 by 46.84
+     - 1,269.4
+     - 124.99
+     - 0.000
+   * - caparray_16
+     - 4
+     - 4 by 4
+     - 40.94 by 46.84
+     - 1,917.6
+     - 249.98
+     - 0.000
+   * - caparray_32
+     - 8
+     - 8 by 4
+     - 68.62 by 46.84
+     - 3,214.2
+     - 499.97
+     - 0.000
+
+The areas come from ``signoff run signoff/mdac.toml``, the sizes and capacitances from
+``plaxel build``, and the centroids from ``make check-centroid``. The centroid of ``caparray_4``
+lies half a diagonal pitch from the centre because each capacitor has one unit.
+
+The capacitance of ``csp`` in ``caparray_32`` is also measured by ngspice on the committed
+netlist with the kit's tt models (``make check-capacitance``). An AC source of 1 MHz on csp with
+every other port grounded gave 499.97 fF, equal to the compiler's figure, and the check fails
+beyond 1 %.
+
+Building
+--------
+
+``plaxel build`` reads ``stages.toml`` and writes, for every cell, ``build/gds/CELL.gds``,
+``build/lef/CELL.lef``, ``build/netlist/CELL.spice`` and ``build/placed/CELL.txt``, the list of
+placed shapes that the read-back check compares with the GDS. It also writes
+``build/report/capacitors.csv`` with the units, capacitance and area of every capacitor. A
+missing file, a missing or unknown key and a value out of range stop it with the file, the key
+and the reason, before anything is written.
+
+.. list-table:: stages.toml
+   :header-rows: 1
+
+   * - Key
+     - Range
+     - Meaning
+   * - unit.side_um
+     - 2 to 30, on a 0.01 µm grid
+     - drawn side of the unit top plate
+   * - stages.count
+     - 1 to 6
+     - number of stages, one array each
+   * - stages.first_stage_units
+     - a power of two from 1 to 64
+     - units per capacitor of the first stage, halved at each later stage
+
+With the committed values (5.44 µm, four stages, eight units) the cells are ``caparray_32``,
+``caparray_16``, ``caparray_8`` and ``caparray_4``.
+
+Layout checks
+-------------
+
+The sign-off does not judge centroids, rings or the writers, so the project checks them on the
+GDS with the klayout module. Each check fails when it cannot read its input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Command
+     - Fails when
+   * - centroid
+     - ``make check-centroid``
+     - a capacitor's centroid lies more than one unit pitch (the smaller pitch) from the array
+       centre, a grid position holds no unit, or a plate is on a net with no name
+   * - rings
+     - ``make check-rings``
+     - an edge position of the grid holds no unit or a unit with a plate off vss
+   * - readback
+     - ``make check-readback``
+     - the shapes and labels read back from the GDS differ from those placed, or a LEF pin has
+       no label of its name on its layer inside its shape

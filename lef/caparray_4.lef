@@ -1,0 +1,76 @@
+# caparray_4, written by plaxel build from stages.toml
+VERSION 5.8 ;
+MACRO caparray_4
+    CLASS BLOCK  ;
+    ORIGIN 0 0 ;
+    SIZE 27.1 BY 32.46 ;
+    PIN sump
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER met5 ;
+                RECT 5.83 0 7.43 22.81 ;
+        END
+    END sump
+    PIN sumn
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER met5 ;
+                RECT 19.67 0 21.27 22.81 ;
+        END
+    END sumn
+    PIN csp
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER met1 ;
+                RECT 2.57 3 24.53 3.5 ;
+        END
+    END csp
+    PIN cfp
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER met1 ;
+                RECT 2.57 2 24.53 2.5 ;
+        END
+    END cfp
+    PIN csn
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER met1 ;
+                RECT 2.57 1 24.53 1.5 ;
+        END
+    END csn
+    PIN cfn
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER met1 ;
+                RECT 2.57 0 24.53 0.5 ;
+        END
+    END cfn
+    PIN vss
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER met4 ;
+                RECT 2.57 7.12 24.53 8.32 ;
+                RECT 2.57 28.69 24.53 29.89 ;
+                RECT 2.57 7.12 3.77 29.89 ;
+                RECT 23.33 7.12 24.53 29.89 ;
+        END
+    END vss
+    OBS
+        LAYER met2 ;
+            RECT 9.19 0.09 17.91 19.325 ;
+        LAYER met3 ;
+            RECT 0 4.55 27.1 32.46 ;
+        LAYER met4 ;
+            RECT 0 4.55 27.1 32.46 ;
+    END
+END caparray_4
+END LIBRARY
+

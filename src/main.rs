@@ -1,0 +1,50 @@
+use std::path::PathBuf;
+use std::process::ExitCode;
+use std::time::Instant;
+
+const USAGE: &str = "usage: plaxel build [--config stages.toml] [--out build]";
+
+fn run(args: &[String]) -> Result<(), String> {
+    let (mut config, mut out) = (PathBuf::from("stages.toml"), PathBuf::from("build"));
+    let mut words = args.iter();
+    if words.next().map(String::as_str) != Some("build") {
+        return Err(USAGE.to_string());
+    }
+    while let Some(word) = words.next() {
+        let value = words.next().ok_or_else(|| format!("{word} needs a value; {USAGE}"))?;
+        match word.as_str() {
+            "--config" => config = PathBuf::from(value),
+            "--out" => out = PathBuf::from(value),
+            _ => return Err(format!("unknown option {word}; {USAGE}")),
+        }
+    }
+    let start = Instant::now();
+    let stages = plaxel::config::read(&config)?;
+    let cells = plaxel::cells(&stages)?;
+    plaxel::write(&cells, &out)?;
+    for cell in &cells {
+        let b = cell.bbox();
+        let farads: Vec<String> = cell.capacitors.iter().map(|c| format!("{} {:.2} fF", c.name, c.femtofarads)).collect();
+        println!(
+            "{}: {:.2} x {:.2} um, {:.0} um2, {}",
+            cell.name,
+            b.width() as f64 / 1000.0,
+            b.height() as f64 / 1000.0,
+            cell.area_um2(),
+            farads.join(", ")
+        );
+    }
+    println!("plaxel build: {} cells in {:.2} s", cells.len(), start.elapsed().as_secs_f64());
+    Ok(())
+}
+
+fn main() -> ExitCode {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    match run(&args) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(message) => {
+            eprintln!("plaxel: {message}");
+            ExitCode::from(2)
+        }
+    }
+}

@@ -1,0 +1,29 @@
+use crate::geometry::{Point, Rect};
+use crate::leaf::Shape;
+use crate::tech::Cut;
+
+/// A vertical wire of width centred on x from y0 to y1.
+pub fn vertical(x: i64, y0: i64, y1: i64, width: i64) -> Rect {
+    Rect::new(x - width / 2, y0, x + width - width / 2, y1)
+}
+
+/// A horizontal wire of width centred on y from x0 to x1.
+pub fn horizontal(y: i64, x0: i64, x1: i64, width: i64) -> Rect {
+    Rect::new(x0, y - width / 2, x1, y + width - width / 2)
+}
+
+/// One cut of a via, centred on a point; the wires above and below give the enclosures.
+pub fn via(cut: &Cut, centre: Point) -> Shape {
+    Shape::new(cut.layer, Rect::square(centre, cut.size))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn wires_keep_their_width() {
+        assert_eq!(vertical(1000, 0, 500, 300).width(), 300);
+        assert_eq!(horizontal(1000, 0, 500, 500).height(), 500);
+    }
+}

@@ -1,0 +1,39 @@
+import klayout.db as db
+
+SIDE = 1000
+PLATE = 140
+
+
+def unit(cell, layout, x, y, top, bottom):
+    """A MIM unit centred on x, y: top plate to a labelled met4 patch, bottom plate labelled on met3."""
+    capm = db.Box(x - SIDE // 2, y - SIDE // 2, x + SIDE // 2, y + SIDE // 2)
+    cell.shapes(layout.layer(89, 44)).insert(capm)
+    plate = capm.enlarged(PLATE, PLATE)
+    cell.shapes(layout.layer(70, 20)).insert(plate)
+    cell.shapes(layout.layer(70, 44)).insert(db.Box(x - 100, y - 100, x + 100, y + 100))
+    cell.shapes(layout.layer(71, 20)).insert(db.Box(x - 300, y - 300, x + 300, y + 300))
+    if top:
+        cell.shapes(layout.layer(71, 5)).insert(db.Text(top, db.Trans(x, y)))
+    if bottom:
+        cell.shapes(layout.layer(70, 5)).insert(db.Text(bottom, db.Trans(plate.left + 50, plate.bottom + 50)))
+
+
+def array(path, rows, pitch_x=3000, pitch_y=3000, skip=(), name="case"):
+    """rows from the bottom, each a list of (top, bottom) or a bottom name whose top is sum.
+    A name of vss ties both plates to vss. Positions in skip hold no unit."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    for r, row in enumerate(rows):
+        for c, entry in enumerate(row):
+            if (c, r) in skip:
+                continue
+            top, bottom = entry if isinstance(entry, tuple) else (("vss" if entry == "vss" else "sum"), entry)
+            unit(cell, layout, c * pitch_x, r * pitch_y, top, bottom)
+    layout.write(str(path))
+    return path
+
+
+def ringed(inner, columns, rows):
+    """A grid of columns by rows with vss on its edge and inner(column, row) inside."""
+    return [["vss" if c in (0, columns - 1) or r in (0, rows - 1) else inner(c, r) for c in range(columns)] for r in range(rows)]

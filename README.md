@@ -1,0 +1,27 @@
+# Plaxel
+
+Plaxel compiles the switched-capacitor front stages of a 1.5-bit-per-stage pipeline ADC on SKY130. One Rust program, `plaxel`, places typed leaf cells and writes the GDS, the LEF and the SPICE netlist of every cell from that one placement. The stages follow the flip-around MDAC of "A Low-Power Reconfigurable Analog-to-Digital Converter" (sections III-B, IV and VI-C).
+
+This release holds the common-centroid Cs/Cf capacitor arrays `caparray_4` to `caparray_32`. The transmission gates, the clock generator and the first-stage tile come next, and `signoff/pending` lists every item that is not built or not met yet.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout and view into `build/` from `stages.toml` |
+| `make test` | runs the unit tests, the project's layout checks and `signoff run signoff/mdac.toml`, then prints `signoff/pending` |
+
+`make views` copies the built LEF and netlists over the committed ones in `lef/` and `netlist/`. The sign-off holds the committed views equal to the built ones.
+
+## Tools
+
+Plaxel needs Rust, ngspice, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff` runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists and holds every figure to the locked specification in `signoff/mdac.limits.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that all that failed is on the pending list.
+
+`.ci/run` installs what is missing and runs `make test`.
+
+## Documents
+
+| Document | Content |
+|---|---|
+| doc/user_guide.rst | `plaxel build`, `stages.toml` and the cells |
+| doc/design_review.rst | the findings of the design reviews and where each is covered |
