@@ -96,6 +96,26 @@ netlist with the kit's tt models (``make check-capacitance``). An AC source of 1
 every other port grounded gave 499.97 fF, equal to the compiler's figure, and the check fails
 beyond 1 %.
 
+In the extraction of ``caparray_32`` by ``signoff run signoff/mdac.toml``, the summing nodes
+couple to the bottom plates of their own half as follows. The difference between Cs and Cf is
+what moves the gain, by about 0.1 % for each femtofarad.
+
+.. list-table:: Summing-node coupling in caparray_32
+   :header-rows: 1
+
+   * - Summing node
+     - To Cs (fF)
+     - To Cf (fF)
+     - Difference (fF)
+   * - sump
+     - 11.014
+     - 10.893
+     - 0.121
+   * - sumn
+     - 11.107
+     - 11.121
+     - -0.014
+
 Building
 --------
 

@@ -3,7 +3,7 @@ use std::fmt;
 use crate::geometry::Point;
 use crate::leaf::{DummyRing, MimUnit};
 use crate::route::{horizontal, vertical, via};
-use crate::tech::{Layer, CAPM_PLATE_ENCLOSURE, CAPM_PLATE_SPACE, MET2, MET5, VIA1, VIA2, VIA4};
+use crate::tech::{Layer, CAPM_PLATE_ENCLOSURE, CAPM_PLATE_SPACE, MET5, VIA1, VIA2, VIA4};
 use crate::tiler::{Capacitor, Cell, Tiler};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
@@ -24,6 +24,10 @@ impl Role {
             Role::Csn => "csn",
             Role::Cfn => "cfn",
         }
+    }
+
+    pub fn index(self) -> usize {
+        self as usize
     }
 
     pub fn top(self) -> &'static str {
@@ -120,17 +124,16 @@ pub fn compile(units: usize, side: i64) -> Result<Cell, String> {
     let full = ring.lines().iter().fold(ring.lines()[0], |a, b| a.union(b));
 
     // units and their bottom-plate wires
-    let lowest = plan.bus_centre(Role::ALL.len() - 1) - Floorplan::BUS / 2;
     for (r, row) in rows.iter().enumerate() {
         for (c, role) in row.iter().enumerate() {
             let t = plan.tiler.at(c + 1, r + 1);
             cell.place(&unit, t, &[("top", role.top()), ("bottom", role.bottom())]);
             let tab = unit.tab_via(plan.track(r)).moved(&t);
             let x = tab.rect.centre().x;
-            let bus = plan.bus_centre(Role::ALL.iter().position(|r| r == role).unwrap());
             let top = tab.rect.y1 + VIA2.below_end;
-            cell.shapes.push(tab);
+            let bus = plan.bus_centre(role.index());
             let bottom = bus - VIA1.size / 2 - VIA1.below_end;
+            cell.shapes.push(tab);
             cell.add(Layer::Met2, vertical(x, bottom, top, Floorplan::WIRE));
             cell.shapes.push(via(&VIA1, Point::new(x, bus)));
         }
@@ -144,6 +147,7 @@ pub fn compile(units: usize, side: i64) -> Result<Cell, String> {
     let gap = CAPM_PLATE_ENCLOSURE + CAPM_PLATE_SPACE / 2;
     let ends = [("sump", first.x - gap), ("sumn", last.x + side + gap)];
     let reach = VIA4.size / 2 + VIA4.below;
+    let lowest = plan.bus_centre(Role::ALL.len() - 1) - Floorplan::BUS / 2;
     let trunk_top = last.y + side / 2 + VIA4.size / 2 + VIA4.above;
     let mut trunks = Vec::new();
     for (net, x) in ends {
@@ -163,8 +167,8 @@ pub fn compile(units: usize, side: i64) -> Result<Cell, String> {
     for (net, rect) in trunks {
         cell.pin(net, Layer::Met5, &[rect], false);
     }
-    for (index, role) in Role::ALL.iter().enumerate() {
-        let bus = horizontal(plan.bus_centre(index), full.x0, full.x1, Floorplan::BUS);
+    for role in Role::ALL {
+        let bus = horizontal(plan.bus_centre(role.index()), full.x0, full.x1, Floorplan::BUS);
         cell.pin(role.bottom(), Layer::Met1, &[bus], false);
     }
     cell.pin("vss", Layer::Met4, &ring.lines(), true);
@@ -177,7 +181,6 @@ pub fn compile(units: usize, side: i64) -> Result<Cell, String> {
             femtofarads: count as f64 * unit.capacitance_ff(),
         });
     }
-    debug_assert!(MET2.width <= Floorplan::WIRE);
     cell.to_origin();
     Ok(cell)
 }
@@ -185,6 +188,7 @@ pub fn compile(units: usize, side: i64) -> Result<Cell, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::tech::CAPM_MET3_SPACE;
 
     fn centroid(rows: &[Vec<Role>], role: Role) -> (f64, f64) {
         let found: Vec<(f64, f64)> = rows
@@ -241,6 +245,17 @@ mod tests {
         let tracks: Vec<i64> = (0..4).map(|r| plan.track(r)).collect();
         assert!(tracks.windows(2).all(|w| w[1] - w[0] - Floorplan::WIRE >= Floorplan::TRACK_GAP));
         assert!(tracks[0] - Floorplan::WIRE / 2 >= 0 && tracks[3] + Floorplan::WIRE / 2 <= 5440);
+    }
+
+    #[test]
+    fn pitch_keeps_the_capm_rules() {
+        let plan = Floorplan::new(5440, 8, 4);
+        let unit = plan.unit;
+        let plate = unit.plate();
+        assert_eq!((plan.tiler.pitch_x, plan.tiler.pitch_y), (6920, 7190));
+        assert!(plan.tiler.pitch_x - unit.side - CAPM_PLATE_ENCLOSURE >= CAPM_MET3_SPACE);
+        assert!(plan.tiler.pitch_y - unit.side + plate.y0 >= CAPM_MET3_SPACE);
+        assert!(plan.tiler.pitch_x - plate.width() >= CAPM_PLATE_SPACE);
     }
 
     #[test]

@@ -3,7 +3,7 @@ use std::path::Path;
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem};
 
 use crate::geometry::Rect;
-use crate::tech::{Layer, LABEL, PIN};
+use crate::tech::{LABEL, PIN};
 use crate::tiler::Cell;
 
 fn boundary(layer: i16, datatype: i16, r: &Rect) -> GdsElement {
@@ -54,10 +54,6 @@ pub fn placed(cell: &Cell) -> String {
     out
 }
 
-pub fn label_layers() -> Vec<i16> {
-    Layer::ALL.iter().filter(|l| l.is_metal()).map(|l| l.gds().0).collect()
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -78,6 +74,5 @@ mod tests {
     fn placement_text_has_a_line_per_shape_and_label() {
         let cell = array::compile(2, 5440).unwrap();
         assert_eq!(placed(&cell).lines().count(), shapes(&cell).len() + cell.labels.len());
-        assert!(label_layers().contains(&68));
     }
 }

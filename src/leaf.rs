@@ -71,11 +71,6 @@ impl MimUnit {
         Point::new(self.side / 2, self.side / 2)
     }
 
-    /// The square that the via3 array needs on met4 with its enclosure.
-    pub fn contact(&self) -> Rect {
-        Rect::square(self.centre(), 3 * VIA3.size + 2 * VIA3.above)
-    }
-
     pub fn capacitance_ff(&self) -> f64 {
         tech::mim_ff(self.side, self.side)
     }
@@ -223,6 +218,7 @@ impl Leaf for DummyRing {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::tech::CAPM_VIA3_ENCLOSURE;
 
     fn ring(columns: usize, rows: usize) -> DummyRing {
         DummyRing { unit: MimUnit::new(5440), tiler: Tiler::new(6920, 7150), columns, rows }
@@ -241,6 +237,27 @@ mod tests {
         let via = unit.tab_via(1000).rect;
         assert_eq!(via.y1, -CAPM_VIA2_SPACE);
         assert!(via.y0 - unit.plate().y0 >= VIA2.above);
+    }
+
+    #[test]
+    fn top_plate_encloses_its_via3_and_the_plate_its_top() {
+        let unit = MimUnit::new(5440);
+        let cuts: Vec<Rect> = unit.shapes().iter().filter(|s| s.layer == Layer::Via3).map(|s| s.rect).collect();
+        assert_eq!(cuts.len(), 4);
+        assert!(cuts.iter().all(|c| c.x0 >= CAPM_VIA3_ENCLOSURE && c.x1 <= 5440 - CAPM_VIA3_ENCLOSURE));
+        let plate = unit.plate();
+        assert!(plate.x0 <= -CAPM_PLATE_ENCLOSURE && plate.y1 >= 5440 + CAPM_PLATE_ENCLOSURE);
+    }
+
+    #[test]
+    fn dummy_tie_via_clears_the_top_plate() {
+        let ring = ring(3, 3);
+        let unit = ring.unit;
+        for side in [Side::Left, Side::Right, Side::Bottom, Side::Top] {
+            let via = ring.tie(side)[1].rect;
+            let clear = [-via.x1, via.x0 - unit.side, -via.y1, via.y0 - unit.side].into_iter().max().unwrap();
+            assert!(clear >= CAPM_VIA3_SPACE, "{side:?} {clear}");
+        }
     }
 
     #[test]

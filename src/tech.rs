@@ -17,19 +17,6 @@ pub const LABEL: i16 = 5;
 pub const PIN: i16 = 16;
 
 impl Layer {
-    pub const ALL: [Layer; 10] = [
-        Layer::Met1,
-        Layer::Via1,
-        Layer::Met2,
-        Layer::Via2,
-        Layer::Met3,
-        Layer::Via3,
-        Layer::Met4,
-        Layer::Via4,
-        Layer::Met5,
-        Layer::Capm,
-    ];
-
     /// GDS layer and datatype of the drawn shape.
     pub fn gds(self) -> (i16, i16) {
         match self {

@@ -1,3 +1,5 @@
+import contextlib
+import io
 import sys
 import tempfile
 import unittest
@@ -80,7 +82,9 @@ class Centroid(Case):
             centroid.check(self.path("e.gds"))
 
     def test_main_exits_one_on_a_fault(self):
-        self.assertEqual(centroid.main(centroid.check, [str(self.path("none.gds"))]), 1)
+        with contextlib.redirect_stdout(io.StringIO()) as printed:
+            self.assertEqual(centroid.main(centroid.check, [str(self.path("none.gds"))]), 1)
+        self.assertIn("FAIL", printed.getvalue())
 
 
 class Rings(Case):
