@@ -12,7 +12,7 @@ DRAWING, PIN, LABEL = 20, 16, 5
 
 
 class CheckError(Exception):
-    """A check that cannot read its input or that finds a fault."""
+    pass
 
 
 def fail(message):

@@ -30,7 +30,6 @@ def drawn(path):
 
 
 def placed(path):
-    """The placement that the compiler wrote beside the GDS."""
     path = Path(path)
     if not path.is_file():
         fail(f"{path}: no such file")

@@ -74,7 +74,6 @@ pub fn name(units: usize) -> String {
     format!("caparray_{}", 4 * units)
 }
 
-/// The array geometry shared by the compiler and its tests.
 pub struct Floorplan {
     pub unit: MimUnit,
     pub tiler: Tiler,

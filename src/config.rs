@@ -2,7 +2,6 @@ use std::path::Path;
 
 use toml::{Table, Value};
 
-/// The first-stage parameters of stages.toml.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Stages {
     /// Drawn side of the unit capacitor's top plate in nm.

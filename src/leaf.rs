@@ -61,7 +61,6 @@ impl MimUnit {
         Rect::new(-edge, -Self::TAB, self.side + edge, self.side + edge)
     }
 
-    /// The via2 of the tab at x along the bottom edge.
     pub fn tab_via(&self, x: i64) -> Shape {
         let y = -(CAPM_VIA2_SPACE + VIA2.size / 2);
         cut(&VIA2, Point::new(x, y))
@@ -148,7 +147,6 @@ impl DummyRing {
         }
     }
 
-    /// The vss met4 line, as four rectangles over the centres of the edge units.
     pub fn lines(&self) -> Vec<Rect> {
         let half = Self::LINE / 2;
         let first = self.tiler.at(0, 0).point(self.unit.centre());

@@ -13,7 +13,6 @@ use std::path::Path;
 
 use tiler::Cell;
 
-/// Every cell that stages.toml calls for.
 pub fn cells(stages: &config::Stages) -> Result<Vec<Cell>, String> {
     stages.units().into_iter().map(|units| array::compile(units, stages.unit_side)).collect()
 }

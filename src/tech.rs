@@ -17,7 +17,6 @@ pub const LABEL: i16 = 5;
 pub const PIN: i16 = 16;
 
 impl Layer {
-    /// GDS layer and datatype of the drawn shape.
     pub fn gds(self) -> (i16, i16) {
         match self {
             Layer::Met1 => (68, DRAWING),
@@ -49,7 +48,6 @@ impl Layer {
     }
 }
 
-/// Every coordinate lies on the kit's manufacturing grid.
 pub const GRID: i64 = 5;
 
 pub struct Metal {
@@ -100,7 +98,6 @@ pub const MIM_FF_PER_UM2: f64 = 2.0;
 pub const MIM_GROWTH_NM: i64 = 150;
 pub const MIM_MODEL: &str = "sky130_fd_pr__cap_mim_m3_1";
 
-/// Capacitance in fF of one cap_mim_m3_1 of the drawn sides in nm.
 pub fn mim_ff(width: i64, length: i64) -> f64 {
     let grown = |side: i64| (side + MIM_GROWTH_NM) as f64 / 1000.0;
     MIM_FF_PER_UM2 * grown(width) * grown(length)

@@ -44,7 +44,6 @@ pub struct PlacedDevice {
     pub params: Vec<(String, String)>,
 }
 
-/// A capacitor of a cell as the compiler reports it.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Capacitor {
     pub name: String,
@@ -111,7 +110,6 @@ impl Cell {
         shapes.fold(first, |a, b| a.union(&b))
     }
 
-    /// Move the cell so that its bounding box starts at the origin.
     pub fn to_origin(&mut self) {
         let b = self.bbox();
         let t = Transform::shift(-b.x0, -b.y0);
