@@ -120,7 +120,8 @@ pub fn compile(units: usize, side: i64) -> Result<Cell, String> {
     let unit = plan.unit;
     let mut cell = Cell::new(name(units), &PORTS);
     let ring = DummyRing { unit, tiler: plan.tiler, columns: plan.columns + 2, rows: plan.rows + 2 };
-    let full = ring.lines().iter().fold(ring.lines()[0], |a, b| a.union(b));
+    let lines = ring.lines();
+    let full = lines.iter().fold(lines[0], |a, b| a.union(b));
 
     // units and their bottom-plate wires
     for (r, row) in rows.iter().enumerate() {
@@ -170,7 +171,7 @@ pub fn compile(units: usize, side: i64) -> Result<Cell, String> {
         let bus = horizontal(plan.bus_centre(role.index()), full.x0, full.x1, Floorplan::BUS);
         cell.pin(role.bottom(), Layer::Met1, &[bus], false);
     }
-    cell.pin("vss", Layer::Met4, &ring.lines(), true);
+    cell.pin("vss", Layer::Met4, &lines, true);
 
     for role in Role::ALL {
         let count = rows.iter().flatten().filter(|r| **r == role).count();

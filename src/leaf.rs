@@ -219,7 +219,7 @@ mod tests {
     use crate::tech::CAPM_VIA3_ENCLOSURE;
 
     fn ring(columns: usize, rows: usize) -> DummyRing {
-        DummyRing { unit: MimUnit::new(5440), tiler: Tiler::new(6920, 7150), columns, rows }
+        DummyRing { unit: MimUnit::new(5440), tiler: Tiler::new(6920, 7190), columns, rows }
     }
 
     #[test]
