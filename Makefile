@@ -1,8 +1,10 @@
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 PLAXEL := build/target/release/plaxel
 CONFIG := signoff/mdac.toml
+CELLS := $(shell $(PYTHON) -c 'import sys, tomllib; print(*tomllib.load(open(sys.argv[1], "rb"))["library"]["cells"])' $(CONFIG))
+ARRAYS := $(filter caparray_%,$(CELLS))
 
-.PHONY: all build views unit checks check-centroid check-rings check-readback check-capacitance signoff pending test
+.PHONY: all build views unit checks check-centroid check-rings check-readback check-capacitance review-sense-well signoff pending test
 
 all: build
 
@@ -12,26 +14,34 @@ build:
 
 # the committed views, which the sign-off holds equal to the built ones
 views: build
-	cp build/lef/*.lef lef/
-	cp build/netlist/*.spice netlist/
+	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp $(CELLS:%=build/netlist/%.spice) netlist/
 
 unit:
 	cargo test --release --locked --quiet
 	$(PYTHON) -m unittest discover -s tests
 
+# the checks take the cells of the sign-off, so a listed cell that was not built fails
 check-centroid: build
-	$(PYTHON) checks/centroid.py build/gds/*.gds
+	$(PYTHON) checks/centroid.py $(ARRAYS:%=build/gds/%.gds)
 
 check-rings: build
-	$(PYTHON) checks/rings.py build/gds/*.gds
+	$(PYTHON) checks/rings.py $(ARRAYS:%=build/gds/%.gds)
 
 check-readback: build
-	$(PYTHON) checks/readback.py $(foreach g,$(wildcard build/gds/*.gds),$(g) build/placed/$(basename $(notdir $(g))).txt build/lef/$(basename $(notdir $(g))).lef)
+	$(PYTHON) checks/readback.py $(foreach c,$(CELLS),build/gds/$(c).gds build/placed/$(c).txt build/lef/$(c).lef)
 
 check-capacitance: build
-	python3 benches/capacitance.py
+	$(PYTHON) benches/capacitance.py
 
 checks: check-centroid check-rings check-readback check-capacitance
+
+# second design review, case 2
+review-sense-well:
+	mkdir -p build/review
+	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/review/models.spice
+	cp tests/cases/review/sense_well.sp build/review/
+	cd build/review && ngspice -b sense_well.sp
 
 signoff: build
 	signoff run $(CONFIG)
@@ -39,6 +49,8 @@ signoff: build
 pending:
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
+	@echo "listed misses in tests/misses.txt:"
+	@cat tests/misses.txt
 
 test: unit checks
 	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status

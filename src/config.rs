@@ -42,7 +42,11 @@ fn integer(table: &Table, file: &str, section: &str, key: &str, low: i64, high: 
 }
 
 pub fn parse(text: &str, file: &str) -> Result<Stages, String> {
-    let table: Table = text.parse().map_err(|e: toml::de::Error| format!("{file}: {}", e.message()))?;
+    let table: Table = text.parse().map_err(|e: toml::de::Error| {
+        let line = e.span().map_or(1, |span| text[..span.start.min(text.len())].matches('\n').count() + 1);
+        let source = text.lines().nth(line - 1).unwrap_or("").trim();
+        format!("{file}:{line}: {} in '{source}'", e.message().trim_end())
+    })?;
     for (section, value) in &table {
         let Some(keys) = KEYS.iter().find(|(name, _)| name == section).map(|(_, keys)| keys) else {
             return Err(format!("{file}: {section}: unknown section"));
@@ -105,7 +109,14 @@ mod tests {
         assert!(error(&GOOD.replace("= 8", "= 6")).contains("power of two"));
         assert!(error(&GOOD.replace("= 4", "= 5")).contains("cannot be halved for 5 stages"));
         assert!(error(&GOOD.replace("count", "counts")).contains("stages.counts: unknown key"));
-        assert!(error("[unit\n").starts_with("stages.toml: "));
+        assert!(error("[unit\n").starts_with("stages.toml:1: "));
+    }
+
+    #[test]
+    fn syntax_error_gives_its_line() {
+        let message = error(&GOOD.replace("count = 4", "count = 4 4"));
+        assert!(message.starts_with("stages.toml:4: "), "{message}");
+        assert!(message.ends_with("in 'count = 4 4'"), "{message}");
     }
 
     #[test]

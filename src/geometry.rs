@@ -1,4 +1,4 @@
-use crate::tech::GRID;
+use crate::tech::{Cut, Layer, GRID};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub struct Point {
@@ -91,6 +91,27 @@ impl Transform {
             flip_x: self.flip_x != inner.flip_x,
             flip_y: self.flip_y != inner.flip_y,
         }
+    }
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Shape {
+    pub layer: Layer,
+    pub rect: Rect,
+}
+
+impl Shape {
+    pub fn new(layer: Layer, rect: Rect) -> Self {
+        Shape { layer, rect }
+    }
+
+    /// One cut of a via centred on a point; the wires above and below give the enclosures.
+    pub fn via(cut: &Cut, centre: Point) -> Shape {
+        Shape::new(cut.layer, Rect::square(centre, cut.size))
+    }
+
+    pub fn moved(&self, t: &Transform) -> Shape {
+        Shape::new(self.layer, t.rect(&self.rect))
     }
 }
 

@@ -5,9 +5,9 @@ use lef21::{
     LefPoint, LefPort, LefShape,
 };
 
+use crate::cell::{Cell, Use};
 use crate::geometry::Rect;
 use crate::tech::Layer;
-use crate::tiler::Cell;
 
 fn microns(nm: i64) -> LefDecimal {
     LefDecimal::new(nm, 3).normalize()
@@ -46,13 +46,17 @@ pub fn abstract_of(cell: &Cell) -> Result<String, String> {
         block.pins.push(LefPin {
             name: port.clone(),
             direction: Some(LefPinDirection::Inout),
-            use_: Some(if pins[0].ground { LefPinUse::Ground } else { LefPinUse::Signal }),
+            use_: Some(match pins[0].usage {
+                Use::Signal => LefPinUse::Signal,
+                Use::Power => LefPinUse::Power,
+                Use::Ground => LefPinUse::Ground,
+            }),
             ports: vec![LefPort { class: None, layers }],
             ..Default::default()
         });
     }
     let mut extent: BTreeMap<Layer, Rect> = BTreeMap::new();
-    for shape in cell.shapes.iter().filter(|s| s.layer.is_metal()) {
+    for shape in cell.flattened().shapes.iter().filter(|s| s.layer.is_metal()) {
         if cell.pins.iter().any(|p| p.layer == shape.layer && p.rect == shape.rect) {
             continue;
         }

@@ -1,4 +1,5 @@
 pub mod array;
+pub mod cell;
 pub mod config;
 pub mod gds;
 pub mod geometry;
@@ -9,21 +10,26 @@ pub mod route;
 pub mod tech;
 pub mod tiler;
 
+use std::fs;
 use std::path::Path;
 
-use tiler::Cell;
+use cell::Cell;
+
+/// The folders of the out folder that a build owns.
+pub const VIEWS: [&str; 5] = ["gds", "lef", "netlist", "placed", "report"];
 
 pub fn cells(stages: &config::Stages) -> Result<Vec<Cell>, String> {
     stages.units().into_iter().map(|units| array::compile(units, stages.unit_side)).collect()
 }
 
-/// Write each cell's views under out; nothing is written unless every view was made.
-pub fn write(cells: &[Cell], out: &Path) -> Result<(), String> {
-    let mut texts = Vec::new();
+/// Every file of a build: its path under the out folder and its contents.
+pub fn views(cells: &[Cell]) -> Result<Vec<(String, Vec<u8>)>, String> {
+    let mut files = Vec::new();
     for cell in cells {
-        texts.push((format!("lef/{}.lef", cell.name), lef::abstract_of(cell)?));
-        texts.push((format!("netlist/{}.spice", cell.name), netlist::spice(cell)));
-        texts.push((format!("placed/{}.txt", cell.name), gds::placed(cell)));
+        files.push((format!("gds/{}.gds", cell.name), gds::bytes(cell)?));
+        files.push((format!("lef/{}.lef", cell.name), lef::abstract_of(cell)?.into_bytes()));
+        files.push((format!("netlist/{}.spice", cell.name), netlist::spice(cell)?.into_bytes()));
+        files.push((format!("placed/{}.txt", cell.name), gds::placed(cell).into_bytes()));
     }
     let mut report = String::from("cell,capacitor,units,femtofarads,area_um2\n");
     for cell in cells {
@@ -31,16 +37,83 @@ pub fn write(cells: &[Cell], out: &Path) -> Result<(), String> {
             report += &format!("{},{},{},{:.3},{:.1}\n", cell.name, c.name, c.units, c.femtofarads, cell.area_um2());
         }
     }
-    texts.push(("report/capacitors.csv".to_string(), report));
-    for folder in ["gds", "lef", "netlist", "placed", "report"] {
-        std::fs::create_dir_all(out.join(folder)).map_err(|e| format!("{}: {e}", out.join(folder).display()))?;
+    files.push(("report/capacitors.csv".to_string(), report.into_bytes()));
+    Ok(files)
+}
+
+fn failed(path: &Path, what: &str) -> impl Fn(std::io::Error) -> String {
+    let path = path.display().to_string();
+    let what = what.to_string();
+    move |e| format!("{path}: cannot {what}: {e}")
+}
+
+fn stage(files: &[(String, Vec<u8>)], out: &Path, new: &Path) -> Result<(), String> {
+    fs::create_dir_all(out).map_err(failed(out, "make the folder"))?;
+    if new.exists() {
+        fs::remove_dir_all(new).map_err(failed(new, "remove the folder of an unfinished build"))?;
     }
-    for (name, text) in texts {
-        let path = out.join(name);
-        std::fs::write(&path, text).map_err(|e| format!("{}: {e}", path.display()))?;
+    for view in VIEWS {
+        fs::create_dir_all(new.join(view)).map_err(failed(&new.join(view), "make the folder"))?;
     }
-    for cell in cells {
-        gds::write(cell, &out.join(format!("gds/{}.gds", cell.name)))?;
+    for (name, contents) in files {
+        let path = new.join(name);
+        fs::write(&path, contents).map_err(failed(&path, "write"))?;
     }
     Ok(())
+}
+
+/// Retire the view folders of the last build into old and move the new ones in; on a fault the
+/// retired folders go back.
+fn swap(out: &Path, new: &Path, old: &Path) -> Result<(), String> {
+    if old.exists() {
+        fs::remove_dir_all(old).map_err(failed(old, "remove the folder of an earlier build"))?;
+    }
+    fs::create_dir(old).map_err(failed(old, "make the folder"))?;
+    let mut retired = Vec::new();
+    let mut result = Ok(());
+    for view in VIEWS {
+        let current = out.join(view);
+        if current.symlink_metadata().is_ok() {
+            result = fs::rename(&current, old.join(view)).map_err(failed(&current, "move aside"));
+            if result.is_err() {
+                break;
+            }
+            retired.push(view);
+        }
+    }
+    if result.is_ok() {
+        for view in VIEWS {
+            let path = new.join(view);
+            result = fs::rename(&path, out.join(view)).map_err(failed(&path, "move into place"));
+            if result.is_err() {
+                break;
+            }
+        }
+    }
+    if result.is_err() {
+        for view in retired {
+            let _ = fs::remove_dir_all(out.join(view));
+            let _ = fs::rename(old.join(view), out.join(view));
+        }
+    }
+    result
+}
+
+/// Write every view into a new folder inside out and move its folders into place only once all
+/// were written, so that out holds the cells of one whole build and nothing else.
+pub fn write(cells: &[Cell], out: &Path) -> Result<(), String> {
+    if out.as_os_str().is_empty() {
+        return Err("the out folder has an empty name".to_string());
+    }
+    let files = views(cells)?;
+    let created = !out.exists();
+    let (new, old) = (out.join(".plaxel-new"), out.join(".plaxel-old"));
+    let result = stage(&files, out, &new).and_then(|()| swap(out, &new, &old));
+    for folder in [&new, &old] {
+        let _ = fs::remove_dir_all(folder);
+    }
+    if result.is_err() && created {
+        let _ = fs::remove_dir(out);
+    }
+    result
 }

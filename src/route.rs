@@ -1,6 +1,4 @@
-use crate::geometry::{Point, Rect};
-use crate::leaf::Shape;
-use crate::tech::Cut;
+use crate::geometry::Rect;
 
 /// A vertical wire of width centred on x from y0 to y1.
 pub fn vertical(x: i64, y0: i64, y1: i64, width: i64) -> Rect {
@@ -10,11 +8,6 @@ pub fn vertical(x: i64, y0: i64, y1: i64, width: i64) -> Rect {
 /// A horizontal wire of width centred on y from x0 to x1.
 pub fn horizontal(y: i64, x0: i64, x1: i64, width: i64) -> Rect {
     Rect::new(x0, y - width / 2, x1, y + width - width / 2)
-}
-
-/// One cut of a via, centred on a point; the wires above and below give the enclosures.
-pub fn via(cut: &Cut, centre: Point) -> Shape {
-    Shape::new(cut.layer, Rect::square(centre, cut.size))
 }
 
 #[cfg(test)]

@@ -1,5 +1,5 @@
 second review case 2: a sense pfet with its source on vdd and its n-well on vddh
-* models.spice holds the kit's .lib line for the tt corner, as benches/capacitance.py writes it
+* models.spice holds the kit's .lib line for the tt corner, as `make review-sense-well` writes it
 .include models.spice
 xp out in vdd well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
 vdd vdd 0 1.8

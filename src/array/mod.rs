@@ -1,10 +1,15 @@
+mod dummy_ring;
+
 use std::fmt;
 
-use crate::geometry::Point;
-use crate::leaf::{DummyRing, MimUnit};
-use crate::route::{horizontal, vertical, via};
+pub use dummy_ring::DummyRing;
+
+use crate::cell::{Capacitor, Cell, Use};
+use crate::geometry::{Point, Shape};
+use crate::leaf::mim::MimUnit;
+use crate::route::{horizontal, vertical};
 use crate::tech::{Layer, CAPM_PLATE_ENCLOSURE, CAPM_PLATE_SPACE, MET5, VIA1, VIA2, VIA4};
-use crate::tiler::{Capacitor, Cell, Tiler};
+use crate::tiler::Tiler;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Role {
@@ -127,7 +132,8 @@ pub fn compile(units: usize, side: i64) -> Result<Cell, String> {
     for (r, row) in rows.iter().enumerate() {
         for (c, role) in row.iter().enumerate() {
             let t = plan.tiler.at(c + 1, r + 1);
-            cell.place(&unit, t, &[("top", role.top()), ("bottom", role.bottom())]);
+            let name = format!("C{}", r * row.len() + c);
+            cell.place(&unit, &name, t, &[("top", role.top()), ("bottom", role.bottom())])?;
             let tab = unit.tab_via(plan.track(r)).moved(&t);
             let x = tab.rect.centre().x;
             let top = tab.rect.y1 + VIA2.below_end;
@@ -135,10 +141,10 @@ pub fn compile(units: usize, side: i64) -> Result<Cell, String> {
             let bottom = bus - VIA1.size / 2 - VIA1.below_end;
             cell.shapes.push(tab);
             cell.add(Layer::Met2, vertical(x, bottom, top, Floorplan::WIRE));
-            cell.shapes.push(via(&VIA1, Point::new(x, bus)));
+            cell.shapes.push(Shape::via(&VIA1, Point::new(x, bus)));
         }
     }
-    cell.place(&ring, plan.tiler.at(0, 0), &[("vss", "vss")]);
+    ring.draw(&mut cell)?;
 
     // summing-node strips and trunks
     // A trunk stands over the gap beside the outer column, since Magic stacks no via4 on a top-plate via3.
@@ -153,7 +159,7 @@ pub fn compile(units: usize, side: i64) -> Result<Cell, String> {
     for (net, x) in ends {
         for (r, row) in rows.iter().enumerate() {
             if row[0].top() == net {
-                cell.shapes.push(via(&VIA4, Point::new(x, plan.origin(0, r).y + side / 2)));
+                cell.shapes.push(Shape::via(&VIA4, Point::new(x, plan.origin(0, r).y + side / 2)));
             }
         }
         trunks.push((net, vertical(x, lowest, trunk_top, MET5.width)));
@@ -165,13 +171,13 @@ pub fn compile(units: usize, side: i64) -> Result<Cell, String> {
 
     // ports
     for (net, rect) in trunks {
-        cell.pin(net, Layer::Met5, &[rect], false);
+        cell.pin(net, Layer::Met5, &[rect], Use::Signal);
     }
     for role in Role::ALL {
         let bus = horizontal(plan.bus_centre(role.index()), full.x0, full.x1, Floorplan::BUS);
-        cell.pin(role.bottom(), Layer::Met1, &[bus], false);
+        cell.pin(role.bottom(), Layer::Met1, &[bus], Use::Signal);
     }
-    cell.pin("vss", Layer::Met4, &lines, true);
+    cell.pin("vss", Layer::Met4, &lines, Use::Ground);
 
     for role in Role::ALL {
         let count = rows.iter().flatten().filter(|r| **r == role).count();

@@ -2,16 +2,19 @@
 
 Plaxel compiles the switched-capacitor front stages of a 1.5-bit-per-stage pipeline ADC on SKY130. One Rust program, `plaxel`, places typed leaf cells and writes the GDS, the LEF and the SPICE netlist of every cell from that one placement. The stages follow the flip-around MDAC of "A Low-Power Reconfigurable Analog-to-Digital Converter" (sections III-B, IV and VI-C).
 
-This release holds the common-centroid Cs/Cf capacitor arrays `caparray_4` to `caparray_32`. The transmission gates, the clock generator and the first-stage tile come next, and `signoff/pending` lists every item that is not built or not met yet.
+This version holds the common-centroid Cs/Cf capacitor arrays `caparray_4` to `caparray_32`. The transmission gates, the clock generator and the first-stage tile come next. `signoff/pending` lists every item that is not built or not met yet, and while it holds a row this is a version, not a release.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and view into `build/` from `stages.toml` |
-| `make test` | runs the unit tests, the project's layout checks and `signoff run signoff/mdac.toml`, then prints `signoff/pending` |
+| `make test` | runs the unit tests, the project's layout checks and `signoff run signoff/mdac.toml`, then prints `signoff/pending` and the listed misses |
+| `make review-sense-well` | runs the deck of the second design review's case 2 with the kit's tt models |
 
-`make views` copies the built LEF and netlists over the committed ones in `lef/` and `netlist/`. The sign-off holds the committed views equal to the built ones.
+`make views` copies the built LEF and netlists over the committed ones in `lef/` and `netlist/`. The sign-off holds the committed views equal to the built ones. The layout checks and `make views` take the cells that `signoff/mdac.toml` lists, so a listed cell that was not built fails.
+
+A test case that fails and is kept as a known fault is marked as an expected failure and listed with its reason in `tests/misses.txt`, which `make test` prints.
 
 ## Tools
 
