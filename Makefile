@@ -50,7 +50,7 @@ pending:
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 	@echo "listed misses in tests/misses.txt:"
-	@cat tests/misses.txt
+	@test -f tests/misses.txt && { test -s tests/misses.txt && cat tests/misses.txt || echo "none"; }
 
 test: unit checks
 	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status

@@ -8,6 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMIT_PCT = 1.0
+NGSPICE = ("ngspice",)
+TIMEOUT_S = 600
 
 
 class Failed(Exception):
@@ -51,30 +53,37 @@ def compare(simulation, compiler, limit=LIMIT_PCT):
     return error
 
 
-def run(cell, folder):
+def run(cell, folder, root=ROOT, command=NGSPICE, timeout=TIMEOUT_S, environment=os.environ):
+    """ngspice's output for the bench on the committed netlist of cell, run in folder."""
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = ROOT / "netlist" / f"{cell}.spice"
-    if not netlist.is_file():
-        raise Failed(f"{netlist}: no such file")
-    pdk = os.environ.get("PDK_ROOT")
+    netlist, deck = root / "netlist" / f"{cell}.spice", root / "benches/capacitance.sp"
+    for needed in (netlist, deck):
+        if not needed.is_file():
+            raise Failed(f"{needed}: no such file")
+    pdk = environment.get("PDK_ROOT")
     if not pdk:
         raise Failed("PDK_ROOT is not set")
     (folder / "models.spice").write_text(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n")
     shutil.copy(netlist, folder / "cell.spice")
-    (folder / "capacitance.sp").write_text((ROOT / "benches/capacitance.sp").read_text().replace("CELL", cell))
-    done = subprocess.run(["ngspice", "-b", "capacitance.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"OMP_NUM_THREADS": "1"}, timeout=600)
+    (folder / "capacitance.sp").write_text(deck.read_text().replace("CELL", cell))
+    try:
+        done = subprocess.run([*command, "-b", "capacitance.sp"], cwd=folder, capture_output=True, text=True,
+                              errors="replace", env={**environment, "OMP_NUM_THREADS": "1"}, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise Failed(f"ngspice did not finish in {timeout:g} s") from None
+    except OSError as error:
+        raise Failed(f"ngspice cannot be started ({error.strerror or error})") from None
     (folder / "ngspice.txt").write_text(done.stdout + done.stderr)
     if done.returncode:
         raise Failed(f"ngspice exited with {done.returncode}; see {folder}/ngspice.txt")
     return done.stdout
 
 
-def main():
+def main(root=ROOT, **options):
     cell, capacitor = "caparray_32", "csp"
     try:
-        value = simulated(run(cell, ROOT / "build/capacitance"))
-        compiler = reported(ROOT / "build/report/capacitors.csv", cell, capacitor)
+        value = simulated(run(cell, root / "build/capacitance", root=root, **options))
+        compiler = reported(root / "build/report/capacitors.csv", cell, capacitor)
         error = compare(value, compiler)
     except (Failed, OSError, subprocess.SubprocessError) as problem:
         print(f"FAIL capacitance {cell} {capacitor}: {problem}")

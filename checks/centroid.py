@@ -6,10 +6,13 @@ sys.path.insert(0, str(Path(__file__).parent))
 from layout import distance, fail, grid, main, um, units  # noqa: E402
 
 GROUND = "vss"
+LIMIT = 1.0
 
 
 def check(path):
-    """The centroid of each capacitor, by the net of its bottom plates, in unit pitches from the array centre."""
+    """The centroid of each capacitor, by the net of its bottom plates, in unit pitches from the array
+    centre. The specification allows one pitch. Where every capacitor has two or more units, the
+    project holds each centroid on the centre, at 0.000 pitch as printed."""
     found = grid(units(path), path)
     unnamed = [u for u in found.units if not u.top or not u.bottom]
     if unnamed:
@@ -23,16 +26,24 @@ def check(path):
             groups[unit.bottom].append(unit.centre)
     if not groups:
         fail(f"{path}: no unit has a bottom plate off {GROUND}")
+    name = Path(path).stem
     lines, worst = [], None
     for net, points in sorted(groups.items()):
         mean = (sum(p.x for p in points) / len(points), sum(p.y for p in points) / len(points))
         pitches = distance(mean, centre) / found.pitch
-        lines.append(f"centroid {Path(path).stem} {net}: {len(points)} units, {pitches:.3f} pitch from the centre")
+        lines.append(f"centroid {name} {net}: {len(points)} units, {pitches:.3f} pitch from the centre")
         if worst is None or pitches > worst[1]:
             worst = (net, pitches)
-    if worst[1] > 1.0:
-        fail(f"{path}: the centroid of {worst[0]} lies {worst[1]:.3f} pitches from the array centre, more than one")
-    return lines + [f"centroid {Path(path).stem}: worst {worst[0]} at {worst[1]:.3f} of one pitch ({found.pitch / 1000:g} um)"]
+    net, pitches = worst
+    if pitches > LIMIT:
+        fail(f"{path}: the centroid of {net} lies {pitches:.3f} pitches from the array centre, more than one")
+    limits = f"limit {LIMIT:g} pitch (specification)"
+    if all(len(points) > 1 for points in groups.values()):
+        if round(pitches, 3) > 0:
+            fail(f"{path}: the centroid of {net} lies {pitches:.3f} pitch from the array centre, not 0.000 as the "
+                 "project holds with two or more units each")
+        limits += ", 0.000 pitch with two or more units each (project)"
+    return lines + [f"centroid {name}: worst {net} at {pitches:.3f} pitch of {found.pitch / 1000:g} um; {limits}"]
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 import dataclasses
 import math
 import sys
+from collections import Counter
+from itertools import islice
 from pathlib import Path
 
 import klayout.db as db
@@ -100,10 +102,16 @@ def units(path):
 
 
 def axis(values):
-    """Distinct coordinates of a grid and its pitch; None where there is one coordinate only."""
-    distinct = sorted(set(values))
-    steps = [b - a for a, b in zip(distinct, distinct[1:])]
-    return distinct, (min(steps) if steps else None)
+    """Origin and pitch of one axis of a grid, None for the pitch where there is one coordinate.
+    The pitch is the least step between the coordinates that hold the most units, so a unit moved
+    off its column reads as off the grid, not as a finer grid full of holes."""
+    count = Counter(values)
+    most = max(count.values())
+    lines = sorted(v for v, n in count.items() if n == most)
+    if len(lines) < 2:
+        lines = sorted(count)
+    steps = [b - a for a, b in zip(lines, lines[1:])]
+    return lines[0], (min(steps) if steps else None)
 
 
 @dataclasses.dataclass
@@ -131,18 +139,20 @@ class Grid:
 
 def grid(found, path):
     """Place the units on their grid; a unit off the grid or a position with none is an error."""
-    xs, pitch_x = axis(u.centre.x for u in found)
-    ys, pitch_y = axis(u.centre.y for u in found)
+    x0, pitch_x = axis(u.centre.x for u in found)
+    y0, pitch_y = axis(u.centre.y for u in found)
     place = {}
     for unit in found:
-        column = (unit.centre.x - xs[0]) / pitch_x if pitch_x else 0
-        row = (unit.centre.y - ys[0]) / pitch_y if pitch_y else 0
-        if column != round(column) or row != round(row):
+        column, off_x = divmod(unit.centre.x - x0, pitch_x) if pitch_x else (0, 0)
+        row, off_y = divmod(unit.centre.y - y0, pitch_y) if pitch_y else (0, 0)
+        if off_x or off_y:
             fail(f"{path}: the unit at {um(unit.centre)} is off the grid of pitch {pitch_x} by {pitch_y} nm")
-        place[round(column), round(row)] = unit
-    columns = round((xs[-1] - xs[0]) / pitch_x) + 1 if pitch_x else 1
-    rows = round((ys[-1] - ys[0]) / pitch_y) + 1 if pitch_y else 1
-    holes = [(c, r) for r in range(rows) for c in range(columns) if (c, r) not in place]
+        place[column, row] = unit
+    left, bottom = min(c for c, _ in place), min(r for _, r in place)
+    place = {(c - left, r - bottom): unit for (c, r), unit in place.items()}
+    columns, rows = max(c for c, _ in place) + 1, max(r for _, r in place) + 1
+    # the first holes only, as a grid read at a wrong pitch may have billions
+    holes = list(islice(((c, r) for r in range(rows) for c in range(columns) if (c, r) not in place), 5))
     if holes:
         where = ", ".join(f"column {c} row {r}" for c, r in holes[:4])
         fail(f"{path}: the {columns} by {rows} grid has no unit at {where}" + (" and more" if len(holes) > 4 else ""))

@@ -81,8 +81,11 @@ def pins(path):
             if layer is None:
                 fail(f"{path}:{number}: a RECT of PIN {pin} has no LAYER")
             found[pin].append((METALS[layer], db.Box(x0, y0, x1, y1)))
-    if not found or any(not shapes for shapes in found.values()):
-        fail(f"{path}: a PIN has no shape, or there is no PIN")
+    if not found:
+        fail(f"{path}: holds no PIN")
+    for pin, shapes in found.items():
+        if not shapes:
+            fail(f"{path}: PIN {pin} has no RECT")
     return macros[0], found
 
 

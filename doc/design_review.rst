@@ -9,6 +9,10 @@ A finding whose part is not built yet says so, and its item stays in ``signoff/p
 First review
 ------------
 
+The figures of the first review (the gain errors of 13 % and +1.90 %, the memory of -0.125 %,
+the Monte Carlo 3σ of 0.126 % and 0.045 %, and the run times of R7) come from schematic runs of
+the plan's review, which are not in this repository.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 8 37 30 20
@@ -112,10 +116,11 @@ Second review
 
 The second review read the plan and the specification and simulated nothing. Cases 1, 3 and 4
 concern the clock generator and the tile, which are not built, so each rule below is part of the
-description of that block and the case has its own row in ``signoff/pending``. Case 2 was shown by
-the deck ``tests/cases/review/sense_well.sp``: at tt and 27 °C a pfet_g5v0d10v5 of 1 µm by 0.5 µm
-with its source at 1.8 V draws 3.0 mA into an n-well held at 0 V, 0.21 mA with the well at 0.9 V,
-and under 1 nA once the well reaches 1.5 V.
+description of that block and the case has its own row in ``signoff/pending``. Case 2 is shown by
+the deck ``tests/cases/review/sense_well.sp``, which ``make review-sense-well`` runs with the
+kit's tt models at 27 °C. In that run a pfet_g5v0d10v5 of 1 µm by 0.5 µm with its source at
+1.8 V draws 2.99 mA into an n-well held at 0 V, 0.21 mA with the well at 0.9 V and 48 pA with
+the well at 1.5 V.
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +173,11 @@ Findings in layout
 ------------------
 
 Two rules of Magic that the plan did not foresee changed the array while it was drawn. Both are
-covered by the DRC and LVS of the four arrays in ``signoff run signoff/mdac.toml``.
+covered by the DRC and LVS of the four arrays in ``signoff run signoff/mdac.toml``. The case of
+L1 is kept as the patch ``tests/cases/review/tab_037.patch``. Applied to a copy and followed by
+``make build`` and ``signoff run signoff/mdac.toml --only drc``, it gave 64 capm.8 errors in
+``caparray_32``, two at each of its 32 active units, and 8, 16 and 32 in the smaller arrays. The
+case of L2 comes from LVS runs while the array was drawn, which are not in this repository.
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +188,7 @@ covered by the DRC and LVS of the four arrays in ``signoff run signoff/mdac.toml
      - Change
    * - L1
      - Magic measures capm.8 from its via2 contact, which it reads as the cut grown by 40 nm, so a
-       cut 0.1 µm from a top plate fails. Every unit failed with a tab of 0.37 µm.
+       cut 0.1 µm from a top plate fails. Every active unit failed with a tab of 0.37 µm.
      - The cut stands 0.14 µm clear of the top plate and the tab reaches 0.41 µm below it. The
        unit pitch across the tabs is 7.19 µm instead of 7.15 µm.
    * - L2

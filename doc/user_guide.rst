@@ -124,7 +124,16 @@ Building
 placed shapes that the read-back check compares with the GDS. It also writes
 ``build/report/capacitors.csv`` with the units, capacitance and area of every capacitor. A
 missing file, a missing or unknown key and a value out of range stop it with the file, the key
-and the reason, before anything is written.
+and the reason, before anything is written. A syntax error gives the file, the line and the
+text of that line.
+
+The build writes every file into a new folder, ``.plaxel-new`` inside the out folder, and moves
+the five view folders (``gds``, ``lef``, ``netlist``, ``placed`` and ``report``) into place only
+once all were written. The out folder therefore holds the cells of the last whole build and
+none of an earlier one, and a build that stops partway leaves the last whole build as it was.
+Other folders of the out folder, such as the crate's ``build/target``, are not touched. An out
+folder named by an empty string is refused. Every GDS carries the fixed date of 1 January 2000,
+so the same source gives the same bytes.
 
 .. list-table:: stages.toml
    :header-rows: 1
@@ -145,11 +154,32 @@ and the reason, before anything is written.
 With the committed values (5.44 µm, four stages, eight units) the cells are ``caparray_32``,
 ``caparray_16``, ``caparray_8`` and ``caparray_4``.
 
+Cells, leaves and instances
+---------------------------
+
+A cell holds its shapes, labels, pins, devices and instances, and every writer reads the cell
+and nothing else. A leaf draws its shapes and lists its devices with the kit's model names. It
+names its ports, which the placing cell binds to its own nets, and may name inner nets, which
+the placing cell makes unique as ``NAME_NET`` for a leaf placed under the name ``NAME``. A leaf's
+single device takes the placed name, and each of several devices takes ``NAME_DEVICE``. A port
+left unbound, a port bound twice, a binding to a name that is no port and a name used twice in
+one cell stop the build.
+
+A cell can place another cell whole as an instance. The GDS then holds a reference to the placed
+cell and the netlist a subcircuit line, and the placed cell is written once, ahead of the cells
+that place it. A mirror about the y axis is written as a GDS reflection turned by 180 degrees.
+Where a flat view is needed, such as for LVS of a cell whose devices must be compared one by
+one, the flattened cell draws every instance's shapes and devices in place, with the instance
+name ahead of its inner nets and device names.
+
+Each pin has a use (signal, power or ground), which the LEF carries.
+
 Layout checks
 -------------
 
 The sign-off does not judge centroids, rings or the writers, so the project checks them on the
-GDS with the klayout module. Each check fails when it cannot read its input.
+GDS with the klayout module. Each check takes the cells that ``signoff/mdac.toml`` lists and
+fails when it cannot read its input, so a listed cell that was not built fails.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +190,9 @@ GDS with the klayout module. Each check fails when it cannot read its input.
    * - centroid
      - ``make check-centroid``
      - a capacitor's centroid lies more than one unit pitch (the smaller pitch) from the array
-       centre, a grid position holds no unit, or a plate is on a net with no name
+       centre, a grid position holds no unit, a unit is off the grid, or a plate is on a net with
+       no name. Where every capacitor has two or more units, the project also holds each centroid
+       at 0.000 pitch as printed, which the compiled pattern meets exactly
    * - rings
      - ``make check-rings``
      - an edge position of the grid holds no unit or a unit with a plate off vss

@@ -34,10 +34,17 @@ class Case(unittest.TestCase):
         return path
 
 
-def offset_case(worst, other, pitch_x):
-    """4 by 3 units: worst on three units of the middle row, half a column off the centre;
-    other on the centre columns of the outer rows, on the centre."""
-    return [["vss", other, other, "vss"], [worst, worst, worst, "vss"], ["vss", other, other, "vss"]], pitch_x
+def offset_case(worst, other, long, transposed=False):
+    """4 by 3 units at long by 3000 nm: worst on one unit half a column off the centre, other on
+    the centre. Transposed, 3 by 4 units at 3000 by long nm with worst half a row off."""
+    rows = [["vss", other, other, "vss"], ["vss", worst, "vss", "vss"], ["vss", other, other, "vss"]]
+    if transposed:
+        return [list(row) for row in zip(*rows)], {"pitch_x": 3000, "pitch_y": long}
+    return rows, {"pitch_x": long, "pitch_y": 3000}
+
+
+REAL = {"pitch_x": 6920, "pitch_y": 7190}
+PROJECT = "limit 1 pitch (specification), 0.000 pitch with two or more units each (project)"
 
 
 class Centroid(Case):
@@ -46,27 +53,91 @@ class Centroid(Case):
 
     def test_common_centroid_passes_at_zero(self):
         rows = arrays.ringed(lambda c, r: ["csp", "cfp"][(c + r) % 2], 6, 4)
-        self.assertIn("worst cfp at 0.000", self.lines(rows)[-1])
+        self.assertEqual(self.lines(rows)[-1], f"centroid a: worst cfp at 0.000 pitch of 3 um; {PROJECT}")
+        self.assertEqual(self.lines(arrays.stage(8), **REAL)[-1], f"centroid a: worst cfn at 0.000 pitch of 6.92 um; {PROJECT}")
+
+    def test_p_rows_both_from_csp_fail_the_project_figure(self):
+        with self.assertRaisesRegex(CheckError, "centroid of cfp lies 0.500 pitch .* not 0.000 as the project holds"):
+            self.lines(arrays.stage(8, ("csp", "cfn", "csn", "csp")), **REAL)
+
+    def test_least_offset_fails_the_project_figure(self):
+        # one Csn/Cfn pair swapped moves each by one column in eight, the least the grid allows
+        rows = arrays.stage(8)
+        rows[2][1], rows[2][2] = rows[2][2], rows[2][1]
+        with self.assertRaisesRegex(CheckError, "centroid of cfn lies 0.125 pitch .* not 0.000"):
+            self.lines(rows, **REAL)
+
+    def test_one_unit_each_is_held_to_one_pitch_only(self):
+        rows = arrays.ringed(lambda c, r: [["csp", "cfp"], ["cfn", "csn"]][r - 1][c - 1], 4, 4)
+        self.assertEqual(self.lines(rows, **REAL)[-1],
+                         "centroid a: worst cfn at 0.721 pitch of 6.92 um; limit 1 pitch (specification)")
+
+    def test_smaller_pitch_is_used_in_either_order(self):
+        rows = arrays.ringed(lambda c, r: [["csp", "cfp"], ["cfn", "csn"]][r - 1][c - 1], 4, 4)
+        for pitches in (REAL, {"pitch_x": 7190, "pitch_y": 6920}):
+            self.assertIn("worst cfn at 0.721 pitch of 6.92 um", self.lines(rows, **pitches)[-1])
 
     def test_just_inside_one_pitch_passes(self):
-        rows, pitch_x = offset_case("csp", "cfp", 5940)
-        self.assertIn("worst csp at 0.990", self.lines(rows, pitch_x=pitch_x, pitch_y=3000)[-1])
+        for transposed in (False, True):
+            rows, pitches = offset_case("csp", "cfp", 5940, transposed)
+            self.assertIn("worst csp at 0.990 pitch of 3 um", self.lines(rows, **pitches)[-1])
 
     def test_just_past_one_pitch_fails_whichever_comes_first(self):
         for worst, other in (("aaa", "zzz"), ("zzz", "aaa")):
-            rows, pitch_x = offset_case(worst, other, 6060)
-            with self.assertRaisesRegex(CheckError, f"centroid of {worst} lies 1.010 pitches"):
-                self.lines(rows, pitch_x=pitch_x, pitch_y=3000)
+            for transposed in (False, True):
+                rows, pitches = offset_case(worst, other, 6060, transposed)
+                with self.assertRaisesRegex(CheckError, f"centroid of {worst} lies 1.010 pitches"):
+                    self.lines(rows, **pitches)
+
+    def test_three_units_just_inside_one_pitch_fail_the_project_figure(self):
+        rows, pitches = offset_case("csp", "cfp", 5940)
+        rows[1][2] = rows[1][0] = "csp"
+        with self.assertRaisesRegex(CheckError, "centroid of csp lies 0.990 pitch .* not 0.000"):
+            self.lines(rows, **pitches)
 
     def test_missing_unit_fails(self):
         rows = arrays.ringed(lambda c, r: "csp", 4, 4)
         with self.assertRaisesRegex(CheckError, "has no unit at column 1 row 2"):
             self.lines(rows, skip={(1, 2)})
 
-    def test_unknown_net_fails(self):
-        rows = arrays.ringed(lambda c, r: ("sum", None) if (c, r) == (1, 1) else "csp", 4, 4)
-        with self.assertRaisesRegex(CheckError, "net with no name"):
-            self.lines(rows)
+    def test_missing_column_fails_on_either_side(self):
+        for gone in (1, 3):
+            rows = arrays.ringed(lambda c, r: "csp", 5, 4)
+            with self.assertRaisesRegex(CheckError, f"5 by 4 grid has no unit at column {gone} row 0"):
+                self.lines(rows, skip={(gone, r) for r in range(4)})
+
+    def test_unit_off_the_grid_fails(self):
+        rows = arrays.ringed(lambda c, r: "csp", 4, 4)
+        for position, shift, where in (((1, 1), (1500, 0), r"\(4.5, 3\)"), ((2, 1), (0, 1000), r"\(6, 4\)"),
+                                       ((0, 0), (-1, -1), r"\(-0.001, -0.001\)")):
+            with self.assertRaisesRegex(CheckError, f"the unit at {where} is off the grid of pitch 3000 by 3000 nm"):
+                self.lines(rows, moved={position: shift})
+
+    def test_unknown_net_fails_on_either_plate(self):
+        for entry in (("sum", None), (None, "csp")):
+            rows = arrays.ringed(lambda c, r: entry if (c, r) == (1, 1) else "csp", 4, 4)
+            with self.assertRaisesRegex(CheckError, r"unit at \(3, 3\) has a plate on a net with no name"):
+                self.lines(rows)
+
+    def test_single_unit_fails(self):
+        with self.assertRaisesRegex(CheckError, "a single unit has no pitch"):
+            self.lines([["csp"]])
+
+    def test_array_of_dummies_fails(self):
+        with self.assertRaisesRegex(CheckError, "no unit has a bottom plate off vss"):
+            self.lines(arrays.ringed(lambda c, r: "vss", 4, 4))
+
+    def test_other_than_one_top_cell_fails(self):
+        arrays.array(self.path("a.gds"), arrays.ringed(lambda c, r: "csp", 4, 4))
+        layout = db.Layout()
+        layout.read(str(self.path("a.gds")))
+        layout.create_cell("other").shapes(layout.layer(89, 44)).insert(db.Box(0, 0, 1000, 1000))
+        layout.write(str(self.path("a.gds")))
+        db.Layout().write(str(self.path("e.gds")))
+        for check in (centroid.check, rings.check, lambda path: readback.check(path, path, path)):
+            for name, count in (("a.gds", 2), ("e.gds", 0)):
+                with self.assertRaisesRegex(CheckError, f"holds {count} top cells, not one"):
+                    check(self.path(name))
 
     def test_missing_and_garbled_files_fail(self):
         with self.assertRaisesRegex(CheckError, "no such file"):
@@ -104,6 +175,15 @@ class Rings(Case):
             rows[0][2] = entry
             with self.assertRaisesRegex(CheckError, "not on vss"):
                 self.check(rows)
+
+    def test_three_by_three_passes(self):
+        self.assertEqual(self.check(arrays.ringed(lambda c, r: "csp", 3, 3)),
+                         ["rings r: dummy ring of 8 units on vss around 1 by 1"])
+
+    def test_two_by_three_and_three_by_two_fail(self):
+        for columns, rows in ((2, 3), (3, 2)):
+            with self.assertRaisesRegex(CheckError, f"a {columns} by {rows} grid has no room"):
+                self.check(arrays.ringed(lambda c, r: "csp", columns, rows))
 
     def test_array_without_ring_fails(self):
         rows = [["csp", "cfp", "csp"], ["cfp", "csp", "cfp"], ["csp", "cfp", "csp"]]
@@ -175,6 +255,38 @@ class Readback(Case):
             readback.check(*self.write(lef=LEF.replace("met1", "poly")))
         with self.assertRaisesRegex(CheckError, "is not the GDS cell"):
             readback.check(*self.write(lef=LEF.replace("tiny", "other")))
+
+    def test_shape_that_is_no_rectangle_fails(self):
+        gds, placed, lef = self.write()
+        for shape in (db.Polygon([db.Point(0, 0), db.Point(1000, 0), db.Point(0, 500)]),
+                      db.Path([db.Point(0, 0), db.Point(1000, 0)], 200)):
+            layout = db.Layout()
+            layout.create_cell("tiny").shapes(layout.layer(68, 20)).insert(shape)
+            layout.write(str(gds))
+            with self.assertRaisesRegex(CheckError, "a shape on 68/20 .* is no rectangle"):
+                readback.check(gds, placed, lef)
+
+    def test_placement_without_shapes_fails(self):
+        for text in ("", "label 68 5 500 250 a\n"):
+            gds, placed, lef = self.write()
+            placed.write_text(text)
+            with self.assertRaisesRegex(CheckError, "lists no shape"):
+                readback.check(gds, placed, lef)
+
+    def test_lef_without_one_macro_fails(self):
+        for lef, count in (("VERSION 5.8 ;\n", 0), (LEF + LEF.replace("tiny", "other"), 2)):
+            with self.assertRaisesRegex(CheckError, f"holds {count} MACROs, not one"):
+                readback.check(*self.write(lef=lef))
+
+    def test_rect_without_layer_fails(self):
+        with self.assertRaisesRegex(CheckError, "t.lef:5: a RECT of PIN a has no LAYER"):
+            readback.check(*self.write(lef=LEF.replace("      LAYER met1 ;\n", "")))
+
+    def test_lef_without_pin_or_rect_fails(self):
+        with self.assertRaisesRegex(CheckError, "holds no PIN"):
+            readback.check(*self.write(lef="MACRO tiny\n  SIZE 2 BY 2 ;\nEND tiny\n"))
+        with self.assertRaisesRegex(CheckError, "PIN a has no RECT"):
+            readback.check(*self.write(lef=LEF.replace("        RECT 0 0 1 0.5 ;\n", "")))
 
     def test_missing_files_fail(self):
         gds, placed, lef = self.write()

@@ -18,9 +18,10 @@ def unit(cell, layout, x, y, top, bottom):
         cell.shapes(layout.layer(70, 5)).insert(db.Text(bottom, db.Trans(plate.left + 50, plate.bottom + 50)))
 
 
-def array(path, rows, pitch_x=3000, pitch_y=3000, skip=(), name="case"):
+def array(path, rows, pitch_x=3000, pitch_y=3000, skip=(), moved=None, name="case"):
     """rows from the bottom, each a list of (top, bottom) or a bottom name whose top is sum.
-    A name of vss ties both plates to vss. Positions in skip hold no unit."""
+    A name of vss ties both plates to vss. Positions in skip hold no unit, and moved maps a
+    position to its shift in nm."""
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
@@ -29,7 +30,8 @@ def array(path, rows, pitch_x=3000, pitch_y=3000, skip=(), name="case"):
             if (c, r) in skip:
                 continue
             top, bottom = entry if isinstance(entry, tuple) else (("vss" if entry == "vss" else "sum"), entry)
-            unit(cell, layout, c * pitch_x, r * pitch_y, top, bottom)
+            dx, dy = (moved or {}).get((c, r), (0, 0))
+            unit(cell, layout, c * pitch_x + dx, r * pitch_y + dy, top, bottom)
     layout.write(str(path))
     return path
 
@@ -37,3 +39,10 @@ def array(path, rows, pitch_x=3000, pitch_y=3000, skip=(), name="case"):
 def ringed(inner, columns, rows):
     """A grid of columns by rows with vss on its edge and inner(column, row) inside."""
     return [["vss" if c in (0, columns - 1) or r in (0, rows - 1) else inner(c, r) for c in range(columns)] for r in range(rows)]
+
+
+def stage(columns, starts=("csp", "cfn", "csn", "cfp")):
+    """The pattern of the compiled arrays, 4 rows of columns inside the ring: from the bottom Csp/Cfp,
+    Csn/Cfn, Csn/Cfn and Csp/Cfp, alternating along each row from the start given for it."""
+    other = {"csp": "cfp", "cfp": "csp", "csn": "cfn", "cfn": "csn"}
+    return ringed(lambda c, r: (starts[r - 1], other[starts[r - 1]])[(c - 1) % 2], columns + 2, 6)
