@@ -27,7 +27,7 @@ pub struct Pin {
     pub usage: Use,
 }
 
-/// A device of the kit placed in a cell; the netlist writes its name after an X.
+/// a kit device placed in a cell, written as X and its name
 #[derive(Clone, Debug, PartialEq)]
 pub struct Device {
     pub name: String,
@@ -64,7 +64,7 @@ pub struct Cell {
     pub capacitors: Vec<Capacitor>,
 }
 
-/// Each port to the net it is bound to; every port is bound once and nothing else is.
+/// Each port bound once to a net, and nothing but the ports.
 fn bind(what: &str, ports: &[String], nets: &[(&str, &str)]) -> Result<BTreeMap<String, String>, String> {
     let mut bound = BTreeMap::new();
     for (port, net) in nets {

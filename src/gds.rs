@@ -74,7 +74,7 @@ pub fn bytes(cell: &Cell) -> Result<Vec<u8>, String> {
     Ok(stream)
 }
 
-/// Every shape as the GDS holds it, flattened: (layer, datatype, rectangle), pin shapes included.
+/// every shape of the GDS, flattened, pin shapes included
 pub fn shapes(cell: &Cell) -> Vec<(i16, i16, Rect)> {
     let mut found: Vec<(i16, i16, Rect)> = cell.shapes.iter().map(|s| (s.layer.gds().0, s.layer.gds().1, s.rect)).collect();
     found.extend(cell.pins.iter().map(|p| (p.layer.gds().0, PIN, p.rect)));
@@ -84,7 +84,7 @@ pub fn shapes(cell: &Cell) -> Vec<(i16, i16, Rect)> {
     found
 }
 
-/// Every label, flattened: (layer, position, text).
+/// every label of the GDS, flattened
 pub fn labels(cell: &Cell) -> Vec<(i16, Point, String)> {
     let mut found: Vec<(i16, Point, String)> = cell.labels.iter().map(|l| (l.layer.gds().0, l.at, l.text.clone())).collect();
     for instance in &cell.instances {

@@ -105,7 +105,7 @@ impl Shape {
         Shape { layer, rect }
     }
 
-    /// One cut of a via centred on a point; the wires above and below give the enclosures.
+    /// One cut of a via centred on a point. The wires above and below give the enclosures.
     pub fn via(cut: &Cut, centre: Point) -> Shape {
         Shape::new(cut.layer, Rect::square(centre, cut.size))
     }

@@ -22,7 +22,7 @@ pub fn cells(stages: &config::Stages) -> Result<Vec<Cell>, String> {
     stages.units().into_iter().map(|units| array::compile(units, stages.unit_side)).collect()
 }
 
-/// Every file of a build: its path under the out folder and its contents.
+/// every file of a build by its path under the out folder
 pub fn views(cells: &[Cell]) -> Result<Vec<(String, Vec<u8>)>, String> {
     let mut files = Vec::new();
     for cell in cells {
@@ -62,7 +62,7 @@ fn stage(files: &[(String, Vec<u8>)], out: &Path, new: &Path) -> Result<(), Stri
     Ok(())
 }
 
-/// Retire the view folders of the last build into old and move the new ones in; on a fault the
+/// Retire the view folders of the last build into old and move the new ones in. On a fault the
 /// retired folders go back.
 fn swap(out: &Path, new: &Path, old: &Path) -> Result<(), String> {
     if old.exists() {

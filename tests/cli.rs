@@ -50,31 +50,28 @@ fn names(folder: &Path) -> Vec<String> {
     found
 }
 
+/// A configuration that stops the build with its message before anything is written.
+fn refused(name: &str, config: &Path, says: &str) {
+    let out = scratch(name).join("out");
+    let done = build(config, &out);
+    assert_eq!(done.status.code(), Some(2));
+    assert!(stderr(&done).contains(says), "{}", stderr(&done));
+    assert!(!out.exists());
+}
+
 #[test]
 fn bad_value_stops_the_build_before_anything_is_written() {
-    let out = scratch("bad").join("out");
-    let done = build(&cases().join("stages_bad_side.toml"), &out);
-    assert_eq!(done.status.code(), Some(2));
-    assert!(stderr(&done).contains("stages_bad_side.toml: unit.side_um: must lie"), "{}", stderr(&done));
-    assert!(!out.exists());
+    refused("bad", &cases().join("stages_bad_side.toml"), "stages_bad_side.toml: unit.side_um: must lie");
 }
 
 #[test]
 fn missing_configuration_stops_the_build() {
-    let out = scratch("missing").join("out");
-    let done = build(&cases().join("no_such_stages.toml"), &out);
-    assert_eq!(done.status.code(), Some(2));
-    assert!(stderr(&done).contains("cannot be read"));
-    assert!(!out.exists());
+    refused("missing", &cases().join("no_such_stages.toml"), "cannot be read");
 }
 
 #[test]
 fn syntax_error_names_the_file_and_line() {
-    let out = scratch("syntax").join("out");
-    let done = build(&cases().join("stages_syntax.toml"), &out);
-    assert_eq!(done.status.code(), Some(2));
-    assert!(stderr(&done).contains("stages_syntax.toml:5: "), "{}", stderr(&done));
-    assert!(!out.exists());
+    refused("syntax", &cases().join("stages_syntax.toml"), "stages_syntax.toml:5: ");
 }
 
 #[test]

@@ -2,7 +2,7 @@ pub mod mim;
 
 use crate::geometry::Shape;
 
-/// A device as a leaf lists it; its terminals name the leaf's ports or its inner nets.
+/// A device as a leaf lists it. Its terminals name the leaf's ports or its inner nets.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Device {
     pub name: String,
