@@ -100,16 +100,20 @@ impl Cell {
         let ports: Vec<String> = leaf.ports().into_iter().map(String::from).collect();
         let bound = bind(&format!("{}: the leaf {name}", self.name), &ports, nets)?;
         let net = |terminal: &String| bound.get(terminal).cloned().unwrap_or_else(|| format!("{name}_{terminal}"));
-        for device in leaf.devices() {
-            let placed = if device.name.is_empty() { name.to_string() } else { format!("{name}_{}", device.name) };
-            self.claim(&placed)?;
-            self.devices.push(Device {
-                name: placed,
+        let devices: Vec<Device> = leaf
+            .devices()
+            .iter()
+            .map(|device| Device {
+                name: if device.name.is_empty() { name.to_string() } else { format!("{name}_{}", device.name) },
                 model: device.model.to_string(),
                 nets: device.terminals.iter().map(net).collect(),
                 params: device.params.iter().map(|(k, v)| (k.to_string(), v.clone())).collect(),
-            });
+            })
+            .collect();
+        for device in &devices {
+            self.claim(&device.name)?;
         }
+        self.devices.extend(devices);
         self.shapes.extend(leaf.shapes().iter().map(|shape| shape.moved(&t)));
         Ok(())
     }
@@ -270,6 +274,10 @@ pub mod tests {
         assert!(cell.place(&unit, "c", Transform::shift(5000, 0), &nets).unwrap_err().contains("named c"));
         let pair = Rc::new(pair_cell());
         assert!(cell.instance(&pair, "c", Transform::shift(0, 0), &[("a", "a"), ("b", "b")]).is_err());
+        cell.place(&unit, "r_lower", Transform::shift(0, 5000), &nets).unwrap();
+        let shapes = cell.shapes.len();
+        assert!(cell.place(&Pair, "r", Transform::shift(0, 0), &[("a", "a"), ("b", "b")]).unwrap_err().contains("named r_lower"));
+        assert_eq!((cell.devices.len(), cell.shapes.len()), (2, shapes), "a refused leaf leaves nothing behind");
     }
 
     #[test]
