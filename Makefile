@@ -3,8 +3,10 @@ PLAXEL := build/target/release/plaxel
 CONFIG := signoff/mdac.toml
 CELLS := $(shell $(PYTHON) -c 'import sys, tomllib; print(*tomllib.load(open(sys.argv[1], "rb"))["library"]["cells"])' $(CONFIG))
 ARRAYS := $(filter caparray_%,$(CELLS))
+# the arrays with their dummy rings and the switches with their guard rings
+RINGED := $(filter caparray_% tg_%,$(CELLS))
 
-.PHONY: all build views unit checks check-centroid check-rings check-readback check-capacitance review-sense-well signoff pending test
+.PHONY: all build views unit checks check-centroid check-rings check-readback check-capacitance review-sense-well signoff figures pending test
 
 all: build
 
@@ -26,7 +28,7 @@ check-centroid: build
 	$(PYTHON) checks/centroid.py $(ARRAYS:%=build/gds/%.gds)
 
 check-rings: build
-	$(PYTHON) checks/rings.py $(ARRAYS:%=build/gds/%.gds)
+	$(PYTHON) checks/rings.py $(RINGED:%=build/gds/%.gds)
 
 check-readback: build
 	$(PYTHON) checks/readback.py $(foreach c,$(CELLS),build/gds/$(c).gds build/placed/$(c).txt build/lef/$(c).lef)
@@ -46,6 +48,11 @@ review-sense-well:
 signoff: build
 	signoff run $(CONFIG)
 
+# every figure of the last sign-off, one line for each corner and temperature
+figures:
+	@echo "figures of the last sign-off:"
+	@cat build/signoff/mdac/spec/values.csv
+
 pending:
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
@@ -53,4 +60,4 @@ pending:
 	@test -f tests/misses.txt && { test -s tests/misses.txt && cat tests/misses.txt || echo "none"; }
 
 test: unit checks
-	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory figures; $(MAKE) --no-print-directory pending; exit $$status

@@ -1,13 +1,39 @@
 import sys
 from pathlib import Path
 
+import klayout.db as db
+
 sys.path.insert(0, str(Path(__file__).parent))
-from layout import fail, grid, main, um, units  # noqa: E402
+from layout import CAPM, fail, grid, main, read, um, units  # noqa: E402
 
 GROUND = "vss"
+HIGH = "vddh"
+NWELL, DIFF, TAP, POLY, HVI = (64, 20), (65, 20), (65, 44), (66, 20), (75, 20)
+NSDM, PSDM = (93, 44), (94, 20)
+LICON, LI1, MCON = (66, 44), (67, 20), (67, 44)
+MET1, MET1_PIN, MET1_LABEL = (68, 20), (68, 16), (68, 5)
+# gaps up to twice this are located for the message only, the verdict takes the ring as drawn
+SEAL = 1000
 
 
 def check(path):
+    """The dummy ring of a capacitor array, the guard rings of a cell with transistors, or both."""
+    layout, top = read(path)
+    lines = []
+    if not drawn(layout, top, CAPM).is_empty():
+        lines += dummy_ring(path)
+    if not (drawn(layout, top, DIFF) & drawn(layout, top, POLY)).is_empty():
+        lines += guard_rings(path, layout, top)
+    if not lines:
+        fail(f"{path}: holds neither a capm unit nor a transistor, so it has no ring to check")
+    return lines
+
+
+def drawn(layout, top, spec):
+    return db.Region(top.begin_shapes_rec(layout.layer(*spec)))
+
+
+def dummy_ring(path):
     """Every edge position of the capacitor grid holds a unit with both plates on vss."""
     found = grid(units(path), path)
     if found.columns < 3 or found.rows < 3:
@@ -17,6 +43,102 @@ def check(path):
         if unit.top != GROUND or unit.bottom != GROUND:
             fail(f"{path}: the ring unit at {um(unit.centre)} has plates on {unit.top} and {unit.bottom}, not on {GROUND}")
     return [f"rings {Path(path).stem}: dummy ring of {len(ring)} units on {GROUND} around {found.columns - 2} by {found.rows - 2}"]
+
+
+class Ties:
+    """Nets of the tap rings, joined through licon, li1 and mcon to met1 and its labels."""
+
+    def __init__(self, layout, top):
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        l2n = self.l2n
+
+        def layer(spec):
+            return l2n.make_layer(layout.layer(*spec), "l{}_{}".format(*spec))
+
+        tap = layer(TAP)
+        self.rings = {"p+": tap & layer(PSDM), "n-well": tap & layer(NSDM) & layer(NWELL)}
+        metal = layer(MET1) + layer(MET1_PIN)
+        l2n.register(self.rings["p+"], "ptap")
+        l2n.register(self.rings["n-well"], "ntap")
+        l2n.register(metal, "met1")
+        stack = [layer(LICON), layer(LI1), layer(MCON), metal]
+        for region in [*self.rings.values(), *stack]:
+            l2n.connect(region)
+        for ring in self.rings.values():
+            l2n.connect(ring, stack[0])
+        for lower, upper in zip(stack, stack[1:]):
+            l2n.connect(lower, upper)
+        l2n.connect(metal, l2n.make_text_layer(layout.layer(*MET1_LABEL), "met1_label"))
+        l2n.extract_netlist()
+
+    def name(self, kind, point):
+        net = self.l2n.probe_net(self.rings[kind], point)
+        return net.name if net is not None and net.name else None
+
+
+def guard_rings(path, layout, top):
+    """Every transistor stands in a closed p+ ring on vss, and every thick-oxide pfet also in a
+    closed n+ ring of its own n-well on vddh."""
+    diff, poly, tap = (drawn(layout, top, spec) for spec in (DIFF, POLY, TAP))
+    nwell, psdm, nsdm, hvi = (drawn(layout, top, spec) for spec in (NWELL, PSDM, NSDM, HVI))
+    gates = (diff & poly).merged()
+    devices = diff.merged().overlapping(poly)
+    thick = (diff & psdm & nwell & hvi).merged().overlapping(poly)
+    found = {"p+": enclose(path, "p+", "transistor", tap & psdm, devices)}
+    # a ring counts for the pfets of its own well only, not for a well that sits in its hole
+    ntap = tap & nsdm & nwell
+    found["n-well"] = []
+    for well in nwell.each_merged():
+        well = db.Region(well)
+        found["n-well"] += enclose(path, "n-well", "thick-oxide pfet", ntap.inside(well), thick.inside(well))
+    ties = Ties(layout, top)
+    for kind, net in (("p+", GROUND), ("n-well", HIGH)):
+        for ring in found[kind]:
+            point = within(ring)
+            name = ties.name(kind, point)
+            if name != net:
+                fail(f"{path}: the {kind} ring at {um(point)} is on {name or 'a net with no label'}, not on {net}")
+    line = f"rings {Path(path).stem}: {rings(found['p+'], 'p+')} on {GROUND} around {count(gates, 'transistor')}"
+    if found["n-well"]:
+        line += f", {rings(found['n-well'], 'n-well')} on {HIGH} around {gates.overlapping(thick).count()}"
+    return [line]
+
+
+def enclose(path, kind, device, ring, devices):
+    """The polygons of ring whose holes hold devices; a device in no hole is an error."""
+    stray = devices.not_inside(ring.holes())
+    if not stray.is_empty():
+        first = min(stray.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+        where = um(first.bbox().center())
+        gap = opening(ring, first)
+        if gap is not None:
+            fail(f"{path}: the {kind} ring around the {device} at {where} is open at {um(gap)}")
+        fail(f"{path}: the {device} at {where} lies in no closed {kind} ring")
+    return [polygon for polygon in ring.each_merged() if db.Region(polygon).holes().overlapping(devices).count()]
+
+
+def opening(ring, device):
+    """The centre of a gap whose filling would close ring around device, or None."""
+    closed = ring.sized(SEAL).sized(-SEAL)
+    hole = closed.holes().covering(db.Region(device))
+    outside = db.Region(closed.bbox().enlarged(1, 1)) - closed.hulls()
+    gaps = (closed - ring).interacting(hole).interacting(outside)
+    return min((gap.bbox().center() for gap in gaps.each()), key=lambda point: (point.x, point.y), default=None)
+
+
+def within(polygon):
+    """A point inside polygon, the centre of its first convex piece."""
+    points = list(polygon.decompose_convex()[0].each_point())
+    return db.Point(sum(p.x for p in points) // len(points), sum(p.y for p in points) // len(points))
+
+
+def rings(found, kind):
+    return f"{kind} ring" if len(found) == 1 else f"{len(found)} {kind} rings"
+
+
+def count(region, noun):
+    number = region.count()
+    return f"{number} {noun}" + ("" if number == 1 else "s")
 
 
 if __name__ == "__main__":

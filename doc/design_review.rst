@@ -172,12 +172,15 @@ the well at 1.5 V.
 Findings in layout
 ------------------
 
-Two rules of Magic that the plan did not foresee changed the array while it was drawn. Both are
-covered by the DRC and LVS of the four arrays in ``signoff run signoff/mdac.toml``. The case of
+Rules that the plan did not foresee changed the cells while they were drawn. L1 and L2 are
+covered by the DRC and LVS of the four arrays in ``signoff run signoff/mdac.toml``, and L3 by
+the DRC of ``inv_lv`` in the same run. The case of
 L1 is kept as the patch ``tests/cases/review/tab_037.patch``. Applied to a copy and followed by
 ``make build`` and ``signoff run signoff/mdac.toml --only drc``, it gave 64 capm.8 errors in
 ``caparray_32``, two at each of its 32 active units, and 8, 16 and 32 in the smaller arrays. The
-case of L2 comes from LVS runs while the array was drawn, which are not in this repository.
+case of L2 comes from LVS runs while the array was drawn, which are not in this repository. The
+case of L3 comes from the first DRC run of ``inv_lv`` while it was drawn, which is not in this
+repository either. It gave one m1.6 error in KLayout's deck and three met1.6 errors in Magic's.
 
 .. list-table::
    :header-rows: 1
@@ -196,3 +199,10 @@ case of L2 comes from LVS runs while the array was drawn, which are not in this 
        unit's top plate unconnected in LVS.
      - The summing-node trunks stand over the gaps beside the outer columns, and every row's met4
        strip reaches both of them.
+   * - L3
+     - A single-finger gate of 0.15 µm takes one contact, and the met1 over it (0.29 µm by 0.26
+       µm) falls under the least met1 area of 0.083 µm² (m1.6). By the same rule the met1 of a
+       source or drain of the least finger width of 0.42 µm would fail, which no cell drew.
+     - The gate strip of a transistor grows along the bar, and a source or drain column grows
+       downwards, until each holds the least area. The unit tests of ``Mos`` hold both at finger
+       widths of 0.42, 1 and 5 µm.

@@ -122,7 +122,8 @@ Building
 ``plaxel build`` reads ``stages.toml`` and writes, for every cell, ``build/gds/CELL.gds``,
 ``build/lef/CELL.lef``, ``build/netlist/CELL.spice`` and ``build/placed/CELL.txt``, the list of
 placed shapes that the read-back check compares with the GDS. It also writes
-``build/report/capacitors.csv`` with the units, capacitance and area of every capacitor. A
+``build/report/capacitors.csv`` with the units, capacitance and area of every capacitor, and
+``build/report/cells.csv`` with the size, area and device count of every cell. A
 missing file, a missing or unknown key and a value out of range stop it with the file, the key
 and the reason, before anything is written. A syntax error gives the file, the line and the
 text of that line.
@@ -151,8 +152,10 @@ so the same source gives the same bytes.
      - a power of two from 1 to 64
      - units per capacitor of the first stage, halved at each later stage
 
-With the committed values (5.44 µm, four stages, eight units) the cells are ``caparray_32``,
-``caparray_16``, ``caparray_8`` and ``caparray_4``.
+With the committed values (5.44 µm, four stages, eight units) the arrays are ``caparray_32``,
+``caparray_16``, ``caparray_8`` and ``caparray_4``. Every build also compiles the switch
+``tg_s1``, the inverter ``inv_lv`` and the resistor ``rpoly_s1``, whose sizes are fixed in the
+crate and which doc/cells.rst describes with the leaves they are drawn from.
 
 Cells, leaves and instances
 ---------------------------
@@ -179,7 +182,10 @@ Layout checks
 
 The sign-off does not judge centroids, rings or the writers, so the project checks them on the
 GDS with the klayout module. Each check takes the cells that ``signoff/mdac.toml`` lists and
-fails when it cannot read its input, so a listed cell that was not built fails.
+fails when it cannot read its input, so a listed cell that was not built fails. The centroid
+check takes the arrays, the rings check the arrays and the switches, and the read-back check
+every cell. A ring is closed when its tap and implant merge into a shape with a hole, and each
+transistor must lie in that hole.
 
 .. list-table::
    :header-rows: 1
@@ -195,7 +201,9 @@ fails when it cannot read its input, so a listed cell that was not built fails.
        at 0.000 pitch as printed, which the compiled pattern meets exactly
    * - rings
      - ``make check-rings``
-     - an edge position of the grid holds no unit or a unit with a plate off vss
+     - in an array, an edge position of the grid holds no unit or a unit with a plate off vss.
+       In a switch, a transistor lies in no closed p+ ring, a thick-oxide pfet lies in no closed
+       n+ ring of its own n-well, or a ring's met1 is not on vss (p+) or vddh (n+)
    * - readback
      - ``make check-readback``
      - the shapes and labels read back from the GDS differ from those placed, or a LEF pin has

@@ -1,5 +1,6 @@
 pub mod array;
 pub mod cell;
+pub mod clock;
 pub mod config;
 pub mod gds;
 pub mod geometry;
@@ -7,6 +8,7 @@ pub mod leaf;
 pub mod lef;
 pub mod netlist;
 pub mod route;
+pub mod switch;
 pub mod tech;
 pub mod tiler;
 
@@ -18,8 +20,13 @@ use cell::Cell;
 /// The folders of the out folder that a build owns.
 pub const VIEWS: [&str; 5] = ["gds", "lef", "netlist", "placed", "report"];
 
+/// the arrays of every stage, then the switch and the parts of the clock generator
 pub fn cells(stages: &config::Stages) -> Result<Vec<Cell>, String> {
-    stages.units().into_iter().map(|units| array::compile(units, stages.unit_side)).collect()
+    let mut cells: Vec<Cell> = stages.units().into_iter().map(|units| array::compile(units, stages.unit_side)).collect::<Result<_, _>>()?;
+    cells.push(switch::tg_s1().compile()?);
+    cells.push(clock::inv_lv().compile()?);
+    cells.push(clock::rpoly_s1().compile()?);
+    Ok(cells)
 }
 
 /// every file of a build by its path under the out folder
@@ -38,6 +45,13 @@ pub fn views(cells: &[Cell]) -> Result<Vec<(String, Vec<u8>)>, String> {
         }
     }
     files.push(("report/capacitors.csv".to_string(), report.into_bytes()));
+    let mut sizes = String::from("cell,width_um,height_um,area_um2,devices\n");
+    for cell in cells {
+        let b = cell.bbox();
+        let devices = cell.flattened().devices.len();
+        sizes += &format!("{},{:.3},{:.3},{:.1},{devices}\n", cell.name, b.width() as f64 / 1000.0, b.height() as f64 / 1000.0, cell.area_um2());
+    }
+    files.push(("report/cells.csv".to_string(), sizes.into_bytes()));
     Ok(files)
 }
 

@@ -24,14 +24,17 @@ fn run(args: &[String]) -> Result<(), String> {
     plaxel::write(&cells, &out)?;
     for cell in &cells {
         let b = cell.bbox();
-        let farads: Vec<String> = cell.capacitors.iter().map(|c| format!("{} {:.2} fF", c.name, c.femtofarads)).collect();
+        let count = cell.flattened().devices.len();
+        let farads = cell.capacitors.iter().map(|c| format!(", {} {:.2} fF", c.name, c.femtofarads));
         println!(
-            "{}: {:.2} x {:.2} um, {:.0} um2, {}",
+            "{}: {:.2} x {:.2} um, {:.0} um2, {} device{}{}",
             cell.name,
             b.width() as f64 / 1000.0,
             b.height() as f64 / 1000.0,
             cell.area_um2(),
-            farads.join(", ")
+            count,
+            if count == 1 { "" } else { "s" },
+            farads.collect::<String>()
         );
     }
     println!("plaxel build: {} cells in {:.2} s", cells.len(), start.elapsed().as_secs_f64());

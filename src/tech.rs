@@ -1,5 +1,18 @@
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Layer {
+    Nwell,
+    Diff,
+    Tap,
+    Poly,
+    PolyRes,
+    Licon,
+    Li,
+    Mcon,
+    Nsdm,
+    Psdm,
+    Hvi,
+    Npc,
+    Rpm,
     Met1,
     Via1,
     Met2,
@@ -19,6 +32,19 @@ pub const PIN: i16 = 16;
 impl Layer {
     pub fn gds(self) -> (i16, i16) {
         match self {
+            Layer::Nwell => (64, DRAWING),
+            Layer::Diff => (65, DRAWING),
+            Layer::Tap => (65, 44),
+            Layer::Poly => (66, DRAWING),
+            Layer::PolyRes => (66, 13),
+            Layer::Licon => (66, 44),
+            Layer::Li => (67, DRAWING),
+            Layer::Mcon => (67, 44),
+            Layer::Nsdm => (93, 44),
+            Layer::Psdm => (94, DRAWING),
+            Layer::Hvi => (75, DRAWING),
+            Layer::Npc => (95, DRAWING),
+            Layer::Rpm => (86, DRAWING),
             Layer::Met1 => (68, DRAWING),
             Layer::Via1 => (68, 44),
             Layer::Met2 => (69, DRAWING),
@@ -38,6 +64,7 @@ impl Layer {
 
     pub fn lef_name(self) -> Option<&'static str> {
         match self {
+            Layer::Li => Some("li1"),
             Layer::Met1 => Some("met1"),
             Layer::Met2 => Some("met2"),
             Layer::Met3 => Some("met3"),
@@ -101,6 +128,140 @@ pub const MIM_MODEL: &str = "sky130_fd_pr__cap_mim_m3_1";
 pub fn mim_ff(width: i64, length: i64) -> f64 {
     let grown = |side: i64| (side + MIM_GROWTH_NM) as f64 / 1000.0;
     MIM_FF_PER_UM2 * grown(width) * grown(length)
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Doping {
+    N,
+    P,
+}
+
+impl Doping {
+    pub fn implant(self) -> Layer {
+        match self {
+            Doping::N => Layer::Nsdm,
+            Doping::P => Layer::Psdm,
+        }
+    }
+
+    pub fn other(self) -> Doping {
+        match self {
+            Doping::N => Doping::P,
+            Doping::P => Doping::N,
+        }
+    }
+}
+
+/// The rules that differ between the 1.8 V devices and the thick-oxide 5 V devices under hvi.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Oxide {
+    pub thick: bool,
+    pub min_length: i64,
+    /// difftap.8 and .10, or difftap.17 and .19 for thick oxide
+    pub nwell_enclosure: i64,
+    /// difftap.3, or difftap.15b for thick oxide, 370 rounded up as the kit's generator does
+    pub tap_gap: i64,
+}
+
+pub const THIN: Oxide = Oxide { thick: false, min_length: 150, nwell_enclosure: 180, tap_gap: 270 };
+pub const THICK: Oxide = Oxide { thick: true, min_length: 500, nwell_enclosure: 330, tap_gap: 380 };
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum MosModel {
+    Nfet01v8,
+    Pfet01v8,
+    NfetG5v0d10v5,
+    PfetG5v0d10v5,
+}
+
+impl MosModel {
+    pub fn name(self) -> &'static str {
+        match self {
+            MosModel::Nfet01v8 => "sky130_fd_pr__nfet_01v8",
+            MosModel::Pfet01v8 => "sky130_fd_pr__pfet_01v8",
+            MosModel::NfetG5v0d10v5 => "sky130_fd_pr__nfet_g5v0d10v5",
+            MosModel::PfetG5v0d10v5 => "sky130_fd_pr__pfet_g5v0d10v5",
+        }
+    }
+
+    pub fn doping(self) -> Doping {
+        match self {
+            MosModel::Nfet01v8 | MosModel::NfetG5v0d10v5 => Doping::N,
+            MosModel::Pfet01v8 | MosModel::PfetG5v0d10v5 => Doping::P,
+        }
+    }
+
+    pub fn oxide(self) -> Oxide {
+        match self {
+            MosModel::Nfet01v8 | MosModel::Pfet01v8 => THIN,
+            MosModel::NfetG5v0d10v5 | MosModel::PfetG5v0d10v5 => THICK,
+        }
+    }
+}
+
+/// least finger width of every model's bins
+pub const MOS_MIN_WIDTH: i64 = 420;
+
+/// licon.1 and licon.2
+pub const LICON: i64 = 170;
+pub const LICON_SPACE: i64 = 170;
+/// licon.5a and licon.5c, kept at the larger value on every side
+pub const DIFF_LICON: i64 = 60;
+/// licon.11 asks 55; 60 keeps the contact centred on the grid.
+pub const GATE_LICON: i64 = 60;
+/// licon.7, tap around a contact along the tap
+pub const TAP_LICON_END: i64 = 120;
+/// licon.8 and licon.8a
+pub const POLY_LICON: i64 = 50;
+pub const POLY_LICON_END: i64 = 80;
+/// licon.9 with psd.5a, the p-diffusion value used for both types
+pub const POLY_CONTACT_DIFF: i64 = 235;
+/// licon.15, npc around a poly contact
+pub const NPC_LICON: i64 = 100;
+/// li.5
+pub const LI_LICON_END: i64 = 80;
+/// ct.1 and ct.2
+pub const MCON: i64 = 170;
+pub const MCON_SPACE: i64 = 190;
+/// m1.4 and m1.5
+pub const MET1_MCON: i64 = 30;
+pub const MET1_MCON_END: i64 = 60;
+/// m1.6, in nm2
+pub const MET1_AREA: i64 = 83_000;
+/// poly.8
+pub const POLY_ENDCAP: i64 = 130;
+/// nsd.5a and psd.5a
+pub const IMPLANT_DIFF: i64 = 125;
+/// nsd.1 and psd.1, between implants that do not abut
+pub const IMPLANT_SPACE: i64 = 380;
+/// difftap.9, n diffusion to n-well
+pub const NDIFF_NWELL: i64 = 340;
+/// difftap.20 with .17 and .19, thick-oxide n tap to p tap
+pub const THICK_TAP_SPACE: i64 = 760;
+/// poly.9, a poly resistor or its contact to diffusion or tap
+pub const POLY_RESISTOR_DIFF: i64 = 480;
+
+/// res_high_po: the head beyond the body and the contact slot, from the kit's model and licon.1b and 1c.
+pub const RESISTOR_HEAD: i64 = 2080;
+pub const RESISTOR_SLOT: i64 = 190;
+pub const RESISTOR_SLOT_LENGTH: i64 = 2000;
+pub const RESISTOR_SLOT_SPACE: i64 = 520;
+/// rpm.1a, and the implant around the poly as Magic writes it
+pub const RPM_WIDTH: i64 = 1270;
+pub const RPM_POLY: i64 = 200;
+/// npc around the resistor poly as Magic writes it
+pub const RESISTOR_NPC: i64 = 95;
+
+/// the widths that the kit models, with the model of each
+pub fn high_po_model(width: i64) -> Option<&'static str> {
+    match width {
+        350 => Some("sky130_fd_pr__res_high_po_0p35"),
+        690 => Some("sky130_fd_pr__res_high_po_0p69"),
+        1410 => Some("sky130_fd_pr__res_high_po_1p41"),
+        2850 => Some("sky130_fd_pr__res_high_po_2p85"),
+        5730 => Some("sky130_fd_pr__res_high_po_5p73"),
+        _ => None,
+    }
 }
 
 #[cfg(test)]

@@ -96,7 +96,7 @@ fn out_folder_holds_only_the_cells_of_the_last_build() {
     assert!(done.status.success(), "{}", stderr(&done));
     for view in ["gds", "lef", "netlist", "placed"] {
         let cells: Vec<String> = names(&out.join(view)).iter().map(|n| n.split('.').next().unwrap().to_string()).collect();
-        assert_eq!(cells, ["caparray_16", "caparray_32", "caparray_4", "caparray_8"], "{view}");
+        assert_eq!(cells, ["caparray_16", "caparray_32", "caparray_4", "caparray_8", "inv_lv", "rpoly_s1", "tg_s1"], "{view}");
     }
     assert_eq!(names(&out), ["gds", "lef", "netlist", "placed", "report"]);
     fs::remove_dir_all(&out).ok();
@@ -132,7 +132,7 @@ fn a_folder_in_the_place_of_a_view_is_replaced() {
     let done = build(&committed(), &out);
     assert!(done.status.success(), "{}", stderr(&done));
     assert!(out.join("gds/caparray_32.gds").is_file());
-    assert_eq!(contents(&out).len(), 4 * 4 + 1);
+    assert_eq!(contents(&out).len(), 7 * 4 + 2, "four views of seven cells and two reports");
     fs::remove_dir_all(&out).ok();
 }
 

@@ -10,6 +10,7 @@ sys.path[:0] = [str(HERE.parent / "checks"), str(HERE / "cases")]
 
 import arrays  # noqa: E402
 import centroid  # noqa: E402
+import guard  # noqa: E402
 import readback  # noqa: E402
 import rings  # noqa: E402
 from layout import CheckError  # noqa: E402
@@ -197,6 +198,79 @@ class Rings(Case):
             rings.check(self.path("none.gds"))
         with self.assertRaisesRegex(CheckError, "cannot be read"):
             rings.check(self.garbled())
+
+
+GUARDED = "rings g: p+ ring on vss around 4 transistors, n-well ring on vddh around 2"
+
+
+class Guard(Case):
+    def check(self, **kw):
+        return rings.check(guard.cell(self.path("g.gds"), **kw))
+
+    def test_guarded_cell_passes(self):
+        self.assertEqual(self.check(), [GUARDED])
+        self.assertEqual(self.check(well=False), ["rings g: p+ ring on vss around 2 transistors"])
+
+    def test_placed_and_turned_cell_passes(self):
+        self.assertEqual(self.check(placed=True), [GUARDED])
+
+    def test_ring_open_by_one_grid_fails(self):
+        # the slot is 5 nm wide, so its centre falls on 2 nm past its left edge
+        with self.assertRaisesRegex(CheckError, r"g.gds: the p\+ ring around the transistor at \(3.5, 3\) is open at \(9.002, 11.8\)"):
+            self.check(opened="p+")
+        with self.assertRaisesRegex(CheckError,
+                                    r"the n-well ring around the thick-oxide pfet at \(13.5, 5.75\) is open at \(12.752, 9.8\)"):
+            self.check(opened="n-well")
+
+    def test_missing_ring_fails(self):
+        with self.assertRaisesRegex(CheckError, r"the transistor at \(3.5, 3\) lies in no closed p\+ ring"):
+            self.check(drawn=("n-well",))
+        with self.assertRaisesRegex(CheckError, r"the thick-oxide pfet at \(13.5, 5.75\) lies in no closed n-well ring"):
+            self.check(drawn=("p+",))
+
+    def test_transistor_outside_the_ring_fails(self):
+        with self.assertRaisesRegex(CheckError, r"the transistor at \(23.5, 3\) lies in no closed p\+ ring"):
+            self.check(stray=True)
+
+    def test_ring_on_a_wrong_net_fails(self):
+        p_ring = r"the p\+ ring at \(0.2, 6\) is on {}, not on vss"
+        n_ring = r"the n-well ring at \(9.7, 6\) is on {}, not on vddh"
+        unlabelled = "a net with no label"
+        for p_net, n_net, message in (("vddh", "vss", p_ring.format("vddh")), ("vddh", "vddh", p_ring.format("vddh")),
+                                      ("vss", "vss", n_ring.format("vss")), (None, "vddh", p_ring.format(unlabelled)),
+                                      ("vss", None, n_ring.format(unlabelled))):
+            with self.assertRaisesRegex(CheckError, message):
+                self.check(p_net=p_net, n_net=n_net)
+
+    def test_ring_without_contacts_fails(self):
+        with self.assertRaisesRegex(CheckError, r"p\+ ring at \(0.2, 6\) is on a net with no label"):
+            self.check(contacts=False)
+
+    def test_array_with_transistors_answers_for_both(self):
+        layout = db.Layout()
+        layout.read(str(arrays.array(self.path("a.gds"), arrays.ringed(lambda c, r: "csp", 3, 3))))
+        layout.read(str(guard.cell(self.path("g.gds"), name="switch")))
+        top = layout.create_cell("both")
+        for name, x in (("case", 0), ("switch", 20000)):
+            top.insert(db.CellInstArray(layout.cell(name).cell_index(), db.Trans(x, 0)))
+        layout.write(str(self.path("b.gds")))
+        self.assertEqual(rings.check(self.path("b.gds")),
+                         ["rings b: dummy ring of 8 units on vss around 1 by 1", GUARDED.replace("rings g", "rings b")])
+
+    def test_layout_without_capm_or_transistor_fails(self):
+        layout = db.Layout()
+        cell = layout.create_cell("empty")
+        cell.shapes(layout.layer(68, 20)).insert(db.Box(0, 0, 100, 100))
+        cell.shapes(layout.layer(65, 20)).insert(db.Box(0, 0, 100, 100))
+        layout.write(str(self.path("e.gds")))
+        with self.assertRaisesRegex(CheckError, "holds neither a capm unit nor a transistor"):
+            rings.check(self.path("e.gds"))
+
+    def test_main_prints_one_line_per_file_and_exits_one_on_a_fault(self):
+        good = guard.cell(self.path("g.gds"))
+        with contextlib.redirect_stdout(io.StringIO()) as printed:
+            self.assertEqual(rings.main(rings.check, [str(good), str(self.path("none.gds"))]), 1)
+        self.assertEqual(printed.getvalue().splitlines(), [GUARDED, f"FAIL {self.path('none.gds')}: no such file"])
 
 
 LEF = """MACRO tiny

@@ -18,15 +18,15 @@ class CellList(unittest.TestCase):
     def test_cells_of_the_sign_off_are_checked(self):
         done = make("check-readback", ROOT / "signoff/mdac.toml")
         self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
-        for cell in ("caparray_4", "caparray_8", "caparray_16", "caparray_32"):
+        for cell in ("caparray_4", "caparray_8", "caparray_16", "caparray_32", "tg_s1", "inv_lv", "rpoly_s1"):
             self.assertIn(f"readback {cell}: ", done.stdout)
 
     def test_listed_cell_without_a_gds_fails(self):
         text = (ROOT / "signoff/mdac.toml").read_text()
-        self.assertIn('"caparray_32"]', text)
+        self.assertIn('cells = ["caparray_4",', text)
         with tempfile.TemporaryDirectory() as folder:
             config = Path(folder) / "mdac.toml"
-            config.write_text(text.replace('"caparray_32"]', '"caparray_32", "caparray_64"]'))
+            config.write_text(text.replace('cells = ["caparray_4",', 'cells = ["caparray_4", "caparray_64",'))
             done = make("check-readback", config)
         self.assertNotEqual(done.returncode, 0)
         self.assertIn("caparray_64.gds: no such file", done.stdout)

@@ -1,6 +1,10 @@
+pub mod guard_ring;
 pub mod mim;
+pub mod mos;
+pub mod resistor;
 
 use crate::geometry::Shape;
+use crate::tech::GRID;
 
 /// A device as a leaf lists it. Its terminals name the leaf's ports or its inner nets.
 #[derive(Clone, Debug, PartialEq)]
@@ -20,4 +24,25 @@ pub trait Leaf {
 pub fn microns(nm: i64) -> String {
     let text = format!("{:.3}", nm as f64 / 1000.0);
     text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
+/// The lower edges of as many cuts as fit between from and to, centred on the grid.
+pub fn cuts(from: i64, to: i64, size: i64, space: i64) -> Vec<i64> {
+    let count = (to - from + space).div_euclid(size + space).max(0);
+    let used = count * (size + space) - space;
+    let start = from + (to - from - used) / 2 / GRID * GRID;
+    (0..count).map(|k| start + k * (size + space)).collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn cuts_fill_the_span_from_its_middle() {
+        assert_eq!(cuts(0, 510, 170, 170), vec![0, 340]);
+        assert_eq!(cuts(0, 520, 170, 170), vec![5, 345]);
+        assert_eq!(cuts(0, 169, 170, 170), Vec::<i64>::new());
+        assert_eq!(cuts(100, 270, 170, 170), vec![100]);
+    }
 }

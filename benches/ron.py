@@ -1,0 +1,72 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+SWEEP = "ron.txt"
+SENSE_V = 1e-3
+START_V, STOP_V = 0.3, 3.0
+# ngspice's last sweep point can fall short of the stop value by rounding.
+SLACK_V = 1e-6
+
+
+class Failed(Exception):
+    pass
+
+
+def sweep(path):
+    """(volts, amperes) of every line that wrdata wrote; any other line is an error."""
+    if not path.is_file():
+        raise Failed(f"{path}: no such file")
+    try:
+        lines = path.read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise Failed(f"{path}: cannot be read ({error.strerror or error})") from None
+    if not lines:
+        raise Failed(f"{path}: the file is empty")
+    points = []
+    for number, line in enumerate(lines, 1):
+        try:
+            volts, amperes = map(float, line.split())
+        except ValueError:
+            raise Failed(f"{path}: line {number} is not two numbers: '{line.strip()[:60]}'") from None
+        if not math.isfinite(volts):
+            raise Failed(f"{path}: line {number} has no input voltage: '{line.strip()[:60]}'")
+        points.append((volts, amperes))
+    return points
+
+
+def worst(path):
+    """The largest on-resistance of the sweep in path, in ohms."""
+    points = sweep(path)
+    if len(points) < 2:
+        raise Failed(f"{path}: one point, where a sweep has two at least")
+    low, high = min(volts for volts, _ in points), max(volts for volts, _ in points)
+    if low > START_V + SLACK_V or high < STOP_V - SLACK_V:
+        raise Failed(f"{path}: the sweep runs from {low:g} V to {high:g} V, not from {START_V:g} V to {STOP_V:g} V")
+    ohms = []
+    for volts, amperes in points:
+        # ngspice counts a source's current from its + node through it, so the switch's current is negative here.
+        value = -SENSE_V / amperes if -math.inf < amperes < 0 else math.nan
+        if not math.isfinite(value):
+            raise Failed(f"{path}: at {volts:g} V the current through vsense is {amperes:g} A, where a negative one is expected")
+        ohms.append(value)
+    return max(ohms)
+
+
+def main(arguments=sys.argv[1:], environment=os.environ):
+    try:
+        if len(arguments) > 1:
+            raise Failed(f"{len(arguments)} files given, where one at most is expected")
+        if not arguments and not environment.get("SIGNOFF_DIR"):
+            raise Failed("SIGNOFF_DIR is not set and no file is given")
+        value = worst(Path(arguments[0]) if arguments else Path(environment["SIGNOFF_DIR"]) / SWEEP)
+    except Failed as problem:
+        print(f"FAIL ron: {problem}", file=sys.stderr)
+        return 1
+    print(f"max_ohm = {value!r}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,120 @@
+use crate::cell::{Cell, Use};
+use crate::geometry::{Point, Rect, Shape, Transform};
+use crate::leaf::guard_ring::GuardRing;
+use crate::leaf::mos::Mos;
+use crate::leaf::cuts;
+use crate::route::horizontal;
+use crate::tech::{Doping, Layer, MosModel, IMPLANT_DIFF, IMPLANT_SPACE, NDIFF_NWELL, THICK, THICK_TAP_SPACE, VIA1};
+
+/// A transmission gate of thick-oxide devices with its gates driven between vss and vddh: an nfet
+/// in a p+ ring on vss and a pfet in an n-well ring on vddh, both inside the p+ ring.
+#[derive(Clone, Debug)]
+pub struct TransmissionGate {
+    pub name: String,
+    pub nfet_width: i64,
+    pub pfet_width: i64,
+    pub length: i64,
+    pub finger: i64,
+}
+
+pub const PORTS: [&str; 6] = ["a", "b", "g", "gb", "vddh", "vss"];
+
+/// A diffusion keeps this much from a ring of the other implant, so that the two implants stay
+/// the implant space apart.
+const RING_CLEAR: i64 = 2 * IMPLANT_DIFF + IMPLANT_SPACE;
+/// the source and drain straps on met2 across both transistors
+const STRAP: i64 = 2 * VIA1.size + VIA1.space + 2 * VIA1.above;
+
+/// the first-stage switch of the plan
+pub fn tg_s1() -> TransmissionGate {
+    TransmissionGate { name: "tg_s1".to_string(), nfet_width: 15_000, pfet_width: 30_000, length: 500, finger: 5000 }
+}
+
+impl TransmissionGate {
+    fn transistor(&self, model: MosModel, width: i64) -> Result<Mos, String> {
+        if width % self.finger != 0 {
+            return Err(format!("{}: a width of {width} nm is no whole number of {} nm fingers", self.name, self.finger));
+        }
+        Mos::new(model, self.finger, self.length, (width / self.finger) as usize, false)
+    }
+
+    pub fn compile(&self) -> Result<Cell, String> {
+        let nfet = self.transistor(MosModel::NfetG5v0d10v5, self.nfet_width)?;
+        let pfet = self.transistor(MosModel::PfetG5v0d10v5, self.pfet_width)?;
+        let mut cell = Cell::new(&self.name, &PORTS);
+
+        // the pfet's ring stands right of the nfet, its well the least space from the n diffusion
+        let left = nfet.diffusion().x1 + NDIFF_NWELL + THICK.nwell_enclosure + GuardRing::WIDTH + RING_CLEAR;
+        let shift = Transform::shift(left, 0);
+        let well_ring = GuardRing { inner: shift.rect(&pfet.diffusion()).grown(RING_CLEAR), doping: Doping::N, oxide: THICK };
+        let inner = nfet.diffusion().grown(RING_CLEAR).union(&well_ring.outer().grown(THICK_TAP_SPACE));
+        let substrate_ring = GuardRing { inner, doping: Doping::P, oxide: THICK };
+
+        let origin = Transform::shift(0, 0);
+        cell.place(&nfet, "n", origin, &[("d", "b"), ("g", "g"), ("s", "a"), ("b", "vss")])?;
+        cell.place(&pfet, "p", shift, &[("d", "b"), ("g", "gb"), ("s", "a"), ("b", "vddh")])?;
+        cell.place(&well_ring, "well_ring", origin, &[("tap", "vddh")])?;
+        cell.place(&substrate_ring, "substrate_ring", origin, &[("tap", "vss")])?;
+
+        // source and drain straps
+        let columns: Vec<(&str, Rect)> = (0..nfet.columns())
+            .map(|k| (Mos::terminal(k), nfet.column(k)))
+            .chain((0..pfet.columns()).map(|k| (Mos::terminal(k), shift.rect(&pfet.column(k)))))
+            .collect();
+        let (first, last) = (columns[0].1, columns[columns.len() - 1].1);
+        let reach = VIA1.size / 2 + VIA1.below_end;
+        for (net, terminal, centre) in [("a", "s", nfet.width / 4), ("b", "d", 3 * nfet.width / 4)] {
+            let strap = horizontal(centre, first.centre().x - reach, last.centre().x + reach, STRAP);
+            for (_, column) in columns.iter().filter(|(t, _)| *t == terminal) {
+                for y in cuts(strap.y0 + VIA1.above, strap.y1 - VIA1.above, VIA1.size, VIA1.space) {
+                    cell.shapes.push(Shape::via(&VIA1, Point::new(column.centre().x, y + VIA1.size / 2)));
+                }
+            }
+            cell.pin(net, Layer::Met2, &[strap], Use::Signal);
+        }
+
+        // ports
+        cell.pin("g", Layer::Met1, &[nfet.gate()], Use::Signal);
+        cell.pin("gb", Layer::Met1, &[shift.rect(&pfet.gate())], Use::Signal);
+        cell.pin("vddh", Layer::Met1, &well_ring.sides(), Use::Power);
+        cell.pin("vss", Layer::Met1, &substrate_ring.sides(), Use::Ground);
+        cell.to_origin();
+        Ok(cell)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn first_switch_has_the_plan_fingers() {
+        let cell = tg_s1().compile().unwrap();
+        let count = |model: &str| cell.devices.iter().filter(|d| d.model.ends_with(model)).count();
+        assert_eq!((count("nfet_g5v0d10v5"), count("pfet_g5v0d10v5")), (3, 6));
+        assert!(cell.devices.iter().all(|d| d.params[0].1 == "5" && d.params[1].1 == "0.5"));
+        let p = cell.devices.iter().find(|d| d.name == "p_f0").unwrap();
+        assert_eq!(p.nets, ["b", "gb", "a", "vddh"]);
+    }
+
+    #[test]
+    fn every_shape_lies_on_the_grid() {
+        let cell = tg_s1().compile().unwrap();
+        assert!(cell.shapes.iter().all(|s| s.rect.on_grid()));
+        assert!(cell.area_um2() < 150.0, "{}", cell.area_um2());
+    }
+
+    #[test]
+    fn widths_that_are_no_whole_number_of_fingers_are_refused() {
+        let gate = TransmissionGate { nfet_width: 12_000, ..tg_s1() };
+        assert!(gate.compile().unwrap_err().contains("no whole number"));
+    }
+
+    #[test]
+    fn straps_reach_a_via_on_every_column_of_their_terminal() {
+        let cell = tg_s1().compile().unwrap();
+        let vias = cell.shapes.iter().filter(|s| s.layer == Layer::Via1).count();
+        let per_strap = cuts(0, STRAP - 2 * VIA1.above, VIA1.size, VIA1.space).len();
+        assert_eq!(vias, per_strap * (4 + 7));
+    }
+}

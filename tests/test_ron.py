@@ -1,0 +1,129 @@
+import contextlib
+import io
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import ron  # noqa: E402
+
+STAND_IN_OHM = 750.0
+
+
+def line(volts, ohms):
+    """A line as ngspice's wrdata writes it, with the current of a switch of ohms."""
+    return f" {volts:.10e} {-ron.SENSE_V / ohms:.10e} \n"
+
+
+def sweep(ohms):
+    """A sweep from 0.3 V to 3.0 V in 10 mV steps, one resistance a point."""
+    return "".join(line(0.3 + index * 0.01, value) for index, value in enumerate(ohms))
+
+
+def flat(worst, index):
+    ohms = [600.0] * 271
+    ohms[index] = worst
+    return ohms
+
+
+class Case(unittest.TestCase):
+    def setUp(self):
+        self.dir = Path(self.enterContext(tempfile.TemporaryDirectory()))
+
+    def write(self, text, name="ron.txt"):
+        path = self.dir / name
+        path.write_text(text)
+        return path
+
+    def measure(self, *arguments, environment=None):
+        """main's exit code, stdout and stderr."""
+        with contextlib.redirect_stdout(io.StringIO()) as out, contextlib.redirect_stderr(io.StringIO()) as err:
+            code = ron.main(list(map(str, arguments)), {} if environment is None else environment)
+        return code, out.getvalue(), err.getvalue()
+
+    def figure(self, *arguments, **options):
+        code, out, err = self.measure(*arguments, **options)
+        self.assertEqual((code, err), (0, ""))
+        name, equals, value = out.split(" ", 2)
+        self.assertEqual((name, equals, out.count("\n")), ("max_ohm", "=", 1))
+        return float(value)
+
+
+class Worst(Case):
+    def test_just_past_the_limit_is_reported_past_it(self):
+        value = self.figure(self.write(sweep(flat(1000.5, 135))))
+        self.assertGreater(value, 1000.0)
+        self.assertAlmostEqual(value, 1000.5, places=4)
+
+    def test_worst_point_first_and_last_agree(self):
+        first = self.figure(self.write(sweep(flat(1000.5, 0)), "first.txt"))
+        last = self.figure(self.write(sweep(flat(1000.5, -1)), "last.txt"))
+        self.assertEqual(first, last)
+        self.assertAlmostEqual(first, 1000.5, places=4)
+
+    def test_signoff_folder_is_read(self):
+        self.write(sweep(flat(800.0, 10)))
+        self.assertAlmostEqual(self.figure(environment={"SIGNOFF_DIR": str(self.dir)}), 800.0, places=4)
+
+
+class Fails(Case):
+    def fails(self, path, reason, **options):
+        code, out, err = self.measure(path, **options)
+        self.assertEqual((code, out), (1, ""))
+        self.assertRegex(err, f"^FAIL ron: {path}: .*{reason}")
+
+    def test_missing_file_fails(self):
+        self.fails(self.dir / "ron.txt", "no such file")
+
+    def test_empty_file_fails(self):
+        self.fails(self.write(""), "empty")
+
+    def test_garbled_line_fails(self):
+        for garbled in (" 1.5e+00 \n", " 1.5e+00 -1.0e-06 2.0 \n", " 1.5e+00 lots \n", " nan -1.0e-06 \n"):
+            with self.subTest(garbled):
+                self.fails(self.write(sweep([600.0] * 100) + garbled + sweep([600.0] * 171)), "line 101 ")
+
+    def test_wrong_sign_zero_and_nan_currents_fail(self):
+        for current in ("1.3333333333e-06", "0.0000000000e+00", "-0.0000000000e+00", "nan", "-inf", "-5e-324"):
+            with self.subTest(current):
+                self.fails(self.write(sweep([600.0] * 270) + f" 3.0000000000e+00 {current} \n"), "at 3 V the current")
+
+    def test_short_sweeps_fail(self):
+        self.fails(self.write(sweep([600.0] * 200)), "runs from 0.3 V to 2.29 V")
+        self.fails(self.write(sweep([600.0] * 271)[len(line(0.3, 600.0)) * 20:]), "runs from 0.5 V to 3 V")
+        self.fails(self.write(line(0.3, 600.0)), "one point")
+
+    def test_no_file_and_no_folder_fail(self):
+        code, out, err = self.measure()
+        self.assertEqual((code, out, err), (1, "", "FAIL ron: SIGNOFF_DIR is not set and no file is given\n"))
+
+
+class Ngspice(Case):
+    def test_resistor_stand_in_measures_its_value(self):
+        """The deck on a plain resistor in place of tg_s1, so that a factor of two or a swapped sign shows."""
+        title, rest = (ROOT / "benches/ron.sp").read_text().split("\n", 1)
+        stand_in = f".subckt tg_s1 a b g gb vddh vss\nrstand a b {STAND_IN_OHM:g}\n.ends\n"
+        (self.dir / "ron.sp").write_text(f"{title}\n{stand_in}{rest}")
+        try:
+            done = subprocess.run(["ngspice", "-b", "ron.sp"], cwd=self.dir, capture_output=True, text=True, timeout=120)
+        except OSError as error:
+            self.fail(f"ngspice cannot be started ({error.strerror or error})")
+        self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
+        self.assertNotRegex(done.stdout + done.stderr, r"(?im)^\s*error")
+        # the post script as signoff runs it, from the root with the run's folder in SIGNOFF_DIR
+        post = subprocess.run([sys.executable, "benches/ron.py"], cwd=ROOT, capture_output=True, text=True, timeout=60,
+                              env={**os.environ, "SIGNOFF_DIR": str(self.dir)})
+        self.assertEqual((post.returncode, post.stderr), (0, ""))
+        name, value = post.stdout.split(" = ")
+        self.assertEqual(name, "max_ohm")
+        self.assertLess(abs(float(value) / STAND_IN_OHM - 1), 1e-3)
+        self.assertEqual(len((self.dir / "ron.txt").read_text().splitlines()), 541)
+
+
+if __name__ == "__main__":
+    unittest.main()

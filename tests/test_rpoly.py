@@ -1,0 +1,49 @@
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def hand_ohm(length, width=0.35, temperature=27.0):
+    """res_high_po from the terms of the kit's continuous model at the typical corner: the body's
+    sheet resistance over its effective length and width, and one head."""
+    width_effective = width - 0.001 - 0.0672 * max(0.69 - width, 0.0)
+    body = 325.0 * (length + 0.247) / width_effective * (1 + 0.514e-3 * (temperature - 30.0))
+    head = 345.8312 / (width_effective + 0.1558)
+    return body + head
+
+
+def simulated_ohm(folder):
+    """ngspice's resistance of the committed rpoly_s1 at tt and 27 C."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise AssertionError("PDK_ROOT is not set")
+    for name in ("benches/rpoly.sp", "netlist/rpoly_s1.spice"):
+        shutil.copy(ROOT / name, folder)
+    (folder / "models.spice").write_text(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n")
+    done = subprocess.run(["ngspice", "-b", "rpoly.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    found = re.findall(r"^ohm = (\S+)\s*$", done.stdout, re.M)
+    if done.returncode != 0 or len(found) != 1:
+        raise AssertionError(f"ngspice exited {done.returncode} with {len(found)} lines of ohm:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return float(found[0])
+
+
+class Resistance(unittest.TestCase):
+    def test_hand_terms_give_the_model_figure(self):
+        self.assertAlmostEqual(hand_ohm(10.0), 10911, delta=5)
+
+    def test_simulation_agrees_with_the_hand_value(self):
+        length = float(re.search(r" l=(\S+)", (ROOT / "netlist/rpoly_s1.spice").read_text()).group(1))
+        with tempfile.TemporaryDirectory() as folder:
+            ohm = simulated_ohm(Path(folder))
+        print(f"\nrpoly_s1: {ohm:.0f} ohm simulated at tt and 27 C, {hand_ohm(length):.0f} ohm by hand")
+        self.assertLess(abs(ohm / hand_ohm(length) - 1), 0.01)
+
+
+if __name__ == "__main__":
+    unittest.main()
