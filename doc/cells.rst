@@ -191,7 +191,7 @@ and all it encloses. Its ports are ``a`` and ``b`` on the met1 of the two heads 
 the ring. The cell measures 2.14 µm by 15.95 µm, 34.13 µm².
 
 ``tests/test_rpoly.py`` runs ``benches/rpoly.sp`` on the committed netlist with the kit's tt
-models at 27 °C and 0.1 V across the resistor. The run gives 10.91 kΩ, and the terms of the kit's
-model give the same value by hand within 1 %. Each 10 fF of gate load then adds 0.075 ns (0.69
+models at 27 °C and 0.1 V across the resistor. The run gives 10.91 kΩ, and the sum of the body
+and head terms of the kit's model, which the test computes, agrees within 1 %. Each 10 fF of gate load then adds 0.075 ns (0.69
 RC) to a section. The length of 10 µm is a first value, and the sizing of the clock generator
 sets the final length and load.

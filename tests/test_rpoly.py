@@ -41,7 +41,7 @@ class Resistance(unittest.TestCase):
         length = float(re.search(r" l=(\S+)", (ROOT / "netlist/rpoly_s1.spice").read_text()).group(1))
         with tempfile.TemporaryDirectory() as folder:
             ohm = simulated_ohm(Path(folder))
-        print(f"\nrpoly_s1: {ohm:.0f} ohm simulated at tt and 27 C, {hand_ohm(length):.0f} ohm by hand")
+        print(f"\nrpoly_s1: {ohm:.0f} ohm simulated at tt and 27 C, {hand_ohm(length):.0f} ohm from the model's terms")
         self.assertLess(abs(ohm / hand_ohm(length) - 1), 0.01)
 
 

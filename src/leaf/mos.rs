@@ -22,13 +22,11 @@ pub struct Mos {
 const SOURCE_DRAIN: i64 = 2 * GATE_LICON + LICON;
 /// the tap's diffusion across the tap
 const TAP_WIDTH: i64 = LICON + 2 * DIFF_LICON;
-/// the met1 over a source or drain holds a via1 with its least enclosure across
-const COLUMN_MET1: i64 = VIA1.size + 2 * VIA1.below;
+/// the met1 of a column or strip holds a via1 with its least enclosure across
+const MET1_WIDTH: i64 = VIA1.size + 2 * VIA1.below;
 /// The contacts of a source or drain stop this far below the top of the diffusion, so that its
 /// met1 keeps the met1 space to the gate strip.
 const COLUMN_MCON_TOP: i64 = 40;
-/// met1 across the gate and tap strips, wide enough for a via1
-const STRIP_MET1: i64 = VIA1.size + 2 * VIA1.below;
 
 /// the least length on the grid of a wire of width that has area
 fn least(area: i64, width: i64) -> i64 {
@@ -39,12 +37,12 @@ fn least(area: i64, width: i64) -> i64 {
 impl Mos {
     pub fn new(model: MosModel, width: i64, length: i64, fingers: usize, tap: bool) -> Result<Self, String> {
         let name = model.name();
-        let least = model.oxide().min_length;
+        let shortest = model.oxide().min_length;
         if width < MOS_MIN_WIDTH || width % (2 * GRID) != 0 {
             return Err(format!("{name}: a finger width of {} um is under {} um or off the 10 nm grid", microns(width), microns(MOS_MIN_WIDTH)));
         }
-        if length < least || length % (2 * GRID) != 0 {
-            return Err(format!("{name}: a length of {} um is under {} um or off the 10 nm grid", microns(length), microns(least)));
+        if length < shortest || length % (2 * GRID) != 0 {
+            return Err(format!("{name}: a length of {} um is under {} um or off the 10 nm grid", microns(length), microns(shortest)));
         }
         if fingers == 0 {
             return Err(format!("{name}: a transistor needs a finger"));
@@ -97,8 +95,8 @@ impl Mos {
         let ys = self.column_mcons(column);
         let x = self.centre(column);
         let top = ys[ys.len() - 1] + MCON + MET1_MCON_END;
-        let bottom = (ys[0] - MET1_MCON_END).min(top - least(MET1_AREA, COLUMN_MET1));
-        Rect::new(x - COLUMN_MET1 / 2, bottom, x + COLUMN_MET1 / 2, top)
+        let bottom = (ys[0] - MET1_MCON_END).min(top - least(MET1_AREA, MET1_WIDTH));
+        Rect::new(x - MET1_WIDTH / 2, bottom, x + MET1_WIDTH / 2, top)
     }
 
     pub fn columns(&self) -> usize {
@@ -139,9 +137,9 @@ impl Mos {
         let xs = self.gate_mcons();
         let centre = self.gate_contact_y() + LICON / 2;
         let (x0, x1) = (xs[0] - MET1_MCON_END, xs[xs.len() - 1] + MCON + MET1_MCON_END);
-        let short = (least(MET1_AREA, STRIP_MET1) - (x1 - x0)).max(0);
+        let short = (least(MET1_AREA, MET1_WIDTH) - (x1 - x0)).max(0);
         let grow = (short + 2 * GRID - 1) / (2 * GRID) * GRID;
-        Rect::new(x0 - grow, centre - STRIP_MET1 / 2, x1 + grow, centre + STRIP_MET1 / 2)
+        Rect::new(x0 - grow, centre - MET1_WIDTH / 2, x1 + grow, centre + MET1_WIDTH / 2)
     }
 
     fn tap_diffusion(&self) -> Rect {
@@ -154,7 +152,7 @@ impl Mos {
     pub fn tap_met1(&self) -> Option<Rect> {
         let tap = self.tap_diffusion();
         let centre = tap.centre().y;
-        self.tap.then(|| Rect::new(tap.x0, centre - STRIP_MET1 / 2, tap.x1, centre + STRIP_MET1 / 2))
+        self.tap.then(|| Rect::new(tap.x0, centre - MET1_WIDTH / 2, tap.x1, centre + MET1_WIDTH / 2))
     }
 
     fn implants(&self) -> Vec<Shape> {
