@@ -1,5 +1,5 @@
 use crate::geometry::{Rect, Shape};
-use crate::leaf::{cuts, Device, Leaf};
+use crate::leaf::{cuts, square, Device, Leaf};
 use crate::tech::{
     Doping, Layer, Oxide, DIFF_LICON, IMPLANT_DIFF, LICON, LICON_SPACE, MCON, MCON_SPACE, MET1_MCON_END, TAP_LICON_END,
 };
@@ -32,12 +32,12 @@ impl GuardRing {
         let mut shapes = Vec::new();
         for x in cuts(i.x0 + end, i.x1 - end, size, space) {
             for y in [o.y0 + middle, i.y1 + middle] {
-                shapes.push(Shape::new(layer, Rect::new(x, y, x + size, y + size)));
+                shapes.push(square(layer, x, y, size));
             }
         }
         for y in cuts(i.y0 + end, i.y1 - end, size, space) {
             for x in [o.x0 + middle, i.x1 + middle] {
-                shapes.push(Shape::new(layer, Rect::new(x, y, x + size, y + size)));
+                shapes.push(square(layer, x, y, size));
             }
         }
         shapes
@@ -67,12 +67,11 @@ impl Leaf for GuardRing {
         }
         shapes.extend(self.cuts(Layer::Licon, LICON, LICON_SPACE, TAP_LICON_END));
         shapes.extend(self.cuts(Layer::Mcon, MCON, MCON_SPACE, MET1_MCON_END + MCON_SPACE / 2));
-        let cover = self.well().unwrap_or(self.outer().grown(IMPLANT_DIFF));
         if let Some(well) = self.well() {
             shapes.push(Shape::new(Layer::Nwell, well));
         }
         if self.oxide.thick {
-            shapes.push(Shape::new(Layer::Hvi, cover));
+            shapes.push(Shape::new(Layer::Hvi, self.well().unwrap_or(self.outer().grown(IMPLANT_DIFF))));
         }
         shapes
     }

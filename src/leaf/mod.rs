@@ -3,8 +3,8 @@ pub mod mim;
 pub mod mos;
 pub mod resistor;
 
-use crate::geometry::Shape;
-use crate::tech::GRID;
+use crate::geometry::{Rect, Shape};
+use crate::tech::{Layer, GRID};
 
 /// A device as a leaf lists it. Its terminals name the leaf's ports or its inner nets.
 #[derive(Clone, Debug, PartialEq)]
@@ -24,6 +24,11 @@ pub trait Leaf {
 pub fn microns(nm: i64) -> String {
     let text = format!("{:.3}", nm as f64 / 1000.0);
     text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
+/// a square cut with its lower left corner at (x, y)
+pub fn square(layer: Layer, x: i64, y: i64, size: i64) -> Shape {
+    Shape::new(layer, Rect::new(x, y, x + size, y + size))
 }
 
 /// The lower edges of as many cuts as fit between from and to, centred on the grid.

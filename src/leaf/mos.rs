@@ -1,5 +1,5 @@
 use crate::geometry::{Rect, Shape};
-use crate::leaf::{cuts, microns, Device, Leaf};
+use crate::leaf::{cuts, microns, square, Device, Leaf};
 use crate::tech::{
     Doping, Layer, MosModel, DIFF_LICON, GATE_LICON, GRID, IMPLANT_DIFF, LICON, LICON_SPACE, LI_LICON_END, MCON, MCON_SPACE,
     MET1_AREA, MET1_MCON_END, MOS_MIN_WIDTH, NPC_LICON, POLY_CONTACT_DIFF, POLY_ENDCAP, POLY_LICON, POLY_LICON_END,
@@ -175,24 +175,24 @@ impl Mos {
         for column in 0..self.columns() {
             let x = self.centre(column);
             for y in self.column_licons() {
-                shapes.push(Shape::new(Layer::Licon, Rect::new(x - LICON / 2, y, x + LICON / 2, y + LICON)));
+                shapes.push(square(Layer::Licon, x - LICON / 2, y, LICON));
             }
             shapes.push(Shape::new(Layer::Li, self.column_li(column)));
             for y in self.column_mcons(column) {
-                shapes.push(Shape::new(Layer::Mcon, Rect::new(x - MCON / 2, y, x + MCON / 2, y + MCON)));
+                shapes.push(square(Layer::Mcon, x - MCON / 2, y, MCON));
             }
             shapes.push(Shape::new(Layer::Met1, self.column(column)));
         }
         let y = self.gate_contact_y();
         let licons = self.gate_licons();
         for x in &licons {
-            shapes.push(Shape::new(Layer::Licon, Rect::new(*x, y, x + LICON, y + LICON)));
+            shapes.push(square(Layer::Licon, *x, y, LICON));
         }
         let cover = Rect::new(licons[0], y, licons[licons.len() - 1] + LICON, y + LICON);
         shapes.push(Shape::new(Layer::Npc, cover.grown(NPC_LICON)));
         shapes.push(Shape::new(Layer::Li, self.gate_li()));
         for x in self.gate_mcons() {
-            shapes.push(Shape::new(Layer::Mcon, Rect::new(x, y, x + MCON, y + MCON)));
+            shapes.push(square(Layer::Mcon, x, y, MCON));
         }
         shapes.push(Shape::new(Layer::Met1, self.gate()));
         shapes
@@ -203,11 +203,11 @@ impl Mos {
         let y = tap.y0 + DIFF_LICON;
         let mut shapes = vec![Shape::new(Layer::Tap, tap)];
         for x in cuts(tap.x0 + TAP_LICON_END, tap.x1 - TAP_LICON_END, LICON, LICON_SPACE) {
-            shapes.push(Shape::new(Layer::Licon, Rect::new(x, y, x + LICON, y + LICON)));
+            shapes.push(square(Layer::Licon, x, y, LICON));
         }
         shapes.push(Shape::new(Layer::Li, Rect::new(tap.x0, y, tap.x1, y + LICON)));
         for x in cuts(tap.x0 + MET1_MCON_END, tap.x1 - MET1_MCON_END, MCON, MCON_SPACE) {
-            shapes.push(Shape::new(Layer::Mcon, Rect::new(x, y, x + MCON, y + MCON)));
+            shapes.push(square(Layer::Mcon, x, y, MCON));
         }
         shapes.extend(self.tap_met1().map(|r| Shape::new(Layer::Met1, r)));
         shapes

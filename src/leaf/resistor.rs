@@ -1,5 +1,5 @@
 use crate::geometry::{Rect, Shape};
-use crate::leaf::{cuts, microns, Device, Leaf};
+use crate::leaf::{cuts, microns, square, Device, Leaf};
 use crate::tech::{
     high_po_model, Layer, GRID, LI_LICON_END, MCON, MCON_SPACE, MET1_MCON_END, RESISTOR_HEAD, RESISTOR_NPC, RESISTOR_SLOT,
     RESISTOR_SLOT_LENGTH, RESISTOR_SLOT_SPACE, RPM_POLY, RPM_WIDTH,
@@ -62,7 +62,7 @@ impl Leaf for HighPoResistor {
                 shapes.push(Shape::new(Layer::Licon, Rect::new(x, slot_y, x + RESISTOR_SLOT, slot_y + RESISTOR_SLOT_LENGTH)));
                 let centre = x + RESISTOR_SLOT / 2;
                 for y in cuts(head.y0 + MET1_MCON_END, head.y1 - MET1_MCON_END, MCON, MCON_SPACE) {
-                    shapes.push(Shape::new(Layer::Mcon, Rect::new(centre - MCON / 2, y, centre + MCON / 2, y + MCON)));
+                    shapes.push(square(Layer::Mcon, centre - MCON / 2, y, MCON));
                 }
             }
             shapes.push(Shape::new(Layer::Li, head));
