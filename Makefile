@@ -3,10 +3,10 @@ PLAXEL := build/target/release/plaxel
 CONFIG := signoff/mdac.toml
 CELLS := $(shell $(PYTHON) -c 'import sys, tomllib; print(*tomllib.load(open(sys.argv[1], "rb"))["library"]["cells"])' $(CONFIG))
 ARRAYS := $(filter caparray_%,$(CELLS))
-# the arrays with their dummy rings and the switches with their guard rings
-RINGED := $(filter caparray_% tg_%,$(CELLS))
+# the arrays with their dummy rings, the switches with their guard rings and the stage cores with both
+RINGED := $(filter caparray_% tg_% stage%_core,$(CELLS))
 
-.PHONY: all build views unit checks check-centroid check-rings check-readback check-capacitance review-sense-well signoff figures pending test
+.PHONY: all build views unit checks check-centroid check-rings check-readback check-capacitance check-noise review-sense-well signoff figures pending test
 
 all: build
 
@@ -36,7 +36,10 @@ check-readback: build
 check-capacitance: build
 	$(PYTHON) benches/capacitance.py
 
-checks: check-centroid check-rings check-readback check-capacitance
+check-noise: build
+	$(PYTHON) benches/ktc_noise.py
+
+checks: check-centroid check-rings check-readback check-capacitance check-noise
 
 # second design review, case 2
 review-sense-well:

@@ -1,10 +1,11 @@
 import csv
 import os
-import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+from batch import Failed, figure, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMIT_PCT = 1.0
@@ -12,22 +13,8 @@ NGSPICE = ("ngspice",)
 TIMEOUT_S = 600
 
 
-class Failed(Exception):
-    pass
-
-
 def simulated(text):
-    """csp_ff from ngspice's output; no line, two lines or a garbled number is an error."""
-    found = re.findall(r"^csp_ff = (\S+)\s*$", text, re.M)
-    if len(found) != 1:
-        raise Failed(f"ngspice printed {len(found)} lines of csp_ff, not one")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise Failed(f"csp_ff = {found[0]} is no number") from None
-    if not value > 0:
-        raise Failed(f"csp_ff = {found[0]} is no capacitance")
-    return value
+    return figure(text, "csp_ff", "capacitance")
 
 
 def reported(path, cell, capacitor):
@@ -66,17 +53,7 @@ def run(cell, folder, root=ROOT, command=NGSPICE, timeout=TIMEOUT_S, environment
     (folder / "models.spice").write_text(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n")
     shutil.copy(netlist, folder / "cell.spice")
     (folder / "capacitance.sp").write_text(deck.read_text().replace("CELL", cell))
-    try:
-        done = subprocess.run([*command, "-b", "capacitance.sp"], cwd=folder, capture_output=True, text=True,
-                              errors="replace", env={**environment, "OMP_NUM_THREADS": "1"}, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise Failed(f"ngspice did not finish in {timeout:g} s") from None
-    except OSError as error:
-        raise Failed(f"ngspice cannot be started ({error.strerror or error})") from None
-    (folder / "ngspice.txt").write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise Failed(f"ngspice exited with {done.returncode}; see {folder}/ngspice.txt")
-    return done.stdout
+    return ngspice("capacitance.sp", folder, command, timeout, environment)
 
 
 def main(root=ROOT, **options):

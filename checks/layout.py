@@ -8,6 +8,8 @@ from pathlib import Path
 import klayout.db as db
 
 CAPM = (89, 44)
+NWELL, TAP, NSDM, PSDM = (64, 20), (65, 44), (93, 44), (94, 20)
+LICON, LI1, MCON = (66, 44), (67, 20), (67, 44)
 METALS = {"met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}
 CUTS = {"via1": (68, 44), "via2": (69, 44), "via3": (70, 44), "via4": (71, 44)}
 DRAWING, PIN, LABEL = 20, 16, 5
@@ -50,9 +52,10 @@ class Unit:
 
 class Nets:
     """Connectivity of the met1 to met5 stack with the MIM top plate. A via3 over a capm joins
-    the top plate to met4 and one beside it joins met3 to met4, so the two plates stay apart."""
+    the top plate to met4 and one beside it joins met3 to met4, so the two plates stay apart.
+    With taps, the p+ and n-well tap rings join met1 through licon, li1 and mcon."""
 
-    def __init__(self, layout, top):
+    def __init__(self, layout, top, taps=False):
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         l2n = self.l2n
 
@@ -80,6 +83,19 @@ class Nets:
         l2n.connect(beside, self.metal["met4"])
         l2n.connect(self.capm, over)
         l2n.connect(over, self.metal["met4"])
+        self.rings = {}
+        if taps:
+            tap = drawn(*TAP)
+            self.rings = {"p+": tap & drawn(*PSDM), "n-well": tap & drawn(*NSDM) & drawn(*NWELL)}
+            l2n.register(self.rings["p+"], "ptap")
+            l2n.register(self.rings["n-well"], "ntap")
+            stack = [drawn(*LICON), drawn(*LI1), drawn(*MCON), self.metal["met1"]]
+            for region in [*self.rings.values(), *stack[:-1]]:
+                l2n.connect(region)
+            for ring in self.rings.values():
+                l2n.connect(ring, stack[0])
+            for lower, upper in zip(stack, stack[1:]):
+                l2n.connect(lower, upper)
         l2n.extract_netlist()
 
     def name(self, region, point):

@@ -4,14 +4,11 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).parent))
-from layout import CAPM, fail, grid, main, read, um, units  # noqa: E402
+from layout import CAPM, NSDM, NWELL, PSDM, TAP, Nets, fail, grid, main, read, um, units  # noqa: E402
 
 GROUND = "vss"
 HIGH = "vddh"
-NWELL, DIFF, TAP, POLY, HVI = (64, 20), (65, 20), (65, 44), (66, 20), (75, 20)
-NSDM, PSDM = (93, 44), (94, 20)
-LICON, LI1, MCON = (66, 44), (67, 20), (67, 44)
-MET1, MET1_PIN, MET1_LABEL = (68, 20), (68, 16), (68, 5)
+DIFF, POLY, HVI = (65, 20), (66, 20), (75, 20)
 # gaps up to twice this are located for the message only, the verdict takes the ring as drawn
 SEAL = 1000
 
@@ -45,37 +42,6 @@ def dummy_ring(path):
     return [f"rings {Path(path).stem}: dummy ring of {len(ring)} units on {GROUND} around {found.columns - 2} by {found.rows - 2}"]
 
 
-class Ties:
-    """Nets of the tap rings, joined through licon, li1 and mcon to met1 and its labels."""
-
-    def __init__(self, layout, top):
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-        l2n = self.l2n
-
-        def layer(spec):
-            return l2n.make_layer(layout.layer(*spec), "l{}_{}".format(*spec))
-
-        tap = layer(TAP)
-        self.rings = {"p+": tap & layer(PSDM), "n-well": tap & layer(NSDM) & layer(NWELL)}
-        metal = layer(MET1) + layer(MET1_PIN)
-        l2n.register(self.rings["p+"], "ptap")
-        l2n.register(self.rings["n-well"], "ntap")
-        l2n.register(metal, "met1")
-        stack = [layer(LICON), layer(LI1), layer(MCON), metal]
-        for region in [*self.rings.values(), *stack]:
-            l2n.connect(region)
-        for ring in self.rings.values():
-            l2n.connect(ring, stack[0])
-        for lower, upper in zip(stack, stack[1:]):
-            l2n.connect(lower, upper)
-        l2n.connect(metal, l2n.make_text_layer(layout.layer(*MET1_LABEL), "met1_label"))
-        l2n.extract_netlist()
-
-    def name(self, kind, point):
-        net = self.l2n.probe_net(self.rings[kind], point)
-        return net.name if net is not None and net.name else None
-
-
 def guard_rings(path, layout, top):
     """Every transistor stands in a closed p+ ring on vss, and every thick-oxide pfet also in a
     closed n+ ring of its own n-well on vddh."""
@@ -91,11 +57,11 @@ def guard_rings(path, layout, top):
     for well in nwell.each_merged():
         well = db.Region(well)
         found["n-well"] += enclose(path, "n-well", "thick-oxide pfet", ntap.inside(well), thick.inside(well))
-    ties = Ties(layout, top)
+    nets = Nets(layout, top, taps=True)
     for kind, net in (("p+", GROUND), ("n-well", HIGH)):
         for ring in found[kind]:
             point = within(ring)
-            name = ties.name(kind, point)
+            name = nets.name(nets.rings[kind], point)
             if name != net:
                 fail(f"{path}: the {kind} ring at {um(point)} is on {name or 'a net with no label'}, not on {net}")
     line = f"rings {Path(path).stem}: {rings(found['p+'], 'p+')} on {GROUND} around {count(gates, 'transistor')}"

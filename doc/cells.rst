@@ -2,10 +2,11 @@ Compiled cells
 ==============
 
 Besides the capacitor arrays of the user guide, ``plaxel build`` compiles the first-stage switch
-``tg_s1`` and two small cells of the clock generator, ``inv_lv`` and ``rpoly_s1``. They are drawn
-from the leaves ``Mos``, ``GuardRing`` and ``HighPoResistor``, which draw every shape from the
-crate's own table of the kit's rules and list their devices with the kit's model names. No cell
-of the kit is copied or placed.
+``tg_s1``, two small cells of the clock generator, ``inv_lv`` and ``rpoly_s1``, and the stage
+cores ``stage1_core`` to ``stage4_core``, each an array with its switches. They are drawn from the
+leaves ``Mos``, ``GuardRing`` and ``HighPoResistor``, which draw every shape from the crate's own
+table of the kit's rules and list their devices with the kit's model names. No cell of the kit is
+copied or placed.
 
 Leaves
 ------
@@ -195,3 +196,198 @@ models at 27 °C and 0.1 V across the resistor. The run gives 10.91 kΩ, and the
 and head terms of the kit's model, which the test computes, agrees within 1 %. Each 10 fF of gate load then adds 0.075 ns (0.69
 RC) to a section. The length of 10 µm is a first value, and the sizing of the clock generator
 sets the final length and load.
+
+Stage cores
+-----------
+
+A stage core is the array of one stage with the sixteen switches of its 1.5-bit MDAC, the eight
+of the plan's switch table in each half. Stage k has N/2\ :sup:`k-1` units per capacitor. Its
+switch is ``tg_s1`` scaled by its units over the eight units that ``tg_s1`` serves, so every stage
+samples with the time constant of the first, and the widths halve at each later stage. Stage 1
+uses ``tg_s1`` at every position and the later stages the switches ``tg_s2`` to ``tg_s4``, which
+are drawn like ``tg_s1`` and placed only inside their cores. A first stage of more than eight
+units takes a switch named after its multiple of ``tg_s1``, such as ``tg_x2`` for sixteen. The
+switch gates are ports of the core until the tile routes the phase nets to them.
+
+.. list-table:: Switches of a stage core, for each half
+   :header-rows: 1
+
+   * - Switch
+     - Strap b
+     - Strap a, p half
+     - Strap a, n half
+   * - top
+     - sum
+     - vcm
+     - vcm
+   * - share
+     - sum
+     - ampinp
+     - ampinn
+   * - sample_s
+     - Cs bottom
+     - vinp
+     - vinn
+   * - sample_f
+     - Cf bottom
+     - vinp
+     - vinn
+   * - flip
+     - Cf bottom
+     - voutp
+     - voutn
+   * - dac_p
+     - Cs bottom
+     - vrefp
+     - vrefn
+   * - dac_z
+     - Cs bottom
+     - vcm
+     - vcm
+   * - dac_n
+     - Cs bottom
+     - vrefn
+     - vrefp
+
+The array stands at the top. The switches of each half stand under it in a block of columns and
+rows, the p half under the sump trunk on the left and the n half as its mirror image on the
+right. The p half's switches are mirrored so that their pfets face outwards, and the two halves
+meet nfet to nfet. Column 0 of a half, beside its trunk, holds the top and share switches alone,
+and the other six fill the remaining columns row by row from the array downwards in the order
+sample_f, flip, sample_s, dac_z, dac_p and dac_n. The compiler takes the number of columns, from
+two to seven, that gives the least area and can be wired.
+
+Neighbouring switches of a row share their outer p+ ring. The n-wells of two rows must keep the
+2.0 µm space of thick-oxide wells (nwell.8 in Magic's full rules), so the rows stand 0.31 µm
+apart. Where switches stand above and below the gap, psdm and hvi fill it, and tap and met1 join
+the two rings, so that the p+ rings of the whole block form one mesh.
+
+Every switch has its capacitor side on strap b and its outside net on strap a. Vertical met3
+tracks run over each column, one track for each net, and drop a via2 onto the straps of that
+net. A bottom-plate track rises to its met1 bus under the array and lands through a met2 pad and
+via1 where no bottom-plate wire of the array passes. Where the block is wider than the array,
+the buses reach across it. The summing-node track of column 0 joins the top and share switches
+and reaches met5 through a via3 and via4 over the top switch. The met5 turns in the channel
+between the array and the block and rises to the array's trunk, so it crosses the bottom-plate
+tracks there and runs along none. No bottom-plate, vin or vout track runs within 1.2 µm of a
+summing-node track, and column 0 holds none of them. The outside nets fall to met2 buses under
+the block, which carry the ports. Each column has a vddh track onto the n-well rings. The vss
+track of column 0 joins the p+ mesh to the vss bus and, through a met4 stub, to the dummy ring's
+vss line. Each gate strip keeps a place for a via stack of met2 and met3 clear of every track,
+where the tile's phase nets will reach it. The n half's wiring is the mirror image of the p
+half's, apart from the bus rows that the swapped references reach.
+
+.. list-table:: Ports of a stage core
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Function
+   * - vinp, vinn
+     - met2
+     - differential input, to sample_s and sample_f
+   * - vrefp, vrefn, vcm
+     - met2
+     - DAC references and common mode, to the DAC switches and top
+   * - sump, sumn
+     - met5
+     - summing nodes on the array's trunks
+   * - ampinp, ampinn
+     - met2
+     - amplifier inputs, to share
+   * - voutp, voutn
+     - met2
+     - amplifier outputs, to flip
+   * - SWITCH_HALF_g, SWITCH_HALF_gb
+     - met1
+     - nfet and pfet gate of each switch, for example ``dac_p_n_g``
+   * - vddh
+     - met2
+     - n-well rings of the switches
+   * - vss
+     - met2
+     - p+ rings and the dummy ring
+
+.. list-table:: Stage cores as built from the committed stages.toml
+   :header-rows: 1
+
+   * - Core
+     - Units
+     - C
+     - nfet
+     - pfet
+     - Columns by rows of a half
+     - Size
+   * - stage1_core
+     - 8
+     - 499.97 fF
+     - 3 × 5 µm
+     - 6 × 5 µm
+     - 3 by 3
+     - 71.82 µm by 82.63 µm
+   * - stage2_core
+     - 4
+     - 249.98 fF
+     - 2 × 3.75 µm
+     - 3 × 5 µm
+     - 3 by 3
+     - 52.86 µm by 82.63 µm
+   * - stage3_core
+     - 2
+     - 124.99 fF
+     - 1 × 3.75 µm
+     - 2 × 3.75 µm
+     - 3 by 3
+     - 43.38 µm by 78.88 µm
+   * - stage4_core
+     - 1
+     - 62.50 fF
+     - 1 × 1.88 µm
+     - 1 × 3.75 µm
+     - 4 by 2
+     - 51.34 µm by 56.25 µm
+
+Each device of a switch takes the fewest fingers of at most 5 µm. The two straps need a finger of
+1.43 µm at least, and a switch is never drawn narrower. The smallest switch of any stage, that of
+one unit, has an nfet of 1.88 µm, so no stage reaches this bound. The nfet of stage 4 is 1.875 µm
+scaled and 1.88 µm on the 10 nm grid.
+
+The coupling figures below are the extracted coupling of each core less that of its array alone,
+from ``signoff run signoff/mdac.toml``. One femtofarad more from sump to Cs bottom than to Cf
+bottom moves the gain by 0.1 % in stage 1. The extraction finds at most 0.010 fF from a summing
+node to vout. The top and share switches couple sump to vcm by 5.50 fF and to ampinp by 5.17 fF in
+stage 1, most of it the 5.15 fF between the straps of ``tg_s1``.
+
+.. list-table:: Figures of the stage cores from ``signoff run signoff/mdac.toml``
+   :header-rows: 1
+
+   * - Core
+     - Area
+     - Wiring
+     - Added sump to csp and cfp
+     - Added sumn to csn and cfn
+     - sump to vinp
+   * - stage1_core
+     - 5,934.49 µm²
+     - 715.55 fF
+     - 0.026 fF and 0.040 fF
+     - 0.025 fF and 0.044 fF
+     - 0.005 fF
+   * - stage2_core
+     - 4,367.82 µm²
+     - 492.58 fF
+     - 0.133 fF and 0.182 fF
+     - 0.109 fF and 0.172 fF
+     - 0.023 fF
+   * - stage3_core
+     - 3,421.81 µm²
+     - 353.63 fF
+     - 0.148 fF and 0.216 fF
+     - 0.134 fF and 0.217 fF
+     - 0.023 fF
+   * - stage4_core
+     - 2,887.88 µm²
+     - 280.60 fF
+     - 0.246 fF and 0.239 fF
+     - 0.210 fF and 0.267 fF
+     - 0.018 fF

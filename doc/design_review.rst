@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan of Plaxel was reviewed once before any design work, from the requirements and the plan
-alone, and a second time by reading the plan and the specification. Each finding below gives the
-case that fails, the change that the design carries for it, and the test or run that covers it.
-A finding whose part is not built yet says so, and its item stays in ``signoff/pending``.
+alone, and a second time by reading the plan and the specification. The change of floorplan that
+the stage cores brought was reviewed a third time before they were drawn. Each finding below
+gives the case that fails, the change that the design carries for it, and the test or run that
+covers it. A finding whose part is not built yet says so, and its item stays in
+``signoff/pending``.
 
 First review
 ------------
@@ -206,3 +208,130 @@ repository either. It gave one m1.6 error in KLayout's deck and three met1.6 err
      - The gate strip of a transistor grows along the bar, and a source or drain column grows
        downwards, until each holds the least area. The unit tests of ``Mos`` hold both at finger
        widths of 0.42, 1 and 5 µm.
+
+Third review, the stage cores
+-----------------------------
+
+The plan stands the sixteen switches of the first stage in one row under the array. Sixteen
+``tg_s1`` in a row are about 190 µm wide against an array of 69 µm, so the stage cores stack each
+half's switches in a block of columns and rows under the array, wire them with met3 tracks over
+the block, make every switch gate a port, scale the later stages' fingers and compute the unit
+count from the noise budget. A review with no part in the design worked failing cases through
+this change from the plan, the specification and the change alone, before the cores were drawn.
+It checked fragments with the kit's KLayout deck and Magic's full rules, extracted fragments and
+the four arrays with Magic, and ran schematic decks of the switches. Those runs are not in this
+repository. The case of D1 is kept as the patch ``tests/cases/review/rows_shared.patch``. Applied
+to a copy and followed by ``make build`` and ``signoff run signoff/mdac.toml --only drc``, it
+gave 10 nwell.2a errors in KLayout's deck, 10 nwell.2a errors and 20 nwell.8 errors in Magic's
+rules in ``stage1_core``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - Rows of switches that share their p+ ring stand 8.65 µm apart in stage 1, and the n-wells
+       of two rows come 1.15 µm apart. Both decks flag nwell.2a (1.27 µm) and Magic nwell.8, the
+       2.0 µm between thick-oxide wells. Two halves whose pfets face the centre fail the same way
+       at the seam.
+     - Rows stand apart by the well space, 0.31 µm for ``tg_s1``, with psdm, hvi, tap and met1
+       across the gap. The p half's switches are mirrored, so the halves meet nfet to nfet.
+     - DRC of the four stage cores in ``signoff run signoff/mdac.toml``, the unit test
+       ``thick_oxide_wells_of_two_switches_touch_or_keep_their_space`` and the case above.
+   * - D2
+     - medium
+     - Wiring the n half as a pure mirror of the p half joins its dac_p switch to vrefp. Layout and
+       netlist would agree, LVS would pass, and the residue bench at d = 0 would not see it.
+     - Each half takes its nets from the switch table, with the n half's references swapped.
+       Only the track positions are mirrored.
+     - The unit tests ``switch_set_follows_the_plan_table`` and
+       ``first_core_binds_every_switch_to_its_nets``, and LVS. A residue case at d = +1 and -1 is
+       not built yet, with the gain_error row.
+   * - D3
+     - medium
+     - The change left open which tracks run beside a summing-node track. A met3 track 0.3 µm
+       away couples 0.106 fF/µm. With bottom-plate tracks on both sides of both summing-node
+       tracks, the gain error of stage 1 reads 0.213 to 0.230 %, over the limit of 0.2 %.
+     - Column 0 of each half holds the top and share switches alone, so no bottom-plate track
+       runs there. No bottom-plate, vin or vout track comes within 1.2 µm of a summing-node
+       track. The summing node reaches met5 over the top switch and turns in the channel, with
+       no met4 bar.
+     - The unit test ``summing_node_tracks_keep_their_clearance_from_signals_only`` and the
+       extracted coupling in doc/cells.rst, 0.026 fF to csp and 0.040 fF to cfp added in stage 1.
+       The gain_error row of the tile is not built yet.
+   * - D4
+     - medium
+     - The first stage kept ``tg_s1`` whatever N the budget gave. At ss and -40 °C a 1 V step on
+       the bottom plates settles within 9.5 µV in 23 ns for N = 16, but only within 2.85 mV for
+       N = 32 and 49.7 mV for N = 64.
+     - Every stage's switch is ``tg_s1`` scaled by its units over eight, so every stage samples
+       with the time constant of the first.
+     - The unit test ``switches_scale_with_their_units_down_to_the_least_finger``. Only ``tg_s1``
+       has an on-resistance bench.
+   * - D5
+     - low
+     - A via2 in a met3 track of 0.3 µm has 0.05 µm of enclosure, under the 0.065 µm of m3.4. A
+       via2 centred on a via1 row near the strap edge has 0.03 µm of met2 enclosure, under the
+       0.04 µm of via2.4.
+     - Tracks are 0.33 µm wide, and each via2 stands at the middle of its strap.
+     - DRC of the four stage cores.
+   * - D6
+     - low
+     - The gate strips lie inside the met1 rings, so a phase net can reach one only through a
+       via1 and a met3 jog over it, and the tracks may take every such place.
+     - Each gate strip keeps a place for a via stack of met2 and met3 clear of every track. With
+       these places, blocks of two columns of stages 3 and 4 cannot be wired, and those cores
+       take three and four columns. The first build of the cores, before the places were kept,
+       gave 3,015.63 µm² and 2,418.68 µm², and the cores now measure 3,421.81 µm² and 2,887.88
+       µm².
+     - The unit test ``every_gate_strip_keeps_room_for_a_via_stack``. The tile's phase routing
+       is not built yet.
+   * - D7
+     - low
+     - The last gates of φ1d, φ2d and the gated φ2d nets lie inside the block, where no sense
+       inverter fits, and a vdd well must keep 2.0 µm from the vddh wells.
+     - Left to the tile. Each sensed route runs on past its last gate to a sense column at the
+       edge of the block.
+     - The clocks bench of the tile. Pending as ``unbuilt:cell:clkgen:sense_phi2d`` and
+       ``unbuilt:cell:clkgen:sense_well``.
+   * - D8
+     - low
+     - The change gave the least finger as about 1.3 µm, the height of the two straps alone. With
+       the enclosure of via1 in the column's met1 it is 1.43 µm with one via1 for each strap.
+     - The compiler derives the least finger from the strap and via geometry, 1.43 µm, and
+       refuses a narrower one.
+     - The unit test ``widths_off_the_grid_or_too_short_for_the_straps_are_refused``. No cell
+       draws a switch of that width, so no DRC or LVS run covers it.
+   * - D9
+     - low
+     - The budget holds at 300 K. At 125 °C, 2kT/C of 500 fF is 10.7 % over Δ²/12, and a budget
+       at 398 K gives N = 16.
+     - Kept at 300 K, as the plan states. The temperature is a key of ``stages.toml``, and the
+       user guide says at which temperature the budget holds.
+     - The noise tests, and ``make check-noise`` at the budget's temperature.
+   * - D10
+     - low
+     - ``stages.toml`` had no budget keys, its first_stage_units competed with the computed N, and
+       at 10 bits N = 1 would be raised to 8 without a word.
+     - The budget keys are in ``stages.toml``, first_stage_units is refused as an unknown key, and
+       the build says when the stage count set N.
+     - The tests of the configuration and the noise module.
+   * - D11
+     - low
+     - The change named no ports for the summing nodes, which are ports of the tile.
+     - sump and sumn are ports on the met5 trunks.
+     - LVS of the four stage cores.
+
+The review found no failure in these cases. The met3 tracks over the thick-oxide switches, a
+via2 over the via1 pair at the middle of a strap, a met4 pad with via4 onto the met5 trunk and
+a landing on a bottom-plate bus between two wires passed both decks. The halved switches settle
+alike, with a worst on-resistance at ss and -40 °C of 880 Ω, 1,791 Ω, 3,601 Ω and 7,416 Ω for
+stages 1 to 4 and 3RC of 1.32 to 1.39 ns. Fourteen bits need 128 units, which the build
+refuses. The review did not simulate charge injection, clock feedthrough or the settling of the
+amplifying phase, and did not route the phase nets or their shields.

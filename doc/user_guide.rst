@@ -122,8 +122,9 @@ Building
 ``plaxel build`` reads ``stages.toml`` and writes, for every cell, ``build/gds/CELL.gds``,
 ``build/lef/CELL.lef``, ``build/netlist/CELL.spice`` and ``build/placed/CELL.txt``, the list of
 placed shapes that the read-back check compares with the GDS. It also writes
-``build/report/capacitors.csv`` with the units, capacitance and area of every capacitor, and
-``build/report/cells.csv`` with the size, area and device count of every cell. A
+``build/report/capacitors.csv`` with the units, capacitance and area of every capacitor,
+``build/report/cells.csv`` with the size, area and device count of every cell, and
+``build/report/noise.csv`` with the noise budget and the sizing it gives. A
 missing file, a missing or unknown key and a value out of range stop it with the file, the key
 and the reason, before anything is written. A syntax error gives the file, the line and the
 text of that line.
@@ -142,20 +143,49 @@ so the same source gives the same bytes.
    * - Key
      - Range
      - Meaning
+   * - budget.resolution_bits
+     - an integer from 4 to 16
+     - resolution of the converter
+   * - budget.full_scale_v
+     - 0.2 to 6.6
+     - differential full scale in V
+   * - budget.temperature_k
+     - 233.15 to 398.15
+     - temperature of the noise budget in K, -40 to 125 °C
    * - unit.side_um
      - 2 to 30, on a 0.01 µm grid
      - drawn side of the unit top plate
    * - stages.count
      - 1 to 6
      - number of stages, one array each
-   * - stages.first_stage_units
-     - a power of two from 1 to 64
-     - units per capacitor of the first stage, halved at each later stage
 
-With the committed values (5.44 µm, four stages, eight units) the arrays are ``caparray_32``,
-``caparray_16``, ``caparray_8`` and ``caparray_4``. Every build also compiles the switch
-``tg_s1``, the inverter ``inv_lv`` and the resistor ``rpoly_s1``, whose sizes are fixed in the
-crate and which doc/cells.rst describes with the leaves they are drawn from.
+The compiler sizes the first stage from the budget. The whole pipeline adds at most 2kT/C of
+noise, which the budget holds at the quantization noise Δ²/12 with Δ the full scale over
+2\ :sup:`bits`, so each capacitor needs C = 24kT/Δ² at least. N, the units of each capacitor
+of the first stage, is the least power of two whose units reach this C, so that every later
+stage halves exactly. Where the noise asks for fewer than 2\ :sup:`count − 1` units, N is
+raised to that number so that the last stage keeps one unit, and the build says that the stage
+count set N. A budget that needs more than the 64 units of the largest array stops the build
+with the capacitance needed and the capacitance of 64 units.
+
+The budget holds at budget.temperature_k. The committed 300 K is the plan's. At 125 °C the same
+capacitors give 2kT/C of 2.199 × 10⁻⁸ V², 10.7 % over Δ²/12, and a budget at 398 K would give
+N = 16.
+
+With the committed values (12 bits, 2 V, 300 K, 5.44 µm and four stages) C is at least
+416.94 fF, so N is 8 with 499.97 fF and the arrays are ``caparray_32``, ``caparray_16``,
+``caparray_8`` and ``caparray_4``. Every build also compiles the switch ``tg_s1``, the inverter
+``inv_lv`` and the resistor ``rpoly_s1``, whose sizes are fixed in the crate, and the stage cores
+``stage1_core`` to ``stage4_core``, each an array with its sixteen switches scaled to its units.
+doc/cells.rst describes them with the leaves they are drawn from.
+
+``make check-noise`` holds the compiler's kT/(Cs + Cf) against ngspice. It runs
+``benches/ktc_noise.sp``, a 1 kΩ resistor into Cs + Cf at the budget's temperature, and
+integrates the output noise from 1 Hz to 100 GHz. The resistor stands in for the switch because
+the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise. With the committed values
+ngspice gave 4.138 × 10⁻⁹ V² and the compiler 4.142 × 10⁻⁹ V², a ratio of 0.999. The check
+fails when the two differ by more than 5 % or when ngspice, its figure or ``noise.csv`` is
+missing.
 
 Cells, leaves and instances
 ---------------------------
@@ -183,9 +213,11 @@ Layout checks
 The sign-off does not judge centroids, rings or the writers, so the project checks them on the
 GDS with the klayout module. Each check takes the cells that ``signoff/mdac.toml`` lists and
 fails when it cannot read its input, so a listed cell that was not built fails. The centroid
-check takes the arrays, the rings check the arrays and the switches, and the read-back check
-every cell. A ring is closed when its tap and implant merge into a shape with a hole, and each
-transistor must lie in that hole.
+check takes the arrays, the rings check the arrays, the switches and the stage cores, and the
+read-back check every cell. A ring is closed when its tap and implant merge into a shape with a
+hole, and each transistor must lie in that hole. The rings check names a ring's net by a label
+that the ring reaches through its contacts and met1 to met5 with their vias, so the rings of a
+stage core take their names from its met2 buses.
 
 .. list-table::
    :header-rows: 1
@@ -203,7 +235,8 @@ transistor must lie in that hole.
      - ``make check-rings``
      - in an array, an edge position of the grid holds no unit or a unit with a plate off vss.
        In a switch, a transistor lies in no closed p+ ring, a thick-oxide pfet lies in no closed
-       n+ ring of its own n-well, or a ring's met1 is not on vss (p+) or vddh (n+)
+       n+ ring of its own n-well, or a ring is not on vss (p+) or vddh (n+). A stage core is
+       checked as both
    * - readback
      - ``make check-readback``
      - the shapes and labels read back from the GDS differ from those placed, or a LEF pin has

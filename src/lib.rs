@@ -7,30 +7,39 @@ pub mod geometry;
 pub mod leaf;
 pub mod lef;
 pub mod netlist;
+pub mod noise;
 pub mod route;
+pub mod stage;
 pub mod switch;
 pub mod tech;
 pub mod tiler;
 
 use std::fs;
 use std::path::Path;
+use std::rc::Rc;
 
 use cell::Cell;
 
 /// The folders of the out folder that a build owns.
 pub const VIEWS: [&str; 5] = ["gds", "lef", "netlist", "placed", "report"];
 
-/// the arrays of every stage, then the switch and the parts of the clock generator
+/// the arrays of every stage, the switch and the parts of the clock generator, then the stage cores
 pub fn cells(stages: &config::Stages) -> Result<Vec<Cell>, String> {
-    let mut cells: Vec<Cell> = stages.units().into_iter().map(|units| array::compile(units, stages.unit_side)).collect::<Result<_, _>>()?;
+    let arrays: Vec<Rc<Cell>> =
+        stages.units().into_iter().map(|units| array::compile(units, stages.unit_side).map(Rc::new)).collect::<Result<_, _>>()?;
+    let mut cells: Vec<Cell> = arrays.iter().map(|array| (**array).clone()).collect();
     cells.push(switch::tg_s1().compile()?);
     cells.push(clock::inv_lv().compile()?);
     cells.push(clock::rpoly_s1().compile()?);
+    for (index, (array, units)) in arrays.iter().zip(stages.units()).enumerate() {
+        let gate = Rc::new(stage::switch(units).compile()?);
+        cells.push(stage::compile(index + 1, array, &gate)?);
+    }
     Ok(cells)
 }
 
 /// every file of a build by its path under the out folder
-pub fn views(cells: &[Cell]) -> Result<Vec<(String, Vec<u8>)>, String> {
+pub fn views(cells: &[Cell], stages: &config::Stages) -> Result<Vec<(String, Vec<u8>)>, String> {
     let mut files = Vec::new();
     for cell in cells {
         files.push((format!("gds/{}.gds", cell.name), gds::bytes(cell)?));
@@ -52,6 +61,12 @@ pub fn views(cells: &[Cell]) -> Result<Vec<(String, Vec<u8>)>, String> {
         sizes += &format!("{},{:.3},{:.3},{:.1},{devices}\n", cell.name, b.width() as f64 / 1000.0, b.height() as f64 / 1000.0, cell.area_um2());
     }
     files.push(("report/cells.csv".to_string(), sizes.into_bytes()));
+    let (budget, sizing) = (&stages.budget, &stages.sizing);
+    let noise = format!(
+        "resolution_bits,full_scale_v,temperature_k,least_ff,units,capacitor_ff,sampled_v2\n{},{},{},{:.3},{},{:.3},{:.5e}\n",
+        budget.resolution_bits, budget.full_scale_v, budget.temperature_k, sizing.least_ff, sizing.units, sizing.capacitor_ff, sizing.sampled_v2
+    );
+    files.push(("report/noise.csv".to_string(), noise.into_bytes()));
     Ok(files)
 }
 
@@ -115,11 +130,11 @@ fn swap(out: &Path, new: &Path, old: &Path) -> Result<(), String> {
 
 /// Write every view into a new folder inside out and move its folders into place only once all
 /// were written, so that out holds the cells of one whole build and nothing else.
-pub fn write(cells: &[Cell], out: &Path) -> Result<(), String> {
+pub fn write(cells: &[Cell], stages: &config::Stages, out: &Path) -> Result<(), String> {
     if out.as_os_str().is_empty() {
         return Err("the out folder has an empty name".to_string());
     }
-    let files = views(cells)?;
+    let files = views(cells, stages)?;
     let created = !out.exists();
     let (new, old) = (out.join(".plaxel-new"), out.join(".plaxel-old"));
     let result = stage(&files, out, &new).and_then(|()| swap(out, &new, &old));

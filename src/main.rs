@@ -21,7 +21,19 @@ fn run(args: &[String]) -> Result<(), String> {
     let start = Instant::now();
     let stages = plaxel::config::read(&config)?;
     let cells = plaxel::cells(&stages)?;
-    plaxel::write(&cells, &out)?;
+    plaxel::write(&cells, &stages, &out)?;
+    let (budget, sizing) = (&stages.budget, &stages.sizing);
+    println!(
+        "noise: {} bits, {} V, {} K, least {:.2} fF, {} units, {:.2} fF, kT/(Cs+Cf) {:.4e} V2{}",
+        budget.resolution_bits,
+        budget.full_scale_v,
+        budget.temperature_k,
+        sizing.least_ff,
+        sizing.units,
+        sizing.capacitor_ff,
+        sizing.sampled_v2,
+        if sizing.limit == plaxel::noise::Limit::StageCount { ", units set by the stage count" } else { "" }
+    );
     for cell in &cells {
         let b = cell.bbox();
         let count = cell.flattened().devices.len();

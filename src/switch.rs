@@ -2,12 +2,13 @@ use crate::cell::{Cell, Use};
 use crate::geometry::{Point, Rect, Shape, Transform};
 use crate::leaf::guard_ring::GuardRing;
 use crate::leaf::mos::Mos;
-use crate::leaf::cuts;
+use crate::leaf::{cuts, microns};
 use crate::route::horizontal;
-use crate::tech::{Doping, Layer, MosModel, IMPLANT_DIFF, IMPLANT_SPACE, NDIFF_NWELL, THICK, THICK_TAP_SPACE, VIA1};
+use crate::tech::{Doping, Layer, MosModel, IMPLANT_DIFF, IMPLANT_SPACE, MET2, MOS_MIN_WIDTH, NDIFF_NWELL, THICK, THICK_TAP_SPACE, VIA1};
 
 /// A transmission gate of thick-oxide devices with its gates driven between vss and vddh: an nfet
-/// in a p+ ring on vss and a pfet in an n-well ring on vddh, both inside the p+ ring.
+/// in a p+ ring on vss and a pfet in an n-well ring on vddh, both inside the p+ ring. Each device
+/// takes the fewest fingers of at most finger.
 #[derive(Clone, Debug)]
 pub struct TransmissionGate {
     pub name: String,
@@ -30,12 +31,42 @@ pub fn tg_s1() -> TransmissionGate {
     TransmissionGate { name: "tg_s1".to_string(), nfet_width: 15_000, pfet_width: 30_000, length: 500, finger: 5000 }
 }
 
+/// centres of the source and drain straps over fingers of width
+fn strap_centres(width: i64) -> [i64; 2] {
+    [width / 4 / 10 * 10, 3 * width / 4 / 10 * 10]
+}
+
+/// whether both straps find a via1 on the met1 of a finger of width
+fn holds_straps(width: i64) -> bool {
+    let Ok(mos) = Mos::new(MosModel::NfetG5v0d10v5, width, THICK.min_length, 1, false) else {
+        return false;
+    };
+    let column = mos.column(0);
+    let [a, b] = strap_centres(width).map(|centre| horizontal(centre, 0, 1, STRAP));
+    let vias = |strap: Rect| cuts(strap.y0 + VIA1.above, strap.y1 - VIA1.above, VIA1.size, VIA1.space);
+    let enclosed = |strap: Rect| {
+        let ys = vias(strap);
+        !ys.is_empty() && ys[0] - VIA1.below_end >= column.y0 && ys[ys.len() - 1] + VIA1.size + VIA1.below_end <= column.y1
+    };
+    b.y0 - a.y1 >= MET2.space && enclosed(a) && enclosed(b)
+}
+
+/// the least finger width on the 10 nm grid that holds both straps
+pub fn least_finger() -> i64 {
+    (MOS_MIN_WIDTH / 10..).map(|w| w * 10).find(|w| holds_straps(*w)).expect("a finger that holds both straps")
+}
+
 impl TransmissionGate {
     fn transistor(&self, model: MosModel, width: i64) -> Result<Mos, String> {
-        if width % self.finger != 0 {
-            return Err(format!("{}: a width of {width} nm is no whole number of {} nm fingers", self.name, self.finger));
+        let fingers = (width + self.finger - 1) / self.finger;
+        let finger = (width / fingers + 9) / 10 * 10;
+        if finger * fingers != width {
+            return Err(format!("{}: a width of {} um makes no fingers on the 10 nm grid", self.name, microns(width)));
         }
-        Mos::new(model, self.finger, self.length, (width / self.finger) as usize, false)
+        if !holds_straps(finger) {
+            return Err(format!("{}: a finger of {} um cannot hold both straps", self.name, microns(finger)));
+        }
+        Mos::new(model, finger, self.length, fingers as usize, false)
     }
 
     pub fn compile(&self) -> Result<Cell, String> {
@@ -63,7 +94,8 @@ impl TransmissionGate {
             .collect();
         let (first, last) = (columns[0].1, columns[columns.len() - 1].1);
         let reach = VIA1.size / 2 + VIA1.below_end;
-        for (net, terminal, centre) in [("a", "s", nfet.width / 4), ("b", "d", 3 * nfet.width / 4)] {
+        let [lower, upper] = strap_centres(nfet.width.min(pfet.width));
+        for (net, terminal, centre) in [("a", "s", lower), ("b", "d", upper)] {
             let strap = horizontal(centre, first.centre().x - reach, last.centre().x + reach, STRAP);
             for (_, column) in columns.iter().filter(|(t, _)| *t == terminal) {
                 for y in cuts(strap.y0 + VIA1.above, strap.y1 - VIA1.above, VIA1.size, VIA1.space) {
@@ -105,9 +137,21 @@ mod tests {
     }
 
     #[test]
-    fn widths_that_are_no_whole_number_of_fingers_are_refused() {
-        let gate = TransmissionGate { nfet_width: 12_000, ..tg_s1() };
-        assert!(gate.compile().unwrap_err().contains("no whole number"));
+    fn each_device_takes_the_fewest_fingers() {
+        let gate = TransmissionGate { nfet_width: 7500, pfet_width: 15_000, ..tg_s1() };
+        let cell = gate.compile().unwrap();
+        let sizes = |model: &str| cell.devices.iter().filter(|d| d.model.ends_with(model)).map(|d| d.params[0].1.clone()).collect::<Vec<_>>();
+        assert_eq!(sizes("nfet_g5v0d10v5"), ["3.75", "3.75"]);
+        assert_eq!(sizes("pfet_g5v0d10v5"), ["5", "5", "5"]);
+    }
+
+    #[test]
+    fn widths_off_the_grid_or_too_short_for_the_straps_are_refused() {
+        let odd = TransmissionGate { nfet_width: 12_005, ..tg_s1() };
+        assert!(odd.compile().unwrap_err().contains("10 nm grid"));
+        let short = TransmissionGate { nfet_width: least_finger() - 10, ..tg_s1() };
+        assert!(short.compile().unwrap_err().contains("cannot hold both straps"));
+        assert!(TransmissionGate { nfet_width: least_finger(), ..tg_s1() }.compile().is_ok());
     }
 
     #[test]

@@ -236,6 +236,8 @@ pub const IMPLANT_DIFF: i64 = 125;
 pub const IMPLANT_SPACE: i64 = 380;
 /// difftap.9, n diffusion to n-well
 pub const NDIFF_NWELL: i64 = 340;
+/// nwell.8 in Magic's full rules, between two n-wells of thick-oxide devices that do not touch
+pub const HV_NWELL_SPACE: i64 = 2000;
 /// difftap.20 with .17 and .19, thick-oxide n tap to p tap
 pub const THICK_TAP_SPACE: i64 = 760;
 /// poly.9, a poly resistor or its contact to diffusion or tap

@@ -29,7 +29,8 @@ fn mirrored_instances_read_back_through_klayout() {
     top.pin("a", Layer::Met1, &[Rect::new(0, 0, 40_000, 500)], Use::Signal);
     top.pin("vss", Layer::Met2, &[Rect::new(0, 0, 40_000, 500)], Use::Ground);
     let out = std::env::temp_dir().join(format!("plaxel_instances_{}", std::process::id()));
-    plaxel::write(&[top], &out).unwrap();
+    let stages = plaxel::config::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("stages.toml")).unwrap();
+    plaxel::write(&[top], &stages, &out).unwrap();
     let python = std::env::var("PYTHON_EXE").unwrap_or_else(|_| "python3".to_string());
     let check = Path::new(env!("CARGO_MANIFEST_DIR")).join("checks/readback.py");
     let done = Command::new(python)

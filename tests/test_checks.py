@@ -242,6 +242,13 @@ class Guard(Case):
             with self.assertRaisesRegex(CheckError, message):
                 self.check(p_net=p_net, n_net=n_net)
 
+    def test_ring_named_on_met2_of_the_placing_cell_passes(self):
+        self.assertEqual(self.check(placed=True, met2="via1"), [GUARDED])
+
+    def test_ring_beside_an_unjoined_met2_label_fails(self):
+        with self.assertRaisesRegex(CheckError, r"p\+ ring at \(.*\) is on a net with no label, not on vss"):
+            self.check(placed=True, met2="apart")
+
     def test_ring_without_contacts_fails(self):
         with self.assertRaisesRegex(CheckError, r"p\+ ring at \(0.2, 6\) is on a net with no label"):
             self.check(contacts=False)

@@ -4,6 +4,7 @@ NWELL, DIFF, TAP, POLY, HVI = (64, 20), (65, 20), (65, 44), (66, 20), (75, 20)
 NSDM, PSDM = (93, 44), (94, 20)
 LICON, LI1, MCON = (66, 44), (67, 20), (67, 44)
 MET1, LABEL = (68, 20), (68, 5)
+VIA1, MET2, MET2_LABEL = (68, 44), (69, 20), (69, 5)
 
 GRID = 5
 WIDTH = 400
@@ -60,22 +61,30 @@ def transistor(cell, layout, box, implant, fingers=1, length=150):
 
 
 def cell(path, p_net="vss", n_net="vddh", drawn=("p+", "n-well"), opened=None, contacts=True, well=True, stray=False,
-         placed=False, name="guard"):
+         placed=False, name="guard", met2=None):
     """Two nfets in a p+ ring and a two-finger thick-oxide pfet in an n-well with an n+ ring.
     drawn names the rings present, opened the one cut by a one-grid slot, and a net of None
     leaves that ring unlabelled. Without well there is no pfet, and stray adds an nfet right
     of the p+ ring. Placed, all is drawn in a child cell that the top cell holds turned by 90
-    degrees."""
+    degrees. With met2 the p+ ring's label moves to a met2 pad of the top cell over its left
+    side, reached through a via1 where met2 is "via1" and left unjoined where it is "apart"."""
     layout = db.Layout()
     layout.dbu = 0.001
     body = top = layout.create_cell(name)
+    trans = db.Trans(db.Trans.R90, 30000, 0) if placed else db.Trans()
     if placed:
         body = layout.create_cell(f"{name}_body")
-        top.insert(db.CellInstArray(body.cell_index(), db.Trans(db.Trans.R90, 30000, 0)))
+        top.insert(db.CellInstArray(body.cell_index(), trans))
     for box in NFETS + ([STRAY] if stray else []):
         transistor(body, layout, box, NSDM)
     if "p+" in drawn:
-        ring(body, layout, OUTER, PSDM, p_net, opened == "p+", contacts)
+        ring(body, layout, OUTER, PSDM, None if met2 else p_net, opened == "p+", contacts)
+    if met2:
+        site = trans * db.Point(OUTER.left + WIDTH // 2, OUTER.center().y + 2000)
+        put(top, layout, MET2, db.Box(site, site).enlarged(200, 200))
+        if met2 == "via1":
+            put(top, layout, VIA1, db.Box(site, site).enlarged(75, 75))
+        put(top, layout, MET2_LABEL, db.Text(p_net, db.Trans(site.x, site.y)))
     if well:
         put(body, layout, NWELL, WELL)
         put(body, layout, HVI, WELL.enlarged(600, 600))

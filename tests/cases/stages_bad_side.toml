@@ -1,6 +1,10 @@
+[budget]
+resolution_bits = 12
+full_scale_v = 2.0
+temperature_k = 300
+
 [unit]
 side_um = 0.5
 
 [stages]
 count = 4
-first_stage_units = 8

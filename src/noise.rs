@@ -1,0 +1,110 @@
+use crate::tech;
+
+pub const BOLTZMANN: f64 = 1.380649e-23;
+/// units per capacitor of the largest array that the array compiler draws
+pub const MOST_UNITS: usize = 64;
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Budget {
+    pub resolution_bits: u32,
+    /// differential full scale in V
+    pub full_scale_v: f64,
+    pub temperature_k: f64,
+}
+
+impl Budget {
+    /// The least capacitance in fF for which the pipeline's 2kT/C equals the quantization noise.
+    pub fn least_ff(&self) -> f64 {
+        let step = self.full_scale_v / 2f64.powi(self.resolution_bits as i32);
+        24.0 * BOLTZMANN * self.temperature_k / (step * step) * 1e15
+    }
+}
+
+/// what set the unit count
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Limit {
+    Noise,
+    StageCount,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Sizing {
+    pub least_ff: f64,
+    pub units: usize,
+    pub capacitor_ff: f64,
+    /// kT/(Cs + Cf) on each half in V²
+    pub sampled_v2: f64,
+    pub limit: Limit,
+}
+
+/// The least power-of-two unit count that meets the budget and leaves the last of count stages
+/// one unit.
+pub fn size(budget: &Budget, unit_side: i64, count: usize) -> Result<Sizing, String> {
+    let unit_ff = tech::mim_ff(unit_side, unit_side);
+    let least_ff = budget.least_ff();
+    let mut counts = (0..).map(|k| 1usize << k).take_while(|&n| n <= MOST_UNITS);
+    let Some(noise) = counts.find(|&n| n as f64 * unit_ff >= least_ff) else {
+        return Err(format!(
+            "the noise needs {least_ff:.2} fF for each capacitor, more than the {:.2} fF of {MOST_UNITS} units, the largest array",
+            MOST_UNITS as f64 * unit_ff
+        ));
+    };
+    let halved = 1 << (count - 1);
+    let (units, limit) = if noise < halved { (halved, Limit::StageCount) } else { (noise, Limit::Noise) };
+    let capacitor_ff = units as f64 * unit_ff;
+    let sampled_v2 = BOLTZMANN * budget.temperature_k / (2.0 * capacitor_ff * 1e-15);
+    Ok(Sizing { least_ff, units, capacitor_ff, sampled_v2, limit })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const SIDE: i64 = 5440;
+
+    fn budget(full_scale_v: f64) -> Budget {
+        Budget { resolution_bits: 12, full_scale_v, temperature_k: 300.0 }
+    }
+
+    #[test]
+    fn plan_values_give_eight_units() {
+        let sizing = size(&budget(2.0), SIDE, 4).unwrap();
+        assert!((sizing.least_ff - 416.94).abs() < 0.005, "{}", sizing.least_ff);
+        assert_eq!((sizing.units, sizing.limit), (8, Limit::Noise));
+        assert!((sizing.capacitor_ff - 499.97).abs() < 0.005, "{}", sizing.capacitor_ff);
+        assert!((sizing.sampled_v2 / 4.142e-9 - 1.0).abs() < 1e-3, "{}", sizing.sampled_v2);
+    }
+
+    #[test]
+    fn sixteen_units_at_one_and_a_half_volts() {
+        let sizing = size(&budget(1.5), SIDE, 4).unwrap();
+        assert!((sizing.least_ff - 741.23).abs() < 0.005, "{}", sizing.least_ff);
+        assert_eq!(sizing.units, 16);
+    }
+
+    #[test]
+    fn power_of_two_step_just_met_and_just_missed() {
+        // 1.8265 V needs 7.9991 units of 62.496 fF
+        assert_eq!(size(&budget(1.8265), SIDE, 1).unwrap().units, 8);
+        // 1.8263 V needs 8.0009 units
+        assert_eq!(size(&budget(1.8263), SIDE, 1).unwrap().units, 16);
+    }
+
+    #[test]
+    fn largest_array_just_met_and_just_missed() {
+        // 0.6458 V needs 63.986 units
+        assert_eq!(size(&budget(0.6458), SIDE, 4).unwrap().units, 64);
+        // 0.6456 V needs 64.026 units
+        let message = size(&budget(0.6456), SIDE, 4).unwrap_err();
+        assert_eq!(message, "the noise needs 4001.37 fF for each capacitor, more than the 3999.76 fF of 64 units, the largest array");
+    }
+
+    #[test]
+    fn stage_count_raises_a_small_array() {
+        // 8 bits at 2 V need 1.63 fF, which one unit meets
+        let small = Budget { resolution_bits: 8, ..budget(2.0) };
+        let sizing = size(&small, SIDE, 4).unwrap();
+        assert_eq!((sizing.units, sizing.limit), (8, Limit::StageCount));
+        assert_eq!(size(&small, SIDE, 1).unwrap().units, 1);
+    }
+}
