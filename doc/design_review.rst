@@ -223,7 +223,8 @@ the four arrays with Magic, and ran schematic decks of the switches. Those runs 
 repository. The case of D1 is kept as the patch ``tests/cases/review/rows_shared.patch``. Applied
 to a copy and followed by ``make build`` and ``signoff run signoff/mdac.toml --only drc``, it
 gave 10 nwell.2a errors in KLayout's deck, 10 nwell.2a errors and 20 nwell.8 errors in Magic's
-rules in ``stage1_core``.
+rules in ``stage1_core``. The unit test ``tests/test_review_cases.py`` fails when a kept case no
+longer applies to the source.
 
 .. list-table::
    :header-rows: 1
