@@ -264,7 +264,8 @@ longer applies to the source.
        track. The summing node reaches met5 over the top switch and turns in the channel, with
        no met4 bar.
      - The unit test ``summing_node_tracks_keep_their_clearance_from_signals_only`` and the
-       extracted coupling in doc/cells.rst, 0.026 fF to csp and 0.040 fF to cfp added in stage 1.
+       extracted coupling in "Compiled cells", section "Stage cores", 0.026 fF to csp and 0.040 fF
+       to cfp added in stage 1.
        The gain_error row of the tile is not built yet.
    * - D4
      - medium

@@ -177,7 +177,7 @@ With the committed values (12 bits, 2 V, 300 K, 5.44 µm and four stages) C is a
 ``caparray_8`` and ``caparray_4``. Every build also compiles the switch ``tg_s1``, the inverter
 ``inv_lv`` and the resistor ``rpoly_s1``, whose sizes are fixed in the crate, and the stage cores
 ``stage1_core`` to ``stage4_core``, each an array with its sixteen switches scaled to its units.
-doc/cells.rst describes them with the leaves they are drawn from.
+"Compiled cells" describes them with the leaves they are drawn from.
 
 ``make check-noise`` holds the compiler's kT/(Cs + Cf) against ngspice. It runs
 ``benches/ktc_noise.sp``, a 1 kΩ resistor into Cs + Cf at the budget's temperature, and
