@@ -274,7 +274,7 @@ longer applies to the source.
        N = 32 and 49.7 mV for N = 64.
      - Every stage's switch is ``tg_s1`` scaled by its units over eight, so every stage samples
        with the time constant of the first.
-     - The unit test ``switches_scale_with_their_units_down_to_the_least_finger``. Only ``tg_s1``
+     - The unit test ``switches_scale_with_their_units``. Only ``tg_s1``
        has an on-resistance bench.
    * - D5
      - low

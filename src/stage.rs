@@ -3,7 +3,7 @@ use std::rc::Rc;
 use crate::cell::{Cell, Use};
 use crate::geometry::{Point, Rect, Shape, Transform};
 use crate::route::{horizontal, vertical};
-use crate::switch::{least_finger, tg_s1, TransmissionGate};
+use crate::switch::{tg_s1, TransmissionGate};
 use crate::tech::{Layer, HV_NWELL_SPACE, MET2, MET3, MET4, MET5, VIA1, VIA2, VIA3, VIA4};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -135,16 +135,16 @@ pub fn ports() -> Vec<String> {
 }
 
 /// The switch of a stage with units per capacitor, its widths those of the plan's first-stage
-/// switch scaled by units over the eight units that it serves, so that every stage settles with
-/// one time constant. Widths stay on the 10 nm grid and never fall below the least finger that
-/// holds both straps. A switch of eight units or fewer is named after the stage it serves when
-/// the first stage has eight, tg_s1 to tg_s4, and a larger one after its multiple of tg_s1.
+/// switch scaled by units over the eight units that it serves and rounded up to the 10 nm grid,
+/// so that every stage settles with one time constant. A switch of eight units or fewer is named
+/// after the stage it serves when the first stage has eight, tg_s1 to tg_s4, and a larger one
+/// after its multiple of tg_s1.
 pub fn switch(units: usize) -> TransmissionGate {
     let first = tg_s1();
     if units == PLAN_UNITS {
         return first;
     }
-    let scaled = |width: i64| ((width * units as i64 + 10 * PLAN_UNITS as i64 - 1) / (10 * PLAN_UNITS as i64) * 10).max(least_finger());
+    let scaled = |width: i64| (width * units as i64 + 10 * PLAN_UNITS as i64 - 1) / (10 * PLAN_UNITS as i64) * 10;
     let name = if units < PLAN_UNITS {
         format!("tg_s{}", 1 + (PLAN_UNITS / units).trailing_zeros())
     } else {
@@ -176,10 +176,9 @@ impl Gate {
         let name = &cell.name;
         let pins = |pin: &str| cell.pins.iter().filter(|p| p.name == pin).map(|p| p.rect).collect::<Vec<_>>();
         let first = |pin: &str| pins(pin).first().copied().ok_or_else(|| format!("{name} has no pin {pin}"));
-        let top = |pin: &str| {
-            let sides = pins(pin).into_iter().filter(|r| r.width() > r.height());
-            sides.max_by_key(|r| r.y0).ok_or_else(|| format!("{name} has no ring side for {pin}"))
-        };
+        let sides = |pin: &str| pins(pin).into_iter().filter(|r| r.width() > r.height()).collect::<Vec<_>>();
+        let top = |pin: &str| sides(pin).into_iter().max_by_key(|r| r.y0).ok_or_else(|| format!("{name} has no ring side for {pin}"));
+        let bottom = |pin: &str| sides(pin).into_iter().min_by_key(|r| r.y0).ok_or_else(|| format!("{name} has no ring side for {pin}"));
         let upright: Vec<Rect> = pins("vss").into_iter().filter(|r| r.height() > r.width()).collect();
         let (Some(left), Some(right)) = (upright.iter().min_by_key(|r| r.x0), upright.iter().max_by_key(|r| r.x0)) else {
             return Err(format!("{name} has no upright vss ring sides"));
@@ -201,7 +200,7 @@ impl Gate {
             gb: first("gb")?,
             well_top: top("vddh")?,
             ring_top: top("vss")?,
-            ring_bottom: pins("vss").into_iter().filter(|r| r.width() > r.height()).min_by_key(|r| r.y0).ok_or_else(|| format!("{name} has no vss ring"))?,
+            ring_bottom: bottom("vss")?,
         })
     }
 }
@@ -635,7 +634,7 @@ mod tests {
     }
 
     #[test]
-    fn switches_scale_with_their_units_down_to_the_least_finger() {
+    fn switches_scale_with_their_units() {
         let widths: Vec<(i64, i64)> = [8, 4, 2, 1].iter().map(|n| (switch(*n).nfet_width, switch(*n).pfet_width)).collect();
         assert_eq!(widths, [(15_000, 30_000), (7500, 15_000), (3750, 7500), (1880, 3750)]);
         let names: Vec<String> = [16, 8, 4, 1].iter().map(|n| switch(*n).name).collect();

@@ -36,6 +36,11 @@ fn strap_centres(width: i64) -> [i64; 2] {
     [width / 4 / 10 * 10, 3 * width / 4 / 10 * 10]
 }
 
+/// the lower edges of the via1 cuts across a strap
+fn strap_vias(strap: &Rect) -> Vec<i64> {
+    cuts(strap.y0 + VIA1.above, strap.y1 - VIA1.above, VIA1.size, VIA1.space)
+}
+
 /// whether both straps find a via1 on the met1 of a finger of width
 fn holds_straps(width: i64) -> bool {
     let Ok(mos) = Mos::new(MosModel::NfetG5v0d10v5, width, THICK.min_length, 1, false) else {
@@ -43,9 +48,8 @@ fn holds_straps(width: i64) -> bool {
     };
     let column = mos.column(0);
     let [a, b] = strap_centres(width).map(|centre| horizontal(centre, 0, 1, STRAP));
-    let vias = |strap: Rect| cuts(strap.y0 + VIA1.above, strap.y1 - VIA1.above, VIA1.size, VIA1.space);
     let enclosed = |strap: Rect| {
-        let ys = vias(strap);
+        let ys = strap_vias(&strap);
         !ys.is_empty() && ys[0] - VIA1.below_end >= column.y0 && ys[ys.len() - 1] + VIA1.size + VIA1.below_end <= column.y1
     };
     b.y0 - a.y1 >= MET2.space && enclosed(a) && enclosed(b)
@@ -98,7 +102,7 @@ impl TransmissionGate {
         for (net, terminal, centre) in [("a", "s", lower), ("b", "d", upper)] {
             let strap = horizontal(centre, first.centre().x - reach, last.centre().x + reach, STRAP);
             for (_, column) in columns.iter().filter(|(t, _)| *t == terminal) {
-                for y in cuts(strap.y0 + VIA1.above, strap.y1 - VIA1.above, VIA1.size, VIA1.space) {
+                for y in strap_vias(&strap) {
                     cell.shapes.push(Shape::via(&VIA1, Point::new(column.centre().x, y + VIA1.size / 2)));
                 }
             }
