@@ -10,6 +10,7 @@ class Failed(Exception):
 def ngspice(deck, folder, command, timeout, environment):
     """The output of one batch run of deck in folder, which also keeps it in ngspice.txt. A run
     that cannot start, times out or exits with an error is an error."""
+    (folder / "ngspice.txt").unlink(missing_ok=True)
     try:
         done = subprocess.run([*command, "-b", deck], cwd=folder, capture_output=True, text=True,
                               errors="replace", env={**environment, "OMP_NUM_THREADS": "1"}, timeout=timeout)

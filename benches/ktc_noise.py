@@ -70,7 +70,6 @@ def run(farads, kelvin, folder, root=ROOT, command=NGSPICE, timeout=TIMEOUT_S, e
         raise Failed(f"{deck}: {len(defaults)} .param lines, not one")
     lines.insert(defaults[0] + 1, f".param r={RESISTOR_OHM:g} c={farads:.6e} temperature={kelvin - ZERO_CELSIUS_K:.10g}\n")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "ngspice.txt").unlink(missing_ok=True)
     (folder / "ktc_noise.sp").write_text("".join(lines))
     return ngspice("ktc_noise.sp", folder, command, timeout, environment)
 

@@ -9,8 +9,6 @@ pub struct Stages {
     /// Drawn side of the unit capacitor's top plate in nm.
     pub unit_side: i64,
     pub count: usize,
-    /// units per capacitor of the first stage, as the noise budget sizes them
-    pub first_stage_units: usize,
     pub budget: Budget,
     pub sizing: Sizing,
 }
@@ -18,7 +16,7 @@ pub struct Stages {
 impl Stages {
     /// Units per capacitor of each stage, the first stage first.
     pub fn units(&self) -> Vec<usize> {
-        (0..self.count).map(|k| self.first_stage_units >> k).collect()
+        (0..self.count).map(|k| self.sizing.units >> k).collect()
     }
 }
 
@@ -87,7 +85,7 @@ pub fn parse(text: &str, file: &str) -> Result<Stages, String> {
         temperature_k: bounded(&table, file, "budget", "temperature_k", 233.15, 398.15, "K")?,
     };
     let sizing = noise::size(&budget, nm as i64, count).map_err(|e| format!("{file}: budget: {e}"))?;
-    Ok(Stages { unit_side: nm as i64, count, first_stage_units: sizing.units, budget, sizing })
+    Ok(Stages { unit_side: nm as i64, count, budget, sizing })
 }
 
 pub fn read(path: &Path) -> Result<Stages, String> {
@@ -112,7 +110,7 @@ mod tests {
         let stages = parse(GOOD, "stages.toml").unwrap();
         assert_eq!(stages.unit_side, 5440);
         assert_eq!(stages.budget, Budget { resolution_bits: 12, full_scale_v: 2.0, temperature_k: 300.0 });
-        assert_eq!((stages.first_stage_units, stages.sizing.units), (8, 8));
+        assert_eq!(stages.sizing.units, 8);
         assert_eq!(stages.units(), vec![8, 4, 2, 1]);
     }
 
@@ -153,8 +151,8 @@ mod tests {
             GOOD.replace("= 12", &format!("= {bits}")).replace("2.0", volts).replace("= 300", &format!("= {kelvin}"))
         };
         // 16 bits need a larger unit than 5.44 um to fit in 64 units
-        assert_eq!(parse(&budget("16", "6.6", "233.15").replace("5.44", "30"), "f").unwrap().first_stage_units, 8);
-        assert_eq!(parse(&budget("4", "0.2", "398.15"), "f").unwrap().first_stage_units, 8);
+        assert_eq!(parse(&budget("16", "6.6", "233.15").replace("5.44", "30"), "f").unwrap().sizing.units, 8);
+        assert_eq!(parse(&budget("4", "0.2", "398.15"), "f").unwrap().sizing.units, 8);
         assert!(error(&budget("3", "2.0", "300")).contains("budget.resolution_bits: must be an integer from 4 to 16, found 3"));
         assert!(error(&budget("17", "2.0", "300")).contains("found 17"));
         assert!(error(&budget("4", "0.19", "300")).contains("budget.full_scale_v: must lie from 0.2 to 6.6 V, found 0.19"));

@@ -1,8 +1,7 @@
+use crate::array::MOST_UNITS;
 use crate::tech;
 
 pub const BOLTZMANN: f64 = 1.380649e-23;
-/// units per capacitor of the largest array that the array compiler draws
-pub const MOST_UNITS: usize = 64;
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Budget {

@@ -334,6 +334,11 @@ fn pad(layer: Layer, x: i64, y: i64, side: i64) -> Shape {
     Shape::new(layer, Rect::square(Point::new(x, y), side))
 }
 
+/// a via1 and a via2 on one met2 pad, from met1 up to a track
+fn stack(x: i64, y: i64) -> [Shape; 3] {
+    [Shape::via(&VIA1, Point::new(x, y)), pad(Layer::Met2, x, y, PAD), Shape::via(&VIA2, Point::new(x, y))]
+}
+
 /// the array as placed in the core
 struct Placed {
     array: Rc<Cell>,
@@ -434,12 +439,16 @@ fn draw(stage: usize, array: &Rc<Cell>, gate: &Gate, block: Block) -> Result<Cel
     }
 
     // bottom-plate buses that reach across a block wider than the array
+    let mut plates = Vec::new();
     for net in ["csp", "cfp", "csn", "cfn"] {
         let bus = placed.pin(net)?;
-        if bus.x0 > left || bus.x1 < right {
-            cell.add(Layer::Met1, Rect::new(bus.x0.min(left), bus.y0, bus.x1.max(right), bus.y1));
+        let reach = Rect::new(bus.x0.min(left), bus.y0, bus.x1.max(right), bus.y1);
+        if reach != bus {
+            cell.add(Layer::Met1, reach);
         }
+        plates.push((net, reach));
     }
+    let plate = |net: &str| plates.iter().find(|(name, _)| *name == net).map(|(_, bus)| *bus).expect("a bottom-plate net");
 
     // tracks of the p half, column by column
     let met2 = placed.shapes(Layer::Met2);
@@ -497,10 +506,7 @@ fn draw(stage: usize, array: &Rc<Cell>, gate: &Gate, block: Block) -> Result<Cel
         let inner = Rect::new(inner.x0 + margin, inner.y0, inner.x1 - margin, inner.y1);
         for track in &mut column_tracks {
             match track.kind {
-                Kind::Capacitor => {
-                    let bus = |net: &str| placed.pin(net).map(|r| Rect::new(r.x0.min(left), r.y0, r.x1.max(right), r.y1));
-                    track.array_bus = Some([bus(&track.nets[0])?, bus(&track.nets[1])?]);
-                }
+                Kind::Capacitor => track.array_bus = Some([plate(&track.nets[0]), plate(&track.nets[1])]),
                 Kind::Outside | Kind::Supply => track.bus = Some([bus_y(row_of(&track.nets[0])), bus_y(row_of(&track.nets[1]))]),
                 Kind::Sum | Kind::Gate => {}
             }
@@ -535,17 +541,14 @@ fn draw(stage: usize, array: &Rc<Cell>, gate: &Gate, block: Block) -> Result<Cel
             let x = mirror(track.x, half);
             let mut ys: Vec<i64> = track.stops.iter().map(|s| s.y).collect();
             for stop in &track.stops {
-                if stop.via == Via::Ring {
-                    cell.shapes.push(Shape::via(&VIA1, Point::new(x, stop.y)));
-                    cell.shapes.push(pad(Layer::Met2, x, stop.y, PAD));
+                match stop.via {
+                    Via::Ring => cell.shapes.extend(stack(x, stop.y)),
+                    Via::Strap => cell.shapes.push(Shape::via(&VIA2, Point::new(x, stop.y))),
                 }
-                cell.shapes.push(Shape::via(&VIA2, Point::new(x, stop.y)));
             }
             if let Some(buses) = track.array_bus {
                 let y = buses[index].centre().y;
-                cell.shapes.push(Shape::via(&VIA1, Point::new(x, y)));
-                cell.shapes.push(pad(Layer::Met2, x, y, PAD));
-                cell.shapes.push(Shape::via(&VIA2, Point::new(x, y)));
+                cell.shapes.extend(stack(x, y));
                 ys.push(y);
             }
             if let Some(buses) = track.bus {

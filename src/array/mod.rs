@@ -49,6 +49,9 @@ impl fmt::Display for Role {
     }
 }
 
+/// units per capacitor of the largest array
+pub const MOST_UNITS: usize = 64;
+
 pub const PORTS: [&str; 7] = ["sump", "sumn", "csp", "cfp", "csn", "cfn", "vss"];
 
 /// The common-centroid pattern of Cs and Cf of both halves, units each, as rows from the bottom.
@@ -58,8 +61,8 @@ pub const PORTS: [&str; 7] = ["sump", "sumn", "csp", "cfp", "csn", "cfn", "vss"]
 /// checkerboard, which puts every centroid on the array centre. One unit each gives a 2 by 2
 /// array whose centroids lie half a diagonal pitch from the centre.
 pub fn pattern(units: usize) -> Result<Vec<Vec<Role>>, String> {
-    if !units.is_power_of_two() || units > 64 {
-        return Err(format!("units per capacitor must be a power of two up to 64, found {units}"));
+    if !units.is_power_of_two() || units > MOST_UNITS {
+        return Err(format!("units per capacitor must be a power of two up to {MOST_UNITS}, found {units}"));
     }
     if units == 1 {
         return Ok(vec![vec![Role::Csp, Role::Cfp], vec![Role::Cfn, Role::Csn]]);
