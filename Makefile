@@ -3,10 +3,10 @@ PLAXEL := build/target/release/plaxel
 CONFIG := signoff/mdac.toml
 CELLS := $(shell $(PYTHON) -c 'import sys, tomllib; print(*tomllib.load(open(sys.argv[1], "rb"))["library"]["cells"])' $(CONFIG))
 ARRAYS := $(filter caparray_%,$(CELLS))
-# the arrays with their dummy rings, the switches with their guard rings and the stage cores with both
-RINGED := $(filter caparray_% tg_% stage%_core,$(CELLS))
+# the arrays with their dummy rings, the switches and the channel with their guard rings and the stage cores with both
+RINGED := $(filter caparray_% tg_% ls_% stage%_core,$(CELLS))
 
-.PHONY: all build views unit checks check-centroid check-rings check-readback check-capacitance check-noise review-sense-well signoff figures pending test
+.PHONY: all build views unit checks check-centroid check-rings check-readback check-capacitance check-noise review-sense-well size-shifter signoff figures pending test
 
 all: build
 
@@ -47,6 +47,17 @@ review-sense-well:
 	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/review/models.spice
 	cp tests/cases/review/sense_well.sp build/review/
 	cd build/review && ngspice -b sense_well.sp
+
+# the sizing runs of the level-shifter channel, at ss and at fs, where the pull-downs are weakest against the latch
+size-shifter:
+	mkdir -p build/sizing
+	cp benches/shifter_sizing.sp build/sizing/
+	for corner in ss fs; do \
+	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$corner" > build/sizing/models.spice; \
+	  (cd build/sizing && ngspice -b shifter_sizing.sp > $$corner.txt 2>&1) || { cat build/sizing/$$corner.txt; exit 1; }; \
+	  grep -q "^candidate" build/sizing/$$corner.txt || { echo "no candidate in build/sizing/$$corner.txt"; exit 1; }; \
+	  sed -n "s/^candidate/$$corner candidate/p" build/sizing/$$corner.txt; \
+	done
 
 signoff: build
 	signoff run $(CONFIG)

@@ -2,8 +2,9 @@ Compiled cells
 ==============
 
 Besides the capacitor arrays of the user guide, ``plaxel build`` compiles the first-stage switch
-``tg_s1``, two small cells of the clock generator, ``inv_lv`` and ``rpoly_s1``, and the stage
-cores ``stage1_core`` to ``stage4_core``, each an array with its switches. They are drawn from the
+``tg_s1``, three cells of the clock generator, ``inv_lv``, ``rpoly_s1`` and the level-shifter
+channel ``ls_channel``, and the stage cores ``stage1_core`` to ``stage4_core``, each an array
+with its switches. They are drawn from the
 leaves ``Mos``, ``GuardRing`` and ``HighPoResistor``, which draw every shape from the crate's own
 table of the kit's rules and list their devices with the kit's model names. No cell of the kit is
 copied or placed.
@@ -196,6 +197,215 @@ models at 27 °C and 0.1 V across the resistor. The run gives 10.91 kΩ, and the
 and head terms of the kit's model, which the test computes, agrees within 1 %. Each 10 fF of gate load then adds 0.075 ns (0.69
 RC) to a section. The length of 10 µm is a first value, and the sizing of the clock generator
 sets the final length and load.
+
+ls_channel
+----------
+
+``ls_channel`` carries one clock phase from the 1.8 V logic to the 3.3 V switch gates. The
+inverter ``inv_lv`` on vdd makes the inverse of ``in``. Two nfet_g5v0d10v5 pull-downs, driven by
+``in`` and by its inverse, flip a latch of two cross-coupled pfet_g5v0d10v5 loads on vddh. Each
+latch node drives a buffer of two thick-oxide inverters, and the two buffers drive ``out``, which
+follows ``in``, and ``outb``, its complement. Once the latch has switched, no path joins vddh or
+vdd to vss.
+
+.. list-table:: Ports of ls_channel
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Function
+   * - in
+     - met3
+     - the phase at vdd, to the pull-down of latch_a and the inverter
+   * - out, outb
+     - met3
+     - the phase and its complement at vddh, for the switch gates
+   * - vdd
+     - met1
+     - the inverter's supply and the tap of its n-well
+   * - vddh
+     - met1
+     - the n-well ring, the latch and the buffers
+   * - vss
+     - met1
+     - the p+ ring around the channel
+
+.. list-table:: Sizes of ls_channel, each device 0.5 µm long unless stated
+   :header-rows: 1
+
+   * - Devices
+     - Model
+     - Size
+   * - inverter
+     - nfet_01v8 and pfet_01v8
+     - 1 µm and 2 µm, 0.15 µm long (``inv_lv``)
+   * - pull_a, pull_b
+     - nfet_g5v0d10v5
+     - 1.5 µm
+   * - load_a, load_b
+     - pfet_g5v0d10v5
+     - 0.42 µm
+   * - first stage of each buffer
+     - nfet_g5v0d10v5 and pfet_g5v0d10v5
+     - 0.5 µm and 1 µm
+   * - last stage of each buffer
+     - nfet_g5v0d10v5 and pfet_g5v0d10v5
+     - three fingers of 1.5 µm and of 3 µm
+
+The thick-oxide devices stand in two rows, the nfets below and the pfets above in an n-well ring
+on vddh. Each row holds the latch devices at its middle and the first and the last buffer stage
+outwards on either side, and side A is the mirror image of side B. The gate of an nfet and the
+gate of the pfet above it meet on a met2 drop, and so do their drains. Five met3 tracks in the
+channel between the rows carry ``in``, its inverse, the two buffer nodes and the two latch nodes,
+and the outputs run on met3 over the pfets. The drops are 0.2 µm wide between pads of 0.37 µm,
+which keeps the latch and buffer nodes light. The inverter stands to the right, its n-well on
+vdd 2.0 µm from the vddh well, the space of nwell.8 in Magic's full rules. Hvi covers the
+thick-oxide rows and keeps 0.7 µm from that well. The p+ ring on vss is of thin oxide, since a
+ring under hvi would turn the inverter's devices into thick-oxide ones. The cell measures
+19.12 µm by 11.765 µm, 224.95 µm², and seven channels take 1,574.65 µm² of the 1,800 µm² that
+the floorplan gives them.
+
+The sizes come from ``make size-shifter``, which runs ``benches/shifter_sizing.sp`` at ss and at
+fs with 1.62 V in, 3.0 V out and 200 fF on each output. The deck carries the channel's
+topology with the junction areas of the layout and, on each node, the wiring capacitance of the
+extracted channel. It leaves out the contacts' resistance, so it reads lower than the extracted
+channel, 1.84 ns against 2.03 ns at ss and 125 °C. At fs the pull-downs are weakest against the
+latch pfets. Energy is that of one 50 ns period from the supplies and the input.
+
+.. list-table:: Sizing runs of ``make size-shifter``, delay and edge in ns, energy in pJ
+   :header-rows: 1
+
+   * - Candidate
+     - Delay, ss -40 °C
+     - Delay, ss 125 °C
+     - Edge, ss 125 °C
+     - Energy, ss 125 °C
+     - Delay, fs -40 °C
+   * - chosen
+     - 1.48
+     - 1.84
+     - 0.94
+     - 4.80
+     - 1.40
+   * - pull-downs of 2 µm
+     - 1.42
+     - 1.78
+     - 0.94
+     - 4.80
+     - 1.30
+   * - pull-downs of 1 µm
+     - 1.74
+     - 2.06
+     - 0.94
+     - 4.82
+     - 1.89
+   * - pull-downs of 0.75 µm
+     - 2.42
+     - 2.44
+     - 0.94
+     - 4.89
+     - 4.85
+   * - latch pfets of 0.5 µm by 1 µm
+     - 1.77
+     - 2.29
+     - 0.95
+     - 4.83
+     - 1.64
+   * - first stage of 1 µm and 2 µm
+     - 1.45
+     - 1.77
+     - 0.85
+     - 4.86
+     - 1.39
+   * - last stage of 1.5 µm and 3 µm
+     - 1.86
+     - 2.27
+     - 2.36
+     - 4.31
+     - 1.67
+   * - last stage of 3 µm and 6 µm
+     - 1.54
+     - 1.89
+     - 1.24
+     - 4.54
+     - 1.42
+   * - last stage of 6 µm and 12 µm
+     - 1.51
+     - 1.87
+     - 0.80
+     - 5.09
+     - 1.42
+   * - the plan's latch, 0.84 µm and 0.5 µm by 1 µm
+     - 2.08
+     - 2.57
+     - 0.95
+     - 4.85
+     - 2.15
+
+At ss every candidate meets the delay limit of 3 ns, so the edge, the energy and the delay at fs
+choose. The last stage of 1.5 µm and 3 µm would meet the delay with the least energy, but
+its edge of 2.36 ns into 200 fF misses the 1 ns that the plan asks at the switch gates. The last
+stage of 4.5 µm and 9 µm is the least that holds 1 ns, and its fingers of 1.5 µm set the height
+of the nfet row. Pull-downs up to that height cost no area, and the widest of them gives the
+latch the shortest fight and the least energy. Wider ones would raise the row. The latch pfets
+of 0.42 µm by 0.5 µm are the least that the kit draws, and they pull the latch nodes up faster
+than the plan's 0.5 µm by 1 µm, which also carry more gate on the other node. A first stage of
+1 µm and 2 µm would be 0.07 ns faster for 1.3 % more energy.
+
+The sign-off runs two benches on the extracted channel, with the wires' resistance extracted
+too. ``benches/shifter.sp`` drives ``in`` with the high half of a 20 MHz clock and 0.2 ns edges
+and loads each output with 200 fF. ``benches/shifter.py`` reports delay_ns, the slowest of the
+four delays of ``out`` and ``outb`` from ``in`` crossing vdd/2 to the output crossing vddh/2.
+It searches each crossing within half a period, 25 ns, and reports an output that does not cross
+as 25 ns. ``benches/leak.sp`` solves the operating point of three channels at once, with ``in``
+low, with ``in`` high, and with vdd and ``in`` held at 0 V. ``benches/leak.py`` reports
+static_na, the larger total of |I(vdd)| and |I(vddh)| of the two input states, and vddh_off_na,
+the vddh current of the third channel, which has no limit.
+
+.. list-table:: Figures of ls_channel from ``signoff run signoff/mdac.toml``
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Value
+     - Limit
+   * - delay_ns
+     - ss, -40 °C
+     - 1.66 ns
+     - at most 3 ns
+   * - delay_ns
+     - ss, 125 °C
+     - 2.03 ns
+     - at most 3 ns
+   * - delay_ns
+     - tt, sf, fs and ff at their own temperatures
+     - 1.39, 1.37, 1.44 and 1.02 ns
+     - at most 3 ns, stretch
+   * - static_na
+     - tt, ss, ff, sf and fs at 27 °C
+     - 0.48, 0.054, 8.10, 0.28 and 1.96 nA
+     - at most 100 nA
+   * - vddh_off_na
+     - tt, ss, ff, sf and fs at 27 °C
+     - 4,291, 11,833, 17.5, 0.25 and 34,810 nA
+     -
+   * - wiring
+     - extraction
+     - 36.88 fF
+     -
+
+With vdd at 0 V both pull-downs are off. In the extracted channel at tt the operating point
+holds latch_b at vddh and leaves latch_a at 0.92 V, where the leakage of its pull-down and of its
+load balance, so the first stage of side A conducts. The schematic netlist, whose two sides are
+exactly alike, stays at the point where both nodes sit at 2.95 V and draws 0.12 nA
+(``tests/test_leak.py``), but that point is not stable. Seven channels can therefore draw up to
+about 0.24 mA from vddh at fs until vdd comes up, and vdd must come up before vddh, as the plan
+states.
+
+The fault ``half_pulldown`` (``tests/faults/half_pulldown.patch``) halves the pull-downs to
+0.75 µm. The sign-off catches it by ls_delay, with 3.15 ns at ss and -40 °C on the extracted
+channel. The sizing deck, which leaves out the contacts' resistance, gives 2.42 ns for the same
+channel.
 
 Stage cores
 -----------

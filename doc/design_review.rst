@@ -48,15 +48,19 @@ the plan's review, which are not in this repository.
      - A level-shifter channel with one inverting driver per side misses 3 ns at SS and 125 °C.
      - The channel is a latch with a two-stage buffer on each side, sized for least area with
        about 15 % margin at -40 and 125 °C.
-     - The shifter bench (ls_delay, ls_delay_corners). Not built yet.
+     - The shifter bench on the extracted ``ls_channel`` in ``signoff run signoff/mdac.toml``,
+       ls_delay 1.66 ns at ss and -40 °C and 2.03 ns at 125 °C, and ls_delay_corners at the
+       other corners. The sizing runs of ``make size-shifter``.
    * - R4
      - high
      - With 2 µm pull-downs the halved-pull-down fault still meets 3 ns, so it cannot be caught,
        and an output that never switches would void the run rather than fail it.
-     - Least-area pull-downs of 0.84 µm, so that the halved ones miss 3 ns. The shifter bench
-       reports an output that does not cross within its window as the window length, which fails
-       the row.
-     - The fault half_pulldown and the tests of the delay measurement. Not built yet.
+     - The channel is sized for itself, never for the fault, and the locked pending list keeps a
+       row for a fault that stays uncaught. The pull-downs are 1.5 µm (layout finding L4). The
+       shifter bench reports an output that does not cross within its window as
+       the window length, which fails the row.
+     - The fault half_pulldown, caught by ls_delay in ``signoff run signoff/mdac.toml`` with
+       3.15 ns at ss and -40 °C, and ``tests/test_shifter.py``.
    * - R5
      - high
      - The flip switch's turn-off charge reaches the amplifier input through the share switch,
@@ -175,14 +179,17 @@ Findings in layout
 ------------------
 
 Rules that the plan did not foresee changed the cells while they were drawn. L1 and L2 are
-covered by the DRC and LVS of the four arrays in ``signoff run signoff/mdac.toml``, and L3 by
-the DRC of ``inv_lv`` in the same run. The case of
+covered by the DRC and LVS of the four arrays in ``signoff run signoff/mdac.toml``, L3 by
+the DRC of ``inv_lv`` in the same run, and L4 by the shifter bench of the same run. The case of
 L1 is kept as the patch ``tests/cases/review/tab_037.patch``. Applied to a copy and followed by
 ``make build`` and ``signoff run signoff/mdac.toml --only drc``, it gave 64 capm.8 errors in
 ``caparray_32``, two at each of its 32 active units, and 8, 16 and 32 in the smaller arrays. The
 case of L2 comes from LVS runs while the array was drawn, which are not in this repository. The
 case of L3 comes from the first DRC run of ``inv_lv`` while it was drawn, which is not in this
 repository either. It gave one m1.6 error in KLayout's deck and three met1.6 errors in Magic's.
+The case of L4 is kept as the patch ``tests/cases/review/plan_channel.patch``. Applied to a copy
+and followed by ``make views`` and ``signoff run signoff/mdac.toml --only spec``, it gave 2.40 ns
+at ss and -40 °C and 2.89 ns at ss and 125 °C.
 
 .. list-table::
    :header-rows: 1
@@ -208,6 +215,16 @@ repository either. It gave one m1.6 error in KLayout's deck and three met1.6 err
      - The gate strip of a transistor grows along the bar, and a source or drain column grows
        downwards, until each holds the least area. The unit tests of ``Mos`` hold both at finger
        widths of 0.42, 1 and 5 µm.
+   * - L4
+     - The plan's latch, pull-downs of 0.84 µm and latch pfets of 0.5 µm by 1 µm, meets 3 ns at ss
+       and 125 °C with 4 % to spare on the extracted channel, where the plan's schematic runs gave
+       1.74 to 2.16 ns. A source or drain of a narrow device holds one contact, which Magic
+       extracts at 585 Ω on p diffusion and 185 Ω on n diffusion, and the junctions and the
+       wiring of 3.4 to 3.5 fF roughly double the capacitance of a latch node.
+     - The pull-downs are 1.5 µm, the height of the last stage's fingers, and the latch pfets
+       0.42 µm by 0.5 µm, which pull up faster and keep the fight short at fs and -40 °C. The drops
+       are 0.2 µm wide between their pads. The sizing deck of ``make size-shifter`` carries the
+       junction areas and the extracted wiring capacitance of each node.
 
 Third review, the stage cores
 -----------------------------

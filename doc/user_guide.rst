@@ -175,8 +175,9 @@ N = 16.
 With the committed values (12 bits, 2 V, 300 K, 5.44 µm and four stages) C is at least
 416.94 fF, so N is 8 with 499.97 fF and the arrays are ``caparray_32``, ``caparray_16``,
 ``caparray_8`` and ``caparray_4``. Every build also compiles the switch ``tg_s1``, the inverter
-``inv_lv`` and the resistor ``rpoly_s1``, whose sizes are fixed in the crate, and the stage cores
-``stage1_core`` to ``stage4_core``, each an array with its sixteen switches scaled to its units.
+``inv_lv``, the resistor ``rpoly_s1`` and the level-shifter channel ``ls_channel``, whose sizes
+are fixed in the crate, and the stage cores ``stage1_core`` to ``stage4_core``, each an array
+with its sixteen switches scaled to its units.
 "Compiled cells" describes them with the leaves they are drawn from.
 
 ``make check-noise`` holds the compiler's kT/(Cs + Cf) against ngspice. It runs
@@ -213,8 +214,8 @@ Layout checks
 The sign-off does not judge centroids, rings or the writers, so the project checks them on the
 GDS with the klayout module. Each check takes the cells that ``signoff/mdac.toml`` lists and
 fails when it cannot read its input, so a listed cell that was not built fails. The centroid
-check takes the arrays, the rings check the arrays, the switches and the stage cores, and the
-read-back check every cell. A ring is closed when its tap and implant merge into a shape with a
+check takes the arrays, the rings check the arrays, the switches, the level-shifter channel and
+the stage cores, and the read-back check every cell. A ring is closed when its tap and implant merge into a shape with a
 hole, and each transistor must lie in that hole. The rings check names a ring's net by a label
 that the ring reaches through its contacts and met1 to met5 with their vias, so the rings of a
 stage core take their names from its met2 buses.
@@ -234,7 +235,7 @@ stage core take their names from its met2 buses.
    * - rings
      - ``make check-rings``
      - in an array, an edge position of the grid holds no unit or a unit with a plate off vss.
-       In a switch, a transistor lies in no closed p+ ring, a thick-oxide pfet lies in no closed
+       In a switch or the channel, a transistor lies in no closed p+ ring, a thick-oxide pfet lies in no closed
        n+ ring of its own n-well, or a ring is not on vss (p+) or vddh (n+). A stage core is
        checked as both
    * - readback

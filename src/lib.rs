@@ -29,8 +29,10 @@ pub fn cells(stages: &config::Stages) -> Result<Vec<Cell>, String> {
         stages.units().into_iter().map(|units| array::compile(units, stages.unit_side).map(Rc::new)).collect::<Result<_, _>>()?;
     let mut cells: Vec<Cell> = arrays.iter().map(|array| (**array).clone()).collect();
     cells.push(switch::tg_s1().compile()?);
-    cells.push(clock::inv_lv().compile()?);
+    let inverter = Rc::new(clock::inv_lv().compile()?);
+    cells.push((*inverter).clone());
     cells.push(clock::rpoly_s1().compile()?);
+    cells.push(clock::shifter::ls_channel().compile(&inverter)?);
     for (index, (array, units)) in arrays.iter().zip(stages.units()).enumerate() {
         let gate = Rc::new(stage::switch(units).compile()?);
         cells.push(stage::compile(index + 1, array, &gate)?);

@@ -96,7 +96,7 @@ fn out_folder_holds_only_the_cells_of_the_last_build() {
     assert!(done.status.success(), "{}", stderr(&done));
     for view in ["gds", "lef", "netlist", "placed"] {
         let cells: Vec<String> = names(&out.join(view)).iter().map(|n| n.split('.').next().unwrap().to_string()).collect();
-        let expected = ["caparray_16", "caparray_32", "caparray_4", "caparray_8", "inv_lv", "rpoly_s1"];
+        let expected = ["caparray_16", "caparray_32", "caparray_4", "caparray_8", "inv_lv", "ls_channel", "rpoly_s1"];
         let cores = ["stage1_core", "stage2_core", "stage3_core", "stage4_core"];
         assert_eq!(cells, [&expected[..], &cores[..], &["tg_s1"]].concat(), "{view}");
     }
@@ -134,7 +134,7 @@ fn a_folder_in_the_place_of_a_view_is_replaced() {
     let done = build(&committed(), &out);
     assert!(done.status.success(), "{}", stderr(&done));
     assert!(out.join("gds/caparray_32.gds").is_file());
-    assert_eq!(contents(&out).len(), 11 * 4 + 3, "four views of eleven cells and three reports");
+    assert_eq!(contents(&out).len(), 12 * 4 + 3, "four views of twelve cells and three reports");
     fs::remove_dir_all(&out).ok();
 }
 

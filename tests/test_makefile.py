@@ -18,7 +18,7 @@ class CellList(unittest.TestCase):
     def test_cells_of_the_sign_off_are_checked(self):
         done = make("check-readback", ROOT / "signoff/mdac.toml")
         self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
-        for cell in ("caparray_4", "caparray_8", "caparray_16", "caparray_32", "tg_s1", "inv_lv", "rpoly_s1"):
+        for cell in ("caparray_4", "caparray_8", "caparray_16", "caparray_32", "tg_s1", "inv_lv", "rpoly_s1", "ls_channel"):
             self.assertIn(f"readback {cell}: ", done.stdout)
 
     def test_listed_cell_without_a_gds_fails(self):

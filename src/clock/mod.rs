@@ -1,3 +1,5 @@
+pub mod shifter;
+
 use crate::cell::{Cell, Use};
 use crate::geometry::{Point, Rect, Shape, Transform};
 use crate::leaf::guard_ring::GuardRing;

@@ -1,0 +1,141 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+WAVEFORMS = "shifter.txt"
+COLUMNS = ("time", "v(in)", "v(out)", "v(outb)", "v(vdd)", "v(vddh)")
+SUPPLIES = ("v(vdd)", "v(vddh)")
+RISE, FALL = 1, -1
+WORDS = {RISE: "upward", FALL: "downward"}
+# half a 20 MHz period, which an output that does not cross in it is reported as
+WINDOW_NS = 25.0
+EDGES = {
+    "out rising": ("v(out)", RISE, RISE),
+    "outb falling": ("v(outb)", RISE, FALL),
+    "out falling": ("v(out)", FALL, FALL),
+    "outb rising": ("v(outb)", FALL, RISE),
+}
+
+
+class Failed(Exception):
+    pass
+
+
+def lines_of(path):
+    if not path.is_file():
+        raise Failed(f"{path}: no such file")
+    try:
+        lines = path.read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise Failed(f"{path}: cannot be read ({error.strerror or error})") from None
+    if not lines:
+        raise Failed(f"{path}: the file is empty")
+    return lines
+
+
+def header(path, line):
+    names = tuple(line.split())
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise Failed(f"{path}: no column {missing[0]} in the header '{line.strip()[:80]}'")
+    if names != COLUMNS:
+        raise Failed(f"{path}: the header is '{' '.join(names)}', not '{' '.join(COLUMNS)}'")
+
+
+def row(path, number, line):
+    try:
+        values = [float(text) for text in line.split()]
+    except ValueError:
+        values = []
+    if len(values) != len(COLUMNS) or not all(map(math.isfinite, values)):
+        raise Failed(f"{path}: line {number} is not {len(COLUMNS)} numbers: '{line.strip()[:60]}'")
+    return values
+
+
+def table(path):
+    """The columns that wrdata wrote, by name, with the time in ns. Any other line is an error."""
+    lines = lines_of(path)
+    header(path, lines[0])
+    rows = [row(path, number, line) for number, line in enumerate(lines[1:], 2)]
+    if len(rows) < 2:
+        raise Failed(f"{path}: {len(rows)} samples, where a waveform has two at least")
+    for number, (before, after) in enumerate(zip(rows, rows[1:]), 3):
+        if after[0] < before[0]:
+            raise Failed(f"{path}: the time runs back at line {number}")
+    columns = dict(zip(COLUMNS, map(list, zip(*rows))))
+    for name in SUPPLIES:
+        low = min(columns[name])
+        if low <= 0:
+            raise Failed(f"{path}: {name} falls to {low:g} V, where a supply is positive")
+    columns["time"] = [seconds * 1e9 for seconds in columns["time"]]
+    return columns
+
+
+def halves(supply):
+    return [volts / 2 for volts in supply]
+
+
+def crossings(times, values, levels):
+    """(time, direction) of each crossing of values through levels, interpolated linearly."""
+    found = []
+    for index in range(len(times) - 1):
+        before = values[index] - levels[index]
+        after = values[index + 1] - levels[index + 1]
+        if (before >= 0) != (after >= 0):
+            time = times[index] + (times[index + 1] - times[index]) * before / (before - after)
+            found.append((time, RISE if after >= 0 else FALL))
+    return found
+
+
+def input_edges(path, columns):
+    """The time of the input's one upward and one downward crossing of vdd/2."""
+    found = crossings(columns["time"], columns["v(in)"], halves(columns["v(vdd)"]))
+    edges = {}
+    for direction in (RISE, FALL):
+        times = [time for time, way in found if way == direction]
+        if len(times) != 1:
+            raise Failed(f"{path}: the input crosses vdd/2 {len(times)} times {WORDS[direction]}, not once")
+        edges[direction] = times[0]
+    return edges
+
+
+def delay(path, columns, output, start, direction):
+    """ns from start to the output's first crossing of vddh/2 in direction, or the window without one."""
+    for time, way in crossings(columns["time"], columns[output], halves(columns["v(vddh)"])):
+        if way == direction and start <= time <= start + WINDOW_NS:
+            return time - start
+    if columns["time"][-1] < start + WINDOW_NS:
+        raise Failed(f"{path}: the waveforms end at {columns['time'][-1]:g} ns, before the window of {output} "
+                     f"closes at {start + WINDOW_NS:g} ns")
+    return WINDOW_NS
+
+
+def delays(path):
+    """The four delays of the waveforms in path, in ns, by edge."""
+    columns = table(path)
+    starts = input_edges(path, columns)
+    return {name: delay(path, columns, output, starts[way_in], way_out)
+            for name, (output, way_in, way_out) in EDGES.items()}
+
+
+def slowest(path):
+    return max(delays(path).values())
+
+
+def main(arguments=sys.argv[1:], environment=os.environ):
+    try:
+        if len(arguments) > 1:
+            raise Failed(f"{len(arguments)} files given, where one at most is expected")
+        if not arguments and not environment.get("SIGNOFF_DIR"):
+            raise Failed("SIGNOFF_DIR is not set and no file is given")
+        value = slowest(Path(arguments[0]) if arguments else Path(environment["SIGNOFF_DIR"]) / WAVEFORMS)
+    except Failed as problem:
+        print(f"FAIL shifter: {problem}", file=sys.stderr)
+        return 1
+    print(f"delay_ns = {value!r}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,7 +2,7 @@
 
 Plaxel compiles the switched-capacitor front stages of a 1.5-bit-per-stage pipeline ADC on SKY130. One Rust program, `plaxel`, places typed leaf cells and writes the GDS, the LEF and the SPICE netlist of every cell from that one placement. The stages follow the flip-around MDAC of "A Low-Power Reconfigurable Analog-to-Digital Converter" (sections III-B, IV and VI-C).
 
-This version sizes the first stage from a kT/C noise budget and holds the common-centroid Cs/Cf capacitor arrays `caparray_4` to `caparray_32`, the first-stage transmission gate `tg_s1`, two small cells of the clock generator, the inverter `inv_lv` and the series resistor `rpoly_s1`, and the stage cores `stage1_core` to `stage4_core`, each an array with the sixteen bottom-plate switches of its 1.5-bit MDAC. The clock generator and the first-stage tile come next. `signoff/pending` lists every item that is not built or not met yet, and while it holds a row this is a version, not a release.
+This version sizes the first stage from a kT/C noise budget and holds the common-centroid Cs/Cf capacitor arrays `caparray_4` to `caparray_32`, the first-stage transmission gate `tg_s1`, three cells of the clock generator, the inverter `inv_lv`, the series resistor `rpoly_s1` and the level-shifter channel `ls_channel`, and the stage cores `stage1_core` to `stage4_core`, each an array with the sixteen bottom-plate switches of its 1.5-bit MDAC. The rest of the clock generator and the first-stage tile come next. `signoff/pending` lists every item that is not built or not met yet, and while it holds a row this is a version, not a release.
 
 ## Commands
 
@@ -13,6 +13,7 @@ This version sizes the first stage from a kT/C noise budget and holds the common
 | `make figures` | prints every figure of the last sign-off, one line for each corner and temperature |
 | `make check-noise` | compares the compiler's sampled noise kT/(Cs + Cf) with an ngspice `.noise` run, which `make test` also does |
 | `make review-sense-well` | runs the deck of the second design review's case 2 with the kit's tt models |
+| `make size-shifter` | runs the sizing candidates of `ls_channel` at ss and fs and prints their delay, edge and energy |
 
 `make views` copies the built LEF and netlists over the committed ones in `lef/` and `netlist/`. The sign-off holds the committed views equal to the built ones. The layout checks and `make views` take the cells that `signoff/mdac.toml` lists, so a listed cell that was not built fails.
 
@@ -29,5 +30,5 @@ Plaxel needs Rust, ngspice, Magic, Netgen, KLayout with its Python module (`$PYT
 | Document | Content |
 |---|---|
 | doc/user_guide.rst | `plaxel build`, `stages.toml` and the noise budget, the arrays and the layout checks |
-| doc/cells.rst | the leaves, `tg_s1`, `inv_lv`, `rpoly_s1` and the stage cores, with their ports, sizes and figures |
+| doc/cells.rst | the leaves, `tg_s1`, `inv_lv`, `rpoly_s1`, `ls_channel` and the stage cores, with their ports, sizes and figures |
 | doc/design_review.rst | the findings of the design reviews and where each is covered |
