@@ -66,6 +66,8 @@ signoff: build
 figures:
 	@echo "figures of the last sign-off:"
 	@cat build/signoff/mdac/spec/values.csv
+	@echo "every figure that a bench printed, with those that no row bounds:"
+	@for log in build/signoff/mdac/spec/*/*/post.log; do echo "$$log: $$(tr '\n' ' ' < $$log)"; done
 
 pending:
 	@echo "open items in signoff/pending:"

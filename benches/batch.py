@@ -1,6 +1,8 @@
 import math
 import re
 import subprocess
+import sys
+from pathlib import Path
 
 
 class Failed(Exception):
@@ -37,3 +39,33 @@ def figure(text, name, kind):
     if not (math.isfinite(value) and value > 0):
         raise Failed(f"{name} = {found[0]} is no {kind}")
     return value
+
+
+def lines(path):
+    """The lines of a file that a run wrote; a missing, unreadable or empty file is an error."""
+    if not path.is_file():
+        raise Failed(f"{path}: no such file")
+    try:
+        found = path.read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise Failed(f"{path}: cannot be read ({error.strerror or error})") from None
+    if not found:
+        raise Failed(f"{path}: the file is empty")
+    return found
+
+
+def post(bench, file, measure, arguments, environment):
+    """A bench's post script: measure the one file given, or file in the run's folder, and print
+    each figure as name = value. Any failure prints FAIL and gives 1."""
+    try:
+        if len(arguments) > 1:
+            raise Failed(f"{len(arguments)} files given, where one at most is expected")
+        if not arguments and not environment.get("SIGNOFF_DIR"):
+            raise Failed("SIGNOFF_DIR is not set and no file is given")
+        figures = measure(Path(arguments[0]) if arguments else Path(environment["SIGNOFF_DIR"]) / file)
+    except Failed as problem:
+        print(f"FAIL {bench}: {problem}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value!r}")
+    return 0

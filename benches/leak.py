@@ -1,7 +1,8 @@
 import math
 import os
 import sys
-from pathlib import Path
+
+from batch import Failed, lines, post
 
 CURRENTS = "leak.txt"
 STATES = ("low", "high", "off")
@@ -9,23 +10,11 @@ SUPPLIES = ("vdd", "vddh")
 KEYS = tuple((state, supply) for state in STATES for supply in SUPPLIES)
 
 
-class Failed(Exception):
-    pass
-
-
 def currents(path):
     """Amperes by state and supply, from the deck's lines of a state, a supply and a current. Any
     other line, a repeated one or a missing one is an error."""
-    if not path.is_file():
-        raise Failed(f"{path}: no such file")
-    try:
-        lines = path.read_text(errors="replace").splitlines()
-    except OSError as error:
-        raise Failed(f"{path}: cannot be read ({error.strerror or error})") from None
-    if not lines:
-        raise Failed(f"{path}: the file is empty")
     found = {}
-    for number, line in enumerate(lines, 1):
+    for number, line in enumerate(lines(path), 1):
         fields = line.split()
         if len(fields) != 3 or tuple(fields[:2]) not in KEYS:
             raise Failed(f"{path}: line {number} is not a state, a supply and a current: '{line.strip()[:60]}'")
@@ -54,19 +43,13 @@ def vddh_off_na(found):
     return abs(found["off", "vddh"]) * 1e9
 
 
+def figures(path):
+    found = currents(path)
+    return [("static_na", static_na(found)), ("vddh_off_na", vddh_off_na(found))]
+
+
 def main(arguments=sys.argv[1:], environment=os.environ):
-    try:
-        if len(arguments) > 1:
-            raise Failed(f"{len(arguments)} files given, where one at most is expected")
-        if not arguments and not environment.get("SIGNOFF_DIR"):
-            raise Failed("SIGNOFF_DIR is not set and no file is given")
-        found = currents(Path(arguments[0]) if arguments else Path(environment["SIGNOFF_DIR"]) / CURRENTS)
-    except Failed as problem:
-        print(f"FAIL leak: {problem}", file=sys.stderr)
-        return 1
-    print(f"static_na = {static_na(found)!r}")
-    print(f"vddh_off_na = {vddh_off_na(found)!r}")
-    return 0
+    return post("leak", CURRENTS, figures, arguments, environment)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
 import math
 import os
 import sys
-from pathlib import Path
+
+from batch import Failed, lines, post
 
 SWEEP = "ron.txt"
 SENSE_V = 1e-3
@@ -10,22 +11,10 @@ START_V, STOP_V = 0.3, 3.0
 SLACK_V = 1e-6
 
 
-class Failed(Exception):
-    pass
-
-
 def sweep(path):
     """(volts, amperes) of every line that wrdata wrote; any other line is an error."""
-    if not path.is_file():
-        raise Failed(f"{path}: no such file")
-    try:
-        lines = path.read_text(errors="replace").splitlines()
-    except OSError as error:
-        raise Failed(f"{path}: cannot be read ({error.strerror or error})") from None
-    if not lines:
-        raise Failed(f"{path}: the file is empty")
     points = []
-    for number, line in enumerate(lines, 1):
+    for number, line in enumerate(lines(path), 1):
         try:
             volts, amperes = map(float, line.split())
         except ValueError:
@@ -55,17 +44,7 @@ def worst(path):
 
 
 def main(arguments=sys.argv[1:], environment=os.environ):
-    try:
-        if len(arguments) > 1:
-            raise Failed(f"{len(arguments)} files given, where one at most is expected")
-        if not arguments and not environment.get("SIGNOFF_DIR"):
-            raise Failed("SIGNOFF_DIR is not set and no file is given")
-        value = worst(Path(arguments[0]) if arguments else Path(environment["SIGNOFF_DIR"]) / SWEEP)
-    except Failed as problem:
-        print(f"FAIL ron: {problem}", file=sys.stderr)
-        return 1
-    print(f"max_ohm = {value!r}")
-    return 0
+    return post("ron", SWEEP, lambda path: [("max_ohm", worst(path))], arguments, environment)
 
 
 if __name__ == "__main__":

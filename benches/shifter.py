@@ -1,7 +1,8 @@
 import math
 import os
 import sys
-from pathlib import Path
+
+from batch import Failed, lines, post
 
 WAVEFORMS = "shifter.txt"
 COLUMNS = ("time", "v(in)", "v(out)", "v(outb)", "v(vdd)", "v(vddh)")
@@ -16,22 +17,6 @@ EDGES = {
     "out falling": ("v(out)", FALL, FALL),
     "outb rising": ("v(outb)", FALL, RISE),
 }
-
-
-class Failed(Exception):
-    pass
-
-
-def lines_of(path):
-    if not path.is_file():
-        raise Failed(f"{path}: no such file")
-    try:
-        lines = path.read_text(errors="replace").splitlines()
-    except OSError as error:
-        raise Failed(f"{path}: cannot be read ({error.strerror or error})") from None
-    if not lines:
-        raise Failed(f"{path}: the file is empty")
-    return lines
 
 
 def header(path, line):
@@ -55,9 +40,9 @@ def row(path, number, line):
 
 def table(path):
     """The columns that wrdata wrote, by name, with the time in ns. Any other line is an error."""
-    lines = lines_of(path)
-    header(path, lines[0])
-    rows = [row(path, number, line) for number, line in enumerate(lines[1:], 2)]
+    found = lines(path)
+    header(path, found[0])
+    rows = [row(path, number, line) for number, line in enumerate(found[1:], 2)]
     if len(rows) < 2:
         raise Failed(f"{path}: {len(rows)} samples, where a waveform has two at least")
     for number, (before, after) in enumerate(zip(rows, rows[1:]), 3):
@@ -72,8 +57,8 @@ def table(path):
     return columns
 
 
-def halves(supply):
-    return [volts / 2 for volts in supply]
+def levels(supply, fraction):
+    return [volts * fraction for volts in supply]
 
 
 def crossings(times, values, levels):
@@ -90,7 +75,7 @@ def crossings(times, values, levels):
 
 def input_edges(path, columns):
     """The time of the input's one upward and one downward crossing of vdd/2."""
-    found = crossings(columns["time"], columns["v(in)"], halves(columns["v(vdd)"]))
+    found = crossings(columns["time"], columns["v(in)"], levels(columns["v(vdd)"], 0.5))
     edges = {}
     for direction in (RISE, FALL):
         times = [time for time, way in found if way == direction]
@@ -100,41 +85,52 @@ def input_edges(path, columns):
     return edges
 
 
-def delay(path, columns, output, start, direction):
-    """ns from start to the output's first crossing of vddh/2 in direction, or the window without one."""
-    for time, way in crossings(columns["time"], columns[output], halves(columns["v(vddh)"])):
+def first(path, columns, output, fraction, start, direction):
+    """ns of the output's first crossing of a fraction of vddh in direction within the window from
+    start, or None where it has none."""
+    for time, way in crossings(columns["time"], columns[output], levels(columns["v(vddh)"], fraction)):
         if way == direction and start <= time <= start + WINDOW_NS:
-            return time - start
+            return time
     if columns["time"][-1] < start + WINDOW_NS:
         raise Failed(f"{path}: the waveforms end at {columns['time'][-1]:g} ns, before the window of {output} "
                      f"closes at {start + WINDOW_NS:g} ns")
-    return WINDOW_NS
+    return None
 
 
-def delays(path):
-    """The four delays of the waveforms in path, in ns, by edge."""
+def delay(path, columns, output, start, direction):
+    """ns from start to the output's crossing of vddh/2, or the window without one."""
+    time = first(path, columns, output, 0.5, start, direction)
+    return WINDOW_NS if time is None else time - start
+
+
+def edge(path, columns, output, start, direction):
+    """ns of the output's 10 to 90 % edge after start, or the window where it does not finish one."""
+    low, high = (first(path, columns, output, fraction, start, direction) for fraction in (0.1, 0.9))
+    return WINDOW_NS if low is None or high is None else abs(high - low)
+
+
+def measured(path, measure):
+    """measure's value of each of the four edges of the waveforms in path, in ns, by edge."""
     columns = table(path)
     starts = input_edges(path, columns)
-    return {name: delay(path, columns, output, starts[way_in], way_out)
+    return {name: measure(path, columns, output, starts[way_in], way_out)
             for name, (output, way_in, way_out) in EDGES.items()}
 
 
-def slowest(path):
-    return max(delays(path).values())
+def delays(path):
+    return measured(path, delay)
+
+
+def edges(path):
+    return measured(path, edge)
+
+
+def figures(path):
+    return [("delay_ns", max(delays(path).values())), ("edge_ns", max(edges(path).values()))]
 
 
 def main(arguments=sys.argv[1:], environment=os.environ):
-    try:
-        if len(arguments) > 1:
-            raise Failed(f"{len(arguments)} files given, where one at most is expected")
-        if not arguments and not environment.get("SIGNOFF_DIR"):
-            raise Failed("SIGNOFF_DIR is not set and no file is given")
-        value = slowest(Path(arguments[0]) if arguments else Path(environment["SIGNOFF_DIR"]) / WAVEFORMS)
-    except Failed as problem:
-        print(f"FAIL shifter: {problem}", file=sys.stderr)
-        return 1
-    print(f"delay_ns = {value!r}")
-    return 0
+    return post("shifter", WAVEFORMS, figures, arguments, environment)
 
 
 if __name__ == "__main__":

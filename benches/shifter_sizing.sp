@@ -1,7 +1,7 @@
 ls_channel sizing, 1.62 V in, 3.0 V out, 200 fF on each output
 * models.spice holds the kit's .lib line of one corner, as `make size-shifter` writes it
 .include models.spice
-.param pulldown=1.5 load_w=0.42 load_l=0.5 first_n=0.5 first_p=1 last_n=1.5 last_p=3
+.param pulldown=1.5 load_w=0.42 load_l=0.5 first_n=0.75 first_p=1.5 last_n=1.5 last_p=3.5
 * Each source and drain is 0.29 um long as drawn, and in the last stage two columns serve three
 * fingers. The wiring capacitance of each node is that of ls_channel as extracted by signoff.
 .param side=0.29 shared={2/3}
@@ -21,13 +21,13 @@ xlast_a_p outb stage_a vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w={last_p} l=0.5 m
 xlast_b_n out stage_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w={last_n} l=0.5 m=3 ad={shared*last_n*side} as={shared*last_n*side} pd={shared*2*(last_n+side)} ps={shared*2*(last_n+side)}
 xlast_b_p out stage_b vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w={last_p} l=0.5 m=3 ad={shared*last_p*side} as={shared*last_p*side} pd={shared*2*(last_p+side)} ps={shared*2*(last_p+side)}
 cwire_in in vss 2.9f
-cwire_inb inb vss 3.7f
-cwire_latch_a latch_a vss 3.2f
-cwire_latch_b latch_b vss 3.2f
-cwire_stage_a stage_a vss 5.2f
-cwire_stage_b stage_b vss 5.2f
-cwire_out out vss 4f
-cwire_outb outb vss 4f
+cwire_inb inb vss 3.8f
+cwire_latch_a latch_a vss 3.3f
+cwire_latch_b latch_b vss 3.3f
+cwire_stage_a stage_a vss 5.5f
+cwire_stage_b stage_b vss 5.5f
+cwire_out out vss 4.3f
+cwire_outb outb vss 4.3f
 .ends channel
 xdut in out outb vdd vddh 0 channel
 vvdd vdd 0 1.62
@@ -39,13 +39,13 @@ coutb outb 0 200f
 .control
 set num_threads=1
 * one candidate a column: pull-down, latch pfet width and length, first stage n and p, last-stage finger n and p
-compose pulldown values 1.5 2 1 0.75 1.5 1.5 1.5 1.5 1.5 0.84
-compose load_w values 0.42 0.42 0.42 0.42 0.5 0.42 0.42 0.42 0.42 0.5
-compose load_l values 0.5 0.5 0.5 0.5 1 0.5 0.5 0.5 0.5 1
-compose first_n values 0.5 0.5 0.5 0.5 0.5 1 0.5 0.5 0.5 0.5
-compose first_p values 1 1 1 1 1 2 1 1 1 1
-compose last_n values 1.5 1.5 1.5 1.5 1.5 1.5 0.5 1 2 1.5
-compose last_p values 3 3 3 3 3 3 1 2 4 3
+compose pulldown values 1.5 2 1 0.75 1.5 1.5 1.5 1.5 1.5 1.5 0.84
+compose load_w values 0.42 0.42 0.42 0.42 0.5 0.42 0.42 0.42 0.42 0.42 0.5
+compose load_l values 0.5 0.5 0.5 0.5 1 0.5 0.5 0.5 0.5 0.5 1
+compose first_n values 0.75 0.75 0.75 0.75 0.75 0.5 1 0.75 0.75 0.75 0.75
+compose first_p values 1.5 1.5 1.5 1.5 1.5 1 2 1.5 1.5 1.5 1.5
+compose last_n values 1.5 1.5 1.5 1.5 1.5 1.5 1.5 1.5 0.5 2 1.5
+compose last_p values 3.5 3.5 3.5 3.5 3.5 3.5 3.5 3 1 4 3.5
 let k = 0
 while k < length(pulldown)
   let value = pulldown[k]

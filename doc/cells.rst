@@ -247,10 +247,10 @@ vdd to vss.
      - 0.42 µm
    * - first stage of each buffer
      - nfet_g5v0d10v5 and pfet_g5v0d10v5
-     - 0.5 µm and 1 µm
+     - 0.75 µm and 1.5 µm
    * - last stage of each buffer
      - nfet_g5v0d10v5 and pfet_g5v0d10v5
-     - three fingers of 1.5 µm and of 3 µm
+     - three fingers of 1.5 µm and of 3.5 µm
 
 The thick-oxide devices stand in two rows, the nfets below and the pfets above in an n-well ring
 on vddh. Each row holds the latch devices at its middle and the first and the last buffer stage
@@ -262,15 +262,17 @@ which keeps the latch and buffer nodes light. The inverter stands to the right, 
 vdd 2.0 µm from the vddh well, the space of nwell.8 in Magic's full rules. Hvi covers the
 thick-oxide rows and keeps 0.7 µm from that well. The p+ ring on vss is of thin oxide, since a
 ring under hvi would turn the inverter's devices into thick-oxide ones. The cell measures
-19.12 µm by 11.765 µm, 224.95 µm², and seven channels take 1,574.65 µm² of the 1,800 µm² that
+19.12 µm by 12.265 µm, 234.51 µm², and seven channels take 1,641.55 µm² of the 1,800 µm² that
 the floorplan gives them.
 
 The sizes come from ``make size-shifter``, which runs ``benches/shifter_sizing.sp`` at ss and at
 fs with 1.62 V in, 3.0 V out and 200 fF on each output. The deck carries the channel's
 topology with the junction areas of the layout and, on each node, the wiring capacitance of the
-extracted channel. It leaves out the contacts' resistance, so it reads lower than the extracted
-channel, 1.84 ns against 2.03 ns at ss and 125 °C. At fs the pull-downs are weakest against the
-latch pfets. Energy is that of one 50 ns period from the supplies and the input.
+extracted channel. It leaves out the contacts' resistance, so it reads low. For the chosen
+channel at ss and 125 °C it gives a delay of 1.76 ns and an edge of 0.78 ns, where the
+extracted channel gives 1.93 ns and 0.85 ns. At fs the pull-downs are weakest against the latch
+pfets. Energy is that of one 50 ns period from the supplies and the input, and the edge is the
+slower 10 to 90 % edge of ``out``.
 
 .. list-table:: Sizing runs of ``make size-shifter``, delay and edge in ns, energy in pJ
    :header-rows: 1
@@ -282,85 +284,95 @@ latch pfets. Energy is that of one 50 ns period from the supplies and the input.
      - Energy, ss 125 °C
      - Delay, fs -40 °C
    * - chosen
-     - 1.48
-     - 1.84
-     - 0.94
-     - 4.80
-     - 1.40
+     - 1.44
+     - 1.76
+     - 0.78
+     - 4.90
+     - 1.36
    * - pull-downs of 2 µm
-     - 1.42
-     - 1.78
-     - 0.94
-     - 4.80
-     - 1.30
+     - 1.36
+     - 1.69
+     - 0.78
+     - 4.90
+     - 1.24
    * - pull-downs of 1 µm
-     - 1.74
-     - 2.06
-     - 0.94
-     - 4.82
-     - 1.89
+     - 1.73
+     - 2.02
+     - 0.78
+     - 4.94
+     - 1.91
    * - pull-downs of 0.75 µm
-     - 2.42
-     - 2.44
-     - 0.94
-     - 4.89
-     - 4.85
+     - 2.49
+     - 2.46
+     - 0.78
+     - 5.03
+     - 4.97
    * - latch pfets of 0.5 µm by 1 µm
-     - 1.77
-     - 2.29
-     - 0.95
-     - 4.83
-     - 1.64
+     - 1.75
+     - 2.24
+     - 0.80
+     - 4.92
+     - 1.61
+   * - first stage of 0.5 µm and 1 µm
+     - 1.49
+     - 1.84
+     - 0.84
+     - 4.89
+     - 1.39
    * - first stage of 1 µm and 2 µm
+     - 1.44
+     - 1.75
+     - 0.75
+     - 4.94
+     - 1.37
+   * - last stage of 4.5 µm and 9 µm
      - 1.45
-     - 1.77
-     - 0.85
-     - 4.86
+     - 1.78
+     - 0.88
+     - 4.83
      - 1.39
    * - last stage of 1.5 µm and 3 µm
-     - 1.86
-     - 2.27
-     - 2.36
-     - 4.31
-     - 1.67
-   * - last stage of 3 µm and 6 µm
-     - 1.54
      - 1.89
-     - 1.24
-     - 4.54
-     - 1.42
+     - 2.29
+     - 2.35
+     - 4.38
+     - 1.70
    * - last stage of 6 µm and 12 µm
-     - 1.51
-     - 1.87
-     - 0.80
-     - 5.09
-     - 1.42
+     - 1.45
+     - 1.78
+     - 0.72
+     - 5.07
+     - 1.38
    * - the plan's latch, 0.84 µm and 0.5 µm by 1 µm
-     - 2.08
-     - 2.57
-     - 0.95
-     - 4.85
-     - 2.15
+     - 2.11
+     - 2.58
+     - 0.80
+     - 4.96
+     - 2.19
 
 At ss every candidate meets the delay limit of 3 ns, so the edge, the energy and the delay at fs
-choose. The last stage of 1.5 µm and 3 µm would meet the delay with the least energy, but
-its edge of 2.36 ns into 200 fF misses the 1 ns that the plan asks at the switch gates. The last
-stage of 4.5 µm and 9 µm is the least that holds 1 ns, and its fingers of 1.5 µm set the height
-of the nfet row. Pull-downs up to that height cost no area, and the widest of them gives the
-latch the shortest fight and the least energy. Wider ones would raise the row. The latch pfets
-of 0.42 µm by 0.5 µm are the least that the kit draws, and they pull the latch nodes up faster
-than the plan's 0.5 µm by 1 µm, which also carry more gate on the other node. A first stage of
-1 µm and 2 µm would be 0.07 ns faster for 1.3 % more energy.
+choose. The plan asks for edges of at most 1 ns at the switch gates, and the channel holds its own
+edge into 200 fF 15 % under that after extraction. Since the deck reads the edge 8 % low, that is
+an edge of at most 0.78 ns in the deck. The last stage of 1.5 µm and 3 µm would meet the delay with
+the least energy, but its edge is 2.35 ns, and that of 4.5 µm and 9 µm is 0.88 ns. The chosen last
+stage of 4.5 µm and 10.5 µm with a first stage of 0.75 µm and 1.5 µm gives 0.78 ns. The candidates
+that also hold 0.78 ns, with narrower pull-downs, a larger first stage or a larger last stage, take
+more energy, and the pull-downs of 2 µm take as much and a taller row. The last stage's fingers of
+1.5 µm set the height of the nfet row, so pull-downs up to that width cost no area, and the widest
+of them gives the latch the shortest fight and the least energy. Wider ones would raise the row.
+The latch pfets of 0.42 µm by 0.5 µm are the least that the kit draws. They pull the latch nodes up
+faster than the plan's 0.5 µm by 1 µm, which also carry more gate on the other node.
 
 The sign-off runs two benches on the extracted channel, with the wires' resistance extracted
 too. ``benches/shifter.sp`` drives ``in`` with the high half of a 20 MHz clock and 0.2 ns edges
 and loads each output with 200 fF. ``benches/shifter.py`` reports delay_ns, the slowest of the
-four delays of ``out`` and ``outb`` from ``in`` crossing vdd/2 to the output crossing vddh/2.
-It searches each crossing within half a period, 25 ns, and reports an output that does not cross
-as 25 ns. ``benches/leak.sp`` solves the operating point of three channels at once, with ``in``
-low, with ``in`` high, and with vdd and ``in`` held at 0 V. ``benches/leak.py`` reports
-static_na, the larger total of |I(vdd)| and |I(vddh)| of the two input states, and vddh_off_na,
-the vddh current of the third channel, which has no limit.
+four delays of ``out`` and ``outb`` from ``in`` crossing vdd/2 to the output crossing vddh/2,
+and edge_ns, the slowest of their 10 to 90 % edges, which no row bounds. It searches each
+crossing within half a period, 25 ns, and reports an output that does not cross as 25 ns.
+``benches/leak.sp`` solves the operating point of three channels at once, with ``in`` low, with
+``in`` high, and with vdd and ``in`` held at 0 V. ``benches/leak.py`` reports static_na, the
+larger total of |I(vdd)| and |I(vddh)| of the two input states, and vddh_off_na, the vddh
+current of the third channel, which no row bounds. ``make figures`` prints them all.
 
 .. list-table:: Figures of ls_channel from ``signoff run signoff/mdac.toml``
    :header-rows: 1
@@ -371,41 +383,49 @@ the vddh current of the third channel, which has no limit.
      - Limit
    * - delay_ns
      - ss, -40 °C
-     - 1.66 ns
+     - 1.60 ns
      - at most 3 ns
    * - delay_ns
      - ss, 125 °C
-     - 2.03 ns
+     - 1.93 ns
      - at most 3 ns
    * - delay_ns
      - tt, sf, fs and ff at their own temperatures
-     - 1.39, 1.37, 1.44 and 1.02 ns
+     - 1.31, 1.29, 1.36 and 0.94 ns
      - at most 3 ns, stretch
+   * - edge_ns
+     - ss at -40 °C and 125 °C
+     - 0.62 and 0.85 ns
+     -
+   * - edge_ns
+     - tt, sf, fs and ff at their own temperatures
+     - 0.62, 0.64, 0.60 and 0.49 ns
+     -
    * - static_na
      - tt, ss, ff, sf and fs at 27 °C
-     - 0.48, 0.054, 8.10, 0.28 and 1.96 nA
+     - 0.48, 0.054, 8.11, 0.27 and 1.96 nA
      - at most 100 nA
    * - vddh_off_na
      - tt, ss, ff, sf and fs at 27 °C
-     - 4,291, 11,833, 17.5, 0.25 and 34,810 nA
+     - 5,077, 0.063, 16.7, 0.24 and 51,674 nA
      -
    * - wiring
      - extraction
-     - 36.88 fF
+     - 38.88 fF
      -
 
-With vdd at 0 V both pull-downs are off. In the extracted channel at tt the operating point
-holds latch_b at vddh and leaves latch_a at 0.92 V, where the leakage of its pull-down and of its
-load balance, so the first stage of side A conducts. The schematic netlist, whose two sides are
-exactly alike, stays at the point where both nodes sit at 2.95 V and draws 0.12 nA
-(``tests/test_leak.py``), but that point is not stable. Seven channels can therefore draw up to
-about 0.24 mA from vddh at fs until vdd comes up, and vdd must come up before vddh, as the plan
-states.
+With vdd at 0 V both pull-downs are off, and the latch nodes settle where the leakage of the
+devices on them balances. The operating point that ngspice finds then differs from corner to
+corner. In the extracted channel at tt it holds latch_b at vddh and leaves latch_a between the
+rails, so the first stage of side A conducts. At ss it draws 0.063 nA. The schematic netlist at
+tt, whose two sides are exactly alike, finds a point where they stay alike and draws about
+0.1 nA (``tests/test_leak.py``), but such a point is not stable. Seven channels can therefore draw
+up to about 0.36 mA from vddh at fs until vdd comes up, and vdd must come up before vddh, as the
+plan states.
 
 The fault ``half_pulldown`` (``tests/faults/half_pulldown.patch``) halves the pull-downs to
-0.75 µm. The sign-off catches it by ls_delay, with 3.15 ns at ss and -40 °C on the extracted
-channel. The sizing deck, which leaves out the contacts' resistance, gives 2.42 ns for the same
-channel.
+0.75 µm. The sign-off catches it by ls_delay, with 3.09 ns at ss and -40 °C on the extracted
+channel. The sizing deck, which reads low, gives 2.49 ns for the same channel.
 
 Stage cores
 -----------

@@ -46,10 +46,11 @@ the plan's review, which are not in this repository.
    * - R3
      - high
      - A level-shifter channel with one inverting driver per side misses 3 ns at SS and 125 °C.
-     - The channel is a latch with a two-stage buffer on each side, sized for least area with
-       about 15 % margin at -40 and 125 °C.
+     - The channel is a latch with a two-stage buffer on each side. Its last stage is sized for
+       its edge into 200 fF, and its latch for the least energy at no extra area, which leaves
+       36 % of the delay limit at ss and 125 °C.
      - The shifter bench on the extracted ``ls_channel`` in ``signoff run signoff/mdac.toml``,
-       ls_delay 1.66 ns at ss and -40 °C and 2.03 ns at 125 °C, and ls_delay_corners at the
+       ls_delay 1.60 ns at ss and -40 °C and 1.93 ns at 125 °C, and ls_delay_corners at the
        other corners. The sizing runs of ``make size-shifter``.
    * - R4
      - high
@@ -57,10 +58,10 @@ the plan's review, which are not in this repository.
        and an output that never switches would void the run rather than fail it.
      - The channel is sized for itself, never for the fault, and the locked pending list keeps a
        row for a fault that stays uncaught. The pull-downs are 1.5 µm (layout finding L4). The
-       shifter bench reports an output that does not cross within its window as
-       the window length, which fails the row.
+       shifter bench reports an output that does not cross within its window as the window
+       length, which fails the row.
      - The fault half_pulldown, caught by ls_delay in ``signoff run signoff/mdac.toml`` with
-       3.15 ns at ss and -40 °C, and ``tests/test_shifter.py``.
+       3.09 ns at ss and -40 °C, and ``tests/test_shifter.py``.
    * - R5
      - high
      - The flip switch's turn-off charge reaches the amplifier input through the share switch,
@@ -189,7 +190,7 @@ case of L3 comes from the first DRC run of ``inv_lv`` while it was drawn, which 
 repository either. It gave one m1.6 error in KLayout's deck and three met1.6 errors in Magic's.
 The case of L4 is kept as the patch ``tests/cases/review/plan_channel.patch``. Applied to a copy
 and followed by ``make views`` and ``signoff run signoff/mdac.toml --only spec``, it gave 2.40 ns
-at ss and -40 °C and 2.89 ns at ss and 125 °C.
+at ss and -40 °C and 2.87 ns at ss and 125 °C.
 
 .. list-table::
    :header-rows: 1
@@ -220,7 +221,7 @@ at ss and -40 °C and 2.89 ns at ss and 125 °C.
        and 125 °C with 4 % to spare on the extracted channel, where the plan's schematic runs gave
        1.74 to 2.16 ns. A source or drain of a narrow device holds one contact, which Magic
        extracts at 585 Ω on p diffusion and 185 Ω on n diffusion, and the junctions and the
-       wiring of 3.4 to 3.5 fF roughly double the capacitance of a latch node.
+       wiring of 3.4 to 3.6 fF roughly double the capacitance of a latch node.
      - The pull-downs are 1.5 µm, the height of the last stage's fingers, and the latch pfets
        0.42 µm by 0.5 µm, which pull up faster and keep the fight short at fs and -40 °C. The drops
        are 0.2 µm wide between their pads. The sizing deck of ``make size-shifter`` carries the

@@ -3,7 +3,7 @@ VERSION 5.8 ;
 MACRO ls_channel
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 19.12 BY 11.765 ;
+    SIZE 19.12 BY 12.265 ;
     PIN in
         DIRECTION INOUT ;
         USE SIGNAL ;
@@ -17,7 +17,7 @@ MACRO ls_channel
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 11.825 8.005 13.775 8.335 ;
+                RECT 11.825 8.255 13.775 8.585 ;
         END
     END out
     PIN outb
@@ -25,7 +25,7 @@ MACRO ls_channel
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 2.055 8.005 4.005 8.335 ;
+                RECT 2.055 8.255 4.005 8.585 ;
         END
     END outb
     PIN vdd
@@ -42,9 +42,9 @@ MACRO ls_channel
         PORT
             LAYER met1 ;
                 RECT 1.175 5.75 14.655 6.04 ;
-                RECT 1.175 10.3 14.655 10.59 ;
-                RECT 1.175 6.04 1.465 10.3 ;
-                RECT 14.365 6.04 14.655 10.3 ;
+                RECT 1.175 10.8 14.655 11.09 ;
+                RECT 1.175 6.04 1.465 10.8 ;
+                RECT 14.365 6.04 14.655 10.8 ;
         END
     END vddh
     PIN vss
@@ -53,18 +53,18 @@ MACRO ls_channel
         PORT
             LAYER met1 ;
                 RECT 0.125 0.125 18.995 0.415 ;
-                RECT 0.125 11.35 18.995 11.64 ;
-                RECT 0.125 0.415 0.415 11.35 ;
-                RECT 18.705 0.415 18.995 11.35 ;
+                RECT 0.125 11.85 18.995 12.14 ;
+                RECT 0.125 0.415 0.415 11.85 ;
+                RECT 18.705 0.415 18.995 11.85 ;
         END
     END vss
     OBS
         LAYER li1 ;
-            RECT 0.125 0.125 18.995 11.64 ;
+            RECT 0.125 0.125 18.995 12.14 ;
         LAYER met1 ;
-            RECT 2.11 0.27 17.895 10.445 ;
+            RECT 2.11 0.27 17.895 10.945 ;
         LAYER met2 ;
-            RECT 2.055 1.61 17.93 8.355 ;
+            RECT 2.055 1.61 17.93 8.605 ;
         LAYER met3 ;
             RECT 2.845 3.785 17.93 6.005 ;
     END

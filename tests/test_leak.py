@@ -1,19 +1,17 @@
-import contextlib
-import io
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
-import tempfile
 import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import leak  # noqa: E402
+from post_case import CommonFails, PostCase  # noqa: E402
 
 LIMIT_NA = 100.0
 AGREEMENT_PCT = 1.0
@@ -118,20 +116,9 @@ def drawn(found, transistors):
     return sums
 
 
-class Case(unittest.TestCase):
-    def setUp(self):
-        self.dir = Path(self.enterContext(tempfile.TemporaryDirectory()))
-
-    def write(self, text, name="leak.txt"):
-        path = self.dir / name
-        path.write_text(text)
-        return path
-
-    def measure(self, *arguments, environment=None):
-        """main's exit code, stdout and stderr."""
-        with contextlib.redirect_stdout(io.StringIO()) as out, contextlib.redirect_stderr(io.StringIO()) as err:
-            code = leak.main(list(map(str, arguments)), {} if environment is None else environment)
-        return code, out.getvalue(), err.getvalue()
+class Case(PostCase):
+    module = leak
+    file = "leak.txt"
 
     def figures(self, *arguments, **options):
         code, out, err = self.measure(*arguments, **options)
@@ -164,18 +151,7 @@ class Static(Case):
         self.assertAlmostEqual(values["static_na"], 4.0, places=9)
 
 
-class Fails(Case):
-    def fails(self, path, reason, **options):
-        code, out, err = self.measure(path, **options)
-        self.assertEqual((code, out), (1, ""))
-        self.assertRegex(err, f"^FAIL leak: {re.escape(str(path))}: .*{reason}")
-
-    def test_missing_file_fails(self):
-        self.fails(self.dir / "leak.txt", "no such file")
-
-    def test_empty_file_fails(self):
-        self.fails(self.write(""), "empty")
-
+class Fails(CommonFails, Case):
     def test_garbled_value_fails(self):
         for value in ("lots", "nan", "-inf", "1e", "$&i(vhigh_vdd)"):
             with self.subTest(value):
@@ -191,32 +167,12 @@ class Fails(Case):
         self.fails(self.write(currents() + "low vddh -1E-09\n"), "line 7 repeats the current of low vddh")
         self.fails(self.write(currents() + "\n"), "line 7 is not a state")
 
-    def test_no_file_and_no_folder_fail(self):
-        code, out, err = self.measure()
-        self.assertEqual((code, out, err), (1, "", "FAIL leak: SIGNOFF_DIR is not set and no file is given\n"))
-
 
 class Ngspice(Case):
     def run_deck(self, transistors):
-        """ngspice's output for the bench on the committed netlist at tt and 27 C, with the currents of
-        every transistor printed from the same operating point."""
-        pdk = os.environ.get("PDK_ROOT")
-        if not pdk:
-            self.fail("PDK_ROOT is not set")
-        shutil.copy(ROOT / "netlist/ls_channel.spice", self.dir)
-        (self.dir / "models.spice").write_text(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n")
-        title, rest = (ROOT / "benches/leak.sp").read_text().split("\n", 1)
-        self.assertEqual(rest.count("\n.endc\n"), 1)
-        rest = rest.replace("\n.endc\n", f"\n{probes(transistors)}.endc\n")
-        (self.dir / "run.sp").write_text(f"{title}\n.include models.spice\n.include ls_channel.spice\n.temp 27\n{rest}")
-        try:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=self.dir, capture_output=True, text=True, timeout=300,
-                                  env={**os.environ, "OMP_NUM_THREADS": "1"})
-        except OSError as error:
-            self.fail(f"ngspice cannot be started ({error.strerror or error})")
-        self.assertEqual(done.returncode, 0, done.stdout[-2000:] + done.stderr[-2000:])
-        self.assertNotRegex(done.stdout + done.stderr, r"(?im)^\s*error")
-        return done.stdout
+        """ngspice's output for the bench at tt and 27 C, with the currents of every transistor
+        printed from the same operating point."""
+        return self.run_bench("benches/leak.sp", probes(transistors))
 
     def test_supply_currents_agree_with_the_transistors(self):
         netlist = ROOT / "netlist/ls_channel.spice"

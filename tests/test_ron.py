@@ -1,16 +1,15 @@
-import contextlib
-import io
 import os
 import subprocess
 import sys
-import tempfile
 import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import ron  # noqa: E402
+from post_case import CommonFails, PostCase  # noqa: E402
 
 STAND_IN_OHM = 750.0
 
@@ -31,20 +30,9 @@ def flat(worst, index):
     return ohms
 
 
-class Case(unittest.TestCase):
-    def setUp(self):
-        self.dir = Path(self.enterContext(tempfile.TemporaryDirectory()))
-
-    def write(self, text, name="ron.txt"):
-        path = self.dir / name
-        path.write_text(text)
-        return path
-
-    def measure(self, *arguments, environment=None):
-        """main's exit code, stdout and stderr."""
-        with contextlib.redirect_stdout(io.StringIO()) as out, contextlib.redirect_stderr(io.StringIO()) as err:
-            code = ron.main(list(map(str, arguments)), {} if environment is None else environment)
-        return code, out.getvalue(), err.getvalue()
+class Case(PostCase):
+    module = ron
+    file = "ron.txt"
 
     def figure(self, *arguments, **options):
         code, out, err = self.measure(*arguments, **options)
@@ -71,18 +59,7 @@ class Worst(Case):
         self.assertAlmostEqual(self.figure(environment={"SIGNOFF_DIR": str(self.dir)}), 800.0, places=4)
 
 
-class Fails(Case):
-    def fails(self, path, reason, **options):
-        code, out, err = self.measure(path, **options)
-        self.assertEqual((code, out), (1, ""))
-        self.assertRegex(err, f"^FAIL ron: {path}: .*{reason}")
-
-    def test_missing_file_fails(self):
-        self.fails(self.dir / "ron.txt", "no such file")
-
-    def test_empty_file_fails(self):
-        self.fails(self.write(""), "empty")
-
+class Fails(CommonFails, Case):
     def test_garbled_line_fails(self):
         for garbled in (" 1.5e+00 \n", " 1.5e+00 -1.0e-06 2.0 \n", " 1.5e+00 lots \n", " nan -1.0e-06 \n"):
             with self.subTest(garbled):
@@ -97,10 +74,6 @@ class Fails(Case):
         self.fails(self.write(sweep([600.0] * 200)), "runs from 0.3 V to 2.29 V")
         self.fails(self.write(sweep([600.0] * 271)[len(line(0.3, 600.0)) * 20:]), "runs from 0.5 V to 3 V")
         self.fails(self.write(line(0.3, 600.0)), "one point")
-
-    def test_no_file_and_no_folder_fail(self):
-        code, out, err = self.measure()
-        self.assertEqual((code, out, err), (1, "", "FAIL ron: SIGNOFF_DIR is not set and no file is given\n"))
 
 
 class Ngspice(Case):

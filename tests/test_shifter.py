@@ -1,18 +1,16 @@
-import contextlib
-import io
 import os
 import re
-import shutil
 import subprocess
 import sys
-import tempfile
 import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import shifter  # noqa: E402
+from post_case import CommonFails, PostCase  # noqa: E402
 
 VDD_V, VDDH_V = 1.8, 3.3
 STEP_NS = 0.05
@@ -23,15 +21,15 @@ LIMIT_NS = 3.0
 MEAS_PCT = 2.0
 
 
-def ramp(time, centre):
-    """0 before an edge of EDGE_NS centred on centre and 1 after it, or 0 throughout where centre is None."""
+def ramp(time, centre, width=EDGE_NS):
+    """0 before an edge of width centred on centre and 1 after it, or 0 throughout where centre is None."""
     if centre is None:
         return 0.0
-    return min(max((time - centre) / EDGE_NS + 0.5, 0.0), 1.0)
+    return min(max((time - centre) / width + 0.5, 0.0), 1.0)
 
 
-def pulse(time, rise, fall):
-    return ramp(time, rise) - ramp(time, fall)
+def pulse(time, rise, fall, widths=(EDGE_NS, EDGE_NS)):
+    return ramp(time, rise, widths[0]) - ramp(time, fall, widths[1])
 
 
 def line(values):
@@ -44,9 +42,10 @@ def header(names=shifter.COLUMNS):
 
 
 def waveforms(out=(1.0, 1.0), outb=(1.0, 1.0), inputs=((INPUT_RISE_NS, INPUT_FALL_NS),), stop=STOP_NS,
-              vddh=VDDH_V):
+              vddh=VDDH_V, out_edges=(EDGE_NS, EDGE_NS), outb_edges=(EDGE_NS, EDGE_NS)):
     """Waveforms in wrdata's format. out holds the delays of out after the input's rise and fall,
-    outb those of outb, and None leaves an output where it stands."""
+    outb those of outb, and None leaves an output where it stands. The edges are the ramps' full
+    widths after the input's rise and fall, of which 10 to 90 % is 0.8."""
     def after(edge, delay):
         return None if delay is None else edge + delay
 
@@ -54,8 +53,8 @@ def waveforms(out=(1.0, 1.0), outb=(1.0, 1.0), inputs=((INPUT_RISE_NS, INPUT_FAL
     for index in range(round(stop / STEP_NS) + 1):
         time = index * STEP_NS
         level_in = sum(pulse(time, rise, fall) for rise, fall in inputs)
-        level_out = pulse(time, after(INPUT_RISE_NS, out[0]), after(INPUT_FALL_NS, out[1]))
-        level_outb = 1 - pulse(time, after(INPUT_RISE_NS, outb[0]), after(INPUT_FALL_NS, outb[1]))
+        level_out = pulse(time, after(INPUT_RISE_NS, out[0]), after(INPUT_FALL_NS, out[1]), out_edges)
+        level_outb = 1 - pulse(time, after(INPUT_RISE_NS, outb[0]), after(INPUT_FALL_NS, outb[1]), outb_edges)
         text += line((time * 1e-9, VDD_V * level_in, vddh * level_out, vddh * level_outb, VDD_V, vddh))
     return text
 
@@ -64,27 +63,22 @@ def meas_name(edge):
     return edge.replace(" ", "_")
 
 
-class Case(unittest.TestCase):
-    def setUp(self):
-        self.dir = Path(self.enterContext(tempfile.TemporaryDirectory()))
+class Case(PostCase):
+    module = shifter
+    file = "shifter.txt"
 
-    def write(self, text, name="shifter.txt"):
-        path = self.dir / name
-        path.write_text(text)
-        return path
-
-    def measure(self, *arguments, environment=None):
-        """main's exit code, stdout and stderr."""
-        with contextlib.redirect_stdout(io.StringIO()) as out, contextlib.redirect_stderr(io.StringIO()) as err:
-            code = shifter.main(list(map(str, arguments)), {} if environment is None else environment)
-        return code, out.getvalue(), err.getvalue()
-
-    def figure(self, *arguments, **options):
+    def figures(self, *arguments, **options):
         code, out, err = self.measure(*arguments, **options)
         self.assertEqual((code, err), (0, ""))
-        name, equals, value = out.split(" ", 2)
-        self.assertEqual((name, equals, out.count("\n")), ("delay_ns", "=", 1))
-        return float(value)
+        pairs = [text.split(" = ") for text in out.splitlines()]
+        self.assertEqual([name for name, _ in pairs], ["delay_ns", "edge_ns"])
+        return {name: float(value) for name, value in pairs}
+
+    def figure(self, *arguments, **options):
+        return self.figures(*arguments, **options)["delay_ns"]
+
+    def edge(self, *arguments, **options):
+        return self.figures(*arguments, **options)["edge_ns"]
 
 
 class Slowest(Case):
@@ -120,18 +114,35 @@ class Slowest(Case):
         self.assertAlmostEqual(self.figure(environment={"SIGNOFF_DIR": str(self.dir)}), 1.5, places=6)
 
 
-class Fails(Case):
-    def fails(self, path, reason, **options):
-        code, out, err = self.measure(path, **options)
-        self.assertEqual((code, out), (1, ""))
-        self.assertRegex(err, f"^FAIL shifter: {re.escape(str(path))}: .*{reason}")
+class Edge(Case):
+    def test_edge_just_past_a_nanosecond_is_reported_past_it(self):
+        value = self.edge(self.write(waveforms(out_edges=(1.001 / 0.8, EDGE_NS))))
+        self.assertGreater(value, 1.0)
+        self.assertAlmostEqual(value, 1.001, places=6)
 
-    def test_missing_file_fails(self):
-        self.fails(self.dir / "shifter.txt", "no such file")
+    def test_slower_edge_on_out_or_outb_gives_the_same_figure(self):
+        on_out = self.edge(self.write(waveforms(out_edges=(1.0, EDGE_NS)), "out.txt"))
+        on_outb = self.edge(self.write(waveforms(outb_edges=(1.0, EDGE_NS)), "outb.txt"))
+        self.assertAlmostEqual(on_out, on_outb, places=9)
+        self.assertAlmostEqual(on_out, 0.8, places=6)
 
-    def test_empty_file_fails(self):
-        self.fails(self.write(""), "empty")
+    def test_slower_rising_or_falling_edge_gives_the_same_figure(self):
+        rising = self.edge(self.write(waveforms(out_edges=(1.0, EDGE_NS)), "rising.txt"))
+        falling = self.edge(self.write(waveforms(out_edges=(EDGE_NS, 1.0)), "falling.txt"))
+        self.assertAlmostEqual(rising, falling, places=9)
+        self.assertAlmostEqual(rising, 0.8, places=6)
 
+    def test_each_edge_is_read_in_its_direction(self):
+        found = shifter.edges(self.write(waveforms(out_edges=(0.5, 0.75), outb_edges=(1.0, 1.25))))
+        expected = {"out rising": 0.4, "out falling": 0.6, "outb falling": 0.8, "outb rising": 1.0}
+        for name, value in expected.items():
+            self.assertAlmostEqual(found[name], value, places=6, msg=name)
+
+    def test_edge_that_never_finishes_gives_the_window(self):
+        self.assertEqual(self.edge(self.write(waveforms(out=(None, None)))), 25.0)
+
+
+class Fails(CommonFails, Case):
     def test_garbled_line_fails(self):
         lines = waveforms().splitlines(keepends=True)
         for garbled in (" 1.0e-09 lots 0 3.3 1.8 3.3 \n", " 1.0e-09 0 0 3.3 1.8 3.3 7 \n",
@@ -159,63 +170,50 @@ class Fails(Case):
     def test_supply_at_zero_fails(self):
         self.fails(self.write(waveforms(vddh=0.0)), r"v\(vddh\) falls to 0 V")
 
-    def test_no_file_and_no_folder_fail(self):
-        code, out, err = self.measure()
-        self.assertEqual((code, out, err), (1, "", "FAIL shifter: SIGNOFF_DIR is not set and no file is given\n"))
-
 
 class Ngspice(Case):
     def run_deck(self):
-        """ngspice's output for the bench on the committed netlist at tt and 27 C, with a meas of
-        each edge added to the same run."""
-        pdk = os.environ.get("PDK_ROOT")
-        if not pdk:
-            self.fail("PDK_ROOT is not set")
-        netlist = ROOT / "netlist/ls_channel.spice"
-        if not netlist.is_file():
-            self.fail(f"{netlist}: no such file")
-        shutil.copy(netlist, self.dir)
-        (self.dir / "models.spice").write_text(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n")
+        """ngspice's output for the bench at tt and 27 C, with a meas of each delay and each 10 to 90 %
+        edge added to the same run."""
         words = {shifter.RISE: "rise", shifter.FALL: "fall"}
-        measures = "".join(
-            f"meas tran {meas_name(name)} trig v(in) val={VDD_V / 2:g} {words[way_in]}=1 "
-            f"targ {output} val={VDDH_V / 2:g} {words[way_out]}=1\n"
-            f"echo \"{meas_name(name)} = $&{meas_name(name)}\"\n"
-            for name, (output, way_in, way_out) in shifter.EDGES.items())
-        title, rest = (ROOT / "benches/shifter.sp").read_text().split("\n", 1)
-        self.assertEqual(rest.count("\n.endc\n"), 1)
-        self.assertRegex(rest, rf"(?m)^\.param vdd={VDD_V:g} vddh={VDDH_V:g}$")
-        rest = rest.replace("\n.endc\n", f"\n{measures}.endc\n")
-        (self.dir / "run.sp").write_text(f"{title}\n.include models.spice\n.include ls_channel.spice\n.temp 27\n{rest}")
-        try:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=self.dir, capture_output=True, text=True, timeout=300,
-                                  env={**os.environ, "OMP_NUM_THREADS": "1"})
-        except OSError as error:
-            self.fail(f"ngspice cannot be started ({error.strerror or error})")
-        self.assertEqual(done.returncode, 0, done.stdout[-2000:] + done.stderr[-2000:])
-        self.assertNotRegex(done.stdout + done.stderr, r"(?im)^\s*error")
-        return done.stdout
+        low, high = 0.1 * VDDH_V, 0.9 * VDDH_V
+        measures = ""
+        for name, (output, way_in, way_out) in shifter.EDGES.items():
+            start, end = (low, high) if way_out == shifter.RISE else (high, low)
+            measures += (
+                f"meas tran {meas_name(name)} trig v(in) val={VDD_V / 2:g} {words[way_in]}=1 "
+                f"targ {output} val={VDDH_V / 2:g} {words[way_out]}=1\n"
+                f"echo \"{meas_name(name)} = $&{meas_name(name)}\"\n"
+                f"meas tran {meas_name(name)}_edge trig {output} val={start:g} {words[way_out]}=1 "
+                f"targ {output} val={end:g} {words[way_out]}=1\n"
+                f"echo \"{meas_name(name)}_edge = $&{meas_name(name)}_edge\"\n")
+        self.assertRegex((ROOT / "benches/shifter.sp").read_text(), rf"(?m)^\.param vdd={VDD_V:g} vddh={VDDH_V:g}$")
+        return self.run_bench("benches/shifter.sp", measures)
 
-    def test_delay_agrees_with_a_meas_of_the_slowest_edge(self):
+    def meas(self, output, name):
+        found = re.findall(rf"^{name} = (\S+)\s*$", output, re.M)
+        self.assertEqual(len(found), 1, output[-2000:])
+        return float(found[0]) * 1e9
+
+    def test_delay_and_edge_agree_with_a_meas_of_the_slowest_edge(self):
         output = self.run_deck()
         # the post script as signoff runs it, from the root with the run's folder in SIGNOFF_DIR
         post = subprocess.run([sys.executable, "benches/shifter.py"], cwd=ROOT, capture_output=True, text=True, timeout=60,
                               env={**os.environ, "SIGNOFF_DIR": str(self.dir)})
         self.assertEqual((post.returncode, post.stderr), (0, ""))
-        name, value = post.stdout.split(" = ")
-        self.assertEqual(name, "delay_ns")
-        delay_ns = float(value)
-        delays = shifter.delays(self.dir / "shifter.txt")
-        edge = max(delays, key=delays.get)
-        found = re.findall(rf"^{meas_name(edge)} = (\S+)\s*$", output, re.M)
-        self.assertEqual(len(found), 1, output[-2000:])
-        meas_ns = float(found[0]) * 1e9
-        print(f"\nls_channel: delay_ns {delay_ns:.4f} ({edge}) at tt and 27 C, meas {meas_ns:.4f} ns")
-        self.assertEqual(delays[edge], delay_ns)
-        self.assertLess(abs(delay_ns / meas_ns - 1) * 100, MEAS_PCT)
-        self.assertGreater(delay_ns, 0.0)
-        self.assertLess(delay_ns, LIMIT_NS)
-
+        pairs = [text.split(" = ") for text in post.stdout.splitlines()]
+        self.assertEqual([name for name, _ in pairs], ["delay_ns", "edge_ns"])
+        figures = {name: float(value) for name, value in pairs}
+        delays, edges = shifter.delays(self.dir / "shifter.txt"), shifter.edges(self.dir / "shifter.txt")
+        slowest_delay, slowest_edge = max(delays, key=delays.get), max(edges, key=edges.get)
+        delay_ns, edge_ns = self.meas(output, meas_name(slowest_delay)), self.meas(output, f"{meas_name(slowest_edge)}_edge")
+        print(f"\nls_channel: delay_ns {figures['delay_ns']:.4f} ({slowest_delay}) and edge_ns {figures['edge_ns']:.4f} "
+              f"({slowest_edge}) at tt and 27 C, meas {delay_ns:.4f} and {edge_ns:.4f} ns")
+        self.assertEqual((delays[slowest_delay], edges[slowest_edge]), (figures["delay_ns"], figures["edge_ns"]))
+        self.assertLess(abs(figures["delay_ns"] / delay_ns - 1) * 100, MEAS_PCT)
+        self.assertLess(abs(figures["edge_ns"] / edge_ns - 1) * 100, MEAS_PCT)
+        self.assertGreater(figures["delay_ns"], 0.0)
+        self.assertLess(figures["delay_ns"], LIMIT_NS)
 
 if __name__ == "__main__":
     unittest.main()

@@ -35,7 +35,7 @@ pub const PORTS: [&str; 6] = ["in", "out", "outb", "vdd", "vddh", "vss"];
 /// edge into 200 fF at ss, and the pull-downs are as wide as the last stage's fingers, which
 /// costs no area and gives the least switching energy.
 pub fn ls_channel() -> Channel {
-    Channel { name: "ls_channel".to_string(), pulldown: 1500, load: (420, 500), first: (500, 1000), last: (4500, 9000), finger: 3000 }
+    Channel { name: "ls_channel".to_string(), pulldown: 1500, load: (420, 500), first: (750, 1500), last: (4500, 10500), finger: 3500 }
 }
 
 /// A diffusion keeps this much from a ring of the other implant.
@@ -392,7 +392,7 @@ mod tests {
         let width = |prefix: &str| -> f64 {
             cell.devices.iter().filter(|d| d.name.starts_with(prefix)).map(|d| d.params[0].1.parse::<f64>().unwrap()).sum()
         };
-        assert_eq!((width("last_a_n"), width("last_a_p")), (4.5, 9.0));
+        assert_eq!((width("last_a_n"), width("last_a_p")), (4.5, 10.5));
         assert_eq!(cell.devices.len(), 20);
         assert_eq!(cell.instances[0].nets, ["in", "inb", "vdd", "vss"]);
     }

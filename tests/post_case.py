@@ -1,0 +1,76 @@
+import contextlib
+import io
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class PostCase(unittest.TestCase):
+    """A test of a bench's post script, with a folder of its own for the files it reads."""
+
+    module = None
+    file = None
+
+    def setUp(self):
+        self.dir = Path(self.enterContext(tempfile.TemporaryDirectory()))
+
+    def write(self, text, name=None):
+        path = self.dir / (name or self.file)
+        path.write_text(text)
+        return path
+
+    def measure(self, *arguments, environment=None):
+        """main's exit code, stdout and stderr."""
+        with contextlib.redirect_stdout(io.StringIO()) as out, contextlib.redirect_stderr(io.StringIO()) as err:
+            code = self.module.main(list(map(str, arguments)), {} if environment is None else environment)
+        return code, out.getvalue(), err.getvalue()
+
+    def run_bench(self, deck, lines):
+        """ngspice's output for a bench deck on the committed ls_channel with the kit's tt models at
+        27 C, with lines added to its control block, so that they read the same run."""
+        pdk = os.environ.get("PDK_ROOT")
+        if not pdk:
+            self.fail("PDK_ROOT is not set")
+        netlist = ROOT / "netlist/ls_channel.spice"
+        if not netlist.is_file():
+            self.fail(f"{netlist}: no such file")
+        shutil.copy(netlist, self.dir)
+        (self.dir / "models.spice").write_text(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n")
+        title, rest = (ROOT / deck).read_text().split("\n", 1)
+        self.assertEqual(rest.count("\n.endc\n"), 1)
+        rest = rest.replace("\n.endc\n", f"\n{lines}.endc\n")
+        (self.dir / "run.sp").write_text(f"{title}\n.include models.spice\n.include ls_channel.spice\n.temp 27\n{rest}")
+        try:
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=self.dir, capture_output=True, text=True, timeout=300,
+                                  env={**os.environ, "OMP_NUM_THREADS": "1"})
+        except OSError as error:
+            self.fail(f"ngspice cannot be started ({error.strerror or error})")
+        self.assertEqual(done.returncode, 0, done.stdout[-2000:] + done.stderr[-2000:])
+        self.assertNotRegex(done.stdout + done.stderr, r"(?im)^\s*error")
+        return done.stdout
+
+
+class CommonFails:
+    """The failures that every post script shares, for a subclass of PostCase."""
+
+    def fails(self, path, reason, **options):
+        code, out, err = self.measure(path, **options)
+        self.assertEqual((code, out), (1, ""))
+        self.assertRegex(err, f"^FAIL {self.module.__name__}: {re.escape(str(path))}: .*{reason}")
+
+    def test_missing_file_fails(self):
+        self.fails(self.dir / self.file, "no such file")
+
+    def test_empty_file_fails(self):
+        self.fails(self.write(""), "empty")
+
+    def test_no_file_and_no_folder_fail(self):
+        code, out, err = self.measure()
+        expected = f"FAIL {self.module.__name__}: SIGNOFF_DIR is not set and no file is given\n"
+        self.assertEqual((code, out, err), (1, "", expected))

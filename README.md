@@ -10,7 +10,7 @@ This version sizes the first stage from a kT/C noise budget and holds the common
 |---|---|
 | `make` | builds every layout and view into `build/` from `stages.toml` |
 | `make test` | runs the unit tests, the project's layout checks and `signoff run signoff/mdac.toml`, then prints the figures of the sign-off, `signoff/pending` and the listed misses |
-| `make figures` | prints every figure of the last sign-off, one line for each corner and temperature |
+| `make figures` | prints every figure of the last sign-off, one line for each corner and temperature, and each line that a bench printed, with the figures that no row bounds |
 | `make check-noise` | compares the compiler's sampled noise kT/(Cs + Cf) with an ngspice `.noise` run, which `make test` also does |
 | `make review-sense-well` | runs the deck of the second design review's case 2 with the kit's tt models |
 | `make size-shifter` | runs the sizing candidates of `ls_channel` at ss and fs and prints their delay, edge and energy |
