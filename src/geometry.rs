@@ -51,6 +51,11 @@ impl Rect {
         Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1))
     }
 
+    /// whether the two keep at least space apart along one axis
+    pub fn apart(&self, other: &Rect, space: i64) -> bool {
+        self.x0 - other.x1 >= space || other.x0 - self.x1 >= space || self.y0 - other.y1 >= space || other.y0 - self.y1 >= space
+    }
+
     pub fn on_grid(&self) -> bool {
         [self.x0, self.y0, self.x1, self.y1].iter().all(|v| v % GRID == 0)
     }

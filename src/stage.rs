@@ -326,10 +326,6 @@ impl Track {
     }
 }
 
-fn clear(a: &Rect, b: &Rect, space: i64) -> bool {
-    a.x0 - b.x1 >= space || b.x0 - a.x1 >= space || a.y0 - b.y1 >= space || b.y0 - a.y1 >= space
-}
-
 fn pad(layer: Layer, x: i64, y: i64, side: i64) -> Shape {
     Shape::new(layer, Rect::square(Point::new(x, y), side))
 }
@@ -459,12 +455,12 @@ fn draw(stage: usize, array: &Rc<Cell>, gate: &Gate, block: Block) -> Result<Cel
     let reach = VIA1.size / 2 + VIA1.below_end;
     let landing = |x: i64, bus: &Rect| {
         let on = bus.x0 + reach <= x && x <= bus.x1 - reach;
-        on && met2.iter().all(|wire| clear(&Rect::square(Point::new(x, bus.centre().y), PAD), wire, MET2.space))
+        on && met2.iter().all(|wire| Rect::square(Point::new(x, bus.centre().y), PAD).apart(wire, MET2.space))
     };
     let stub = |x: i64, y: i64| Rect::new(x - STUB / 2, y - VIA3.size / 2 - VIA3.above, x + STUB / 2, line.y0);
     let legal = |track: &Track, x: i64| {
         let lands = track.array_bus.map_or(true, |buses| landing(x, &buses[0]) && landing(-x, &buses[1]));
-        let ties = track.channel.map_or(true, |y| [x, -x].iter().all(|x| met4.iter().all(|r| clear(&stub(*x, y), r, MET4.space))));
+        let ties = track.channel.map_or(true, |y| [x, -x].iter().all(|x| met4.iter().all(|r| stub(*x, y).apart(r, MET4.space))));
         lands && ties
     };
     let mut tracks: Vec<Track> = Vec::new();
@@ -698,7 +694,7 @@ mod tests {
             assert_eq!(wells.len(), 16);
             for (k, a) in wells.iter().enumerate() {
                 for b in &wells[k + 1..] {
-                    assert!(clear(a, b, HV_NWELL_SPACE), "stage {stage}: {a:?} {b:?}");
+                    assert!(a.apart(b, HV_NWELL_SPACE), "stage {stage}: {a:?} {b:?}");
                 }
             }
         }
@@ -713,10 +709,10 @@ mod tests {
             let (met2, met3) = (metal(Layer::Met2), metal(Layer::Met3));
             for pin in cell.pins.iter().filter(|p| p.layer == Layer::Met1) {
                 let centre = pin.rect.centre();
-                assert!(met3.iter().all(|r| clear(&Rect::square(centre, TRACK), r, MET3.space)), "stage {stage} {}", pin.name);
+                assert!(met3.iter().all(|r| Rect::square(centre, TRACK).apart(r, MET3.space)), "stage {stage} {}", pin.name);
                 let own = |r: &Rect| r.x0 <= centre.x && centre.x <= r.x1 && r.y0 <= centre.y && centre.y <= r.y1;
                 let pads = met2.iter().filter(|r| !own(r));
-                assert!(pads.clone().all(|r| clear(&Rect::square(centre, PAD), r, MET2.space)), "stage {stage} {}", pin.name);
+                assert!(pads.clone().all(|r| Rect::square(centre, PAD).apart(r, MET2.space)), "stage {stage} {}", pin.name);
             }
         }
     }

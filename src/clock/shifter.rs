@@ -302,7 +302,7 @@ impl Channel {
         for (k, a) in drops.iter().enumerate() {
             for b in &drops[k + 1..] {
                 let (ra, rb) = (a.rect(), b.rect());
-                if clear(&ra, &rb, MET2.space) {
+                if ra.apart(&rb, MET2.space) {
                     continue;
                 }
                 // two drops of one net that come too close join over the height they share
@@ -363,10 +363,6 @@ fn pin(cell: &Cell, name: &str) -> Result<Rect, String> {
     cell.pins.iter().find(|p| p.name == name).map(|p| p.rect).ok_or_else(|| format!("{} has no pin {name}", cell.name))
 }
 
-fn clear(a: &Rect, b: &Rect, space: i64) -> bool {
-    a.x0 - b.x1 >= space || b.x0 - a.x1 >= space || a.y0 - b.y1 >= space || b.y0 - a.y1 >= space
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -409,10 +405,10 @@ mod tests {
         let layer = |l: Layer| cell.shapes.iter().filter(|s| s.layer == l).map(|s| s.rect).collect::<Vec<_>>();
         let wells = layer(Layer::Nwell);
         let hvi = layer(Layer::Hvi);
-        let low = wells.iter().filter(|w| hvi.iter().all(|h| clear(w, h, 1))).collect::<Vec<_>>();
+        let low = wells.iter().filter(|w| hvi.iter().all(|h| w.apart(h, 1))).collect::<Vec<_>>();
         assert_eq!(low.len(), 1, "one well on vdd, the inverter's");
-        assert!(hvi.iter().all(|h| clear(low[0], h, HVI_LV_WELL)));
-        assert!(wells.iter().filter(|w| *w != low[0]).all(|w| clear(w, low[0], HV_NWELL_SPACE)));
+        assert!(hvi.iter().all(|h| low[0].apart(h, HVI_LV_WELL)));
+        assert!(wells.iter().filter(|w| *w != low[0]).all(|w| w.apart(low[0], HV_NWELL_SPACE)));
     }
 
     #[test]
