@@ -109,24 +109,25 @@ def edge(path, columns, output, start, direction):
     return WINDOW_NS if low is None or high is None else abs(high - low)
 
 
-def measured(path, measure):
-    """measure's value of each of the four edges of the waveforms in path, in ns, by edge."""
+def measured(path, measures):
+    """Each measure's value of each of the four edges of the waveforms in path, in ns, by edge."""
     columns = table(path)
     starts = input_edges(path, columns)
-    return {name: measure(path, columns, output, starts[way_in], way_out)
-            for name, (output, way_in, way_out) in EDGES.items()}
+    return [{name: measure(path, columns, output, starts[way_in], way_out)
+             for name, (output, way_in, way_out) in EDGES.items()} for measure in measures]
 
 
 def delays(path):
-    return measured(path, delay)
+    return measured(path, [delay])[0]
 
 
 def edges(path):
-    return measured(path, edge)
+    return measured(path, [edge])[0]
 
 
 def figures(path):
-    return [("delay_ns", max(delays(path).values())), ("edge_ns", max(edges(path).values()))]
+    found_delays, found_edges = measured(path, [delay, edge])
+    return [("delay_ns", max(found_delays.values())), ("edge_ns", max(found_edges.values()))]
 
 
 def main(arguments=sys.argv[1:], environment=os.environ):

@@ -211,14 +211,14 @@ Each pin has a use (signal, power or ground), which the LEF carries.
 Layout checks
 -------------
 
-The sign-off does not judge centroids, rings or the writers, so the project checks them on the
-GDS with the klayout module. Each check takes the cells that ``signoff/mdac.toml`` lists and
-fails when it cannot read its input, so a listed cell that was not built fails. The centroid
-check takes the arrays, the rings check the arrays, the switches, the level-shifter channel and
-the stage cores, and the read-back check every cell. A ring is closed when its tap and implant merge into a shape with a
-hole, and each transistor must lie in that hole. The rings check names a ring's net by a label
-that the ring reaches through its contacts and met1 to met5 with their vias, so the rings of a
-stage core take their names from its met2 buses.
+The sign-off does not judge centroids, rings or the writers, so the project checks them on the GDS
+with the klayout module. Each check takes the cells that ``signoff/mdac.toml`` lists and fails when
+it cannot read its input, so a listed cell that was not built fails. The centroid check takes the
+arrays, the rings check the arrays, the switches, the level-shifter channel and the stage cores,
+and the read-back check every cell. A ring is closed when its tap and implant merge into a shape
+with a hole, and each transistor must lie in that hole. The rings check names a ring's net by a
+label that the ring reaches through its contacts and met1 to met5 with their vias, so the rings of
+a stage core take their names from its met2 buses.
 
 .. list-table::
    :header-rows: 1
@@ -235,9 +235,9 @@ stage core take their names from its met2 buses.
    * - rings
      - ``make check-rings``
      - in an array, an edge position of the grid holds no unit or a unit with a plate off vss.
-       In a switch or the channel, a transistor lies in no closed p+ ring, a thick-oxide pfet lies in no closed
-       n+ ring of its own n-well, or a ring is not on vss (p+) or vddh (n+). A stage core is
-       checked as both
+       In a switch or the channel, a transistor lies in no closed p+ ring, a thick-oxide pfet
+       lies in no closed n+ ring of its own n-well, or a ring is not on vss (p+) or vddh (n+). A
+       stage core is checked as both
    * - readback
      - ``make check-readback``
      - the shapes and labels read back from the GDS differ from those placed, or a LEF pin has

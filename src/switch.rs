@@ -4,7 +4,7 @@ use crate::leaf::guard_ring::GuardRing;
 use crate::leaf::mos::Mos;
 use crate::leaf::{cuts, microns};
 use crate::route::horizontal;
-use crate::tech::{Doping, Layer, MosModel, IMPLANT_DIFF, IMPLANT_SPACE, MET2, MOS_MIN_WIDTH, NDIFF_NWELL, THICK, THICK_TAP_SPACE, VIA1};
+use crate::tech::{Doping, Layer, MosModel, MET2, MOS_MIN_WIDTH, NDIFF_NWELL, RING_CLEAR, THICK, THICK_TAP_SPACE, VIA1};
 
 /// A transmission gate of thick-oxide devices with its gates driven between vss and vddh: an nfet
 /// in a p+ ring on vss and a pfet in an n-well ring on vddh, both inside the p+ ring. Each device
@@ -20,9 +20,6 @@ pub struct TransmissionGate {
 
 pub const PORTS: [&str; 6] = ["a", "b", "g", "gb", "vddh", "vss"];
 
-/// A diffusion keeps this much from a ring of the other implant, so that the two implants stay
-/// the implant space apart.
-const RING_CLEAR: i64 = 2 * IMPLANT_DIFF + IMPLANT_SPACE;
 /// the source and drain straps on met2 across both transistors
 const STRAP: i64 = 2 * VIA1.size + VIA1.space + 2 * VIA1.above;
 

@@ -234,6 +234,9 @@ pub const POLY_ENDCAP: i64 = 130;
 pub const IMPLANT_DIFF: i64 = 125;
 /// nsd.1 and psd.1, between implants that do not abut
 pub const IMPLANT_SPACE: i64 = 380;
+/// A diffusion keeps this much from a tap ring of the other implant, so that the two implants
+/// stay the implant space apart.
+pub const RING_CLEAR: i64 = 2 * IMPLANT_DIFF + IMPLANT_SPACE;
 /// difftap.9, n diffusion to n-well
 pub const NDIFF_NWELL: i64 = 340;
 /// nwell.8 in Magic's full rules, between two n-wells of thick-oxide devices that do not touch

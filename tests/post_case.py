@@ -16,6 +16,7 @@ class PostCase(unittest.TestCase):
 
     module = None
     file = None
+    names = ()
 
     def setUp(self):
         self.dir = Path(self.enterContext(tempfile.TemporaryDirectory()))
@@ -30,6 +31,14 @@ class PostCase(unittest.TestCase):
         with contextlib.redirect_stdout(io.StringIO()) as out, contextlib.redirect_stderr(io.StringIO()) as err:
             code = self.module.main(list(map(str, arguments)), {} if environment is None else environment)
         return code, out.getvalue(), err.getvalue()
+
+    def figures(self, *arguments, **options):
+        """The figures that main printed, by name, which must be the names of the case in order."""
+        code, out, err = self.measure(*arguments, **options)
+        self.assertEqual((code, err), (0, ""))
+        pairs = [text.split(" = ") for text in out.splitlines()]
+        self.assertEqual(tuple(name for name, _ in pairs), self.names)
+        return {name: float(value) for name, value in pairs}
 
     def run_bench(self, deck, lines):
         """ngspice's output for a bench deck on the committed ls_channel with the kit's tt models at

@@ -119,13 +119,7 @@ def drawn(found, transistors):
 class Case(PostCase):
     module = leak
     file = "leak.txt"
-
-    def figures(self, *arguments, **options):
-        code, out, err = self.measure(*arguments, **options)
-        self.assertEqual((code, err), (0, ""))
-        values = dict(text.split(" = ") for text in out.splitlines())
-        self.assertEqual(list(values), ["static_na", "vddh_off_na"])
-        return {name: float(value) for name, value in values.items()}
+    names = ("static_na", "vddh_off_na")
 
 
 class Static(Case):

@@ -33,13 +33,10 @@ def flat(worst, index):
 class Case(PostCase):
     module = ron
     file = "ron.txt"
+    names = ("max_ohm",)
 
     def figure(self, *arguments, **options):
-        code, out, err = self.measure(*arguments, **options)
-        self.assertEqual((code, err), (0, ""))
-        name, equals, value = out.split(" ", 2)
-        self.assertEqual((name, equals, out.count("\n")), ("max_ohm", "=", 1))
-        return float(value)
+        return self.figures(*arguments, **options)["max_ohm"]
 
 
 class Worst(Case):

@@ -66,13 +66,7 @@ def meas_name(edge):
 class Case(PostCase):
     module = shifter
     file = "shifter.txt"
-
-    def figures(self, *arguments, **options):
-        code, out, err = self.measure(*arguments, **options)
-        self.assertEqual((code, err), (0, ""))
-        pairs = [text.split(" = ") for text in out.splitlines()]
-        self.assertEqual([name for name, _ in pairs], ["delay_ns", "edge_ns"])
-        return {name: float(value) for name, value in pairs}
+    names = ("delay_ns", "edge_ns")
 
     def figure(self, *arguments, **options):
         return self.figures(*arguments, **options)["delay_ns"]

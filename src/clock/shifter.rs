@@ -8,8 +8,8 @@ use crate::leaf::microns;
 use crate::leaf::mos::Mos;
 use crate::route::{horizontal, vertical};
 use crate::tech::{
-    Doping, Layer, MosModel, HV_NWELL_SPACE, IMPLANT_DIFF, IMPLANT_SPACE, MET1, MET2, MET3, THICK, THICK_TAP_SPACE, THIN,
-    VIA1, VIA2,
+    Doping, Layer, MosModel, HV_NWELL_SPACE, IMPLANT_DIFF, MET1, MET2, MET3, RING_CLEAR, THICK, THICK_TAP_SPACE, THIN, VIA1,
+    VIA2,
 };
 
 /// A level-shifter channel. An inverter on vdd makes the inverse of in, and two thick-oxide
@@ -38,8 +38,6 @@ pub fn ls_channel() -> Channel {
     Channel { name: "ls_channel".to_string(), pulldown: 1500, load: (420, 500), first: (750, 1500), last: (4500, 10500), finger: 3500 }
 }
 
-/// A diffusion keeps this much from a ring of the other implant.
-const RING_CLEAR: i64 = 2 * IMPLANT_DIFF + IMPLANT_SPACE;
 /// between the diffusions of two neighbouring columns of a row, over the 0.3 um of MV diffusions
 const GAP: i64 = 400;
 /// a met2 pad that holds a via1 and a via2 with their end enclosures
