@@ -6,7 +6,7 @@ ARRAYS := $(filter caparray_%,$(CELLS))
 # the arrays with their dummy rings, the switches and the channel with their guard rings and the stage cores with both
 RINGED := $(filter caparray_% tg_% ls_% stage%_core,$(CELLS))
 
-.PHONY: all build views unit checks check-centroid check-rings check-readback check-capacitance check-noise review-sense-well size-shifter signoff figures pending test
+.PHONY: all build views unit checks check-centroid check-rings check-readback check-capacitance check-noise check-residue review-sense-well review-powerup size-shifter signoff figures coupling check-coupling pending test
 
 all: build
 
@@ -39,7 +39,11 @@ check-capacitance: build
 check-noise: build
 	$(PYTHON) benches/ktc_noise.py
 
-checks: check-centroid check-rings check-readback check-capacitance check-noise
+# the residue bench on the schematic stage1_core, without and with a feedback capacitor from ampin to vout
+check-residue: build
+	$(PYTHON) benches/residue_feedback.py
+
+checks: check-centroid check-rings check-readback check-capacitance check-noise check-residue
 
 # second design review, case 2
 review-sense-well:
@@ -47,6 +51,13 @@ review-sense-well:
 	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/review/models.spice
 	cp tests/cases/review/sense_well.sp build/review/
 	cd build/review && ngspice -b sense_well.sp
+
+# fourth design review, the power-up case
+review-powerup:
+	mkdir -p build/review
+	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/review/models.spice
+	cp tests/cases/review/powerup.sp netlist/stage1_core.spice build/review/
+	cd build/review && ngspice -b powerup.sp
 
 # the sizing runs of the level-shifter channel, at ss and at fs, where the pull-downs are weakest against the latch
 size-shifter:
@@ -69,6 +80,14 @@ figures:
 	@echo "every figure that a bench printed, with those that no row bounds:"
 	@for log in build/signoff/mdac/spec/*/*/post.log; do echo "$$log: $$(tr '\n' ' ' < $$log)"; done
 
+# the coupling of the extracted stage cores, from the last sign-off
+coupling:
+	$(PYTHON) checks/coupling.py $(patsubst %,build/signoff/mdac/netlists/%.spice,$(filter stage%_core,$(CELLS)))
+
+# the hand estimate of the longest facing bus rows of stage1_core against the last sign-off's extraction
+check-coupling:
+	$(PYTHON) checks/coupling.py --estimate
+
 pending:
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
@@ -76,4 +95,4 @@ pending:
 	@test -f tests/misses.txt && { test -s tests/misses.txt && cat tests/misses.txt || echo "none"; }
 
 test: unit checks
-	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory figures; $(MAKE) --no-print-directory pending; exit $$status
+	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory check-coupling || status=1; $(MAKE) --no-print-directory figures; $(MAKE) --no-print-directory coupling || status=1; $(MAKE) --no-print-directory pending; exit $$status

@@ -1,5 +1,6 @@
 import math
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -24,6 +25,22 @@ def ngspice(deck, folder, command, timeout, environment):
     if done.returncode:
         raise Failed(f"ngspice exited with {done.returncode}; see {folder}/ngspice.txt")
     return done.stdout
+
+
+def committed(cell, deck, folder, root, environment):
+    """The deck's text, with the committed netlist of cell copied into folder as cell.spice and the
+    kit's tt models written there as models.spice. A missing file or PDK_ROOT is an error."""
+    netlist, deck = root / "netlist" / f"{cell}.spice", root / deck
+    for needed in (netlist, deck):
+        if not needed.is_file():
+            raise Failed(f"{needed}: no such file")
+    pdk = environment.get("PDK_ROOT")
+    if not pdk:
+        raise Failed("PDK_ROOT is not set")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "models.spice").write_text(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n")
+    shutil.copy(netlist, folder / "cell.spice")
+    return deck.read_text()
 
 
 def figure(text, name, kind):
@@ -69,3 +86,37 @@ def post(bench, file, measure, arguments, environment):
     for name, value in figures:
         print(f"{name} = {value!r}")
     return 0
+
+
+def waveforms(path, columns, supplies):
+    """The columns that wrdata wrote with set wr_vecnames and wr_singlescale, by name, with the time
+    in ns. A header other than columns, a line that is not one number a column, time that runs back
+    or a supply at or below 0 V is an error."""
+    found = lines(path)
+    names = tuple(found[0].split())
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise Failed(f"{path}: no column {missing[0]} in the header '{found[0].strip()[:80]}'")
+    if names != columns:
+        raise Failed(f"{path}: the header is '{' '.join(names)}', not '{' '.join(columns)}'")
+    rows = []
+    for number, line in enumerate(found[1:], 2):
+        try:
+            values = [float(text) for text in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != len(columns) or not all(map(math.isfinite, values)):
+            raise Failed(f"{path}: line {number} is not {len(columns)} numbers: '{line.strip()[:60]}'")
+        rows.append(values)
+    if len(rows) < 2:
+        raise Failed(f"{path}: {len(rows)} samples, where a waveform has two at least")
+    for number, (before, after) in enumerate(zip(rows, rows[1:]), 3):
+        if after[0] < before[0]:
+            raise Failed(f"{path}: the time runs back at line {number}")
+    table = dict(zip(columns, map(list, zip(*rows))))
+    for name in supplies:
+        low = min(table[name])
+        if low <= 0:
+            raise Failed(f"{path}: {name} falls to {low:g} V, where a supply is positive")
+    table["time"] = [seconds * 1e9 for seconds in table["time"]]
+    return table

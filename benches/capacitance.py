@@ -1,11 +1,10 @@
 import csv
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from batch import Failed, figure, ngspice
+from batch import Failed, committed, figure, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMIT_PCT = 1.0
@@ -42,17 +41,8 @@ def compare(simulation, compiler, limit=LIMIT_PCT):
 
 def run(cell, folder, root=ROOT, command=NGSPICE, timeout=TIMEOUT_S, environment=os.environ):
     """ngspice's output for the bench on the committed netlist of cell, run in folder."""
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist, deck = root / "netlist" / f"{cell}.spice", root / "benches/capacitance.sp"
-    for needed in (netlist, deck):
-        if not needed.is_file():
-            raise Failed(f"{needed}: no such file")
-    pdk = environment.get("PDK_ROOT")
-    if not pdk:
-        raise Failed("PDK_ROOT is not set")
-    (folder / "models.spice").write_text(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n")
-    shutil.copy(netlist, folder / "cell.spice")
-    (folder / "capacitance.sp").write_text(deck.read_text().replace("CELL", cell))
+    deck = committed(cell, "benches/capacitance.sp", folder, root, environment)
+    (folder / "capacitance.sp").write_text(deck.replace("CELL", cell))
     return ngspice("capacitance.sp", folder, command, timeout, environment)
 
 

@@ -1,8 +1,7 @@
-import math
 import os
 import sys
 
-from batch import Failed, lines, post
+from batch import Failed, post, waveforms
 
 WAVEFORMS = "shifter.txt"
 COLUMNS = ("time", "v(in)", "v(out)", "v(outb)", "v(vdd)", "v(vddh)")
@@ -19,42 +18,8 @@ EDGES = {
 }
 
 
-def header(path, line):
-    names = tuple(line.split())
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise Failed(f"{path}: no column {missing[0]} in the header '{line.strip()[:80]}'")
-    if names != COLUMNS:
-        raise Failed(f"{path}: the header is '{' '.join(names)}', not '{' '.join(COLUMNS)}'")
-
-
-def row(path, number, line):
-    try:
-        values = [float(text) for text in line.split()]
-    except ValueError:
-        values = []
-    if len(values) != len(COLUMNS) or not all(map(math.isfinite, values)):
-        raise Failed(f"{path}: line {number} is not {len(COLUMNS)} numbers: '{line.strip()[:60]}'")
-    return values
-
-
 def table(path):
-    """The columns that wrdata wrote, by name, with the time in ns. Any other line is an error."""
-    found = lines(path)
-    header(path, found[0])
-    rows = [row(path, number, line) for number, line in enumerate(found[1:], 2)]
-    if len(rows) < 2:
-        raise Failed(f"{path}: {len(rows)} samples, where a waveform has two at least")
-    for number, (before, after) in enumerate(zip(rows, rows[1:]), 3):
-        if after[0] < before[0]:
-            raise Failed(f"{path}: the time runs back at line {number}")
-    columns = dict(zip(COLUMNS, map(list, zip(*rows))))
-    for name in SUPPLIES:
-        low = min(columns[name])
-        if low <= 0:
-            raise Failed(f"{path}: {name} falls to {low:g} V, where a supply is positive")
-    columns["time"] = [seconds * 1e9 for seconds in columns["time"]]
-    return columns
+    return waveforms(path, COLUMNS, SUPPLIES)
 
 
 def levels(supply, fraction):

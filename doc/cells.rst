@@ -431,13 +431,20 @@ Stage cores
 -----------
 
 A stage core is the array of one stage with the sixteen switches of its 1.5-bit MDAC, the eight
-of the plan's switch table in each half. Stage k has N/2\ :sup:`k-1` units per capacitor. Its
-switch is ``tg_s1`` scaled by its units over the eight units that ``tg_s1`` serves, so every stage
-samples with the time constant of the first, and the widths halve at each later stage. Stage 1
-uses ``tg_s1`` at every position and the later stages the switches ``tg_s2`` to ``tg_s4``, which
-are drawn like ``tg_s1`` and placed only inside their cores. A first stage of more than eight
-units takes a switch named after its multiple of ``tg_s1``, such as ``tg_x2`` for sixteen. The
-switch gates are ports of the core until the tile routes the phase nets to them.
+of the switch table in each half. Stage k has N/2\ :sup:`k-1` units per capacitor. Its switch is
+``tg_s1`` scaled by the capacitance of one of its capacitors over the 499.97 fF that ``tg_s1``
+serves in the first stage, so that every stage samples with the time constant of the first
+whatever the unit side. A width is rounded up until its fingers of at most 5 µm lie on the 10 nm
+grid. With the committed unit side the widths halve at each later stage, and stage 1 uses
+``tg_s1`` while the later stages use ``tg_s2`` to ``tg_s4``, which are drawn like ``tg_s1`` and
+placed only inside their cores. A switch twice or four times ``tg_s1`` is named ``tg_x2`` or
+``tg_x4``, and any other size after its nfet width, such as ``tg_n17p76`` for 17.76 µm. The switch
+gates are ports of the core until the tile routes the phase nets to them.
+
+The top switch carries both capacitors of its half at vcm, where a transmission gate conducts
+least, so each core places two copies of its switch in parallel as the top switch. The copies
+share the gate ports ``top_p_g`` and ``top_p_gb`` (and those of the n half), and a met3 track joins
+their gate strips. The on-resistance bench of one switch therefore covers the top switch too.
 
 .. list-table:: Switches of a stage core, for each half
    :header-rows: 1
@@ -482,10 +489,11 @@ switch gates are ports of the core until the tile routes the phase nets to them.
 The array stands at the top. The switches of each half stand under it in a block of columns and
 rows, the p half under the sump trunk on the left and the n half as its mirror image on the
 right. The p half's switches are mirrored so that their pfets face outwards, and the two halves
-meet nfet to nfet. Column 0 of a half, beside its trunk, holds the top and share switches alone,
-and the other six fill the remaining columns row by row from the array downwards in the order
-sample_f, flip, sample_s, dac_z, dac_p and dac_n. The compiler takes the number of columns, from
-two to seven, that gives the least area and can be wired.
+meet nfet to nfet. Column 0 of a half, beside its trunk, holds the two copies of the top switch
+and the share switch alone, so the block has three rows at least. The other six fill the
+remaining columns row by row from the array downwards in the order sample_f, flip, sample_s,
+dac_z, dac_p and dac_n. The compiler takes the number of columns, from two to seven, that gives
+the least area and can be wired.
 
 Neighbouring switches of a row share their outer p+ ring. The n-wells of two rows must keep the
 2.0 µm space of thick-oxide wells (nwell.8 in Magic's full rules), so the rows stand 0.31 µm
@@ -499,13 +507,25 @@ via1 where no bottom-plate wire of the array passes. Where the block is wider th
 the buses reach across it. The summing-node track of column 0 joins the top and share switches
 and reaches met5 through a via3 and via4 over the top switch. The met5 turns in the channel
 between the array and the block and rises to the array's trunk, so it crosses the bottom-plate
-tracks there and runs along none. No bottom-plate, vin or vout track runs within 1.2 µm of a
-summing-node track, and column 0 holds none of them. The outside nets fall to met2 buses under
-the block, which carry the ports. Each column has a vddh track onto the n-well rings. The vss
-track of column 0 joins the p+ mesh to the vss bus and, through a met4 stub, to the dummy ring's
-vss line. Each gate strip keeps a place for a via stack of met2 and met3 clear of every track,
-where the tile's phase nets will reach it. The n half's wiring is the mirror image of the p
-half's, apart from the bus rows that the swapped references reach.
+tracks there and runs along none. The outside nets fall to met2 buses under the block, which
+carry the ports. Each column has a vddh track onto the n-well rings. The vss track of column 0
+joins the p+ mesh to the vss bus and, through a met4 tie, to the dummy ring's vss line. Where
+the block is wider than the array, column 0 stands outside it, and the tie runs along the channel
+to below the line before it rises into it. Each
+gate strip keeps a place for a via stack of met2 and met3 clear of every track, where the tile's
+phase nets will reach it. The n half's wiring is the mirror image of the p half's, apart from the
+bus rows that the swapped references reach.
+
+The summing node and the amplifier input are the core's sensitive nets. A capacitance from
+either to vout is a parasitic feedback capacitor, and one femtofarad of it costs 0.2 % of gain
+in stage 1. The sensitive tracks keep 1.2 µm from every bottom-plate, vin, vout and reference
+track, in their own column and across the ring to the next, and column 0 holds none of those.
+The bus rows under the block run from the top in the order ampin, vcm, vin, vout, vrefp, vrefn,
+vddh and vss. The ampin rows reach only under column 0, whose tracks are the summing node, vcm,
+ampin, vddh and vss, so no signal track crosses them, and the vcm row parts them from every other
+signal row. The amplifier reaches ampinp and ampinn from the outer sides of the core, where the
+vout rows also end 2.4 µm lower, so the tile's route of ampin must keep a vss or vcm wire between
+it and vout in the same way.
 
 .. list-table:: Ports of a stage core
    :header-rows: 1
@@ -524,7 +544,7 @@ half's, apart from the bus rows that the swapped references reach.
      - summing nodes on the array's trunks
    * - ampinp, ampinn
      - met2
-     - amplifier inputs, to share
+     - amplifier inputs, to share, at the outer edges under column 0
    * - voutp, voutn
      - met2
      - amplifier outputs, to flip
@@ -574,50 +594,303 @@ half's, apart from the bus rows that the swapped references reach.
      - 62.50 fF
      - 1 × 1.88 µm
      - 1 × 3.75 µm
-     - 4 by 2
-     - 51.34 µm by 56.25 µm
+     - 4 by 3
+     - 51.34 µm by 64.50 µm
 
 Each device of a switch takes the fewest fingers of at most 5 µm. The two straps need a finger of
-1.43 µm at least, and a switch is never drawn narrower. The smallest switch of any stage, that of
-one unit, has an nfet of 1.88 µm, so no stage reaches this bound. The nfet of stage 4 is 1.875 µm
-scaled and 1.88 µm on the 10 nm grid.
+1.43 µm at least, and the fingers from 1.57 µm to 1.63 µm cannot hold them either, because their
+via1 cuts do not fit both straps. The compiler widens a finger to the next width that holds both,
+so 1.60 µm, which units of 5 µm give stage 4, becomes 1.65 µm. The nfet of stage 4 is 1.875 µm
+scaled and 1.88 µm on the 10 nm grid. The first stage never takes a switch smaller than
+``tg_s1``, whose on-resistance the specification bounds, so a unit side that gives less than
+499.97 fF keeps ``tg_s1`` in stage 1 and scales the later stages from their own capacitance.
 
-The coupling figures below are the extracted coupling of each core less that of its array alone,
-from ``signoff run signoff/mdac.toml``. One femtofarad more from sump to Cs bottom than to Cf
-bottom moves the gain by 0.1 % in stage 1. The extraction finds at most 0.010 fF from a summing
-node to vout. The top and share switches couple sump to vcm by 5.50 fF and to ampinp by 5.17 fF in
-stage 1, most of it the 5.15 fF between the straps of ``tg_s1``.
+A switch narrower than those of the committed arrays leaves its column too little room for its
+tracks to land between the array's bottom-plate wires, as with unit sides of 2 µm to 3 µm. The
+compiler then spreads the columns by 1, 2 or 4 µm, takes the block of least area that can be
+wired, and joins the rings of neighbouring switches over the gap in tap and met1, with psdm and
+hvi over the whole gap. With the committed unit side every core is wired without a spread. A
+copy built with a 2 µm unit side, whose cores all take a spread, passed drc and lvs in
+``signoff run signoff/mdac.toml --only drc,lvs`` with the cell list of that build.
 
-.. list-table:: Figures of the stage cores from ``signoff run signoff/mdac.toml``
+The figures below come from ``signoff run signoff/mdac.toml``, which extracts each core with
+Magic and runs the bench ``core_residue`` on the four extracted cores at tt, ss and ff. The
+bench is a ×2 conversion of each core with a differential VCVS amplifier of gain 1e5 and one pole
+at 1 GHz gain-bandwidth, bench switches that hold ampin at vcm and return the amplifier output to
+vcm during phase 1, bench phase sources with 0.5 ns edges and a 50 ns period, and three
+conversions at d = 0 with a differential input of 0, +0.4 V and -0.4 V. The output reset stands in
+for the stage that shares the amplifier during phase 1. Without it the bench amplifier, whose pole
+lies at 10 kHz, keeps the last residue through phase 1, and a capacitor between ampin and vout
+carries it into the next conversion. A ``[[goal]]`` holds each core at 0.2 % at every corner.
+``benches/residue.py`` prints gain_error_pct, |G/2 - 1| × 100 with G the slope between the two
+last conversions, and gain_dev_pct, its signed value.
+
+.. list-table:: Residue gain error of the extracted stage cores from ``signoff run signoff/mdac.toml``
    :header-rows: 1
 
    * - Core
      - Area
      - Wiring
-     - Added sump to csp and cfp
-     - Added sumn to csn and cfn
-     - sump to vinp
+     - tt
+     - ss
+     - ff
    * - stage1_core
      - 5,934.49 µm²
-     - 715.55 fF
-     - 0.026 fF and 0.040 fF
-     - 0.025 fF and 0.044 fF
-     - 0.005 fF
+     - 761.51 fF
+     - 0.0103 %
+     - 0.0097 %
+     - 0.0111 %
    * - stage2_core
      - 4,367.82 µm²
-     - 492.58 fF
-     - 0.133 fF and 0.182 fF
-     - 0.109 fF and 0.172 fF
-     - 0.023 fF
+     - 502.38 fF
+     - 0.0087 %
+     - 0.0084 %
+     - 0.0097 %
    * - stage3_core
      - 3,421.81 µm²
-     - 353.63 fF
-     - 0.148 fF and 0.216 fF
-     - 0.134 fF and 0.217 fF
-     - 0.023 fF
+     - 359.25 fF
+     - 0.0083 %
+     - 0.0082 %
+     - 0.0094 %
    * - stage4_core
-     - 2,887.88 µm²
-     - 280.60 fF
-     - 0.246 fF and 0.239 fF
-     - 0.210 fF and 0.267 fF
-     - 0.018 fF
+     - 3,311.43 µm²
+     - 303.19 fF
+     - 0.0512 %
+     - 0.0456 %
+     - 0.0592 %
+
+Every gain deviation is positive. The schematic netlists give +0.0142 %, +0.0135 %, +0.0149 % and
++0.0138 % at tt (``signoff sim signoff/mdac.toml core_residue --corner tt --schematic``), so the
+wiring of stages 1 to 3 adds nothing that the bench resolves. Stage 4 has the least Cf, 62.50 fF,
+and its array's own coupling from each summing node to the bottom plates moves it most.
+
+``make check-residue`` holds the bench against a hand calculation. It runs the bench on the
+schematic netlist of ``stage1_core`` with the kit's tt models at 27 °C, once as it is and once
+with 2.5 fF from ampinp to voutp and from ampinn to voutn. A parasitic feedback capacitor Cx
+makes the gain (Cs + Cf)/(Cf + Cx), so G should fall by 0.009951, and ngspice gave 0.009953. The
+check fails beyond 10 % of the predicted change.
+
+``make coupling`` reads the extracted netlists of the last sign-off with
+``checks/coupling.py`` and prints the capacitance between the named nets of each core in fF. A row
+marked added gives the core's figure less that of its array alone, and a row marked array the
+array's own. Before the change of the bus rows the
+same script gave 2.588 fF, 1.920 fF, 1.575 fF and 1.869 fF from ampinp to voutp in stages 1 to 4.
+
+.. list-table:: Extracted coupling of the stage cores in fF from ``make coupling``
+   :header-rows: 1
+
+   * - Pair
+     - stage1_core
+     - stage2_core
+     - stage3_core
+     - stage4_core
+   * - array
+     - caparray_32
+     - caparray_16
+     - caparray_8
+     - caparray_4
+   * - ampinp to voutp
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - ampinn to voutn
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - sump to voutp
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.010
+   * - sumn to voutn
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.010
+   * - sump to csp
+     - 11.050
+     - 5.806
+     - 3.122
+     - 1.866
+   * - sump to cfp
+     - 10.933
+     - 5.717
+     - 3.061
+     - 1.578
+   * - sumn to csn
+     - 11.142
+     - 5.815
+     - 3.120
+     - 1.557
+   * - sumn to cfn
+     - 11.164
+     - 5.875
+     - 3.198
+     - 1.778
+   * - sump to vinp
+     - 0.005
+     - 0.023
+     - 0.023
+     - 0.018
+   * - sumn to vinn
+     - 0.005
+     - 0.023
+     - 0.023
+     - 0.018
+   * - ampinp to vinp
+     - 0.002
+     - 0.002
+     - 0.002
+     - 0.002
+   * - ampinn to vinn
+     - 0.002
+     - 0.002
+     - 0.002
+     - 0.002
+   * - sump to csn
+     - 0.490
+     - 0.405
+     - 0.374
+     - 0.254
+   * - sump to cfn
+     - 0.512
+     - 0.432
+     - 0.410
+     - 0.126
+   * - sumn to csp
+     - 0.501
+     - 0.394
+     - 0.348
+     - 0.093
+   * - sumn to cfp
+     - 0.519
+     - 0.415
+     - 0.370
+     - 0.333
+   * - sump to csp, added
+     - 0.036
+     - 0.141
+     - 0.132
+     - 0.227
+   * - sump to cfp, added
+     - 0.040
+     - 0.174
+     - 0.192
+     - 0.206
+   * - sumn to csn, added
+     - 0.034
+     - 0.115
+     - 0.123
+     - 0.190
+   * - sumn to cfn, added
+     - 0.044
+     - 0.162
+     - 0.187
+     - 0.226
+   * - sump to csp, array
+     - 11.014
+     - 5.665
+     - 2.990
+     - 1.639
+   * - sump to cfp, array
+     - 10.893
+     - 5.543
+     - 2.869
+     - 1.371
+   * - sumn to csn, array
+     - 11.107
+     - 5.700
+     - 2.997
+     - 1.367
+   * - sumn to cfn, array
+     - 11.121
+     - 5.714
+     - 3.010
+     - 1.553
+   * - sump to csn, array
+     - 0.483
+     - 0.394
+     - 0.349
+     - 0.220
+   * - sump to cfn, array
+     - 0.497
+     - 0.407
+     - 0.363
+     - 0.063
+   * - sumn to csp, array
+     - 0.493
+     - 0.381
+     - 0.325
+     - 0.061
+   * - sumn to cfp, array
+     - 0.512
+     - 0.400
+     - 0.344
+     - 0.297
+
+``make check-coupling`` compares one pair with a hand estimate from its drawn run length and
+spacing. It takes the two facing met2 bus rows of ``stage1_core`` with the longest common run,
+vrefn and vrefp, 71.82 µm side by side 0.4 µm apart. Magic's sidewall rule for met2 gives
+50/(s + 0.3) aF/µm, 71.4 aF/µm at 0.4 µm, so 5.130 fF, and the two crossings of a met3 track over
+the other row add 0.193 fF. The extraction gives 5.317 fF, 0.1 % below the estimate of 5.323 fF.
+The check fails beyond 30 %.
+
+The bench ``settling`` samples a 1 V differential step on the extracted ``stage1_core`` at ss and
+-40 °C, where the switches conduct least. The top and sampling switches are on, the step comes
+after they have settled, and then φ1 falls and φ1d 1 ns later with 0.5 ns edges.
+``benches/settling.py`` prints settle_ns, the time from the middle of the step until the
+differential voltage across Cs and across Cf stays within 2\ :sup:`-13` of the step, tau_ns, the
+time between the error's last falls through 10 % and 0.1 % of the step over ln 100, and the step
+of the summing nodes' common mode and difference when the top switch opens. top_charge_fc is the
+common-mode step times the nominal 1 pF of Cs and Cf. At ss the kit makes each capacitor 576.6 fF,
+so the charge is up to about 20 % more than this figure.
+
+.. list-table:: Sampling of the extracted stage1_core at ss and -40 °C
+   :header-rows: 1
+
+   * - Top switch
+     - settle_ns
+     - tau_ns
+     - Common-mode step
+     - Differential step
+   * - one ``tg_s1``
+     - 11.80 ns
+     - 1.32 ns
+     - 5.96 mV
+     - 0.037 mV
+   * - two ``tg_s1`` in parallel, as built
+     - 7.81 ns
+     - 0.86 ns
+     - 11.26 mV
+     - 0.094 mV
+   * - an ideal switch
+     - 4.21 ns
+     - 0.46 ns
+     - 0.000 mV
+     - 0.000 mV
+
+The row of two switches comes from ``signoff run signoff/mdac.toml``. The other rows come from
+``signoff sim signoff/mdac.toml settling --corner ss --at temp=-40`` on the cores of the previous
+version, with one top switch, and on the same core with both top switches held open and
+``tests/cases/settling_ideal_top.sp`` closing an ideal switch of 1 Ω in their place. Both cores
+settle within the 23 ns of phase 1 at 20 MHz. The second copy cuts the settling time by a third and
+doubles the charge that the opening top switch leaves on the summing nodes. That charge is nearly
+the same on both halves, since the summing nodes stand at vcm and not at the signal, so it moves
+the amplifier's common-mode input by 11 mV and the differential output by 0.094 mV, an offset
+that the stage's redundancy absorbs. The cores keep the two copies. The sampling time constant
+through the bottom switch, its capacitor and the top switch on two capacitors is
+R\ :sub:`bottom`\ C + R\ :sub:`top`\ 2C, and ``tests/test_settling.py`` holds it against the
+extracted ``tg_s1``'s on-resistance from the bench ``ron`` within 5 %.
+
+Supplies and power-up
+~~~~~~~~~~~~~~~~~~~~~
+
+Every switch has its pfet in an n-well on vddh. While vddh lies more than a diode drop below
+vrefp, vin or vout, those wells are forward biased. With vddh at 1.0 V, the references and vin at
+their full-scale values and the gates off, the kit's models give 70.3 mA out of the wells into the
+vddh supply of ``stage1_core`` at tt (``make review-powerup``). The current falls below 2 µA once
+vddh reaches 1.6 V. vddh must therefore come up before, and go down after, the references, the
+input and the amplifier.
+

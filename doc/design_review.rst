@@ -3,7 +3,8 @@ Design review
 
 The plan of Plaxel was reviewed once before any design work, from the requirements and the plan
 alone, and a second time by reading the plan and the specification. The change of floorplan that
-the stage cores brought was reviewed a third time before they were drawn. Each finding below
+the stage cores brought was reviewed a third time before they were drawn, and the extracted stage
+cores a fourth time, against the residue gain that the tile must hold. Each finding below
 gives the case that fails, the change that the design carries for it, and the test or run that
 covers it. A finding whose part is not built yet says so, and its item stays in
 ``signoff/pending``.
@@ -355,3 +356,166 @@ alike, with a worst on-resistance at ss and -40 °C of 880 Ω, 1,791 Ω, 3,601 �
 stages 1 to 4 and 3RC of 1.32 to 1.39 ns. Fourteen bits need 128 units, which the build
 refuses. The review did not simulate charge injection, clock feedthrough or the settling of the
 amplifying phase, and did not route the phase nets or their shields.
+
+Fourth review, the extracted stage cores
+----------------------------------------
+
+The fourth review ran the ×2 residue bench of "Testbenches" on the extracted stage cores, before
+the first-stage tile is drawn. C1 to C5 are the findings that started it. C6 and C7 came up while
+they were repaired. A review with no part in the design then worked failing cases through the
+change (the ampin class and bus order, the doubled top switch and the switches sized by
+capacitance) from the requirements and the change alone, with builds at other unit sides, its own
+ngspice decks and the extracted cores. Its runs are not in this repository, and its findings are
+C8 to C13. Each case below names the run that shows it. The case of C1 is kept as the
+patch ``tests/cases/review/ampin_buses.patch``, which puts the bus rows back in the order of the
+previous version. Applied to a copy and followed by ``make views``, ``signoff run
+signoff/mdac.toml --only pex``, ``signoff sim signoff/mdac.toml core_residue --corner tt`` and
+``make coupling``, it gave the figures of C1. The case of C5 is the deck
+``tests/cases/review/powerup.sp``, which ``make review-powerup`` runs with the kit's tt models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - high
+     - The ampin and vout bus rows run side by side 0.4 µm apart under the switch block, and
+       ampin is not in the summing-node class of the track rules. The extraction puts 2.588 fF,
+       1.920 fF, 1.575 fF and 1.869 fF from ampinp to voutp in stages 1 to 4, a parasitic
+       feedback capacitor across the amplifier. The residue bench gives -0.494 %, -0.738 %,
+       -1.210 % and -2.790 % at tt.
+     - ampin joins the summing node as a sensitive net, which keeps 1.2 µm from every
+       bottom-plate, vin, vout and reference track, across columns too. The bus rows run ampin,
+       vcm, vin, vout, vrefp, vrefn, vddh and vss from the top, and the ampin rows reach only
+       under column 0, which holds no signal track. The extraction finds no capacitor between
+       ampin and vout, and the residue gain error is at most 0.011 % in stages 1 to 3.
+     - ``core_residue`` and its goals in ``signoff run signoff/mdac.toml``, ``make coupling`` and
+       ``make check-residue``
+   * - C2
+     - medium
+     - The switch of a stage follows its unit count, so a 30 µm unit side puts ``tg_s1`` on
+       14.5 pF for each capacitor, 29 times its time constant, and a 2 µm side puts ``tg_x8`` on
+       592 fF.
+     - The switch follows the capacitance of one capacitor over the 499.97 fF that ``tg_s1``
+       serves, rounded up to fingers on the 10 nm grid. A 2 µm side gives ``tg_n17p76`` for
+       592 fF and a 30 µm side an nfet of 436.48 µm.
+     - The unit test ``every_unit_side_keeps_the_first_stage_time_constant`` at sides of 2, 5.44
+       and 30 µm
+   * - C3
+     - medium-low
+     - The top switch carries Cs and Cf of its half at vcm, where a transmission gate conducts
+       least. On the extracted ``stage1_core`` at ss and -40 °C the sampling time constant is
+       1.32 ns and the 13-bit settling time 11.80 ns, against 0.46 ns and 4.21 ns with an ideal
+       top switch.
+     - Two copies of the stage's switch in parallel as the top switch, so the on-resistance bench
+       of one switch covers it. The time constant falls to 0.86 ns and the settling time to
+       7.81 ns. The charge left on the summing nodes rises from 5.96 fC to 11.26 fC, nearly all of
+       it common mode, with a differential step of 0.094 mV.
+     - ``settling`` in ``signoff run signoff/mdac.toml`` and the hand calculation in
+       ``tests/test_settling.py``
+   * - C4
+     - medium
+     - The noise budget holds at 300 K. At 125 °C, 2kT/C of 500 fF is 1.107 times Δ²/12, which
+       leaves 70.77 dB and 11.46 bits from sampling and quantization noise alone.
+     - The specification fixes Cs = Cf = 500 fF, so the capacitors stay. Every build prints the
+       budget at the configured temperature and at 398.15 K, and the user guide states both.
+     - The unit test ``hottest_corner_leaves_eleven_and_a_half_bits`` and
+       ``build/report/noise_temperatures.csv``
+   * - C5
+     - medium
+     - With vddh at 1.0 V while the references and a full-scale input are up, every switch
+       n-well on vddh is forward biased from vrefp and vin, and 70.3 mA flows into vddh at tt.
+     - vddh comes up before, and goes down after, the references, the input and the amplifier,
+       as "Compiled cells" states for the stage cores. The datasheet of the tile must say the
+       same.
+     - ``make review-powerup``. The tile's power-up bench is not built, and its row
+       ``unbuilt:cell:stage1_tile:powerup`` stays in ``signoff/pending``.
+   * - C6
+     - high
+     - In stages 2 to 4 the block is wider than the array, so the vss track of column 0 stands
+       outside the array and its met4 stub misses the dummy ring's line. Every dummy unit of
+       those cores floats on one met3 net, which couples 2.1 fF to each summing node of
+       ``stage4_core``. LVS passes because a capacitor with both plates on one net is dropped,
+       and the rings check reads the dummy ring's label inside the array.
+     - The vss tie runs along the channel in met4 to below the dummy ring's line and up into it.
+       The extraction puts every dummy of every core on vss.
+     - The unit test ``every_core_ties_its_dummy_ring_to_the_vss_track``. The rings check still
+       cannot see it, a miss listed in ``tests/misses.txt``.
+   * - C7
+     - high
+     - With one unit each, ``caparray_4`` put Cs and Cf crossed between the rows, so each trunk
+       coupled to a Cs of its own half and a Cf of the other. Both raise the gain, and
+       ``stage4_core`` gave +0.32 % at tt once C1 and C6 were repaired.
+     - Both Cs units stand in the column beside the sump trunk and both Cf units beside the sumn
+       trunk, so each trunk's coupling cancels in the differential gain. ``stage4_core`` gives
+       +0.051 % at tt, +0.046 % at ss and +0.059 % at ff.
+     - ``core_residue`` and its goals in ``signoff run signoff/mdac.toml``, and the unit test
+       ``one_unit_puts_each_kind_in_one_column``
+
+   * - C8
+     - medium
+     - With switches sized by capacitance, unit sides of 2 µm, 2.5 µm and 3 µm stop the build,
+       because the narrower switches of the later stages leave a column too little room for its
+       bottom-plate tracks to land between the array's wires.
+     - The compiler spreads the columns by 1, 2 or 4 µm where no block wires without, and joins
+       the rings over the gap.
+     - The unit test ``every_unit_side_builds_every_core`` at sides from 2 µm to 30 µm
+   * - C9
+     - medium
+     - A unit side of 3.5 µm or 5.0 µm scales the nfet of stage 4 to 1.60 µm, which cannot hold
+       both straps, and the build stops. Fingers of 1.57 µm to 1.63 µm fail while 1.43 µm holds,
+       against the statement that no switch is drawn narrower than 1.43 µm.
+     - A finger is widened to the next width that holds both straps.
+     - The unit test ``a_finger_that_cannot_hold_its_straps_is_widened``
+   * - C10
+     - low
+     - A first-stage capacitor under 499.97 fF, at a unit side of 5.08 µm for example, gives stage 1
+       a switch smaller than ``tg_s1`` with 1,014 Ω at ss, -40 °C and 3.0 V, over the 1,000 Ω of
+       the specification, which the bench ``ron`` does not see because it measures ``tg_s1``.
+     - The first stage never takes a switch smaller than ``tg_s1``.
+     - The unit test ``switches_scale_with_their_capacitance``
+   * - C11
+     - low
+     - The switch of stage 4 rounds 1.875 µm up to 1.88 µm and carries its contacts alone, so its
+       R·C at ss and -40 °C is 463.0 ps against 439.9 ps for ``tg_s1``, 5.2 % over, past the 5 %
+       that the third review stated.
+     - None. Stage 4 samples 63 fF, its 13-bit settling takes 9 R·C, and the 5 % is no limit.
+     - Not covered by a bench. It stays open as a finding.
+   * - C12
+     - low
+     - At a 30 µm unit side the first stage's top switches have nfets of 436.48 µm, and the φ1
+       channel, sized for 200 fF, gives 4.35 ns of delay and edges up to 8.43 ns at ss and
+       125 °C. The build accepts the side without a word.
+     - Not repaired. The clock generator of the tile is sized for the committed unit side, and
+       a unit side whose gate load passes the channel's rating must be refused or the channels
+       sized with it.
+     - Not covered. It stays open until the clock generator is built.
+   * - C13
+     - low
+     - The ampin rows end at the outer sides of the core, where vout also leaves, so a tile route
+       of ampin beside vout would bring back C1.
+     - "Compiled cells" states that the tile's ampin route keeps a vss or vcm wire between it and
+       vout. The coupling of the extracted tile is checked when the tile is built.
+     - Not covered until the tile is built, under ``unbuilt:cell:stage1_tile``.
+
+The independent review found no failure in the following cases. ampin to vout is 0.000 fF in all
+four cores, and no vin, vout or reference net couples more than 0.023 fF to a summing node or an
+amplifier input. Its own ×2 deck gave +0.0097 %, +0.0083 %, +0.0079 % and +0.0510 % for stages 1
+to 4 at tt, and stage 4 stays between 0.050 % and 0.053 % at ss, ff, sf and fs. With d = ±1 the
+stage-4 output moves by under 0.2 mV from its ideal. The twin adds 18.8 fF to each summing node,
+so the feedback factor falls from 0.454 to 0.447. The opening top switches raise the summing
+nodes' common mode by 15.1 mV at tt against 10.3 mV with one switch, and the differential offset
+is -31 µV, or -43 µV with 0.1 ns of skew between the halves' gates. vout beside vrefp couples
+2.6 fF to 2.8 fF, which moves the output by under 0.1 µV through a 1 kΩ reference.
+
+The residue bench of the cores holds ampin at vcm during phase 1, as "Testbenches" asks, and also
+returns the amplifier output to vcm. Without the reset the bench amplifier keeps the last residue
+through phase 1, since its pole lies at 10 kHz, and a capacitor between ampin and vout carries it
+into the next conversion. With the 2.5 fF of ``make check-residue`` the change of gain was then
+49 % off the hand calculation, and the extracted ``stage1_core`` of the previous version gave
+-0.744 % instead of -0.499 %. The tile's residue bench takes the same reset.

@@ -17,7 +17,12 @@ along the tabs and 7.19 µm across them.
 
 The active units stand on a grid of 4 rows by N columns (2 by 2 for N = 1). The p half takes the
 outer rows and the n half the inner ones, and Cs and Cf alternate in a checkerboard, so the
-centroid of every capacitor is the array centre. A ring of dummy units surrounds the grid with
+centroid of every capacitor is the array centre. With one unit each, the p half takes the bottom
+row and the n half the top one, and both Cs units stand in the column beside the sump trunk and
+both Cf units beside the sumn trunk. Each trunk then couples alike to a capacitor of its own half
+and to the same kind in the other half, which cancels in the differential gain. With Cs and Cf
+crossed between the rows, the extracted ``stage4_core`` gave a residue gain error of 0.32 % at tt,
+and with this order 0.05 % (``signoff sim signoff/mdac.toml core_residue --corner tt``). A ring of dummy units surrounds the grid with
 both plates on vss. A met4 line over the centres of the ring takes the dummies' top plates, and a
 met4 stub reaches a via3 on each dummy's bottom plate, which is widened on the side away from the
 array.
@@ -97,8 +102,9 @@ every other port grounded gave 499.97 fF, equal to the compiler's figure, and th
 beyond 1 %.
 
 In the extraction of ``caparray_32`` by ``signoff run signoff/mdac.toml``, the summing nodes
-couple to the bottom plates of their own half as follows. The difference between Cs and Cf is
-what moves the gain, by about 0.1 % for each femtofarad.
+couple to the bottom plates of their own half as follows, as ``make coupling`` prints them in the
+rows marked array. The difference between Cs and Cf is what moves the gain, by about 0.1 % for
+each femtofarad. "Compiled cells" gives these couplings for every array and stage core.
 
 .. list-table:: Summing-node coupling in caparray_32
    :header-rows: 1
@@ -124,7 +130,8 @@ Building
 placed shapes that the read-back check compares with the GDS. It also writes
 ``build/report/capacitors.csv`` with the units, capacitance and area of every capacitor,
 ``build/report/cells.csv`` with the size, area and device count of every cell, and
-``build/report/noise.csv`` with the noise budget and the sizing it gives. A
+``build/report/noise.csv`` with the noise budget and the sizing it gives, and
+``build/report/noise_temperatures.csv`` with the budget at two temperatures. A
 missing file, a missing or unknown key and a value out of range stop it with the file, the key
 and the reason, before anything is written. A syntax error gives the file, the line and the
 text of that line.
@@ -168,16 +175,41 @@ raised to that number so that the last stage keeps one unit, and the build says 
 count set N. A budget that needs more than the 64 units of the largest array stops the build
 with the capacitance needed and the capacitance of 64 units.
 
-The budget holds at budget.temperature_k. The committed 300 K is the plan's. At 125 °C the same
-capacitors give 2kT/C of 2.199 × 10⁻⁸ V², 10.7 % over Δ²/12, and a budget at 398 K would give
-N = 16.
+The budget holds at budget.temperature_k, and the committed value is 300 K. The specification
+fixes Cs = Cf = 500 fF, so the capacitors stay as the budget at 300 K sizes them, and at 125 °C
+the sampling noise passes the quantization noise. Every build prints the budget of the built
+capacitors at the configured temperature and at 398.15 K and writes both rows to
+``build/report/noise_temperatures.csv``. The signal-to-noise ratio takes a full-scale sine
+against 2kT/C and Δ²/12 together, and the bits are (SNR - 1.76 dB)/6.02 dB.
+
+.. list-table:: Noise budget of the committed stages.toml from ``plaxel build``
+   :header-rows: 1
+
+   * - Temperature
+     - Least C
+     - 2kT/C over Δ²/12
+     - SNR
+     - Bits
+   * - 300 K
+     - 416.94 fF
+     - 0.834
+     - 71.37 dB
+     - 11.56
+   * - 398.15 K
+     - 553.35 fF
+     - 1.107
+     - 70.77 dB
+     - 11.46
+
+At 125 °C the capacitors of 499.97 fF are 10 % under the least C of the budget, and a budget at
+398.15 K would give N = 16.
 
 With the committed values (12 bits, 2 V, 300 K, 5.44 µm and four stages) C is at least
 416.94 fF, so N is 8 with 499.97 fF and the arrays are ``caparray_32``, ``caparray_16``,
 ``caparray_8`` and ``caparray_4``. Every build also compiles the switch ``tg_s1``, the inverter
 ``inv_lv``, the resistor ``rpoly_s1`` and the level-shifter channel ``ls_channel``, whose sizes
 are fixed in the crate, and the stage cores ``stage1_core`` to ``stage4_core``, each an array
-with its sixteen switches scaled to its units.
+with its switches scaled to the capacitance of one of its capacitors.
 "Compiled cells" describes them with the leaves they are drawn from.
 
 ``make check-noise`` holds the compiler's kT/(Cs + Cf) against ngspice. It runs

@@ -9,7 +9,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 5.6 35.61 6 ;
+                RECT 0 4 35.61 4.4 ;
         END
     END vinp
     PIN vinn
@@ -17,7 +17,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 36.21 5.6 71.82 6 ;
+                RECT 36.21 4 71.82 4.4 ;
         END
     END vinn
     PIN vrefp
@@ -41,7 +41,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 3.2 71.82 3.6 ;
+                RECT 0 4.8 71.82 5.2 ;
         END
     END vcm
     PIN sump
@@ -65,7 +65,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 4 35.61 4.4 ;
+                RECT 0 5.6 12.005 6 ;
         END
     END ampinp
     PIN ampinn
@@ -73,7 +73,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 36.21 4 71.82 4.4 ;
+                RECT 59.815 5.6 71.82 6 ;
         END
     END ampinn
     PIN voutp
@@ -81,7 +81,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 4.8 35.61 5.2 ;
+                RECT 0 3.2 35.61 3.6 ;
         END
     END voutp
     PIN voutn
@@ -89,7 +89,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 36.21 4.8 71.82 5.2 ;
+                RECT 36.21 3.2 71.82 3.6 ;
         END
     END voutn
     PIN top_p_g
@@ -98,6 +98,7 @@ MACRO stage1_core
         PORT
             LAYER met1 ;
                 RECT 9 32.885 11.09 33.145 ;
+                RECT 9 23.385 11.09 23.645 ;
         END
     END top_p_g
     PIN top_p_gb
@@ -106,6 +107,7 @@ MACRO stage1_core
         PORT
             LAYER met1 ;
                 RECT 2.485 32.885 6.735 33.145 ;
+                RECT 2.485 23.385 6.735 23.645 ;
         END
     END top_p_gb
     PIN share_p_g
@@ -113,7 +115,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 9 23.385 11.09 23.645 ;
+                RECT 9 13.885 11.09 14.145 ;
         END
     END share_p_g
     PIN share_p_gb
@@ -121,7 +123,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 2.485 23.385 6.735 23.645 ;
+                RECT 2.485 13.885 6.735 14.145 ;
         END
     END share_p_gb
     PIN sample_f_p_g
@@ -226,6 +228,7 @@ MACRO stage1_core
         PORT
             LAYER met1 ;
                 RECT 60.73 32.885 62.82 33.145 ;
+                RECT 60.73 23.385 62.82 23.645 ;
         END
     END top_n_g
     PIN top_n_gb
@@ -234,6 +237,7 @@ MACRO stage1_core
         PORT
             LAYER met1 ;
                 RECT 65.085 32.885 69.335 33.145 ;
+                RECT 65.085 23.385 69.335 23.645 ;
         END
     END top_n_gb
     PIN share_n_g
@@ -241,7 +245,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 60.73 23.385 62.82 23.645 ;
+                RECT 60.73 13.885 62.82 14.145 ;
         END
     END share_n_g
     PIN share_n_gb
@@ -249,7 +253,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 65.085 23.385 69.335 23.645 ;
+                RECT 65.085 13.885 69.335 14.145 ;
         END
     END share_n_gb
     PIN sample_f_n_g

@@ -9,7 +9,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 5.6 26.13 6 ;
+                RECT 0 4 26.13 4.4 ;
         END
     END vinp
     PIN vinn
@@ -17,7 +17,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 26.73 5.6 52.86 6 ;
+                RECT 26.73 4 52.86 4.4 ;
         END
     END vinn
     PIN vrefp
@@ -41,7 +41,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 3.2 52.86 3.6 ;
+                RECT 0 4.8 52.86 5.2 ;
         END
     END vcm
     PIN sump
@@ -65,7 +65,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 4 26.13 4.4 ;
+                RECT 0 5.6 8.845 6 ;
         END
     END ampinp
     PIN ampinn
@@ -73,7 +73,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 26.73 4 52.86 4.4 ;
+                RECT 44.015 5.6 52.86 6 ;
         END
     END ampinn
     PIN voutp
@@ -81,7 +81,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 4.8 26.13 5.2 ;
+                RECT 0 3.2 26.13 3.6 ;
         END
     END voutp
     PIN voutn
@@ -89,7 +89,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 26.73 4.8 52.86 5.2 ;
+                RECT 26.73 3.2 52.86 3.6 ;
         END
     END voutn
     PIN top_p_g
@@ -98,6 +98,7 @@ MACRO stage2_core
         PORT
             LAYER met1 ;
                 RECT 6.595 31.635 7.965 31.895 ;
+                RECT 6.595 22.135 7.965 22.395 ;
         END
     END top_p_g
     PIN top_p_gb
@@ -106,6 +107,7 @@ MACRO stage2_core
         PORT
             LAYER met1 ;
                 RECT 2.38 32.885 4.47 33.145 ;
+                RECT 2.38 23.385 4.47 23.645 ;
         END
     END top_p_gb
     PIN share_p_g
@@ -113,7 +115,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 6.595 22.135 7.965 22.395 ;
+                RECT 6.595 12.635 7.965 12.895 ;
         END
     END share_p_g
     PIN share_p_gb
@@ -121,7 +123,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 2.38 23.385 4.47 23.645 ;
+                RECT 2.38 13.885 4.47 14.145 ;
         END
     END share_p_gb
     PIN sample_f_p_g
@@ -226,6 +228,7 @@ MACRO stage2_core
         PORT
             LAYER met1 ;
                 RECT 44.895 31.635 46.265 31.895 ;
+                RECT 44.895 22.135 46.265 22.395 ;
         END
     END top_n_g
     PIN top_n_gb
@@ -234,6 +237,7 @@ MACRO stage2_core
         PORT
             LAYER met1 ;
                 RECT 48.39 32.885 50.48 33.145 ;
+                RECT 48.39 23.385 50.48 23.645 ;
         END
     END top_n_gb
     PIN share_n_g
@@ -241,7 +245,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 44.895 22.135 46.265 22.395 ;
+                RECT 44.895 12.635 46.265 12.895 ;
         END
     END share_n_g
     PIN share_n_gb
@@ -249,7 +253,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 48.39 23.385 50.48 23.645 ;
+                RECT 48.39 13.885 50.48 14.145 ;
         END
     END share_n_gb
     PIN sample_f_n_g

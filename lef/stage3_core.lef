@@ -9,7 +9,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 5.6 21.39 6 ;
+                RECT 0 4 21.39 4.4 ;
         END
     END vinp
     PIN vinn
@@ -17,7 +17,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 21.99 5.6 43.38 6 ;
+                RECT 21.99 4 43.38 4.4 ;
         END
     END vinn
     PIN vrefp
@@ -41,7 +41,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 3.2 43.38 3.6 ;
+                RECT 0 4.8 43.38 5.2 ;
         END
     END vcm
     PIN sump
@@ -65,7 +65,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 4 21.39 4.4 ;
+                RECT 0 5.6 7.265 6 ;
         END
     END ampinp
     PIN ampinn
@@ -73,7 +73,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 21.99 4 43.38 4.4 ;
+                RECT 36.115 5.6 43.38 6 ;
         END
     END ampinn
     PIN voutp
@@ -81,7 +81,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 4.8 21.39 5.2 ;
+                RECT 0 3.2 21.39 3.6 ;
         END
     END voutp
     PIN voutn
@@ -89,7 +89,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 21.99 4.8 43.38 5.2 ;
+                RECT 21.99 3.2 43.38 3.6 ;
         END
     END voutn
     PIN top_p_g
@@ -98,6 +98,7 @@ MACRO stage3_core
         PORT
             LAYER met1 ;
                 RECT 5.935 29.135 6.255 29.395 ;
+                RECT 5.935 20.885 6.255 21.145 ;
         END
     END top_p_g
     PIN top_p_gb
@@ -106,6 +107,7 @@ MACRO stage3_core
         PORT
             LAYER met1 ;
                 RECT 2.345 29.135 3.715 29.395 ;
+                RECT 2.345 20.885 3.715 21.145 ;
         END
     END top_p_gb
     PIN share_p_g
@@ -113,7 +115,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 5.935 20.885 6.255 21.145 ;
+                RECT 5.935 12.635 6.255 12.895 ;
         END
     END share_p_g
     PIN share_p_gb
@@ -121,7 +123,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 2.345 20.885 3.715 21.145 ;
+                RECT 2.345 12.635 3.715 12.895 ;
         END
     END share_p_gb
     PIN sample_f_p_g
@@ -226,6 +228,7 @@ MACRO stage3_core
         PORT
             LAYER met1 ;
                 RECT 37.125 29.135 37.445 29.395 ;
+                RECT 37.125 20.885 37.445 21.145 ;
         END
     END top_n_g
     PIN top_n_gb
@@ -234,6 +237,7 @@ MACRO stage3_core
         PORT
             LAYER met1 ;
                 RECT 39.665 29.135 41.035 29.395 ;
+                RECT 39.665 20.885 41.035 21.145 ;
         END
     END top_n_gb
     PIN share_n_g
@@ -241,7 +245,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 37.125 20.885 37.445 21.145 ;
+                RECT 37.125 12.635 37.445 12.895 ;
         END
     END share_n_g
     PIN share_n_gb
@@ -249,7 +253,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 39.665 20.885 41.035 21.145 ;
+                RECT 39.665 12.635 41.035 12.895 ;
         END
     END share_n_gb
     PIN sample_f_n_g

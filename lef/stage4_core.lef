@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO stage4_core
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 51.34 BY 56.25 ;
+    SIZE 51.34 BY 64.5 ;
     PIN vinp
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 5.6 25.37 6 ;
+                RECT 0 4 25.37 4.4 ;
         END
     END vinp
     PIN vinn
@@ -17,7 +17,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 25.97 5.6 51.34 6 ;
+                RECT 25.97 4 51.34 4.4 ;
         END
     END vinn
     PIN vrefp
@@ -41,7 +41,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 3.2 51.34 3.6 ;
+                RECT 0 4.8 51.34 5.2 ;
         END
     END vcm
     PIN sump
@@ -49,7 +49,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met5 ;
-                RECT 17.95 23.79 19.55 46.6 ;
+                RECT 17.95 32.04 19.55 54.85 ;
         END
     END sump
     PIN sumn
@@ -57,7 +57,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met5 ;
-                RECT 31.79 23.79 33.39 46.6 ;
+                RECT 31.79 32.04 33.39 54.85 ;
         END
     END sumn
     PIN ampinp
@@ -65,7 +65,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 4 25.37 4.4 ;
+                RECT 0 5.6 6.475 6 ;
         END
     END ampinp
     PIN ampinn
@@ -73,7 +73,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 25.97 4 51.34 4.4 ;
+                RECT 44.865 5.6 51.34 6 ;
         END
     END ampinn
     PIN voutp
@@ -81,7 +81,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 4.8 25.37 5.2 ;
+                RECT 0 3.2 25.37 3.6 ;
         END
     END voutp
     PIN voutn
@@ -89,7 +89,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 25.97 4.8 51.34 5.2 ;
+                RECT 25.97 3.2 51.34 3.6 ;
         END
     END voutn
     PIN top_p_g
@@ -97,6 +97,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
+                RECT 5.145 27.265 5.465 27.525 ;
                 RECT 5.145 19.015 5.465 19.275 ;
         END
     END top_p_g
@@ -105,6 +106,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
+                RECT 2.475 29.135 2.795 29.395 ;
                 RECT 2.475 20.885 2.795 21.145 ;
         END
     END top_p_gb
@@ -129,7 +131,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 11.495 19.015 11.815 19.275 ;
+                RECT 11.495 27.265 11.815 27.525 ;
         END
     END sample_f_p_g
     PIN sample_f_p_gb
@@ -137,7 +139,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 8.825 20.885 9.145 21.145 ;
+                RECT 8.825 29.135 9.145 29.395 ;
         END
     END sample_f_p_gb
     PIN flip_p_g
@@ -145,7 +147,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 17.845 19.015 18.165 19.275 ;
+                RECT 17.845 27.265 18.165 27.525 ;
         END
     END flip_p_g
     PIN flip_p_gb
@@ -153,7 +155,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 15.175 20.885 15.495 21.145 ;
+                RECT 15.175 29.135 15.495 29.395 ;
         END
     END flip_p_gb
     PIN sample_s_p_g
@@ -161,7 +163,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 24.195 19.015 24.515 19.275 ;
+                RECT 24.195 27.265 24.515 27.525 ;
         END
     END sample_s_p_g
     PIN sample_s_p_gb
@@ -169,7 +171,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 21.525 20.885 21.845 21.145 ;
+                RECT 21.525 29.135 21.845 29.395 ;
         END
     END sample_s_p_gb
     PIN dac_z_p_g
@@ -177,7 +179,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 11.495 10.765 11.815 11.025 ;
+                RECT 11.495 19.015 11.815 19.275 ;
         END
     END dac_z_p_g
     PIN dac_z_p_gb
@@ -185,7 +187,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 8.825 12.635 9.145 12.895 ;
+                RECT 8.825 20.885 9.145 21.145 ;
         END
     END dac_z_p_gb
     PIN dac_p_p_g
@@ -193,7 +195,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 17.845 10.765 18.165 11.025 ;
+                RECT 17.845 19.015 18.165 19.275 ;
         END
     END dac_p_p_g
     PIN dac_p_p_gb
@@ -201,7 +203,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 15.175 12.635 15.495 12.895 ;
+                RECT 15.175 20.885 15.495 21.145 ;
         END
     END dac_p_p_gb
     PIN dac_n_p_g
@@ -209,7 +211,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 24.195 10.765 24.515 11.025 ;
+                RECT 24.195 19.015 24.515 19.275 ;
         END
     END dac_n_p_g
     PIN dac_n_p_gb
@@ -217,7 +219,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 21.525 12.635 21.845 12.895 ;
+                RECT 21.525 20.885 21.845 21.145 ;
         END
     END dac_n_p_gb
     PIN top_n_g
@@ -225,6 +227,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
+                RECT 45.875 27.265 46.195 27.525 ;
                 RECT 45.875 19.015 46.195 19.275 ;
         END
     END top_n_g
@@ -233,6 +236,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
+                RECT 48.545 29.135 48.865 29.395 ;
                 RECT 48.545 20.885 48.865 21.145 ;
         END
     END top_n_gb
@@ -257,7 +261,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 39.525 19.015 39.845 19.275 ;
+                RECT 39.525 27.265 39.845 27.525 ;
         END
     END sample_f_n_g
     PIN sample_f_n_gb
@@ -265,7 +269,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 42.195 20.885 42.515 21.145 ;
+                RECT 42.195 29.135 42.515 29.395 ;
         END
     END sample_f_n_gb
     PIN flip_n_g
@@ -273,7 +277,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 33.175 19.015 33.495 19.275 ;
+                RECT 33.175 27.265 33.495 27.525 ;
         END
     END flip_n_g
     PIN flip_n_gb
@@ -281,7 +285,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 35.845 20.885 36.165 21.145 ;
+                RECT 35.845 29.135 36.165 29.395 ;
         END
     END flip_n_gb
     PIN sample_s_n_g
@@ -289,7 +293,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 26.825 19.015 27.145 19.275 ;
+                RECT 26.825 27.265 27.145 27.525 ;
         END
     END sample_s_n_g
     PIN sample_s_n_gb
@@ -297,7 +301,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 29.495 20.885 29.815 21.145 ;
+                RECT 29.495 29.135 29.815 29.395 ;
         END
     END sample_s_n_gb
     PIN dac_z_n_g
@@ -305,7 +309,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 39.525 10.765 39.845 11.025 ;
+                RECT 39.525 19.015 39.845 19.275 ;
         END
     END dac_z_n_g
     PIN dac_z_n_gb
@@ -313,7 +317,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 42.195 12.635 42.515 12.895 ;
+                RECT 42.195 20.885 42.515 21.145 ;
         END
     END dac_z_n_gb
     PIN dac_p_n_g
@@ -321,7 +325,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 33.175 10.765 33.495 11.025 ;
+                RECT 33.175 19.015 33.495 19.275 ;
         END
     END dac_p_n_g
     PIN dac_p_n_gb
@@ -329,7 +333,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 35.845 12.635 36.165 12.895 ;
+                RECT 35.845 20.885 36.165 21.145 ;
         END
     END dac_p_n_gb
     PIN dac_n_n_g
@@ -337,7 +341,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 26.825 10.765 27.145 11.025 ;
+                RECT 26.825 19.015 27.145 19.275 ;
         END
     END dac_n_n_g
     PIN dac_n_n_gb
@@ -345,7 +349,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 29.495 12.635 29.815 12.895 ;
+                RECT 29.495 20.885 29.815 21.145 ;
         END
     END dac_n_n_gb
     PIN vddh
@@ -366,17 +370,17 @@ MACRO stage4_core
     END vss
     OBS
         LAYER li1 ;
-            RECT 0.125 6.725 51.215 22.665 ;
+            RECT 0.125 6.725 51.215 30.915 ;
         LAYER met1 ;
-            RECT 0 6.725 51.34 27.29 ;
+            RECT 0 6.725 51.34 35.54 ;
         LAYER met2 ;
-            RECT 1.155 8.875 50.185 43.115 ;
+            RECT 1.155 8.875 50.185 51.365 ;
         LAYER met3 ;
-            RECT 1.175 0.01 50.165 56.25 ;
+            RECT 1.175 0.01 50.165 64.5 ;
         LAYER met4 ;
-            RECT 3.6 17.765 47.74 56.25 ;
+            RECT 3.6 26.015 47.74 64.5 ;
         LAYER met5 ;
-            RECT 3.87 17.555 47.47 25.39 ;
+            RECT 3.87 25.805 47.47 33.64 ;
     END
 END stage4_core
 END LIBRARY

@@ -47,6 +47,7 @@ Xp_f2 b gb a vddh sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5
 .subckt stage2_core vinp vinn vrefp vrefn vcm sump sumn ampinp ampinn voutp voutn top_p_g top_p_gb share_p_g share_p_gb sample_f_p_g sample_f_p_gb flip_p_g flip_p_gb sample_s_p_g sample_s_p_gb dac_z_p_g dac_z_p_gb dac_p_p_g dac_p_p_gb dac_n_p_g dac_n_p_gb top_n_g top_n_gb share_n_g share_n_gb sample_f_n_g sample_f_n_gb flip_n_g flip_n_gb sample_s_n_g sample_s_n_gb dac_z_n_g dac_z_n_gb dac_p_n_g dac_p_n_gb dac_n_n_g dac_n_n_gb vddh vss
 Xarray sump sumn csp cfp csn cfn vss caparray_16
 Xtop_p vcm sump top_p_g top_p_gb vddh vss tg_s2
+Xtop_twin_p vcm sump top_p_g top_p_gb vddh vss tg_s2
 Xshare_p ampinp sump share_p_g share_p_gb vddh vss tg_s2
 Xsample_f_p vinp cfp sample_f_p_g sample_f_p_gb vddh vss tg_s2
 Xflip_p voutp cfp flip_p_g flip_p_gb vddh vss tg_s2
@@ -55,6 +56,7 @@ Xdac_z_p vcm csp dac_z_p_g dac_z_p_gb vddh vss tg_s2
 Xdac_p_p vrefp csp dac_p_p_g dac_p_p_gb vddh vss tg_s2
 Xdac_n_p vrefn csp dac_n_p_g dac_n_p_gb vddh vss tg_s2
 Xtop_n vcm sumn top_n_g top_n_gb vddh vss tg_s2
+Xtop_twin_n vcm sumn top_n_g top_n_gb vddh vss tg_s2
 Xshare_n ampinn sumn share_n_g share_n_gb vddh vss tg_s2
 Xsample_f_n vinn cfn sample_f_n_g sample_f_n_gb vddh vss tg_s2
 Xflip_n voutn cfn flip_n_g flip_n_gb vddh vss tg_s2

@@ -34,10 +34,16 @@ pub fn cells(stages: &config::Stages) -> Result<Vec<Cell>, String> {
     cells.push(clock::rpoly_s1().compile()?);
     cells.push(clock::shifter::ls_channel().compile(&inverter)?);
     for (index, (array, units)) in arrays.iter().zip(stages.units()).enumerate() {
-        let gate = Rc::new(stage::switch(units).compile()?);
+        let capacitor_ff = units as f64 * tech::mim_ff(stages.unit_side, stages.unit_side);
+        let gate = Rc::new(stage::switch(index + 1, capacitor_ff).compile()?);
         cells.push(stage::compile(index + 1, array, &gate)?);
     }
     Ok(cells)
+}
+
+/// the budget of the built capacitors at the configured temperature and at the hottest corner
+pub fn noise_figures(stages: &config::Stages) -> [noise::Figures; 2] {
+    [stages.budget.temperature_k, noise::HOTTEST_K].map(|t| stages.budget.at(t, stages.sizing.capacitor_ff))
 }
 
 /// every file of a build by its path under the out folder
@@ -69,6 +75,12 @@ pub fn views(cells: &[Cell], stages: &config::Stages) -> Result<Vec<(String, Vec
         budget.resolution_bits, budget.full_scale_v, budget.temperature_k, sizing.least_ff, sizing.units, sizing.capacitor_ff, sizing.sampled_v2
     );
     files.push(("report/noise.csv".to_string(), noise.into_bytes()));
+    let mut temperatures = String::from("temperature_k,capacitor_ff,least_ff,ratio,snr_db,bits\n");
+    for figures in noise_figures(stages) {
+        let noise::Figures { temperature_k, least_ff, ratio, snr_db, bits } = figures;
+        temperatures += &format!("{temperature_k},{:.3},{least_ff:.3},{ratio:.4},{snr_db:.3},{bits:.3}\n", sizing.capacitor_ff);
+    }
+    files.push(("report/noise_temperatures.csv".to_string(), temperatures.into_bytes()));
     Ok(files)
 }
 

@@ -11,12 +11,47 @@ pub struct Budget {
     pub temperature_k: f64,
 }
 
+/// the hottest temperature of the specification, 125 °C
+pub const HOTTEST_K: f64 = 398.15;
+
 impl Budget {
+    /// quantization noise Δ²/12 in V²
+    fn quantization_v2(&self) -> f64 {
+        let step = self.full_scale_v / 2f64.powi(self.resolution_bits as i32);
+        step * step / 12.0
+    }
+
     /// The least capacitance in fF for which the pipeline's 2kT/C equals the quantization noise.
     pub fn least_ff(&self) -> f64 {
-        let step = self.full_scale_v / 2f64.powi(self.resolution_bits as i32);
-        24.0 * BOLTZMANN * self.temperature_k / (step * step) * 1e15
+        2.0 * BOLTZMANN * self.temperature_k / self.quantization_v2() * 1e15
     }
+
+    /// what capacitors of capacitor_ff give at temperature_k
+    pub fn at(&self, temperature_k: f64, capacitor_ff: f64) -> Figures {
+        let budget = Budget { temperature_k, ..self.clone() };
+        let sampling_v2 = 2.0 * BOLTZMANN * temperature_k / (capacitor_ff * 1e-15);
+        // a full-scale sine against the sampling and the quantization noise
+        let signal_v2 = self.full_scale_v * self.full_scale_v / 8.0;
+        let snr_db = 10.0 * (signal_v2 / (sampling_v2 + self.quantization_v2())).log10();
+        Figures {
+            temperature_k,
+            least_ff: budget.least_ff(),
+            ratio: sampling_v2 / self.quantization_v2(),
+            snr_db,
+            bits: (snr_db - 1.76) / 6.02,
+        }
+    }
+}
+
+/// the budget of built capacitors at one temperature
+#[derive(Clone, Debug, PartialEq)]
+pub struct Figures {
+    pub temperature_k: f64,
+    pub least_ff: f64,
+    /// 2kT/C over Δ²/12
+    pub ratio: f64,
+    pub snr_db: f64,
+    pub bits: f64,
 }
 
 /// what set the unit count
@@ -72,6 +107,19 @@ mod tests {
         assert_eq!((sizing.units, sizing.limit), (8, Limit::Noise));
         assert!((sizing.capacitor_ff - 499.97).abs() < 0.005, "{}", sizing.capacitor_ff);
         assert!((sizing.sampled_v2 / 4.142e-9 - 1.0).abs() < 1e-3, "{}", sizing.sampled_v2);
+    }
+
+    #[test]
+    fn hottest_corner_leaves_eleven_and_a_half_bits() {
+        let budget = budget(2.0);
+        let hot = budget.at(HOTTEST_K, 500.0);
+        assert!((hot.ratio - 1.107).abs() < 0.001, "{}", hot.ratio);
+        assert!((hot.snr_db - 70.77).abs() < 0.01, "{}", hot.snr_db);
+        assert!((hot.bits - 11.46).abs() < 0.005, "{}", hot.bits);
+        assert!((hot.least_ff - 553.35).abs() < 0.01, "{}", hot.least_ff);
+        let room = budget.at(300.0, 500.0);
+        assert!((room.ratio - 0.834).abs() < 0.001 && (room.snr_db - 71.37).abs() < 0.01, "{room:?}");
+        assert!((budget.at(300.0, budget.least_ff()).ratio - 1.0).abs() < 1e-12);
     }
 
     #[test]

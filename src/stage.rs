@@ -3,8 +3,9 @@ use std::rc::Rc;
 use crate::cell::{Cell, Use};
 use crate::geometry::{Point, Rect, Shape, Transform};
 use crate::route::{horizontal, vertical};
-use crate::switch::{tg_s1, TransmissionGate};
-use crate::tech::{Layer, HV_NWELL_SPACE, MET2, MET3, MET4, MET5, VIA1, VIA2, VIA3, VIA4};
+use crate::leaf::microns;
+use crate::switch::{holds_straps, tg_s1, TransmissionGate};
+use crate::tech::{mim_ff, Layer, HV_NWELL_SPACE, MET2, MET3, MET4, MET5, VIA1, VIA2, VIA3, VIA4};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Half {
@@ -36,7 +37,6 @@ pub enum Switch {
 }
 
 impl Switch {
-    /// the two summing-node switches, then the others in the order in which they fill the block
     pub const ALL: [Switch; 8] =
         [Switch::Top, Switch::Share, Switch::SampleF, Switch::Flip, Switch::SampleS, Switch::DacZ, Switch::DacP, Switch::DacN];
 
@@ -81,14 +81,49 @@ impl Switch {
     }
 }
 
+/// A switch as placed. The top switch is placed twice, as it carries both capacitors of its half.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+struct Place {
+    switch: Switch,
+    twin: bool,
+}
+
+impl Place {
+    const fn of(switch: Switch) -> Place {
+        Place { switch, twin: false }
+    }
+
+    fn instance(self, half: Half) -> String {
+        match self.twin {
+            false => self.switch.instance(half),
+            true => format!("{}_twin_{}", self.switch.name(), half.suffix()),
+        }
+    }
+}
+
+/// the three summing-node switches, then the others in the order in which they fill the block
+const PLACES: [Place; 9] = [
+    Place::of(Switch::Top),
+    Place { switch: Switch::Top, twin: true },
+    Place::of(Switch::Share),
+    Place::of(Switch::SampleF),
+    Place::of(Switch::Flip),
+    Place::of(Switch::SampleS),
+    Place::of(Switch::DacZ),
+    Place::of(Switch::DacP),
+    Place::of(Switch::DacN),
+];
+const SUMMING: usize = 3;
+
 const SIGNALS: [&str; 11] = ["vinp", "vinn", "vrefp", "vrefn", "vcm", "sump", "sumn", "ampinp", "ampinn", "voutp", "voutn"];
 
-/// bus rows under the switch block from the top, each with its net on the p and the n side
+/// Bus rows under the switch block from the top, each with its net on the p and the n side. The
+/// amplifier inputs reach only under column 0, and vcm parts them from every other signal.
 const BUSES: [(&str, &str); 8] = [
-    ("vinp", "vinn"),
-    ("voutp", "voutn"),
     ("ampinp", "ampinn"),
     ("vcm", "vcm"),
+    ("vinp", "vinn"),
+    ("voutp", "voutn"),
     ("vrefp", "vrefp"),
     ("vrefn", "vrefn"),
     ("vddh", "vddh"),
@@ -114,8 +149,14 @@ const STUB: i64 = 600;
 /// a via end with the larger enclosure of via3 in met3
 const TRACK_END: i64 = VIA3.size / 2 + VIA3.below_end;
 
-/// the units per capacitor that tg_s1 serves in the plan's first stage
-pub const PLAN_UNITS: usize = 8;
+/// the units per capacitor and the unit side with which tg_s1 serves the first stage
+const FIRST_UNITS: usize = 8;
+const FIRST_SIDE: i64 = 5440;
+
+/// the capacitance of one capacitor that tg_s1 serves
+pub fn first_capacitor_ff() -> f64 {
+    FIRST_UNITS as f64 * mim_ff(FIRST_SIDE, FIRST_SIDE)
+}
 
 pub fn name(stage: usize) -> String {
     format!("stage{stage}_core")
@@ -134,23 +175,30 @@ pub fn ports() -> Vec<String> {
     ports
 }
 
-/// The switch of a stage with units per capacitor, its widths those of the plan's first-stage
-/// switch scaled by units over the eight units that it serves and rounded up to the 10 nm grid,
-/// so that every stage settles with one time constant. A switch of eight units or fewer is named
-/// after the stage it serves when the first stage has eight, tg_s1 to tg_s4, and a larger one
-/// after its multiple of tg_s1.
-pub fn switch(units: usize) -> TransmissionGate {
+/// The switch of stage k whose capacitors hold capacitor_ff each. Its widths are those of tg_s1
+/// scaled by capacitor_ff over the capacitance that tg_s1 serves, so that every stage samples with
+/// the time constant of the first. The first stage never takes less than tg_s1, whose on-resistance
+/// the specification bounds. A finger is rounded up to the 10 nm grid and on to the next width
+/// whose straps find their vias, since some fingers wider than the least cannot hold both.
+pub fn switch(stage: usize, capacitor_ff: f64) -> TransmissionGate {
     let first = tg_s1();
-    if units == PLAN_UNITS {
-        return first;
-    }
-    let scaled = |width: i64| (width * units as i64 + 10 * PLAN_UNITS as i64 - 1) / (10 * PLAN_UNITS as i64) * 10;
-    let name = if units < PLAN_UNITS {
-        format!("tg_s{}", 1 + (PLAN_UNITS / units).trailing_zeros())
-    } else {
-        format!("tg_x{}", units / PLAN_UNITS)
+    let scale = capacitor_ff / first_capacitor_ff();
+    let scale = if stage == 1 { scale.max(1.0) } else { scale };
+    let width = |width: i64| {
+        let scaled = (width as f64 * scale - 1e-6).ceil() as i64;
+        let fingers = (scaled + first.finger - 1) / first.finger;
+        let least = (scaled + 10 * fingers - 1) / (10 * fingers) * 10;
+        fingers * (least..).step_by(10).find(|finger| holds_straps(*finger)).expect("a finger that holds both straps")
     };
-    TransmissionGate { name, nfet_width: scaled(first.nfet_width), pfet_width: scaled(first.pfet_width), ..first }
+    let (nfet_width, pfet_width) = (width(first.nfet_width), width(first.pfet_width));
+    let octaves = scale.log2();
+    let name = match octaves.round() as i32 {
+        _ if (octaves - octaves.round()).abs() > 1e-9 => format!("tg_n{}", microns(nfet_width).replace('.', "p")),
+        0 => return first,
+        k if k < 0 => format!("tg_s{}", 1 - k),
+        k => format!("tg_x{}", 1 << k),
+    };
+    TransmissionGate { name, nfet_width, pfet_width, ..first }
 }
 
 /// what the core reads from its switch cell
@@ -161,6 +209,7 @@ struct Gate {
     pitch: i64,
     /// between rows, so that their n-wells keep the thick-oxide well space
     gap: i64,
+    ring_width: i64,
     inner: Rect,
     strap_a: Rect,
     strap_b: Rect,
@@ -193,6 +242,7 @@ impl Gate {
             bbox,
             pitch: right.x0 - left.x0,
             gap: (HV_NWELL_SPACE - below - above).max(0),
+            ring_width,
             inner: Rect::new(left.x1, bbox.y0 + ring_width, right.x0, bbox.y1 - ring_width),
             strap_a: first("a")?,
             strap_b: first("b")?,
@@ -210,28 +260,35 @@ impl Gate {
 struct Block {
     columns: usize,
     rows: usize,
+    /// between neighbouring columns, whose rings then join over a filled gap
+    spread: i64,
 }
 
 impl Block {
-    /// Column 0 holds the two summing-node switches alone, and the other six fill the rest.
-    fn new(columns: usize) -> Block {
-        Block { columns, rows: ((6 + columns - 2) / (columns - 1)).max(2) }
+    /// Column 0 holds the summing-node switches alone, and the others fill the rest.
+    fn new(columns: usize, spread: i64) -> Block {
+        let others = PLACES.len() - SUMMING;
+        Block { columns, rows: ((others + columns - 2) / (columns - 1)).max(SUMMING), spread }
     }
 
-    fn slot(&self, switch: Switch) -> (usize, usize) {
-        let index = Switch::ALL.iter().position(|s| *s == switch).expect("a listed switch");
-        match index {
-            0 | 1 => (0, index),
-            _ => (1 + (index - 2) % (self.columns - 1), (index - 2) / (self.columns - 1)),
+    fn step(&self, gate: &Gate) -> i64 {
+        gate.pitch + self.spread
+    }
+
+    fn slot(&self, place: Place) -> (usize, usize) {
+        let index = PLACES.iter().position(|p| *p == place).expect("a listed place");
+        match index.checked_sub(SUMMING) {
+            None => (0, index),
+            Some(other) => (1 + other % (self.columns - 1), other / (self.columns - 1)),
         }
     }
 
     fn holds(&self, column: usize, row: usize) -> bool {
-        Switch::ALL.iter().any(|s| self.slot(*s) == (column, row))
+        PLACES.iter().any(|p| self.slot(*p) == (column, row))
     }
 
     fn width(&self, gate: &Gate) -> i64 {
-        2 * self.columns as i64 * gate.pitch + gate.bbox.width() - gate.pitch
+        2 * self.columns as i64 * self.step(gate) + gate.bbox.width() - self.step(gate)
     }
 
     fn height(&self, gate: &Gate) -> i64 {
@@ -245,7 +302,7 @@ impl Block {
 
     /// The p half is mirrored so that its pfets face outwards, and the n half is its mirror image.
     fn place(&self, gate: &Gate, half: Half, column: usize, row: usize) -> Transform {
-        let left = -self.width(gate) / 2 + column as i64 * gate.pitch;
+        let left = -self.width(gate) / 2 + column as i64 * self.step(gate);
         let y = -(row as i64) * (gate.bbox.height() + gate.gap) - gate.bbox.height();
         match half {
             Half::P => Transform { dx: left + gate.bbox.width(), dy: y, flip_x: true, flip_y: false },
@@ -262,6 +319,8 @@ enum Kind {
     Supply,
     /// a place kept over a gate strip for the via stack of a phase net
     Gate,
+    /// a met3 track that joins the gate strips of the copies of one switch
+    Phase,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -304,9 +363,15 @@ impl Track {
         (ys.iter().min().expect("a track with a via") - TRACK_END, ys.iter().max().expect("a track with a via") + TRACK_END)
     }
 
-    /// a bottom-plate, vin or vout track, which the summing node keeps away from
+    /// a summing-node or amplifier-input track
+    fn sensitive(&self) -> bool {
+        self.kind == Kind::Sum || (self.kind == Kind::Outside && self.nets[0].starts_with("ampin"))
+    }
+
+    /// a bottom-plate, vin, vout or reference track, which the sensitive tracks keep away from
     fn loud(&self) -> bool {
-        self.kind == Kind::Capacitor || (self.kind == Kind::Outside && ["vin", "vout"].iter().any(|n| self.nets[0].starts_with(n)))
+        let signal = ["vin", "vout", "vref"].iter().any(|n| self.nets[0].starts_with(n));
+        self.kind == Kind::Capacitor || (self.kind == Kind::Outside && signal)
     }
 
     fn range(&self, inner: &Rect) -> (i64, i64) {
@@ -321,7 +386,7 @@ impl Track {
         if high + MET3.space <= other_low || other_high + MET3.space <= low {
             return false;
         }
-        let sum = (self.kind == Kind::Sum && other.loud()) || (other.kind == Kind::Sum && self.loud());
+        let sum = (self.sensitive() && other.loud()) || (other.sensitive() && self.loud());
         (x - other.x).abs() < TRACK + if sum { SUM_CLEAR } else { MET3.space }
     }
 }
@@ -370,7 +435,7 @@ fn assign(track: &Track, placed: &[Track], inner: &Rect, legal: &dyn Fn(&Track, 
     candidates.into_iter().find(|x| legal(track, *x) && placed.iter().all(|other| !track.clashes(other, *x)))
 }
 
-fn draw(stage: usize, array: &Rc<Cell>, gate: &Gate, block: Block) -> Result<Cell, String> {
+fn draw(stage: usize, array: &Rc<Cell>, gate: &Gate, block: Block, outward: bool) -> Result<Cell, String> {
     let ports = ports();
     let names: Vec<&str> = ports.iter().map(String::as_str).collect();
     let mut cell = Cell::new(name(stage), &names);
@@ -382,15 +447,20 @@ fn draw(stage: usize, array: &Rc<Cell>, gate: &Gate, block: Block) -> Result<Cel
     // switches and their gate ports
     for half in Half::BOTH {
         for switch in Switch::ALL {
-            let (column, row) = block.slot(switch);
-            let t = block.place(gate, half, column, row);
-            let instance = switch.instance(half);
+            let port = switch.instance(half);
             let (inner, outer) = (switch.inner(half), switch.outer(half));
-            let (g, gb) = (format!("{instance}_g"), format!("{instance}_gb"));
-            let bound = [("a", outer.as_str()), ("b", inner.as_str()), ("g", &g), ("gb", &gb), ("vddh", "vddh"), ("vss", "vss")];
-            cell.instance(&gate.cell, &instance, t, &bound)?;
-            cell.pin(&g, Layer::Met1, &[t.rect(&gate.g)], Use::Signal);
-            cell.pin(&gb, Layer::Met1, &[t.rect(&gate.gb)], Use::Signal);
+            let (g, gb) = (format!("{port}_g"), format!("{port}_gb"));
+            let mut strips = (Vec::new(), Vec::new());
+            for place in PLACES.into_iter().filter(|p| p.switch == switch) {
+                let (column, row) = block.slot(place);
+                let t = block.place(gate, half, column, row);
+                let bound = [("a", outer.as_str()), ("b", inner.as_str()), ("g", &g), ("gb", &gb), ("vddh", "vddh"), ("vss", "vss")];
+                cell.instance(&gate.cell, &place.instance(half), t, &bound)?;
+                strips.0.push(t.rect(&gate.g));
+                strips.1.push(t.rect(&gate.gb));
+            }
+            cell.pin(&g, Layer::Met1, &strips.0, Use::Signal);
+            cell.pin(&gb, Layer::Met1, &strips.1, Use::Signal);
         }
     }
 
@@ -414,6 +484,28 @@ fn draw(stage: usize, array: &Rc<Cell>, gate: &Gate, block: Block) -> Result<Cel
         }
     }
 
+    // Spread columns join their rings over the gap in tap and met1 where both hold a switch, and
+    // psdm and hvi fill the gap over the whole block.
+    if block.spread > 0 {
+        let ring = gate.ring_width;
+        let mut columns: Vec<(Half, usize)> = Half::BOTH.iter().flat_map(|h| (0..block.columns).map(move |c| (*h, c))).collect();
+        columns.sort_by_key(|(half, column)| block.place(gate, *half, *column, 0).rect(&gate.bbox).x0);
+        for pair in columns.windows(2) {
+            let [(left_half, left), (right_half, right)] = [pair[0], pair[1]];
+            let (a, b) = (block.place(gate, left_half, left, 0).rect(&gate.bbox), block.place(gate, right_half, right, 0).rect(&gate.bbox));
+            let bottom = block.place(gate, left_half, left, block.rows - 1).rect(&gate.bbox);
+            let (x0, x1) = (a.x1 - ring, b.x0 + ring);
+            cell.add(Layer::Psdm, Rect::new(x0, bottom.y0, x1, a.y1));
+            cell.add(Layer::Hvi, Rect::new(x0, bottom.y0, x1, a.y1));
+            for row in (0..block.rows).filter(|row| block.holds(left, *row) && block.holds(right, *row)) {
+                let cell_rect = block.place(gate, left_half, left, row).rect(&gate.bbox);
+                let bridge = Rect::new(x0, cell_rect.y0, x1, cell_rect.y1);
+                cell.add(Layer::Tap, bridge);
+                cell.add(Layer::Met1, bridge);
+            }
+        }
+    }
+
     // bus rows under the block
     let (block_width, block_height) = (block.width(gate), block.height(gate));
     let bus_y = |row: usize| -block_height - BUS_GAP - BUS / 2 - row as i64 * BUS_PITCH;
@@ -426,7 +518,11 @@ fn draw(stage: usize, array: &Rc<Cell>, gate: &Gate, block: Block) -> Result<Cel
             _ => Use::Signal,
         };
         let y = bus_y(row);
-        if p == n {
+        if p.starts_with("ampin") {
+            let reach = block.place(gate, Half::P, 0, 0).rect(&gate.inner).x1;
+            cell.pin(p, Layer::Met2, &[horizontal(y, left, reach, BUS)], usage);
+            cell.pin(n, Layer::Met2, &[horizontal(y, -reach, right, BUS)], usage);
+        } else if p == n {
             cell.pin(p, Layer::Met2, &[horizontal(y, left, right, BUS)], usage);
         } else {
             cell.pin(p, Layer::Met2, &[horizontal(y, left, -BUS_SPLIT / 2, BUS)], usage);
@@ -449,7 +545,9 @@ fn draw(stage: usize, array: &Rc<Cell>, gate: &Gate, block: Block) -> Result<Cel
     // tracks of the p half, column by column
     let met2 = placed.shapes(Layer::Met2);
     let line = placed.bottom_line()?;
-    let met4: Vec<Rect> = placed.shapes(Layer::Met4).into_iter().filter(|r| *r != line).collect();
+    // met4 of the dummy ring and what touches it is vss, which the tie may join
+    let ring = placed.pins("vss");
+    let met4: Vec<Rect> = placed.shapes(Layer::Met4).into_iter().filter(|r| ring.iter().all(|vss| r.apart(vss, 1))).collect();
     let trunk = [placed.pin("sump")?, placed.pin("sumn")?];
     let mirror = |x: i64, half: Half| if half == Half::P { x } else { -x };
     let reach = VIA1.size / 2 + VIA1.below_end;
@@ -457,13 +555,21 @@ fn draw(stage: usize, array: &Rc<Cell>, gate: &Gate, block: Block) -> Result<Cel
         let on = bus.x0 + reach <= x && x <= bus.x1 - reach;
         on && met2.iter().all(|wire| Rect::square(Point::new(x, bus.centre().y), PAD).apart(wire, MET2.space))
     };
-    let stub = |x: i64, y: i64| Rect::new(x - STUB / 2, y - VIA3.size / 2 - VIA3.above, x + STUB / 2, line.y0);
+    // The vss tie runs along the channel to below the dummy ring's line and up into it, since
+    // column 0 stands outside the array wherever the block is the wider.
+    let tie = |x: i64, y: i64| {
+        let low = y - VIA3.size / 2 - VIA3.above;
+        let under = x.clamp(line.x0 + STUB / 2, line.x1 - STUB / 2);
+        [Rect::new(x.min(under) - STUB / 2, low, x.max(under) + STUB / 2, low + STUB), Rect::new(under - STUB / 2, low, under + STUB / 2, line.y0 + STUB)]
+    };
     let legal = |track: &Track, x: i64| {
         let lands = track.array_bus.map_or(true, |buses| landing(x, &buses[0]) && landing(-x, &buses[1]));
-        let ties = track.channel.map_or(true, |y| [x, -x].iter().all(|x| met4.iter().all(|r| stub(*x, y).apart(r, MET4.space))));
+        let clear = |x: i64, y: i64| tie(x, y).iter().all(|piece| met4.iter().all(|r| piece.apart(r, MET4.space)));
+        let ties = track.channel.map_or(true, |y| clear(x, y) && clear(-x, y));
         lands && ties
     };
-    let mut tracks: Vec<Track> = Vec::new();
+    // every track is checked against those of all columns placed before it
+    let mut done: Vec<Track> = Vec::new();
     for column in 0..block.columns {
         let mut column_tracks: Vec<Track> = Vec::new();
         let mut add = |nets: [String; 2], kind: Kind, stop: Stop| match column_tracks.iter_mut().find(|t| t.nets == nets) {
@@ -471,15 +577,28 @@ fn draw(stage: usize, array: &Rc<Cell>, gate: &Gate, block: Block) -> Result<Cel
             None => column_tracks.push(Track { nets, kind, stops: vec![stop], array_bus: None, bus: None, channel: None, x: 0 }),
         };
         let mut inner = Rect::new(0, 0, 1, 1);
-        let mut kept: Vec<Track> = Vec::new();
-        for switch in Switch::ALL.into_iter().filter(|s| block.slot(*s).0 == column) {
-            let t = block.place(gate, Half::P, column, block.slot(switch).1);
+        for place in PLACES.into_iter().filter(|p| block.slot(*p).0 == column) {
+            let switch = place.switch;
+            let t = block.place(gate, Half::P, column, block.slot(place).1);
             inner = t.rect(&gate.inner);
-            for strip in [gate.g, gate.gb] {
+            let copies = PLACES.iter().filter(|p| p.switch == switch).count();
+            for (strip, end) in [(gate.g, "g"), (gate.gb, "gb")] {
                 let centre = t.rect(&strip).centre();
-                let stop = Stop { y: centre.y, x0: centre.x, x1: centre.x, via: Via::Strap };
-                let nets = [String::new(), String::new()];
-                kept.push(Track { nets, kind: Kind::Gate, stops: vec![stop], array_bus: None, bus: None, channel: None, x: centre.x });
+                let single = |via| Track {
+                    nets: Half::BOTH.map(|half| format!("{}_{end}", switch.instance(half))),
+                    kind: if copies > 1 { Kind::Phase } else { Kind::Gate },
+                    stops: vec![Stop { y: centre.y, x0: centre.x, x1: centre.x, via }],
+                    array_bus: None,
+                    bus: None,
+                    channel: None,
+                    x: centre.x,
+                };
+                // the gate strips of the copies of one switch join on a met3 track
+                match done.iter_mut().find(|t| t.kind == Kind::Phase && t.nets == single(Via::Ring).nets) {
+                    Some(track) => track.stops.extend(single(Via::Ring).stops),
+                    None if copies > 1 => done.push(single(Via::Ring)),
+                    None => done.push(single(Via::Strap)),
+                }
             }
             let stop = |rect: &Rect, via: Via| {
                 let end = match via {
@@ -497,14 +616,15 @@ fn draw(stage: usize, array: &Rc<Cell>, gate: &Gate, block: Block) -> Result<Cel
                 add(["vss".to_string(), "vss".to_string()], Kind::Supply, stop(&gate.ring_top, Via::Ring));
             }
         }
-        // keep clear of the neighbouring column's tracks across the shared ring
+        // keep clear of the neighbouring column's tracks across the shared ring, or over half the spread
         let margin = MET3.space / 2 + TRACK / 2;
-        let inner = Rect::new(inner.x0 + margin, inner.y0, inner.x1 - margin, inner.y1);
+        let (outer, half_spread) = (if column == 0 { 0 } else { block.spread / 2 }, block.spread / 2);
+        let inner = Rect::new(inner.x0 + margin - outer, inner.y0, inner.x1 - margin + half_spread, inner.y1);
         for track in &mut column_tracks {
             match track.kind {
                 Kind::Capacitor => track.array_bus = Some([plate(&track.nets[0]), plate(&track.nets[1])]),
                 Kind::Outside | Kind::Supply => track.bus = Some([bus_y(row_of(&track.nets[0])), bus_y(row_of(&track.nets[1]))]),
-                Kind::Sum | Kind::Gate => {}
+                Kind::Sum | Kind::Gate | Kind::Phase => {}
             }
             if column == 0 && track.nets[0] == "vss" {
                 track.channel = Some(CHANNEL / 2);
@@ -516,20 +636,19 @@ fn draw(stage: usize, array: &Rc<Cell>, gate: &Gate, block: Block) -> Result<Cel
             (Kind::Capacitor, _) => 2,
             (Kind::Outside, _) => 3,
             (Kind::Supply, _) => 4,
-            (Kind::Gate, _) => 5,
+            (Kind::Gate | Kind::Phase, _) => 5,
         };
         column_tracks.sort_by_key(order);
-        let mut done: Vec<Track> = kept;
         for mut track in column_tracks {
-            let near = (track.kind == Kind::Sum).then(|| trunk[0].centre().x);
+            let near = (track.kind == Kind::Sum).then(|| if outward { inner.x0 } else { trunk[0].centre().x });
             let Some(x) = assign(&track, &done, &inner, &legal, near) else {
                 return Err(format!("column {column} has no room for the {} track", track.nets[0]));
             };
             track.x = x;
             done.push(track);
         }
-        tracks.extend(done.into_iter().filter(|t| t.kind != Kind::Gate));
     }
+    let tracks: Vec<Track> = done.into_iter().filter(|t| t.kind != Kind::Gate).collect();
 
     // tracks, their vias and their ends on both halves
     for track in &tracks {
@@ -553,7 +672,9 @@ fn draw(stage: usize, array: &Rc<Cell>, gate: &Gate, block: Block) -> Result<Cel
             }
             if let Some(y) = track.channel {
                 cell.shapes.push(Shape::via(&VIA3, Point::new(x, y)));
-                cell.add(Layer::Met4, stub(x, y).union(&Rect::new(x - STUB / 2, line.y0, x + STUB / 2, line.y0 + STUB)));
+                for piece in tie(x, y) {
+                    cell.add(Layer::Met4, piece);
+                }
                 ys.push(y);
             }
             if track.kind == Kind::Sum {
@@ -584,17 +705,24 @@ fn draw(stage: usize, array: &Rc<Cell>, gate: &Gate, block: Block) -> Result<Cel
 
 /// The core of stage k: its array above a block of its switches, wired to the array's
 /// bottom-plate buses and summing-node trunks, with the outside nets on buses beneath. The block
-/// takes the number of columns that gives the least area and can be wired.
+/// takes the number of columns that gives the least area and can be wired. The summing-node track
+/// stands under its trunk where it can, and else at the outer edge of column 0, where it keeps its
+/// clearance from no track of column 1.
 pub fn compile(stage: usize, array: &Rc<Cell>, gate: &Rc<Cell>) -> Result<Cell, String> {
     let gate = Gate::read(gate)?;
     let a = array.bbox();
-    let mut blocks: Vec<Block> = (2..=7).map(Block::new).collect();
+    // a spread gives the tracks of narrow switches room to land between the array's wires
+    let spreads = [0, 1000, 2000, 4000];
+    let mut blocks: Vec<Block> = (2..=7).flat_map(|columns| spreads.map(|spread| Block::new(columns, spread))).collect();
     blocks.sort_by_key(|b| (b.area(&gate, &a), b.columns));
     let mut refused = Vec::new();
     for block in blocks {
-        match draw(stage, array, &gate, block) {
-            Ok(cell) => return Ok(cell),
-            Err(reason) => refused.push(format!("{} columns: {reason}", block.columns)),
+        for outward in [false, true] {
+            match draw(stage, array, &gate, block, outward) {
+                Ok(cell) => return Ok(cell),
+                Err(reason) if block.spread == 0 && !outward => refused.push(format!("{} columns: {reason}", block.columns)),
+                Err(_) => {}
+            }
         }
     }
     Err(format!("{}: no switch block could be wired ({})", name(stage), refused.join("; ")))
@@ -608,7 +736,7 @@ mod tests {
     fn core(stage: usize) -> Cell {
         let units = 8 >> (stage - 1);
         let array = Rc::new(array::compile(units, 5440).unwrap());
-        let gate = Rc::new(switch(units).compile().unwrap());
+        let gate = Rc::new(switch(stage, units as f64 * mim_ff(5440, 5440)).compile().unwrap());
         compile(stage, &array, &gate).unwrap()
     }
 
@@ -633,27 +761,71 @@ mod tests {
     }
 
     #[test]
-    fn switches_scale_with_their_units() {
-        let widths: Vec<(i64, i64)> = [8, 4, 2, 1].iter().map(|n| (switch(*n).nfet_width, switch(*n).pfet_width)).collect();
-        assert_eq!(widths, [(15_000, 30_000), (7500, 15_000), (3750, 7500), (1880, 3750)]);
-        let names: Vec<String> = [16, 8, 4, 1].iter().map(|n| switch(*n).name).collect();
-        assert_eq!(names, ["tg_x2", "tg_s1", "tg_s2", "tg_s4"]);
-        assert_eq!((switch(64).nfet_width, switch(64).pfet_width), (120_000, 240_000));
+    fn switches_scale_with_their_capacitance() {
+        let unit = mim_ff(5440, 5440);
+        let gates: Vec<TransmissionGate> = [16, 8, 4, 2, 1].iter().map(|n| switch(2, *n as f64 * unit)).collect();
+        let widths: Vec<(i64, i64)> = gates.iter().map(|g| (g.nfet_width, g.pfet_width)).collect();
+        assert_eq!(widths, [(30_000, 60_000), (15_000, 30_000), (7500, 15_000), (3750, 7500), (1880, 3750)]);
+        let names: Vec<&str> = gates.iter().map(|g| g.name.as_str()).collect();
+        assert_eq!(names, ["tg_x2", "tg_s1", "tg_s2", "tg_s3", "tg_s4"]);
         let least = TransmissionGate { nfet_width: 15_000 / 32, pfet_width: 30_000 / 32, ..tg_s1() };
         assert!(least.compile().is_err(), "an eighth of tg_s4 cannot hold its straps");
     }
 
     #[test]
+    fn every_unit_side_keeps_the_first_stage_time_constant() {
+        let budget = crate::noise::Budget { resolution_bits: 12, full_scale_v: 2.0, temperature_k: 300.0 };
+        for side in [2000, 5440, 30_000] {
+            let sizing = crate::noise::size(&budget, side, 4).unwrap();
+            for k in 0..4 {
+                let capacitor = (sizing.units >> k) as f64 * mim_ff(side, side);
+                let gate = switch(k + 1, capacitor);
+                // the on-resistance goes as one over the width, so width over capacitance is held
+                for (width, first) in [(gate.nfet_width, tg_s1().nfet_width), (gate.pfet_width, tg_s1().pfet_width)] {
+                    let drift = width as f64 / capacitor / (first as f64 / first_capacitor_ff()) - 1.0;
+                    let grid = 10.0 * ((width + 4999) / 5000) as f64 / width as f64;
+                    assert!((-1e-9..=grid).contains(&drift), "side {side} stage {}: {drift}", k + 1);
+                }
+                assert!(gate.compile().is_ok(), "side {side} stage {}", k + 1);
+            }
+        }
+        assert_eq!(switch(1, 0.9 * first_capacitor_ff()).name, "tg_s1", "the first stage keeps tg_s1's on-resistance");
+        assert_eq!(switch(2, 0.9 * first_capacitor_ff()).nfet_width, 13_500);
+        let small = switch(1, 64.0 * mim_ff(2000, 2000));
+        assert_eq!((small.name.as_str(), small.nfet_width), ("tg_n17p76", 17_760));
+        assert_eq!(switch(1, 8.0 * mim_ff(30_000, 30_000)).nfet_width, 436_480);
+    }
+
+    #[test]
+    fn a_finger_that_cannot_hold_its_straps_is_widened() {
+        // 1.60 um scaled from 5 um units is one of the fingers that find no via for both straps
+        assert!(!holds_straps(1600));
+        let gate = switch(4, mim_ff(5000, 5000));
+        assert_eq!(gate.nfet_width, 1650);
+        assert!(gate.compile().is_ok());
+    }
+
+    #[test]
+    fn every_unit_side_builds_every_core() {
+        for side in ["2", "2.5", "3", "3.5", "5", "5.44", "8", "30"] {
+            let text = format!("[budget]\nresolution_bits = 12\nfull_scale_v = 2.0\ntemperature_k = 300\n[unit]\nside_um = {side}\n[stages]\ncount = 4\n");
+            let stages = crate::config::parse(&text, "stages.toml").unwrap();
+            let cells = crate::cells(&stages).unwrap_or_else(|e| panic!("side {side}: {e}"));
+            assert_eq!(cells.iter().filter(|c| c.name.ends_with("_core")).count(), 4, "side {side}");
+        }
+    }
+
+    #[test]
     fn column_zero_holds_the_summing_node_switches_alone() {
         for columns in 2..=7 {
-            let block = Block::new(columns);
-            let slots: Vec<(usize, usize)> = Switch::ALL.iter().map(|s| block.slot(*s)).collect();
-            assert_eq!(&slots[..2], &[(0, 0), (0, 1)]);
-            assert!(slots[2..].iter().all(|(column, row)| *column > 0 && *row < block.rows && *column < columns));
+            let block = Block::new(columns, 0);
+            let slots: Vec<(usize, usize)> = PLACES.iter().map(|p| block.slot(*p)).collect();
+            assert_eq!(&slots[..SUMMING], &[(0, 0), (0, 1), (0, 2)]);
+            assert!(slots[SUMMING..].iter().all(|(column, row)| *column > 0 && *row < block.rows && *column < columns));
             let mut unique = slots.clone();
             unique.sort();
             unique.dedup();
-            assert_eq!(unique.len(), 8, "{columns} columns");
+            assert_eq!(unique.len(), PLACES.len(), "{columns} columns");
         }
     }
 
@@ -661,8 +833,10 @@ mod tests {
     fn first_core_binds_every_switch_to_its_nets() {
         let cell = core(1);
         assert_eq!(cell.ports.len(), 11 + 32 + 2);
-        assert_eq!(cell.instances.len(), 17);
+        assert_eq!(cell.instances.len(), 19);
         let bound = |name: &str| cell.instances.iter().find(|i| i.name == name).unwrap().nets.clone();
+        assert_eq!(bound("top_twin_n"), ["vcm", "sumn", "top_n_g", "top_n_gb", "vddh", "vss"]);
+        assert_eq!(bound("top_twin_n"), bound("top_n"));
         assert_eq!(bound("dac_n_n"), ["vrefp", "csn", "dac_n_n_g", "dac_n_n_gb", "vddh", "vss"]);
         assert_eq!(bound("flip_p"), ["voutp", "cfp", "flip_p_g", "flip_p_gb", "vddh", "vss"]);
         assert!(cell.instances.iter().filter(|i| i.name != "array").all(|i| i.cell.name == "tg_s1"));
@@ -691,12 +865,27 @@ mod tests {
             let well = |cell: &Cell| cell.shapes.iter().filter(|s| s.layer == Layer::Nwell).map(|s| s.rect).reduce(|a, b| a.union(&b));
             let wells: Vec<Rect> =
                 cell.instances.iter().filter(|i| i.name != "array").map(|i| i.transform.rect(&well(&i.cell).unwrap())).collect();
-            assert_eq!(wells.len(), 16);
+            assert_eq!(wells.len(), 18);
             for (k, a) in wells.iter().enumerate() {
                 for b in &wells[k + 1..] {
                     assert!(a.apart(b, HV_NWELL_SPACE), "stage {stage}: {a:?} {b:?}");
                 }
             }
+        }
+    }
+
+    #[test]
+    fn every_core_ties_its_dummy_ring_to_the_vss_track() {
+        for stage in 1..=4 {
+            let cell = core(stage);
+            let array = cell.instances.iter().find(|i| i.name == "array").unwrap();
+            let ring: Vec<Rect> = array.cell.pins.iter().filter(|p| p.name == "vss").map(|p| array.transform.rect(&p.rect)).collect();
+            let met4 = cell.shapes.iter().filter(|s| s.layer == Layer::Met4).map(|s| s.rect);
+            let ties: Vec<Rect> = met4.filter(|r| ring.iter().any(|vss| !r.apart(vss, 1))).collect();
+            assert_eq!(ties.len(), 2, "stage {stage}: a tie on each half");
+            let vias: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == Layer::Via3).map(|s| s.rect).collect();
+            let joined = |tie: &Rect| cell.shapes.iter().filter(|s| s.layer == Layer::Met4 && !s.rect.apart(tie, 1)).any(|s| vias.iter().any(|v| !v.apart(&s.rect, 1)));
+            assert!(ties.iter().all(joined), "stage {stage}: a tie that no via3 reaches");
         }
     }
 
@@ -709,8 +898,10 @@ mod tests {
             let (met2, met3) = (metal(Layer::Met2), metal(Layer::Met3));
             for pin in cell.pins.iter().filter(|p| p.layer == Layer::Met1) {
                 let centre = pin.rect.centre();
-                assert!(met3.iter().all(|r| Rect::square(centre, TRACK).apart(r, MET3.space)), "stage {stage} {}", pin.name);
-                let own = |r: &Rect| r.x0 <= centre.x && centre.x <= r.x1 && r.y0 <= centre.y && centre.y <= r.y1;
+                // a twin's strips carry their own via stacks and met3 join
+                let own = |r: &&Rect| r.x0 <= centre.x && centre.x <= r.x1 && r.y0 <= centre.y && centre.y <= r.y1;
+                let others = met3.iter().filter(|r| !own(r));
+                assert!(others.clone().all(|r| Rect::square(centre, TRACK).apart(r, MET3.space)), "stage {stage} {}", pin.name);
                 let pads = met2.iter().filter(|r| !own(r));
                 assert!(pads.clone().all(|r| Rect::square(centre, PAD).apart(r, MET2.space)), "stage {stage} {}", pin.name);
             }
@@ -741,6 +932,37 @@ mod tests {
         let apart = 5000 + 2 * TRACK_END + MET3.space;
         assert!(!sum.clashes(&track(Kind::Capacitor, 0, apart, apart + 5000), 0));
         assert!(sum.clashes(&track(Kind::Capacitor, 0, apart - 10, apart + 5000), 0));
+    }
+
+    #[test]
+    fn amplifier_input_keeps_the_summing_node_clearance() {
+        let named = |net: &str, x: i64| Track { nets: [net.to_string(), net.to_string()], ..track(Kind::Outside, x, 0, 5000) };
+        let edge = TRACK + SUM_CLEAR;
+        // the last argument is where the first track would stand
+        for loud in ["voutp", "vinp", "vrefp", "vrefn"] {
+            assert!(named("ampinp", 0).clashes(&named(loud, edge - 10), 0), "{loud}");
+            assert!(named(loud, 0).clashes(&named("ampinp", 0), edge - 10), "{loud} placed second");
+            assert!(!named("ampinp", 0).clashes(&named(loud, edge), 0), "{loud}");
+            assert!(track(Kind::Sum, 0, 0, 5000).clashes(&named(loud, edge - 10), 0), "{loud} by the summing node");
+        }
+        assert!(named("ampinp", 0).clashes(&track(Kind::Capacitor, edge - 10, 0, 5000), 0));
+        let beside = TRACK + MET3.space;
+        assert!(!named("ampinp", 0).clashes(&named("vcm", beside), 0));
+        assert!(!named("vinp", 0).clashes(&named("voutp", beside), 0));
+    }
+
+    #[test]
+    fn ampin_rows_reach_under_column_zero_alone_with_vcm_beside_them() {
+        assert_eq!(&BUSES[..2], &[("ampinp", "ampinn"), ("vcm", "vcm")]);
+        for stage in 1..=4 {
+            let cell = core(stage);
+            let pins = |net: &str| cell.pins.iter().filter(|p| p.name == net && p.layer == Layer::Met2).map(|p| p.rect).collect::<Vec<_>>();
+            let (ampin, vout) = (pins("ampinp"), pins("voutp"));
+            let top = cell.instances.iter().find(|i| i.name == "top_p").unwrap();
+            let column = top.transform.rect(&top.cell.bbox());
+            assert!(ampin.iter().all(|r| r.x1 <= column.x1 && r.x0 >= column.x0 - 10), "stage {stage}: {ampin:?} {column:?}");
+            assert!(ampin.iter().all(|a| vout.iter().all(|v| a.apart(v, 2 * BUS_PITCH - BUS))), "stage {stage}");
+        }
     }
 
     #[test]

@@ -39,7 +39,7 @@ fn strap_vias(strap: &Rect) -> Vec<i64> {
 }
 
 /// whether both straps find a via1 on the met1 of a finger of width
-fn holds_straps(width: i64) -> bool {
+pub fn holds_straps(width: i64) -> bool {
     let Ok(mos) = Mos::new(MosModel::NfetG5v0d10v5, width, THICK.min_length, 1, false) else {
         return false;
     };

@@ -134,7 +134,7 @@ fn a_folder_in_the_place_of_a_view_is_replaced() {
     let done = build(&committed(), &out);
     assert!(done.status.success(), "{}", stderr(&done));
     assert!(out.join("gds/caparray_32.gds").is_file());
-    assert_eq!(contents(&out).len(), 12 * 4 + 3, "four views of twelve cells and three reports");
+    assert_eq!(contents(&out).len(), 12 * 4 + 4, "four views of twelve cells and four reports");
     fs::remove_dir_all(&out).ok();
 }
 

@@ -199,6 +199,22 @@ class Rings(Case):
         with self.assertRaisesRegex(CheckError, "cannot be read"):
             rings.check(self.garbled())
 
+    @unittest.expectedFailure
+    def test_ring_apart_from_the_cells_vss_fails(self):
+        """A core whose array labels its dummy ring vss while the ring joins no vss of the core, as
+        stage2_core to stage4_core stood before the vss tie reached the ring (fourth review, C6)."""
+        inner = arrays.array(self.path("inner.gds"), arrays.ringed(lambda c, r: "csp", 5, 4), name="inner")
+        layout = db.Layout()
+        layout.read(str(inner))
+        core = layout.create_cell("core")
+        core.insert(db.CellInstArray(layout.cell("inner").cell_index(), db.Trans(0, 0)))
+        core.shapes(layout.layer(68, 20)).insert(db.Box(-5000, -5000, -4000, -4000))
+        core.shapes(layout.layer(68, 5)).insert(db.Text("vss", db.Trans(-4500, -4500)))
+        path = self.path("core.gds")
+        layout.write(str(path))
+        with self.assertRaisesRegex(CheckError, "vss"):
+            rings.check(path)
+
 
 GUARDED = "rings g: p+ ring on vss around 4 transistors, n-well ring on vddh around 2"
 

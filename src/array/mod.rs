@@ -59,13 +59,15 @@ pub const PORTS: [&str; 7] = ["sump", "sumn", "csp", "cfp", "csn", "cfn", "vss"]
 /// Rows of one half share a summing node, so each row's top plates join on one met4 strip. The p
 /// half takes the outer rows and the n half the inner ones, and Cs and Cf alternate in a
 /// checkerboard, which puts every centroid on the array centre. One unit each gives a 2 by 2
-/// array whose centroids lie half a diagonal pitch from the centre.
+/// array with both Cs units in the column beside the sump trunk and both Cf units beside the sumn
+/// trunk. A trunk then couples to a Cs or a Cf of each half alike, which cancels in the
+/// differential gain, and each centroid lies half a diagonal pitch from the centre.
 pub fn pattern(units: usize) -> Result<Vec<Vec<Role>>, String> {
     if !units.is_power_of_two() || units > MOST_UNITS {
         return Err(format!("units per capacitor must be a power of two up to {MOST_UNITS}, found {units}"));
     }
     if units == 1 {
-        return Ok(vec![vec![Role::Csp, Role::Cfp], vec![Role::Cfn, Role::Csn]]);
+        return Ok(vec![vec![Role::Csp, Role::Cfp], vec![Role::Csn, Role::Cfn]]);
     }
     let row = |first: Role, second: Role, shift: usize| -> Vec<Role> {
         (0..units).map(|column| if (column + shift) % 2 == 0 { first } else { second }).collect()
@@ -231,6 +233,14 @@ mod tests {
                 assert!(row.iter().all(|r| r.top() == row[0].top()));
             }
         }
+    }
+
+    #[test]
+    fn one_unit_puts_each_kind_in_one_column() {
+        let rows = pattern(1).unwrap();
+        let column = |c: usize| rows.iter().map(|row| row[c]).collect::<Vec<_>>();
+        assert_eq!(column(0), [Role::Csp, Role::Csn], "Cs beside the sump trunk");
+        assert_eq!(column(1), [Role::Cfp, Role::Cfn], "Cf beside the sumn trunk");
     }
 
     #[test]

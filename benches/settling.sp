@@ -1,0 +1,34 @@
+stage1_core sampling settling after a 1 V differential input step, then the top switch's injected charge
+* signoff places each corner's .param vddh after this default, and the last one wins
+.param vddh=3.3
+xdut vinp vinn vrefp vrefn vcm sump sumn ampinp ampinn voutp voutn
++ phi1 phi1b vss vddh phi1d phi1db vss vddh phi1d phi1db vss vddh vss vddh vss vddh
++ phi1 phi1b vss vddh phi1d phi1db vss vddh phi1d phi1db vss vddh vss vddh vss vddh
++ vddh vss stage1_core
+vvss vss 0 0
+vvddh vddh 0 {vddh}
+vvrefp vrefp 0 2.15
+vvcm vcm 0 1.65
+vvrefn vrefn 0 1.15
+vampinp ampinp 0 1.65
+vampinn ampinn 0 1.65
+voutp voutp 0 1.65
+voutn voutn 0 1.65
+* the switches are on from the operating point, the input steps at 5 ns with a 10 ps edge,
+* top opens at 55 ns and the sample switches 1 ns later, each with a 0.5 ns edge
+vinp vinp 0 pwl(0 1.4 5n 1.4 5.01n 1.9)
+vinn vinn 0 pwl(0 1.9 5n 1.9 5.01n 1.4)
+vphi1 phi1 0 pwl(0 {vddh} 55n {vddh} 55.5n 0)
+vphi1b phi1b 0 pwl(0 0 55n 0 55.5n {vddh})
+vphi1d phi1d 0 pwl(0 {vddh} 56n {vddh} 56.5n 0)
+vphi1db phi1db 0 pwl(0 0 56n 0 56.5n {vddh})
+.tran 50p 60n 0 50p
+.control
+set num_threads=1
+* one time column with a header of vector names, which settling.py checks
+set wr_singlescale
+set wr_vecnames
+run
+wrdata settling.txt v(vinp) v(vinn) v(phi1) v(phi1d) v(vddh) v(xdut.csp) v(xdut.cfp) v(xdut.csn) v(xdut.cfn) v(sump) v(sumn)
+.endc
+.end

@@ -2,17 +2,21 @@
 
 Plaxel compiles the switched-capacitor front stages of a 1.5-bit-per-stage pipeline ADC on SKY130. One Rust program, `plaxel`, places typed leaf cells and writes the GDS, the LEF and the SPICE netlist of every cell from that one placement. The stages follow the flip-around MDAC of "A Low-Power Reconfigurable Analog-to-Digital Converter" (sections III-B, IV and VI-C).
 
-This version sizes the first stage from a kT/C noise budget and holds the common-centroid Cs/Cf capacitor arrays `caparray_4` to `caparray_32`, the first-stage transmission gate `tg_s1`, three cells of the clock generator, the inverter `inv_lv`, the series resistor `rpoly_s1` and the level-shifter channel `ls_channel`, and the stage cores `stage1_core` to `stage4_core`, each an array with the sixteen bottom-plate switches of its 1.5-bit MDAC. The rest of the clock generator and the first-stage tile come next. `signoff/pending` lists every item that is not built or not met yet, and while it holds a row this is a version, not a release.
+This version sizes the first stage from a kT/C noise budget and holds the common-centroid Cs/Cf capacitor arrays `caparray_4` to `caparray_32`, the first-stage transmission gate `tg_s1`, three cells of the clock generator, the inverter `inv_lv`, the series resistor `rpoly_s1` and the level-shifter channel `ls_channel`, and the stage cores `stage1_core` to `stage4_core`, each an array with the bottom-plate switches of its 1.5-bit MDAC, which hold the residue gain within 0.2 % after extraction. The rest of the clock generator and the first-stage tile come next. `signoff/pending` lists every item that is not built or not met yet, and while it holds a row this is a version, not a release.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and view into `build/` from `stages.toml` |
-| `make test` | runs the unit tests, the project's layout checks and `signoff run signoff/mdac.toml`, then prints the figures of the sign-off, `signoff/pending` and the listed misses |
+| `make test` | runs the unit tests, the project's layout checks and `signoff run signoff/mdac.toml`, then the coupling check, and prints the figures of the sign-off, the coupling table, `signoff/pending` and the listed misses |
 | `make figures` | prints every figure of the last sign-off, one line for each corner and temperature, and each line that a bench printed, with the figures that no row bounds |
 | `make check-noise` | compares the compiler's sampled noise kT/(Cs + Cf) with an ngspice `.noise` run, which `make test` also does |
+| `make check-residue` | runs the residue bench on the schematic `stage1_core` without and with 2.5 fF from ampin to vout, and holds the change of gain against the hand calculation, which `make test` also does |
+| `make coupling` | prints the extracted coupling between the summing node, the amplifier input and the other signals of every stage core, from the last sign-off |
+| `make check-coupling` | compares the extracted coupling of the longest facing bus rows of `stage1_core` with a hand estimate from their run length and spacing |
 | `make review-sense-well` | runs the deck of the second design review's case 2 with the kit's tt models |
+| `make review-powerup` | runs the deck of the fourth design review's power-up case with the kit's tt models |
 | `make size-shifter` | runs the sizing candidates of `ls_channel` at ss and fs and prints their delay, edge and energy |
 
 `make views` copies the built LEF and netlists over the committed ones in `lef/` and `netlist/`. The sign-off holds the committed views equal to the built ones. The layout checks and `make views` take the cells that `signoff/mdac.toml` lists, so a listed cell that was not built fails.
