@@ -3,8 +3,12 @@ PLAXEL := build/target/release/plaxel
 CONFIG := signoff/mdac.toml
 CELLS := $(shell $(PYTHON) -c 'import sys, tomllib; print(*tomllib.load(open(sys.argv[1], "rb"))["library"]["cells"])' $(CONFIG))
 ARRAYS := $(filter caparray_%,$(CELLS))
-# the arrays with their dummy rings, the switches and the channel with their guard rings and the stage cores with both
-RINGED := $(filter caparray_% tg_% ls_% stage%_core,$(CELLS))
+# the parts that the rings check holds each cell to, by the first pattern that matches. inv_lv stands
+# inside the rings of ls_channel and rpoly_s1 holds no capm unit and no transistor, so neither is
+# checked alone. A cell of the sign-off without an entry reaches the check with no part list and fails.
+RINGS := caparray_%:dummy tg_%:pring,nwell ls_%:pring,nwell stage%_core:dummy,pring,nwell inv_lv:none rpoly_s1:none
+ring_parts = $(word 2,$(subst :, ,$(firstword $(foreach entry,$(RINGS),$(if $(filter $(firstword $(subst :, ,$(entry))),$(1)),$(entry))))))
+RINGED := $(strip $(foreach cell,$(CELLS),$(patsubst %:none,,$(patsubst %:,%,build/gds/$(cell).gds:$(call ring_parts,$(cell))))))
 
 .PHONY: all build views unit checks check-centroid check-rings check-readback check-capacitance check-noise check-residue review-sense-well review-powerup size-shifter signoff figures coupling check-coupling pending test
 
@@ -28,7 +32,7 @@ check-centroid: build
 	$(PYTHON) checks/centroid.py $(ARRAYS:%=build/gds/%.gds)
 
 check-rings: build
-	$(PYTHON) checks/rings.py $(RINGED:%=build/gds/%.gds)
+	$(PYTHON) checks/rings.py $(RINGED)
 
 check-readback: build
 	$(PYTHON) checks/readback.py $(foreach c,$(CELLS),build/gds/$(c).gds build/placed/$(c).txt build/lef/$(c).lef)

@@ -10,6 +10,7 @@ va a 0 0.3
 vsense a b 1m
 .dc va 0.3 3.0 5m
 .control
+set num_threads=1
 run
 * i(vsense) is negative, as the switch's current returns from b to a through vsense
 wrdata ron.txt i(vsense)

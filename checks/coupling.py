@@ -24,7 +24,7 @@ PAIRS = (
     ("ampinp", "vinp"), ("ampinn", "vinn"),
     ("sump", "csn"), ("sump", "cfn"), ("sumn", "csp"), ("sumn", "cfp"),
 )
-# the pairs that the array holds too, each summing node to its own half's plates and to the other's
+# pairs that the array holds too
 PLATES = PAIRS[4:8]
 ARRAY = PLATES + PAIRS[12:16]
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
@@ -208,7 +208,7 @@ def pins(path):
         if not words:
             continue
         if words[0] == "PIN" and len(words) == 2:
-            # LEF takes a pin without USE as a signal
+            # signal, LEF's default use
             pin, use, layer = words[1].lower(), "signal", None
         elif words[0] == "END" and pin and words[1:] == [pin]:
             pin = None
@@ -356,7 +356,7 @@ def coefficients(path):
                     values = [float(word) for word in words[len(key):]]
                 except ValueError:
                     values = []
-                # a sidewall rule may leave out its offset, which is then 0
+                # an omitted sidewall offset is 0
                 if name == "sidewall" and len(values) == 1:
                     values.append(0.0)
                 if len(values) != (2 if name == "sidewall" else 1):

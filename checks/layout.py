@@ -103,9 +103,16 @@ class Nets:
         return net.name if net is not None and net.name else None
 
 
-def units(path):
-    """Every MIM unit of the layout with the names of its top-plate and bottom-plate nets."""
+def units(path, top_labels=False):
+    """Every MIM unit of the layout with the names of its top-plate and bottom-plate nets. With
+    top_labels a net takes its name from the labels of the top cell only, so a plate that is named
+    inside a placed cell but joins no net of the top cell has no name."""
     layout, top = read(path)
+    if top_labels:
+        for cell in layout.each_cell():
+            if cell.cell_index() != top.cell_index():
+                for number in METALS.values():
+                    cell.clear(layout.layer(number, LABEL))
     nets = Nets(layout, top)
     found = []
     for polygon in nets.capm.each_merged():

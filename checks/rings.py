@@ -9,21 +9,47 @@ from layout import CAPM, NSDM, NWELL, PSDM, TAP, Nets, fail, grid, main, read, u
 GROUND = "vss"
 HIGH = "vddh"
 DIFF, POLY, HVI = (65, 20), (66, 20), (75, 20)
+PARTS = {"dummy": "dummy ring", "pring": "p+ ring", "nwell": "n-well ring"}
 # gaps up to twice this are located for the message only, the verdict takes the ring as drawn
 SEAL = 1000
 
 
-def check(path):
-    """The dummy ring of a capacitor array, the guard rings of a cell with transistors, or both."""
+def check(path, parts):
+    """The parts that the caller names for the cell, each the ring around what it guards: the dummy
+    ring around the capm units, the p+ ring around the transistors and the n-well rings around the
+    thick-oxide pfets. A named part whose devices are missing and devices whose part is not named
+    are errors."""
+    if not parts:
+        fail(f"{path}: has no part list, FILE.gds:PART,... of {', '.join(PARTS)}")
+    for part in parts:
+        if part not in PARTS:
+            fail(f"{path}: {part or 'an empty name'} is no part, not one of {', '.join(PARTS)}")
+    if len(set(parts)) < len(parts):
+        fail(f"{path}: names a part twice in {','.join(parts)}")
     layout, top = read(path)
+    diff, poly = drawn(layout, top, DIFF), drawn(layout, top, POLY)
+    thick = diff & drawn(layout, top, PSDM) & drawn(layout, top, NWELL) & drawn(layout, top, HVI)
+    guarded = {"dummy": ("capm unit", drawn(layout, top, CAPM)), "pring": ("transistor", diff & poly),
+               "nwell": ("thick-oxide pfet", thick & poly)}
+    for part, (device, region) in guarded.items():
+        if part in parts and region.is_empty():
+            fail(f"{path}: the {PARTS[part]} ({part}) is missing, as the cell holds no {device}")
+        if part not in parts and not region.is_empty():
+            fail(f"{path}: holds a {device}, but its part list does not name the {PARTS[part]} ({part})")
     lines = []
-    if not drawn(layout, top, CAPM).is_empty():
+    if "dummy" in parts:
         lines += dummy_ring(path)
-    if not (drawn(layout, top, DIFF) & drawn(layout, top, POLY)).is_empty():
+    if "pring" in parts:
         lines += guard_rings(path, layout, top)
-    if not lines:
-        fail(f"{path}: holds neither a capm unit nor a transistor, so it has no ring to check")
     return lines
+
+
+def argument(text):
+    """check on one argument of the command line, FILE.gds:PART,..."""
+    path, colon, parts = text.rpartition(":")
+    if not colon:
+        return check(text, [])
+    return check(path, parts.split(","))
 
 
 def drawn(layout, top, spec):
@@ -31,14 +57,20 @@ def drawn(layout, top, spec):
 
 
 def dummy_ring(path):
-    """Every edge position of the capacitor grid holds a unit with both plates on vss."""
-    found = grid(units(path), path)
+    """Every edge position of the capacitor grid holds a unit with both plates on the vss of the
+    top cell."""
+    # the labels of a placed array name its ring vss whether or not the ring joins the cell's vss (C6)
+    found = grid(units(path, top_labels=True), path)
     if found.columns < 3 or found.rows < 3:
         fail(f"{path}: a {found.columns} by {found.rows} grid has no room for a ring around the array")
     ring = [unit for (c, r), unit in sorted(found.place.items()) if found.on_edge(c, r)]
     for unit in ring:
         if unit.top != GROUND or unit.bottom != GROUND:
-            fail(f"{path}: the ring unit at {um(unit.centre)} has plates on {unit.top} and {unit.bottom}, not on {GROUND}")
+            top, bottom = (net or "a net with no label in the top cell" for net in (unit.top, unit.bottom))
+            plates = f"plates on {top} and {bottom}"
+            if not unit.top and not unit.bottom:
+                plates = "both plates on nets with no label in the top cell"
+            fail(f"{path}: the ring unit at {um(unit.centre)} has {plates}, not on {GROUND}")
     return [f"rings {Path(path).stem}: dummy ring of {len(ring)} units on {GROUND} around {found.columns - 2} by {found.rows - 2}"]
 
 
@@ -108,4 +140,4 @@ def count(region, noun):
 
 
 if __name__ == "__main__":
-    sys.exit(main(check, sys.argv[1:]))
+    sys.exit(main(argument, sys.argv[1:], usage="FILE.gds:PART,... ..."))

@@ -3,11 +3,10 @@ Compiled cells
 
 Besides the capacitor arrays of the user guide, ``plaxel build`` compiles the first-stage switch
 ``tg_s1``, three cells of the clock generator, ``inv_lv``, ``rpoly_s1`` and the level-shifter
-channel ``ls_channel``, and the stage cores ``stage1_core`` to ``stage4_core``, each an array
-with its switches. They are drawn from the
-leaves ``Mos``, ``GuardRing`` and ``HighPoResistor``, which draw every shape from the crate's own
-table of the kit's rules and list their devices with the kit's model names. No cell of the kit is
-copied or placed.
+channel ``ls_channel``, and the stage cores ``stage1_core`` to ``stage4_core``, each an array with
+its switches. They are drawn from the leaves ``Mos``, ``GuardRing`` and ``HighPoResistor``, which
+draw every shape from the crate's own table of the kit's rules and list their devices with the
+kit's model names. No cell of the kit is copied or placed.
 
 Leaves
 ------
@@ -59,11 +58,10 @@ length only, since the width is in the model's name. Its ports are r0, r1 and th
 tg_s1
 -----
 
-``tg_s1`` is the transmission gate that the plan uses at every switch position of the first
-stage. Its gates swing between vss and vddh. The nfet stands left of the pfet with their
-diffusions side by side. The pfet lies in an n-well ring on vddh, and a p+ ring on vss encloses
-both. Two met2 straps across all the source and drain columns join the sources to ``a`` and the
-drains to ``b``.
+``tg_s1`` is the transmission gate at every switch position of the first stage. Its gates swing
+between vss and vddh. The nfet stands left of the pfet with their diffusions side by side. The
+pfet lies in an n-well ring on vddh, and a p+ ring on vss encloses both. Two met2 straps across
+all the source and drain columns join the sources to ``a`` and the drains to ``b``.
 
 .. list-table:: Ports of tg_s1
    :header-rows: 1
@@ -152,9 +150,9 @@ figures below for the datasheet. The limit holds at ss alone.
      - 301.63 Ω
      - 390.09 Ω
 
-In the extraction of ``signoff run signoff/mdac.toml`` the wiring adds 9.23 fF to ``a`` and 8.27 fF to ``b``. Of these, 5.15 fF
-join ``a`` to ``b``, because each strap crosses the other terminal's columns. The junctions of the
-diffusions come on top of this in the device models.
+In the extraction of ``signoff run signoff/mdac.toml`` the wiring adds 9.23 fF to ``a`` and 8.27 fF
+to ``b``. Of these, 5.15 fF join ``a`` to ``b``, because each strap crosses the other terminal's
+columns. The junctions of the diffusions come on top of this in the device models.
 
 inv_lv
 ------
@@ -192,11 +190,11 @@ rpoly_s1
 and all it encloses. Its ports are ``a`` and ``b`` on the met1 of the two heads and ``vss`` on
 the ring. The cell measures 2.14 µm by 15.95 µm, 34.13 µm².
 
-``tests/test_rpoly.py`` runs ``benches/rpoly.sp`` on the committed netlist with the kit's tt
-models at 27 °C and 0.1 V across the resistor. The run gives 10.91 kΩ, and the sum of the body
-and head terms of the kit's model, which the test computes, agrees within 1 %. Each 10 fF of gate load then adds 0.075 ns (0.69
-RC) to a section. The length of 10 µm is a first value, and the sizing of the clock generator
-sets the final length and load.
+``tests/test_rpoly.py`` runs ``benches/rpoly.sp`` on the committed netlist with the kit's tt models
+at 27 °C and 0.1 V across the resistor. The run gives 10.91 kΩ, and the sum of the body and head
+terms of the kit's model, which the test computes, agrees within 1 %. Each 10 fF of gate load then
+adds 0.075 ns (0.69 RC) to a section. The length of 10 µm is a first value, and the sizing of the
+clock generator sets the final length and load.
 
 ls_channel
 ----------
@@ -343,7 +341,7 @@ slower 10 to 90 % edge of ``out``.
      - 0.72
      - 5.07
      - 1.38
-   * - the plan's latch, 0.84 µm and 0.5 µm by 1 µm
+   * - the first latch, 0.84 µm and 0.5 µm by 1 µm
      - 2.11
      - 2.58
      - 0.80
@@ -351,17 +349,17 @@ slower 10 to 90 % edge of ``out``.
      - 2.19
 
 At ss every candidate meets the delay limit of 3 ns, so the edge, the energy and the delay at fs
-choose. The plan asks for edges of at most 1 ns at the switch gates, and the channel holds its own
-edge into 200 fF 15 % under that after extraction. Since the deck reads the edge 8 % low, that is
-an edge of at most 0.78 ns in the deck. The last stage of 1.5 µm and 3 µm would meet the delay with
-the least energy, but its edge is 2.35 ns, and that of 4.5 µm and 9 µm is 0.88 ns. The chosen last
-stage of 4.5 µm and 10.5 µm with a first stage of 0.75 µm and 1.5 µm gives 0.78 ns. The candidates
-that also hold 0.78 ns, with narrower pull-downs, a larger first stage or a larger last stage, take
-more energy, and the pull-downs of 2 µm take as much and a taller row. The last stage's fingers of
-1.5 µm set the height of the nfet row, so pull-downs up to that width cost no area, and the widest
-of them gives the latch the shortest fight and the least energy. Wider ones would raise the row.
-The latch pfets of 0.42 µm by 0.5 µm are the least that the kit draws. They pull the latch nodes up
-faster than the plan's 0.5 µm by 1 µm, which also carry more gate on the other node.
+choose. The switch gates need edges of at most 1 ns, and the channel holds its own edge into 200 fF
+15 % under that after extraction. Since the deck reads the edge 8 % low, that is an edge of at most
+0.78 ns in the deck. The last stage of 1.5 µm and 3 µm would meet the delay with the least energy,
+but its edge is 2.35 ns, and that of 4.5 µm and 9 µm is 0.88 ns. The chosen last stage of 4.5 µm
+and 10.5 µm with a first stage of 0.75 µm and 1.5 µm gives 0.78 ns. The candidates that also hold
+0.78 ns, with narrower pull-downs, a larger first stage or a larger last stage, take more energy,
+and the pull-downs of 2 µm take as much and a taller row. The last stage's fingers of 1.5 µm set
+the height of the nfet row, so pull-downs up to that width cost no area, and the widest of them
+gives the latch the shortest fight and the least energy. Wider ones would raise the row. The latch
+pfets of 0.42 µm by 0.5 µm are the least that the kit draws. They pull the latch nodes up faster
+than the first latch's pfets of 0.5 µm by 1 µm, which also carry more gate on the other node.
 
 The sign-off runs two benches on the extracted channel, with the wires' resistance extracted
 too. ``benches/shifter.sp`` drives ``in`` with the high half of a 20 MHz clock and 0.2 ns edges
@@ -371,7 +369,7 @@ and edge_ns, the slowest of their 10 to 90 % edges, which no row bounds. It sear
 crossing within half a period, 25 ns, and reports an output that does not cross as 25 ns.
 ``benches/leak.sp`` solves the operating point of three channels at once, with ``in`` low, with
 ``in`` high, and with vdd and ``in`` held at 0 V. ``benches/leak.py`` reports static_na, the
-larger total of |I(vdd)| and |I(vddh)| of the two input states, and vddh_off_na, the vddh
+larger total of \|I(vdd)\| and \|I(vddh)\| of the two input states, and vddh_off_na, the vddh
 current of the third channel, which no row bounds. ``make figures`` prints them all.
 
 .. list-table:: Figures of ls_channel from ``signoff run signoff/mdac.toml``
@@ -420,8 +418,7 @@ corner. In the extracted channel at tt it holds latch_b at vddh and leaves latch
 rails, so the first stage of side A conducts. At ss it draws 0.063 nA. The schematic netlist at
 tt, whose two sides are exactly alike, finds a point where they stay alike and draws about
 0.1 nA (``tests/test_leak.py``), but such a point is not stable. Seven channels can therefore draw
-up to about 0.36 mA from vddh at fs until vdd comes up, and vdd must come up before vddh, as the
-plan states.
+up to about 0.36 mA from vddh at fs until vdd comes up, and vdd must come up before vddh.
 
 The fault ``half_pulldown`` (``tests/faults/half_pulldown.patch``) halves the pull-downs to
 0.75 µm. The sign-off catches it by ls_delay, with 3.09 ns at ss and -40 °C on the extracted
@@ -500,21 +497,20 @@ Neighbouring switches of a row share their outer p+ ring. The n-wells of two row
 apart. Where switches stand above and below the gap, psdm and hvi fill it, and tap and met1 join
 the two rings, so that the p+ rings of the whole block form one mesh.
 
-Every switch has its capacitor side on strap b and its outside net on strap a. Vertical met3
-tracks run over each column, one track for each net, and drop a via2 onto the straps of that
-net. A bottom-plate track rises to its met1 bus under the array and lands through a met2 pad and
-via1 where no bottom-plate wire of the array passes. Where the block is wider than the array,
-the buses reach across it. The summing-node track of column 0 joins the top and share switches
-and reaches met5 through a via3 and via4 over the top switch. The met5 turns in the channel
-between the array and the block and rises to the array's trunk, so it crosses the bottom-plate
-tracks there and runs along none. The outside nets fall to met2 buses under the block, which
-carry the ports. Each column has a vddh track onto the n-well rings. The vss track of column 0
-joins the p+ mesh to the vss bus and, through a met4 tie, to the dummy ring's vss line. Where
-the block is wider than the array, column 0 stands outside it, and the tie runs along the channel
-to below the line before it rises into it. Each
-gate strip keeps a place for a via stack of met2 and met3 clear of every track, where the tile's
-phase nets will reach it. The n half's wiring is the mirror image of the p half's, apart from the
-bus rows that the swapped references reach.
+Every switch has its capacitor side on strap b and its outside net on strap a. Vertical met3 tracks
+run over each column, one track for each net, and drop a via2 onto the straps of that net. A
+bottom-plate track rises to its met1 bus under the array and lands through a met2 pad and via1
+where no bottom-plate wire of the array passes. Where the block is wider than the array, the buses
+reach across it. The summing-node track of column 0 joins the top and share switches and reaches
+met5 through a via3 and via4 over the top switch. The met5 turns in the channel between the array
+and the block and rises to the array's trunk, so it crosses the bottom-plate tracks there and runs
+along none. The outside nets fall to met2 buses under the block, which carry the ports. Each column
+has a vddh track onto the n-well rings. The vss track of column 0 joins the p+ mesh to the vss bus
+and, through a met4 tie, to the dummy ring's vss line. Where the block is wider than the array,
+column 0 stands outside it, and the tie runs along the channel to below the line before it rises
+into it. Each gate strip keeps a place for a via stack of met2 and met3 clear of every track, where
+the tile's phase nets will reach it. The n half's wiring is the mirror image of the p half's, apart
+from the bus rows that the swapped references reach.
 
 The summing node and the amplifier input are the core's sensitive nets. A capacitance from
 either to vout is a parasitic feedback capacitor, and one femtofarad of it costs 0.2 % of gain
@@ -622,7 +618,7 @@ conversions at d = 0 with a differential input of 0, +0.4 V and -0.4 V. The outp
 for the stage that shares the amplifier during phase 1. Without it the bench amplifier, whose pole
 lies at 10 kHz, keeps the last residue through phase 1, and a capacitor between ampin and vout
 carries it into the next conversion. A ``[[goal]]`` holds each core at 0.2 % at every corner.
-``benches/residue.py`` prints gain_error_pct, |G/2 - 1| × 100 with G the slope between the two
+``benches/residue.py`` prints gain_error_pct, \|G/2 - 1\| × 100 with G the slope between the two
 last conversions, and gain_dev_pct, its signed value.
 
 .. list-table:: Residue gain error of the extracted stage cores from ``signoff run signoff/mdac.toml``
@@ -670,11 +666,11 @@ with 2.5 fF from ampinp to voutp and from ampinn to voutn. A parasitic feedback 
 makes the gain (Cs + Cf)/(Cf + Cx), so G should fall by 0.009951, and ngspice gave 0.009953. The
 check fails beyond 10 % of the predicted change.
 
-``make coupling`` reads the extracted netlists of the last sign-off with
-``checks/coupling.py`` and prints the capacitance between the named nets of each core in fF. A row
-marked added gives the core's figure less that of its array alone, and a row marked array the
-array's own. Before the change of the bus rows the
-same script gave 2.588 fF, 1.920 fF, 1.575 fF and 1.869 fF from ampinp to voutp in stages 1 to 4.
+``make coupling`` reads the extracted netlists of the last sign-off with ``checks/coupling.py`` and
+prints the capacitance between the named nets of each core in fF. A row marked added gives the
+core's figure less that of its array alone, and a row marked array the array's own. Before the
+change of the bus rows the same script gave 2.588 fF, 1.920 fF, 1.575 fF and 1.869 fF from ampinp
+to voutp in stages 1 to 4.
 
 .. list-table:: Extracted coupling of the stage cores in fF from ``make coupling``
    :header-rows: 1

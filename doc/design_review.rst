@@ -189,7 +189,7 @@ L1 is kept as the patch ``tests/cases/review/tab_037.patch``. Applied to a copy 
 case of L2 comes from LVS runs while the array was drawn, which are not in this repository. The
 case of L3 comes from the first DRC run of ``inv_lv`` while it was drawn, which is not in this
 repository either. It gave one m1.6 error in KLayout's deck and three met1.6 errors in Magic's.
-The case of L4 is kept as the patch ``tests/cases/review/plan_channel.patch``. Applied to a copy
+The case of L4 is kept as the patch ``tests/cases/review/first_latch.patch``. Applied to a copy
 and followed by ``make views`` and ``signoff run signoff/mdac.toml --only spec``, it gave 2.40 ns
 at ss and -40 °C and 2.87 ns at ss and 125 °C.
 
@@ -270,7 +270,7 @@ longer applies to the source.
        netlist would agree, LVS would pass, and the residue bench at d = 0 would not see it.
      - Each half takes its nets from the switch table, with the n half's references swapped.
        Only the track positions are mirrored.
-     - The unit tests ``switch_set_follows_the_plan_table`` and
+     - The unit tests ``switch_set_follows_the_switch_table`` and
        ``first_core_binds_every_switch_to_its_nets``, and LVS. A residue case at d = +1 and -1 is
        not built yet, with the gain_error row.
    * - D3
@@ -443,9 +443,11 @@ signoff/mdac.toml --only pex``, ``signoff sim signoff/mdac.toml core_residue --c
        ``stage4_core``. LVS passes because a capacitor with both plates on one net is dropped,
        and the rings check reads the dummy ring's label inside the array.
      - The vss tie runs along the channel in met4 to below the dummy ring's line and up into it.
-       The extraction puts every dummy of every core on vss.
-     - The unit test ``every_core_ties_its_dummy_ring_to_the_vss_track``. The rings check still
-       cannot see it, a miss listed in ``tests/misses.txt``.
+       The extraction puts every dummy of every core on vss. The rings check names the dummy
+       plates by the labels of the cell's top alone, so a ring that joins no vss of the cell
+       fails, as the cores of the previous version do.
+     - The unit test ``every_core_ties_its_dummy_ring_to_the_vss_track``, ``make check-rings``
+       and ``Rings.test_ring_apart_from_the_cells_vss_fails`` in ``tests/test_checks.py``
    * - C7
      - high
      - With one unit each, ``caparray_4`` put Cs and Cf crossed between the rows, so each trunk

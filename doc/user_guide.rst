@@ -136,13 +136,47 @@ missing file, a missing or unknown key and a value out of range stop it with the
 and the reason, before anything is written. A syntax error gives the file, the line and the
 text of that line.
 
-The build writes every file into a new folder, ``.plaxel-new`` inside the out folder, and moves
-the five view folders (``gds``, ``lef``, ``netlist``, ``placed`` and ``report``) into place only
-once all were written. The out folder therefore holds the cells of the last whole build and
-none of an earlier one, and a build that stops partway leaves the last whole build as it was.
-Other folders of the out folder, such as the crate's ``build/target``, are not touched. An out
-folder named by an empty string is refused. Every GDS carries the fixed date of 1 January 2000,
-so the same source gives the same bytes.
+The out folder, ``build`` unless ``--out`` names another, holds the five view folders ``gds``,
+``lef``, ``netlist``, ``placed`` and ``report`` and the list ``.plaxel-files``, which names every
+file of the last build, one a line. The list marks a folder that a build made. A build takes a new
+out folder, one that holds no view folder, and one whose view folders hold only files that its
+list names. It refuses any other out folder before it writes anything, and the message gives the
+view folder or the file that the build would have replaced. ``--out .`` in a checkout therefore
+stops at the committed ``lef`` folder, and a file of one's own in ``build/gds`` stays. Other
+folders of the out folder, such as the crate's ``build/target`` and the sign-off's
+``build/signoff``, are not touched. A checkout whose ``build`` holds views from a build that wrote
+no list is refused once, and building again after removing its five view folders clears it.
+
+The build writes every file and the new list into ``.plaxel-new`` inside the out folder. Once all
+were written, it moves the view folders and the list of the last build into ``.plaxel-old``,
+moves the new ones into place and renames ``.plaxel-old`` to ``.plaxel-done``, which it then
+removes. That rename ends the swap, so the out folder holds the cells of one whole build and none
+of an earlier one. Every build first finishes what a stopped build left, before it reads
+``stages.toml``, and says so when it undid a build. After a build killed at any point, the next
+build therefore recovers the earlier build or the new one, whole. ``cargo test`` checks this on a
+copy of the crate patched with ``tests/faults/stopped_swap.patch``, which stops after each rename
+of the swap in turn.
+
+.. list-table:: Recovery at the start of a build
+   :header-rows: 1
+
+   * - Left in the out folder
+     - Meaning
+     - Recovery
+   * - ``.plaxel-new`` alone
+     - the build stopped while it wrote its files
+     - ``.plaxel-new`` is removed, and the earlier build stays
+   * - ``.plaxel-old``
+     - the build stopped during the swap
+     - each entry whose copy in ``.plaxel-new`` is gone goes back there, each entry of
+       ``.plaxel-old`` returns, and both folders are removed, which restores the earlier build
+   * - ``.plaxel-done``
+     - the build stopped after the swap
+     - ``.plaxel-done`` and ``.plaxel-new`` are removed, and the new build stays
+
+An out folder named by an empty string is refused. An unknown option, an option without a value
+and an option given twice stop the build with the usage line. Every GDS carries the fixed date
+of 1 January 2000, so the same source gives the same bytes.
 
 .. list-table:: stages.toml
    :header-rows: 1
@@ -246,11 +280,22 @@ Layout checks
 The sign-off does not judge centroids, rings or the writers, so the project checks them on the GDS
 with the klayout module. Each check takes the cells that ``signoff/mdac.toml`` lists and fails when
 it cannot read its input, so a listed cell that was not built fails. The centroid check takes the
-arrays, the rings check the arrays, the switches, the level-shifter channel and the stage cores,
-and the read-back check every cell. A ring is closed when its tap and implant merge into a shape
-with a hole, and each transistor must lie in that hole. The rings check names a ring's net by a
-label that the ring reaches through its contacts and met1 to met5 with their vias, so the rings of
-a stage core take their names from its met2 buses.
+arrays, the rings check every cell with rings, and the read-back check every cell.
+
+The rings check takes each cell with the parts that it must hold, as
+``build/gds/CELL.gds:PART,...``. The Makefile names them in ``RINGS`` by cell pattern, and a cell
+of ``signoff/mdac.toml`` without an entry reaches the check with no part list and fails.
+``inv_lv`` stands inside the rings of ``ls_channel``, and ``rpoly_s1`` holds no capm unit and no
+transistor, so neither is checked alone. A part is named exactly when the cell holds what it
+guards, so a stage core whose transistors were not recognised fails for its missing p+ ring, and
+an array that gained a transistor fails too.
+
+A ring is closed when its tap and implant merge into a shape with a hole, and each transistor must
+lie in that hole. The check names a guard ring's net by a label that the ring reaches through its
+contacts and met1 to met5 with their vias, so the rings of a stage core take their names from its
+met2 buses. It names the plates of a dummy unit by the labels of the top cell alone, so a dummy
+ring that its array labels vss but that joins no vss of the stage core fails (finding C6 of the
+fourth review).
 
 .. list-table::
    :header-rows: 1
@@ -266,10 +311,20 @@ a stage core take their names from its met2 buses.
        at 0.000 pitch as printed, which the compiled pattern meets exactly
    * - rings
      - ``make check-rings``
-     - in an array, an edge position of the grid holds no unit or a unit with a plate off vss.
-       In a switch or the channel, a transistor lies in no closed p+ ring, a thick-oxide pfet
-       lies in no closed n+ ring of its own n-well, or a ring is not on vss (p+) or vddh (n+). A
-       stage core is checked as both
+     - a cell has no part list, its list names an unknown part or one part twice, a named part
+       guards nothing, or the cell holds what an unnamed part guards
+   * - rings, part dummy
+     - ``make check-rings``
+     - in an array or a stage core, an edge position of the capacitor grid holds no unit or a
+       unit with a plate off the top cell's vss
+   * - rings, part pring
+     - ``make check-rings``
+     - in a switch, the channel or a stage core, a transistor lies in no closed p+ ring, or a
+       p+ ring is not on vss
+   * - rings, part nwell
+     - ``make check-rings``
+     - in a switch, the channel or a stage core, a thick-oxide pfet lies in no closed n+ ring of
+       its own n-well, or that ring is not on vddh
    * - readback
      - ``make check-readback``
      - the shapes and labels read back from the GDS differ from those placed, or a LEF pin has

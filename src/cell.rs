@@ -27,7 +27,7 @@ pub struct Pin {
     pub usage: Use,
 }
 
-/// a kit device placed in a cell, written as X and its name
+/// kit device, written as Xname
 #[derive(Clone, Debug, PartialEq)]
 pub struct Device {
     pub name: String,
@@ -43,7 +43,7 @@ pub struct Capacitor {
     pub femtofarads: f64,
 }
 
-/// Another cell placed whole, with one net for each of its ports in their order.
+/// placed cell, nets in port order
 #[derive(Clone, Debug)]
 pub struct Instance {
     pub name: String,
@@ -64,7 +64,7 @@ pub struct Cell {
     pub capacitors: Vec<Capacitor>,
 }
 
-/// Each port bound once to a net, and nothing but the ports.
+/// every port once, nothing else
 fn bind(what: &str, ports: &[String], nets: &[(&str, &str)]) -> Result<BTreeMap<String, String>, String> {
     let mut bound = BTreeMap::new();
     for (port, net) in nets {
@@ -94,8 +94,7 @@ impl Cell {
         Ok(())
     }
 
-    /// Place a leaf under a name, binding its ports to nets of the cell. Its other nets become
-    /// the cell's nets name_net, and its devices name or name_device.
+    /// inner nets become name_net, devices name_device
     pub fn place(&mut self, leaf: &dyn Leaf, name: &str, t: Transform, nets: &[(&str, &str)]) -> Result<(), String> {
         let ports: Vec<String> = leaf.ports().into_iter().map(String::from).collect();
         let bound = bind(&format!("{}: the leaf {name}", self.name), &ports, nets)?;
@@ -118,7 +117,6 @@ impl Cell {
         Ok(())
     }
 
-    /// Place another cell whole, binding each of its ports to a net of this cell.
     pub fn instance(&mut self, cell: &Rc<Cell>, name: &str, t: Transform, nets: &[(&str, &str)]) -> Result<(), String> {
         let bound = bind(&format!("{}: the instance {name} of {}", self.name, cell.name), &cell.ports, nets)?;
         self.claim(name)?;
@@ -135,7 +133,7 @@ impl Cell {
         self.shapes.push(Shape::new(layer, rect));
     }
 
-    /// A port on metal: its shape, its label at the first rectangle's centre and its LEF pin.
+    /// shapes, pins and one label
     pub fn pin(&mut self, name: &str, layer: Layer, rects: &[Rect], usage: Use) {
         for rect in rects {
             self.add(layer, *rect);
@@ -172,8 +170,7 @@ impl Cell {
         b.width() as f64 * b.height() as f64 / 1e6
     }
 
-    /// The same cell with every instance's shapes and devices drawn in it, for a flat netlist or
-    /// layout. An instance's inner nets and devices take its name as a prefix.
+    /// flat copy, inner names prefixed
     pub fn flattened(&self) -> Cell {
         let mut flat = Cell { instances: Vec::new(), ..self.clone() };
         for instance in &self.instances {
@@ -190,7 +187,7 @@ impl Cell {
         flat
     }
 
-    /// Every cell placed below this one, each once, a cell before those that place it.
+    /// cells below, each before its users
     pub fn below(&self) -> Result<Vec<Rc<Cell>>, String> {
         let mut found: Vec<Rc<Cell>> = Vec::new();
         for instance in &self.instances {
@@ -214,7 +211,7 @@ pub mod tests {
     use crate::leaf::mim::MimUnit;
     use crate::leaf::{self, Leaf};
 
-    /// A leaf of two devices in series, joined by an inner net.
+    /// two devices in series
     pub struct Pair;
 
     impl Leaf for Pair {

@@ -6,7 +6,7 @@ use crate::noise::{self, Budget, Sizing};
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Stages {
-    /// Drawn side of the unit capacitor's top plate in nm.
+    /// top-plate side in nm
     pub unit_side: i64,
     pub count: usize,
     pub budget: Budget,
@@ -14,7 +14,7 @@ pub struct Stages {
 }
 
 impl Stages {
-    /// Units per capacitor of each stage, the first stage first.
+    /// units per capacitor, first stage first
     pub fn units(&self) -> Vec<usize> {
         (0..self.count).map(|k| self.sizing.units >> k).collect()
     }
@@ -106,7 +106,7 @@ mod tests {
     }
 
     #[test]
-    fn plan_values_give_four_stages_from_eight_units() {
+    fn committed_values_give_four_stages_from_eight_units() {
         let stages = parse(GOOD, "stages.toml").unwrap();
         assert_eq!(stages.unit_side, 5440);
         assert_eq!(stages.budget, Budget { resolution_bits: 12, full_scale_v: 2.0, temperature_k: 300.0 });
@@ -166,9 +166,9 @@ mod tests {
 
     #[test]
     fn largest_array_just_met_and_just_missed() {
-        // 0.6458 V needs 63.986 units of 62.496 fF
+        // at 0.6458 V, 63.986 units
         assert_eq!(parse(&GOOD.replace("2.0", "0.6458"), "f").unwrap().units(), vec![64, 32, 16, 8]);
-        // 0.6456 V needs 64.026 units
+        // at 0.6456 V, 64.026 units
         assert_eq!(
             error(&GOOD.replace("2.0", "0.6456")),
             "stages.toml: budget: the noise needs 4001.37 fF for each capacitor, more than the 3999.76 fF of 64 units, the largest array"

@@ -15,8 +15,7 @@ fn boundary(layer: i16, datatype: i16, r: &Rect) -> GdsElement {
     })
 }
 
-/// GDS reflects about the x axis before it rotates, so a mirror about the y axis is a
-/// reflection turned by 180 degrees.
+/// GDS reflects about x before it rotates, so a mirror about y is a reflection turned by 180 degrees.
 fn strans(t: &Transform) -> Option<GdsStrans> {
     let turned = t.flip_x.then_some(180.0);
     match (t.flip_x != t.flip_y, turned) {
@@ -25,7 +24,7 @@ fn strans(t: &Transform) -> Option<GdsStrans> {
     }
 }
 
-/// A fixed date, so that the same placement always gives the same bytes.
+/// fixed, for reproducible bytes
 fn dates() -> GdsDateTimes {
     let day = NaiveDate::from_ymd_opt(2000, 1, 1).and_then(|d| d.and_hms_opt(0, 0, 0)).expect("a valid date");
     GdsDateTimes { modified: day, accessed: day }
@@ -61,7 +60,6 @@ fn structure(cell: &Cell) -> GdsStruct {
     gds
 }
 
-/// The GDS stream of a cell and of every cell it places.
 pub fn bytes(cell: &Cell) -> Result<Vec<u8>, String> {
     let mut library = GdsLibrary::new("plaxel");
     library.dates = dates();
@@ -74,7 +72,7 @@ pub fn bytes(cell: &Cell) -> Result<Vec<u8>, String> {
     Ok(stream)
 }
 
-/// every shape of the GDS, flattened, pin shapes included
+/// flattened shapes, pins included
 pub fn shapes(cell: &Cell) -> Vec<(i16, i16, Rect)> {
     let mut found: Vec<(i16, i16, Rect)> = cell.shapes.iter().map(|s| (s.layer.gds().0, s.layer.gds().1, s.rect)).collect();
     found.extend(cell.pins.iter().map(|p| (p.layer.gds().0, PIN, p.rect)));
@@ -93,7 +91,7 @@ pub fn labels(cell: &Cell) -> Vec<(i16, Point, String)> {
     found
 }
 
-/// The placement as text, for the read-back check: one line per shape and label, in nm.
+/// text for the read-back check
 pub fn placed(cell: &Cell) -> String {
     let mut out = String::new();
     for (layer, datatype, r) in shapes(cell) {

@@ -12,7 +12,6 @@ impl Point {
     }
 }
 
-/// A rectangle with x0 < x1 and y0 < y1.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub struct Rect {
     pub x0: i64,
@@ -26,7 +25,7 @@ impl Rect {
         Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
     }
 
-    /// A square of side centred on c; the side and centre must keep the corners on the grid.
+    /// The side and centre must keep the corners on the grid.
     pub fn square(c: Point, side: i64) -> Self {
         Rect::new(c.x - side / 2, c.y - side / 2, c.x + side - side / 2, c.y + side - side / 2)
     }
@@ -51,7 +50,7 @@ impl Rect {
         Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1))
     }
 
-    /// whether the two keep at least space apart along one axis
+    /// space apart along one axis
     pub fn apart(&self, other: &Rect, space: i64) -> bool {
         self.x0 - other.x1 >= space || other.x0 - self.x1 >= space || self.y0 - other.y1 >= space || other.y0 - self.y1 >= space
     }
@@ -61,7 +60,7 @@ impl Rect {
     }
 }
 
-/// Mirror (about the y axis, then the x axis) followed by a shift.
+/// mirror, then shift
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Transform {
     pub dx: i64,
@@ -87,7 +86,7 @@ impl Transform {
         Rect::new(a.x, a.y, b.x, b.y)
     }
 
-    /// self applied after inner.
+    /// self after inner
     pub fn then(&self, inner: &Transform) -> Transform {
         let origin = self.point(inner.point(Point::new(0, 0)));
         Transform {
@@ -110,7 +109,7 @@ impl Shape {
         Shape { layer, rect }
     }
 
-    /// One cut of a via centred on a point. The wires above and below give the enclosures.
+    /// one cut, wires give the enclosures
     pub fn via(cut: &Cut, centre: Point) -> Shape {
         Shape::new(cut.layer, Rect::square(centre, cut.size))
     }

@@ -25,8 +25,7 @@ fn layer(name: &str, rects: &[Rect]) -> LefLayerGeometries {
     }
 }
 
-/// The abstract: a block with a pin for each port on its drawn metal, and on each metal layer
-/// one obstruction over the extent of the metal that is no pin.
+/// one obstruction per metal layer
 pub fn abstract_of(cell: &Cell) -> Result<String, String> {
     let b = cell.bbox();
     let mut block = LefMacro::new(cell.name.clone());

@@ -14,14 +14,25 @@ pub mod switch;
 pub mod tech;
 pub mod tiler;
 
+use std::collections::BTreeSet;
 use std::fs;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 use std::rc::Rc;
 
 use cell::Cell;
 
 /// The folders of the out folder that a build owns.
 pub const VIEWS: [&str; 5] = ["gds", "lef", "netlist", "placed", "report"];
+
+/// every file of the last build, one a line, which marks an out folder that a build made
+pub const LIST: &str = ".plaxel-files";
+
+/// what a swap moves, the view folders and then the list
+const MOVED: [&str; 6] = ["gds", "lef", "netlist", "placed", "report", LIST];
+
+const NEW: &str = ".plaxel-new";
+const OLD: &str = ".plaxel-old";
+const DONE: &str = ".plaxel-done";
 
 /// the arrays of every stage, the switch and the parts of the clock generator, then the stage cores
 pub fn cells(stages: &config::Stages) -> Result<Vec<Cell>, String> {
@@ -90,11 +101,83 @@ fn failed(path: &Path, what: &str) -> impl Fn(std::io::Error) -> String {
     move |e| format!("{path}: cannot {what}: {e}")
 }
 
-fn stage(files: &[(String, Vec<u8>)], out: &Path, new: &Path) -> Result<(), String> {
-    fs::create_dir_all(out).map_err(failed(out, "make the folder"))?;
-    if new.exists() {
-        fs::remove_dir_all(new).map_err(failed(new, "remove the folder of an unfinished build"))?;
+fn rename(from: &Path, to: &Path) -> Result<(), String> {
+    fs::rename(from, to).map_err(|e| format!("{}: cannot move to {}: {e}", from.display(), to.display()))
+}
+
+fn present(path: &Path) -> bool {
+    path.symlink_metadata().is_ok()
+}
+
+/// Undo a build that stopped while it moved its views, so that the out folder holds the last whole
+/// build again, and remove what a finished or stopped build left. Returns whether a build was undone.
+pub fn recover(out: &Path) -> Result<bool, String> {
+    if out.as_os_str().is_empty() {
+        return Err("the out folder has an empty name".to_string());
     }
+    let (new, old, done) = (out.join(NEW), out.join(OLD), out.join(DONE));
+    let undone = present(&old);
+    if undone {
+        if !new.is_dir() {
+            return Err(format!("{}: left without {}, so it is unknown which build is whole", old.display(), new.display()));
+        }
+        // Until old is renamed to done, an entry of out whose copy in new is gone was moved in by the
+        // stopped build. It goes back into new before the retired one returns, so that a recovery
+        // stopped partway can be run again.
+        for name in MOVED {
+            if present(&out.join(name)) && !present(&new.join(name)) {
+                rename(&out.join(name), &new.join(name))?;
+            }
+            if present(&old.join(name)) {
+                rename(&old.join(name), &out.join(name))?;
+            }
+        }
+        fs::remove_dir(&old).map_err(failed(&old, "remove the emptied folder"))?;
+    }
+    for folder in [&new, &done] {
+        if present(folder) {
+            fs::remove_dir_all(folder).map_err(failed(folder, "remove the folder of an earlier build"))?;
+        }
+    }
+    Ok(undone)
+}
+
+/// Refuse an out folder that holds a view folder but no list, or a file in a view folder that its list does not name.
+fn check(out: &Path) -> Result<(), String> {
+    let list = out.join(LIST);
+    let listed: BTreeSet<String> = match fs::read_to_string(&list) {
+        Ok(text) => text.lines().map(str::to_string).collect(),
+        Err(e) if e.kind() == std::io::ErrorKind::NotFound => {
+            return match VIEWS.iter().map(|view| out.join(view)).find(|path| present(path)) {
+                Some(path) => Err(format!(
+                    "{}: not made by plaxel build ({} is missing), so the build will not replace it",
+                    path.display(),
+                    list.display()
+                )),
+                None => Ok(()),
+            };
+        }
+        Err(e) => return Err(failed(&list, "read")(e)),
+    };
+    let mut open: Vec<PathBuf> = VIEWS.iter().rev().map(PathBuf::from).collect();
+    while let Some(relative) = open.pop() {
+        let path = out.join(&relative);
+        let Ok(kind) = path.symlink_metadata() else { continue };
+        if kind.is_dir() {
+            let mut entries = Vec::new();
+            for entry in fs::read_dir(&path).map_err(failed(&path, "read the folder"))? {
+                entries.push(relative.join(entry.map_err(failed(&path, "read the folder"))?.file_name()));
+            }
+            entries.sort();
+            open.extend(entries.into_iter().rev());
+        } else if !listed.contains(relative.to_string_lossy().as_ref()) {
+            return Err(format!("{}: not a file of the last build ({}), so the build will not remove it", path.display(), list.display()));
+        }
+    }
+    Ok(())
+}
+
+fn stage(files: &[(String, Vec<u8>)], new: &Path) -> Result<(), String> {
     for view in VIEWS {
         fs::create_dir_all(new.join(view)).map_err(failed(&new.join(view), "make the folder"))?;
     }
@@ -102,61 +185,41 @@ fn stage(files: &[(String, Vec<u8>)], out: &Path, new: &Path) -> Result<(), Stri
         let path = new.join(name);
         fs::write(&path, contents).map_err(failed(&path, "write"))?;
     }
-    Ok(())
+    let names: String = files.iter().map(|(name, _)| format!("{name}\n")).collect();
+    fs::write(new.join(LIST), names).map_err(failed(&new.join(LIST), "write"))
 }
 
-/// Retire the view folders of the last build into old and move the new ones in. On a fault the
-/// retired folders go back.
-fn swap(out: &Path, new: &Path, old: &Path) -> Result<(), String> {
-    if old.exists() {
-        fs::remove_dir_all(old).map_err(failed(old, "remove the folder of an earlier build"))?;
-    }
+/// Retire the views and the list of the last build into old and move the new ones in. The rename
+/// of old to done ends the swap, so a build that stops before it is undone and one that stops
+/// after it is whole.
+fn swap(out: &Path, new: &Path, old: &Path, done: &Path) -> Result<(), String> {
     fs::create_dir(old).map_err(failed(old, "make the folder"))?;
-    let mut retired = Vec::new();
-    let mut result = Ok(());
-    for view in VIEWS {
-        let current = out.join(view);
-        if current.symlink_metadata().is_ok() {
-            result = fs::rename(&current, old.join(view)).map_err(failed(&current, "move aside"));
-            if result.is_err() {
-                break;
-            }
-            retired.push(view);
+    for name in MOVED {
+        if present(&out.join(name)) {
+            rename(&out.join(name), &old.join(name))?;
         }
     }
-    if result.is_ok() {
-        for view in VIEWS {
-            let path = new.join(view);
-            result = fs::rename(&path, out.join(view)).map_err(failed(&path, "move into place"));
-            if result.is_err() {
-                break;
-            }
-        }
+    for name in MOVED {
+        rename(&new.join(name), &out.join(name))?;
     }
-    if result.is_err() {
-        for view in retired {
-            let _ = fs::remove_dir_all(out.join(view));
-            let _ = fs::rename(old.join(view), out.join(view));
-        }
-    }
-    result
+    rename(old, done)
 }
 
 /// Write every view into a new folder inside out and move its folders into place only once all
-/// were written, so that out holds the cells of one whole build and nothing else.
+/// were written, so that out holds the cells of one whole build and nothing else. An out folder
+/// that holds a view folder is taken only with the list of the build that wrote it, and only while
+/// its view folders hold nothing else.
 pub fn write(cells: &[Cell], stages: &config::Stages, out: &Path) -> Result<(), String> {
-    if out.as_os_str().is_empty() {
-        return Err("the out folder has an empty name".to_string());
-    }
+    recover(out)?;
     let files = views(cells, stages)?;
     let created = !out.exists();
-    let (new, old) = (out.join(".plaxel-new"), out.join(".plaxel-old"));
-    let result = stage(&files, out, &new).and_then(|()| swap(out, &new, &old));
-    for folder in [&new, &old] {
-        let _ = fs::remove_dir_all(folder);
-    }
+    fs::create_dir_all(out).map_err(failed(out, "make the folder"))?;
+    check(out)?;
+    let (new, old, done) = (out.join(NEW), out.join(OLD), out.join(DONE));
+    let result = stage(&files, &new).and_then(|()| swap(out, &new, &old, &done));
+    let cleared = recover(out);
     if result.is_err() && created {
         let _ = fs::remove_dir(out);
     }
-    result
+    result.and(cleared.map(|_| ()))
 }

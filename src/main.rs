@@ -5,20 +5,29 @@ use std::time::Instant;
 const USAGE: &str = "usage: plaxel build [--config stages.toml] [--out build]";
 
 fn run(args: &[String]) -> Result<(), String> {
-    let (mut config, mut out) = (PathBuf::from("stages.toml"), PathBuf::from("build"));
+    let (mut config, mut out) = (None, None);
     let mut words = args.iter();
     if words.next().map(String::as_str) != Some("build") {
         return Err(USAGE.to_string());
     }
     while let Some(word) = words.next() {
-        let value = words.next().ok_or_else(|| format!("{word} needs a value; {USAGE}"))?;
-        match word.as_str() {
-            "--config" => config = PathBuf::from(value),
-            "--out" => out = PathBuf::from(value),
+        let slot = match word.as_str() {
+            "--config" => &mut config,
+            "--out" => &mut out,
             _ => return Err(format!("unknown option {word}; {USAGE}")),
+        };
+        if slot.is_some() {
+            return Err(format!("{word} is given twice; {USAGE}"));
         }
+        let value = words.next().filter(|value| !value.starts_with("--")).ok_or_else(|| format!("{word} needs a value; {USAGE}"))?;
+        *slot = Some(PathBuf::from(value));
     }
+    let config = config.unwrap_or_else(|| PathBuf::from("stages.toml"));
+    let out = out.unwrap_or_else(|| PathBuf::from("build"));
     let start = Instant::now();
+    if plaxel::recover(&out)? {
+        println!("{}: put the last whole build back after a build that stopped while it moved its views", out.display());
+    }
     let stages = plaxel::config::read(&config)?;
     let cells = plaxel::cells(&stages)?;
     plaxel::write(&cells, &stages, &out)?;

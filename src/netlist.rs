@@ -12,7 +12,7 @@ fn subcircuit(cell: &Cell) -> String {
     out + &format!(".ends {}\n", cell.name)
 }
 
-/// The subcircuit of a cell, after those of the cells it places.
+/// placed cells first
 pub fn spice(cell: &Cell) -> Result<String, String> {
     let mut out = format!("* {}, written by plaxel build from stages.toml\n", cell.name);
     for below in cell.below()? {
@@ -36,8 +36,8 @@ mod tests {
             let text = spice(&array::compile(units, 5440).unwrap()).unwrap();
             let active = text.lines().filter(|l| l.starts_with("XC")).count();
             let dummies = text.lines().filter(|l| l.starts_with("XD")).count();
-            let plan = array::pattern(units).unwrap();
-            let (columns, rows) = (plan[0].len() + 2, plan.len() + 2);
+            let pattern = array::pattern(units).unwrap();
+            let (columns, rows) = (pattern[0].len() + 2, pattern.len() + 2);
             assert_eq!(active, 4 * units);
             assert_eq!(dummies, columns * rows - 4 * units);
             assert!(!text.to_lowercase().contains(" m="), "no device may carry a multiplier");

@@ -11,7 +11,7 @@ pub struct Budget {
     pub temperature_k: f64,
 }
 
-/// the hottest temperature of the specification, 125 °C
+/// hottest of the specification, 125 °C
 pub const HOTTEST_K: f64 = 398.15;
 
 impl Budget {
@@ -21,16 +21,16 @@ impl Budget {
         step * step / 12.0
     }
 
-    /// The least capacitance in fF for which the pipeline's 2kT/C equals the quantization noise.
+    /// fF at which 2kT/C equals Δ²/12
     pub fn least_ff(&self) -> f64 {
         2.0 * BOLTZMANN * self.temperature_k / self.quantization_v2() * 1e15
     }
 
-    /// what capacitors of capacitor_ff give at temperature_k
+    /// figures of capacitor_ff at temperature_k
     pub fn at(&self, temperature_k: f64, capacitor_ff: f64) -> Figures {
         let budget = Budget { temperature_k, ..self.clone() };
         let sampling_v2 = 2.0 * BOLTZMANN * temperature_k / (capacitor_ff * 1e-15);
-        // a full-scale sine against the sampling and the quantization noise
+        // full-scale sine against both noises
         let signal_v2 = self.full_scale_v * self.full_scale_v / 8.0;
         let snr_db = 10.0 * (signal_v2 / (sampling_v2 + self.quantization_v2())).log10();
         Figures {
@@ -43,12 +43,12 @@ impl Budget {
     }
 }
 
-/// the budget of built capacitors at one temperature
+/// built capacitors at one temperature
 #[derive(Clone, Debug, PartialEq)]
 pub struct Figures {
     pub temperature_k: f64,
     pub least_ff: f64,
-    /// 2kT/C over Δ²/12
+    /// sampling over quantization noise
     pub ratio: f64,
     pub snr_db: f64,
     pub bits: f64,
@@ -71,8 +71,7 @@ pub struct Sizing {
     pub limit: Limit,
 }
 
-/// The least power-of-two unit count that meets the budget and leaves the last of count stages
-/// one unit.
+/// power-of-two count, last stage one unit
 pub fn size(budget: &Budget, unit_side: i64, count: usize) -> Result<Sizing, String> {
     let unit_ff = tech::mim_ff(unit_side, unit_side);
     let least_ff = budget.least_ff();
@@ -101,7 +100,7 @@ mod tests {
     }
 
     #[test]
-    fn plan_values_give_eight_units() {
+    fn committed_budget_gives_eight_units() {
         let sizing = size(&budget(2.0), SIDE, 4).unwrap();
         assert!((sizing.least_ff - 416.94).abs() < 0.005, "{}", sizing.least_ff);
         assert_eq!((sizing.units, sizing.limit), (8, Limit::Noise));
@@ -131,17 +130,17 @@ mod tests {
 
     #[test]
     fn power_of_two_step_just_met_and_just_missed() {
-        // 1.8265 V needs 7.9991 units of 62.496 fF
+        // at 1.8265 V, 7.9991 units
         assert_eq!(size(&budget(1.8265), SIDE, 1).unwrap().units, 8);
-        // 1.8263 V needs 8.0009 units
+        // at 1.8263 V, 8.0009 units
         assert_eq!(size(&budget(1.8263), SIDE, 1).unwrap().units, 16);
     }
 
     #[test]
     fn largest_array_just_met_and_just_missed() {
-        // 0.6458 V needs 63.986 units
+        // at 0.6458 V, 63.986 units
         assert_eq!(size(&budget(0.6458), SIDE, 4).unwrap().units, 64);
-        // 0.6456 V needs 64.026 units
+        // at 0.6456 V, 64.026 units
         let message = size(&budget(0.6456), SIDE, 4).unwrap_err();
         assert_eq!(message, "the noise needs 4001.37 fF for each capacitor, more than the 3999.76 fF of 64 units, the largest array");
     }

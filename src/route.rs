@@ -1,11 +1,9 @@
 use crate::geometry::Rect;
 
-/// A vertical wire of width centred on x from y0 to y1.
 pub fn vertical(x: i64, y0: i64, y1: i64, width: i64) -> Rect {
     Rect::new(x - width / 2, y0, x + width - width / 2, y1)
 }
 
-/// A horizontal wire of width centred on y from x0 to x1.
 pub fn horizontal(y: i64, x0: i64, x1: i64, width: i64) -> Rect {
     Rect::new(x0, y - width / 2, x1, y + width - width / 2)
 }

@@ -53,7 +53,7 @@ impl Switch {
         }
     }
 
-    /// the net of strap b, on the capacitor side
+    /// strap b's net, on the capacitor side
     pub fn inner(self, half: Half) -> String {
         let suffix = half.suffix();
         match self {
@@ -63,7 +63,7 @@ impl Switch {
         }
     }
 
-    /// the net of strap a, with the n half's DAC references swapped
+    /// strap a's net, where the n half swaps vrefp and vrefn
     pub fn outer(self, half: Half) -> String {
         let suffix = half.suffix();
         match (self, half) {
@@ -81,7 +81,6 @@ impl Switch {
     }
 }
 
-/// A switch as placed. The top switch is placed twice, as it carries both capacitors of its half.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 struct Place {
     switch: Switch,
@@ -101,9 +100,10 @@ impl Place {
     }
 }
 
-/// the three summing-node switches, then the others in the order in which they fill the block
+/// summing-node switches, then the fill order
 const PLACES: [Place; 9] = [
     Place::of(Switch::Top),
+    // top carries both capacitors of its half, so it stands twice
     Place { switch: Switch::Top, twin: true },
     Place::of(Switch::Share),
     Place::of(Switch::SampleF),
@@ -117,9 +117,9 @@ const SUMMING: usize = 3;
 
 const SIGNALS: [&str; 11] = ["vinp", "vinn", "vrefp", "vrefn", "vcm", "sump", "sumn", "ampinp", "ampinn", "voutp", "voutn"];
 
-/// Bus rows under the switch block from the top, each with its net on the p and the n side. The
-/// amplifier inputs reach only under column 0, and vcm parts them from every other signal.
+/// bus rows from the top, p and n nets
 const BUSES: [(&str, &str); 8] = [
+    // ampin reaches only under column 0, and vcm parts it from every other signal
     ("ampinp", "ampinn"),
     ("vcm", "vcm"),
     ("vinp", "vinn"),
@@ -130,30 +130,28 @@ const BUSES: [(&str, &str); 8] = [
     ("vss", "vss"),
 ];
 
-/// between the array's lowest bus and the switch block
+/// array's lowest bus to the block
 const CHANNEL: i64 = 1000;
 const TRACK: i64 = VIA2.size + 2 * VIA2.above;
-/// met2 under a via1 and a via2, with the larger enclosure on every side
+/// met2 under a via1 and via2
 const PAD: i64 = VIA2.size + 2 * VIA2.below_end;
-/// met4 under a via4 with a via3 beneath it
+/// met4 between via3 and via4
 const STACK: i64 = VIA4.size + 2 * VIA4.below;
-/// One femtofarad on the summing node costs 0.1 % of gain, so no bottom-plate, vin or vout track
-/// runs nearer a summing-node track than this.
+/// A femtofarad on the summing node costs 0.1 % of gain, so no loud track comes nearer.
 const SUM_CLEAR: i64 = 1200;
 const BUS: i64 = 400;
 const BUS_PITCH: i64 = 800;
 const BUS_GAP: i64 = 600;
-/// between the p and the n piece of a bus row
+/// between a row's p and n pieces
 const BUS_SPLIT: i64 = 600;
 const STUB: i64 = 600;
-/// a via end with the larger enclosure of via3 in met3
+/// via3 centre to a track's end
 const TRACK_END: i64 = VIA3.size / 2 + VIA3.below_end;
 
-/// the units per capacitor and the unit side with which tg_s1 serves the first stage
+/// the first stage that tg_s1 serves
 const FIRST_UNITS: usize = 8;
 const FIRST_SIDE: i64 = 5440;
 
-/// the capacitance of one capacitor that tg_s1 serves
 pub fn first_capacitor_ff() -> f64 {
     FIRST_UNITS as f64 * mim_ff(FIRST_SIDE, FIRST_SIDE)
 }
@@ -175,22 +173,22 @@ pub fn ports() -> Vec<String> {
     ports
 }
 
-/// The switch of stage k whose capacitors hold capacitor_ff each. Its widths are those of tg_s1
-/// scaled by capacitor_ff over the capacitance that tg_s1 serves, so that every stage samples with
-/// the time constant of the first. The first stage never takes less than tg_s1, whose on-resistance
-/// the specification bounds. A finger is rounded up to the 10 nm grid and on to the next width
-/// whose straps find their vias, since some fingers wider than the least cannot hold both.
+/// stage k's switch, scaled from tg_s1
 pub fn switch(stage: usize, capacitor_ff: f64) -> TransmissionGate {
     let first = tg_s1();
+    // widths go with capacitance, so that every stage samples with the first stage's time constant
     let scale = capacitor_ff / first_capacitor_ff();
+    // the specification bounds tg_s1's on-resistance, so the first stage takes no less
     let scale = if stage == 1 { scale.max(1.0) } else { scale };
     let width = |width: i64| {
         let scaled = (width as f64 * scale - 1e-6).ceil() as i64;
         let fingers = (scaled + first.finger - 1) / first.finger;
         let least = (scaled + 10 * fingers - 1) / (10 * fingers) * 10;
+        // some fingers wider than the least cannot hold both straps
         fingers * (least..).step_by(10).find(|finger| holds_straps(*finger)).expect("a finger that holds both straps")
     };
     let (nfet_width, pfet_width) = (width(first.nfet_width), width(first.pfet_width));
+    // named by octaves of tg_s1
     let octaves = scale.log2();
     let name = match octaves.round() as i32 {
         _ if (octaves - octaves.round()).abs() > 1e-9 => format!("tg_n{}", microns(nfet_width).replace('.', "p")),
@@ -201,13 +199,13 @@ pub fn switch(stage: usize, capacitor_ff: f64) -> TransmissionGate {
     TransmissionGate { name, nfet_width, pfet_width, ..first }
 }
 
-/// what the core reads from its switch cell
+/// the switch cell as read
 struct Gate {
     cell: Rc<Cell>,
     bbox: Rect,
     /// neighbouring columns share their outer ring
     pitch: i64,
-    /// between rows, so that their n-wells keep the thick-oxide well space
+    /// keeps the thick-oxide well space
     gap: i64,
     ring_width: i64,
     inner: Rect,
@@ -255,17 +253,17 @@ impl Gate {
     }
 }
 
-/// the switches of each half in columns, column 0 beside the summing-node trunk
+/// switch columns, column 0 by the trunk
 #[derive(Clone, Copy, Debug)]
 struct Block {
     columns: usize,
     rows: usize,
-    /// between neighbouring columns, whose rings then join over a filled gap
+    /// gap between columns, filled and bridged
     spread: i64,
 }
 
 impl Block {
-    /// Column 0 holds the summing-node switches alone, and the others fill the rest.
+    /// summing-node switches alone in column 0
     fn new(columns: usize, spread: i64) -> Block {
         let others = PLACES.len() - SUMMING;
         Block { columns, rows: ((others + columns - 2) / (columns - 1)).max(SUMMING), spread }
@@ -300,7 +298,7 @@ impl Block {
         self.width(gate).max(array.width()) * height
     }
 
-    /// The p half is mirrored so that its pfets face outwards, and the n half is its mirror image.
+    /// p half mirrored, pfets facing outwards
     fn place(&self, gate: &Gate, half: Half, column: usize, row: usize) -> Transform {
         let left = -self.width(gate) / 2 + column as i64 * self.step(gate);
         let y = -(row as i64) * (gate.bbox.height() + gate.gap) - gate.bbox.height();
@@ -317,9 +315,9 @@ enum Kind {
     Capacitor,
     Outside,
     Supply,
-    /// a place kept over a gate strip for the via stack of a phase net
+    /// room kept over a gate strip
     Gate,
-    /// a met3 track that joins the gate strips of the copies of one switch
+    /// met3 joining a twin's gate strips
     Phase,
 }
 
@@ -327,11 +325,11 @@ enum Kind {
 enum Via {
     /// a via2 onto a met2 strap
     Strap,
-    /// a via1, met2 pad and via2 onto met1
+    /// via1, met2 pad and via2
     Ring,
 }
 
-/// a via of a track on the p half and the x range that it allows
+/// track via and allowed x range
 #[derive(Clone, Copy, Debug)]
 struct Stop {
     y: i64,
@@ -340,17 +338,17 @@ struct Stop {
     via: Via,
 }
 
-/// A vertical met3 track over one column of the p half, drawn mirrored on the n half.
+/// p-half met3 track, mirrored on n
 #[derive(Clone, Debug)]
 struct Track {
     nets: [String; 2],
     kind: Kind,
     stops: Vec<Stop>,
-    /// the bottom-plate bus of each half that a capacitor track rises to
+    /// bottom-plate bus of each half
     array_bus: Option<[Rect; 2]>,
-    /// the bus row of each half under the block that a track falls to
+    /// bus row of each half
     bus: Option<[i64; 2]>,
-    /// the channel height where the vss track meets the array's ring
+    /// vss tie height in the channel
     channel: Option<i64>,
     x: i64,
 }
@@ -368,7 +366,7 @@ impl Track {
         self.kind == Kind::Sum || (self.kind == Kind::Outside && self.nets[0].starts_with("ampin"))
     }
 
-    /// a bottom-plate, vin, vout or reference track, which the sensitive tracks keep away from
+    /// bottom-plate, vin, vout or reference track
     fn loud(&self) -> bool {
         let signal = ["vin", "vout", "vref"].iter().any(|n| self.nets[0].starts_with(n));
         self.kind == Kind::Capacitor || (self.kind == Kind::Outside && signal)
@@ -380,7 +378,7 @@ impl Track {
         (low, high)
     }
 
-    /// whether two tracks of one column at their x come too near
+    /// whether two tracks come too near
     fn clashes(&self, other: &Track, x: i64) -> bool {
         let ((low, high), (other_low, other_high)) = (self.ends(), other.ends());
         if high + MET3.space <= other_low || other_high + MET3.space <= low {
@@ -395,12 +393,12 @@ fn pad(layer: Layer, x: i64, y: i64, side: i64) -> Shape {
     Shape::new(layer, Rect::square(Point::new(x, y), side))
 }
 
-/// a via1 and a via2 on one met2 pad, from met1 up to a track
+/// met1 up to a track
 fn stack(x: i64, y: i64) -> [Shape; 3] {
     [Shape::via(&VIA1, Point::new(x, y)), pad(Layer::Met2, x, y, PAD), Shape::via(&VIA2, Point::new(x, y))]
 }
 
-/// the array as placed in the core
+/// the array as placed
 struct Placed {
     array: Rc<Cell>,
     t: Transform,
@@ -419,13 +417,13 @@ impl Placed {
         self.array.shapes.iter().filter(|s| s.layer == layer).map(|s| self.t.rect(&s.rect)).collect()
     }
 
-    /// the vss line of the dummy ring along the array's bottom
+    /// dummy ring's bottom vss line
     fn bottom_line(&self) -> Result<Rect, String> {
         self.pins("vss").into_iter().min_by_key(|r| (r.y0, -r.width())).ok_or_else(|| format!("{} has no vss line", self.array.name))
     }
 }
 
-/// the x at which a track passes its own checks and clears every track placed before it
+/// legal x clear of earlier tracks
 fn assign(track: &Track, placed: &[Track], inner: &Rect, legal: &dyn Fn(&Track, i64) -> bool, near: Option<i64>) -> Option<i64> {
     let (low, high) = track.range(inner);
     let mut candidates: Vec<i64> = (low / 10..=high / 10).map(|k| k * 10).filter(|x| *x >= low && *x <= high).collect();
@@ -464,8 +462,7 @@ fn draw(stage: usize, array: &Rc<Cell>, gate: &Gate, block: Block, outward: bool
         }
     }
 
-    // The p+ rings of two rows join across the gap in tap and met1, so that the rings of a half
-    // form one mesh and one vss track serves them all.
+    // rows join their rings across the gap, so that one vss track serves a half
     for half in Half::BOTH {
         for column in 0..block.columns {
             for row in 0..block.rows - 1 {
@@ -484,8 +481,7 @@ fn draw(stage: usize, array: &Rc<Cell>, gate: &Gate, block: Block, outward: bool
         }
     }
 
-    // Spread columns join their rings over the gap in tap and met1 where both hold a switch, and
-    // psdm and hvi fill the gap over the whole block.
+    // spread columns joined over the gap
     if block.spread > 0 {
         let ring = gate.ring_width;
         let mut columns: Vec<(Half, usize)> = Half::BOTH.iter().flat_map(|h| (0..block.columns).map(move |c| (*h, c))).collect();
@@ -530,7 +526,7 @@ fn draw(stage: usize, array: &Rc<Cell>, gate: &Gate, block: Block, outward: bool
         }
     }
 
-    // bottom-plate buses that reach across a block wider than the array
+    // bottom-plate buses across a wider block
     let mut plates = Vec::new();
     for net in ["csp", "cfp", "csn", "cfn"] {
         let bus = placed.pin(net)?;
@@ -542,10 +538,10 @@ fn draw(stage: usize, array: &Rc<Cell>, gate: &Gate, block: Block, outward: bool
     }
     let plate = |net: &str| plates.iter().find(|(name, _)| *name == net).map(|(_, bus)| *bus).expect("a bottom-plate net");
 
-    // tracks of the p half, column by column
+    // p-half tracks, column by column
     let met2 = placed.shapes(Layer::Met2);
     let line = placed.bottom_line()?;
-    // met4 of the dummy ring and what touches it is vss, which the tie may join
+    // met4 that the tie must avoid
     let ring = placed.pins("vss");
     let met4: Vec<Rect> = placed.shapes(Layer::Met4).into_iter().filter(|r| ring.iter().all(|vss| r.apart(vss, 1))).collect();
     let trunk = [placed.pin("sump")?, placed.pin("sumn")?];
@@ -555,8 +551,7 @@ fn draw(stage: usize, array: &Rc<Cell>, gate: &Gate, block: Block, outward: bool
         let on = bus.x0 + reach <= x && x <= bus.x1 - reach;
         on && met2.iter().all(|wire| Rect::square(Point::new(x, bus.centre().y), PAD).apart(wire, MET2.space))
     };
-    // The vss tie runs along the channel to below the dummy ring's line and up into it, since
-    // column 0 stands outside the array wherever the block is the wider.
+    // the tie runs along the channel and up into the ring's line, since column 0 may stand outside the array
     let tie = |x: i64, y: i64| {
         let low = y - VIA3.size / 2 - VIA3.above;
         let under = x.clamp(line.x0 + STUB / 2, line.x1 - STUB / 2);
@@ -568,7 +563,7 @@ fn draw(stage: usize, array: &Rc<Cell>, gate: &Gate, block: Block, outward: bool
         let ties = track.channel.map_or(true, |y| clear(x, y) && clear(-x, y));
         lands && ties
     };
-    // every track is checked against those of all columns placed before it
+    // each track clears all earlier ones
     let mut done: Vec<Track> = Vec::new();
     for column in 0..block.columns {
         let mut column_tracks: Vec<Track> = Vec::new();
@@ -593,7 +588,7 @@ fn draw(stage: usize, array: &Rc<Cell>, gate: &Gate, block: Block, outward: bool
                     channel: None,
                     x: centre.x,
                 };
-                // the gate strips of the copies of one switch join on a met3 track
+                // twins share one gate track
                 match done.iter_mut().find(|t| t.kind == Kind::Phase && t.nets == single(Via::Ring).nets) {
                     Some(track) => track.stops.extend(single(Via::Ring).stops),
                     None if copies > 1 => done.push(single(Via::Ring)),
@@ -616,7 +611,7 @@ fn draw(stage: usize, array: &Rc<Cell>, gate: &Gate, block: Block, outward: bool
                 add(["vss".to_string(), "vss".to_string()], Kind::Supply, stop(&gate.ring_top, Via::Ring));
             }
         }
-        // keep clear of the neighbouring column's tracks across the shared ring, or over half the spread
+        // clear of the next column's tracks
         let margin = MET3.space / 2 + TRACK / 2;
         let (outer, half_spread) = (if column == 0 { 0 } else { block.spread / 2 }, block.spread / 2);
         let inner = Rect::new(inner.x0 + margin - outer, inner.y0, inner.x1 - margin + half_spread, inner.y1);
@@ -650,7 +645,7 @@ fn draw(stage: usize, array: &Rc<Cell>, gate: &Gate, block: Block, outward: bool
     }
     let tracks: Vec<Track> = done.into_iter().filter(|t| t.kind != Kind::Gate).collect();
 
-    // tracks, their vias and their ends on both halves
+    // tracks and vias on both halves
     for track in &tracks {
         for (index, half) in Half::BOTH.into_iter().enumerate() {
             let x = mirror(track.x, half);
@@ -678,8 +673,7 @@ fn draw(stage: usize, array: &Rc<Cell>, gate: &Gate, block: Block, outward: bool
                 ys.push(y);
             }
             if track.kind == Kind::Sum {
-                // The summing node reaches its trunk at the top switch's strap. The met5 turns in
-                // the channel, so that it crosses the bottom-plate tracks there and runs along none.
+                // from the top strap the met5 turns in the channel, so that it crosses the bottom-plate tracks and runs along none
                 let y = *ys.iter().max().expect("a summing-node via");
                 let trunk = trunk[index];
                 let (half_width, turn) = (MET5.width / 2, CHANNEL / 2);
@@ -703,20 +697,18 @@ fn draw(stage: usize, array: &Rc<Cell>, gate: &Gate, block: Block, outward: bool
     Ok(cell)
 }
 
-/// The core of stage k: its array above a block of its switches, wired to the array's
-/// bottom-plate buses and summing-node trunks, with the outside nets on buses beneath. The block
-/// takes the number of columns that gives the least area and can be wired. The summing-node track
-/// stands under its trunk where it can, and else at the outer edge of column 0, where it keeps its
-/// clearance from no track of column 1.
+/// stage k's core, array above its switches
 pub fn compile(stage: usize, array: &Rc<Cell>, gate: &Rc<Cell>) -> Result<Cell, String> {
     let gate = Gate::read(gate)?;
     let a = array.bbox();
     // a spread gives the tracks of narrow switches room to land between the array's wires
     let spreads = [0, 1000, 2000, 4000];
+    // the smallest block that can be wired
     let mut blocks: Vec<Block> = (2..=7).flat_map(|columns| spreads.map(|spread| Block::new(columns, spread))).collect();
     blocks.sort_by_key(|b| (b.area(&gate, &a), b.columns));
     let mut refused = Vec::new();
     for block in blocks {
+        // the summing-node track stands under its trunk, or else at column 0's outer edge, far from column 1
         for outward in [false, true] {
             match draw(stage, array, &gate, block, outward) {
                 Ok(cell) => return Ok(cell),
@@ -747,7 +739,7 @@ mod tests {
     }
 
     #[test]
-    fn switch_set_follows_the_plan_table() {
+    fn switch_set_follows_the_switch_table() {
         let nets = |half| Switch::ALL.map(|s| (s.name(), s.inner(half), s.outer(half)));
         let p = nets(Half::P);
         assert_eq!(p[0], ("top", "sump".to_string(), "vcm".to_string()));
@@ -780,7 +772,7 @@ mod tests {
             for k in 0..4 {
                 let capacitor = (sizing.units >> k) as f64 * mim_ff(side, side);
                 let gate = switch(k + 1, capacitor);
-                // the on-resistance goes as one over the width, so width over capacitance is held
+                // width over capacitance is held
                 for (width, first) in [(gate.nfet_width, tg_s1().nfet_width), (gate.pfet_width, tg_s1().pfet_width)] {
                     let drift = width as f64 / capacitor / (first as f64 / first_capacitor_ff()) - 1.0;
                     let grid = 10.0 * ((width + 4999) / 5000) as f64 / width as f64;
@@ -798,7 +790,7 @@ mod tests {
 
     #[test]
     fn a_finger_that_cannot_hold_its_straps_is_widened() {
-        // 1.60 um scaled from 5 um units is one of the fingers that find no via for both straps
+        // a finger of 1.6 um, scaled from 5 um units, finds no via for both straps
         assert!(!holds_straps(1600));
         let gate = switch(4, mim_ff(5000, 5000));
         assert_eq!(gate.nfet_width, 1650);
@@ -898,7 +890,7 @@ mod tests {
             let (met2, met3) = (metal(Layer::Met2), metal(Layer::Met3));
             for pin in cell.pins.iter().filter(|p| p.layer == Layer::Met1) {
                 let centre = pin.rect.centre();
-                // a twin's strips carry their own via stacks and met3 join
+                // twins carry their own stacks
                 let own = |r: &&Rect| r.x0 <= centre.x && centre.x <= r.x1 && r.y0 <= centre.y && centre.y <= r.y1;
                 let others = met3.iter().filter(|r| !own(r));
                 assert!(others.clone().all(|r| Rect::square(centre, TRACK).apart(r, MET3.space)), "stage {stage} {}", pin.name);
@@ -938,7 +930,7 @@ mod tests {
     fn amplifier_input_keeps_the_summing_node_clearance() {
         let named = |net: &str, x: i64| Track { nets: [net.to_string(), net.to_string()], ..track(Kind::Outside, x, 0, 5000) };
         let edge = TRACK + SUM_CLEAR;
-        // the last argument is where the first track would stand
+        // last argument, the first track's x
         for loud in ["voutp", "vinp", "vrefp", "vrefn"] {
             assert!(named("ampinp", 0).clashes(&named(loud, edge - 10), 0), "{loud}");
             assert!(named(loud, 0).clashes(&named("ampinp", 0), edge - 10), "{loud} placed second");

@@ -6,39 +6,37 @@ use crate::leaf::{cuts, microns};
 use crate::route::horizontal;
 use crate::tech::{Doping, Layer, MosModel, MET2, MOS_MIN_WIDTH, NDIFF_NWELL, RING_CLEAR, THICK, THICK_TAP_SPACE, VIA1};
 
-/// A transmission gate of thick-oxide devices with its gates driven between vss and vddh: an nfet
-/// in a p+ ring on vss and a pfet in an n-well ring on vddh, both inside the p+ ring. Each device
-/// takes the fewest fingers of at most finger.
+/// thick-oxide switch, its gates driven from vss to vddh
 #[derive(Clone, Debug)]
 pub struct TransmissionGate {
     pub name: String,
     pub nfet_width: i64,
     pub pfet_width: i64,
     pub length: i64,
+    /// the widest finger a device takes
     pub finger: i64,
 }
 
 pub const PORTS: [&str; 6] = ["a", "b", "g", "gb", "vddh", "vss"];
 
-/// the source and drain straps on met2 across both transistors
+/// met2 strap across both transistors
 const STRAP: i64 = 2 * VIA1.size + VIA1.space + 2 * VIA1.above;
 
-/// the first-stage switch of the plan
+/// the first-stage switch
 pub fn tg_s1() -> TransmissionGate {
     TransmissionGate { name: "tg_s1".to_string(), nfet_width: 15_000, pfet_width: 30_000, length: 500, finger: 5000 }
 }
 
-/// centres of the source and drain straps over fingers of width
 fn strap_centres(width: i64) -> [i64; 2] {
     [width / 4 / 10 * 10, 3 * width / 4 / 10 * 10]
 }
 
-/// the lower edges of the via1 cuts across a strap
+/// lower edges of the via1 cuts
 fn strap_vias(strap: &Rect) -> Vec<i64> {
     cuts(strap.y0 + VIA1.above, strap.y1 - VIA1.above, VIA1.size, VIA1.space)
 }
 
-/// whether both straps find a via1 on the met1 of a finger of width
+/// strap vias fit a finger's met1
 pub fn holds_straps(width: i64) -> bool {
     let Ok(mos) = Mos::new(MosModel::NfetG5v0d10v5, width, THICK.min_length, 1, false) else {
         return false;
@@ -52,7 +50,6 @@ pub fn holds_straps(width: i64) -> bool {
     b.y0 - a.y1 >= MET2.space && enclosed(a) && enclosed(b)
 }
 
-/// the least finger width on the 10 nm grid that holds both straps
 pub fn least_finger() -> i64 {
     (MOS_MIN_WIDTH / 10..).map(|w| w * 10).find(|w| holds_straps(*w)).expect("a finger that holds both straps")
 }
@@ -75,7 +72,7 @@ impl TransmissionGate {
         let pfet = self.transistor(MosModel::PfetG5v0d10v5, self.pfet_width)?;
         let mut cell = Cell::new(&self.name, &PORTS);
 
-        // the pfet's ring stands right of the nfet, its well the least space from the n diffusion
+        // the pfet's ring right of the nfet
         let left = nfet.diffusion().x1 + NDIFF_NWELL + THICK.nwell_enclosure + GuardRing::WIDTH + RING_CLEAR;
         let shift = Transform::shift(left, 0);
         let well_ring = GuardRing { inner: shift.rect(&pfet.diffusion()).grown(RING_CLEAR), doping: Doping::N, oxide: THICK };
@@ -121,7 +118,7 @@ mod tests {
     use super::*;
 
     #[test]
-    fn first_switch_has_the_plan_fingers() {
+    fn first_switch_has_three_nfet_and_six_pfet_fingers() {
         let cell = tg_s1().compile().unwrap();
         let count = |model: &str| cell.devices.iter().filter(|d| d.model.ends_with(model)).count();
         assert_eq!((count("nfet_g5v0d10v5"), count("pfet_g5v0d10v5")), (3, 6));

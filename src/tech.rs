@@ -88,13 +88,12 @@ pub const MET3: Metal = Metal { width: 300, space: 300 };
 pub const MET4: Metal = Metal { width: 300, space: 300 };
 pub const MET5: Metal = Metal { width: 1600, space: 1600 };
 
-/// A square cut with the least enclosure by the metal below and above, and the larger
-/// enclosure that two adjacent sides of the lower metal need (via.5a, via2.5, via3.5).
 pub struct Cut {
     pub layer: Layer,
     pub size: i64,
     pub space: i64,
     pub below: i64,
+    /// two adjacent sides, via.5a, via2.5, via3.5
     pub below_end: i64,
     pub above: i64,
 }
@@ -104,23 +103,22 @@ pub const VIA2: Cut = Cut { layer: Layer::Via2, size: 200, space: 200, below: 40
 pub const VIA3: Cut = Cut { layer: Layer::Via3, size: 200, space: 200, below: 60, below_end: 90, above: 65 };
 pub const VIA4: Cut = Cut { layer: Layer::Via4, size: 800, space: 800, below: 190, below_end: 190, above: 310 };
 
-/// capm.1, least top-plate side.
+/// capm.1, least top-plate side
 pub const CAPM_WIDTH: i64 = 1000;
-/// capm.3, met3 bottom plate around the top plate.
+/// capm.3, bottom plate around top plate
 pub const CAPM_PLATE_ENCLOSURE: i64 = 140;
-/// capm.4, top plate around a via3.
+/// capm.4, top plate around a via3
 pub const CAPM_VIA3_ENCLOSURE: i64 = 140;
-/// capm.5, a via3 on met3 beside a top plate.
+/// capm.5, via3 beside a top plate
 pub const CAPM_VIA3_SPACE: i64 = 140;
-/// capm.2b, between two bottom plates.
+/// capm.2b, between two bottom plates
 pub const CAPM_PLATE_SPACE: i64 = 1200;
-/// capm.8 in Magic's rules keeps a via2 0.1 um clear of a top plate, measured from the via2
-/// contact that Magic reads as the cut grown by 40 nm.
+/// Magic's capm.8 keeps 0.1 um from the via2 contact, which it reads as the cut grown by 40 nm.
 pub const CAPM_VIA2_SPACE: i64 = 140;
-/// capm.11 in Magic's rules, unrelated met3 beside a top plate.
+/// unrelated met3, Magic's capm.11
 pub const CAPM_MET3_SPACE: i64 = 1340;
 
-/// cap_mim_m3_1: capacitance per area and the growth of each drawn side, from the kit's model.
+/// the kit's cap_mim_m3_1 model
 pub const MIM_FF_PER_UM2: f64 = 2.0;
 pub const MIM_GROWTH_NM: i64 = 150;
 pub const MIM_MODEL: &str = "sky130_fd_pr__cap_mim_m3_1";
@@ -152,14 +150,14 @@ impl Doping {
     }
 }
 
-/// The rules that differ between the 1.8 V devices and the thick-oxide 5 V devices under hvi.
+/// rules that differ under hvi
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Oxide {
     pub thick: bool,
     pub min_length: i64,
-    /// difftap.8 and .10, or difftap.17 and .19 for thick oxide
+    /// difftap.8 and .10 (thick .17, .19)
     pub nwell_enclosure: i64,
-    /// difftap.3, or difftap.15b for thick oxide, 370 rounded up as the kit's generator does
+    /// difftap.3, or difftap.15b for thick oxide, whose 370 the kit's generator rounds up to 380
     pub tap_gap: i64,
 }
 
@@ -199,22 +197,22 @@ impl MosModel {
     }
 }
 
-/// least finger width of every model's bins
+/// least width of every model's bins
 pub const MOS_MIN_WIDTH: i64 = 420;
 
 /// licon.1 and licon.2
 pub const LICON: i64 = 170;
 pub const LICON_SPACE: i64 = 170;
-/// licon.5a and licon.5c, kept at the larger value on every side
+/// licon.5a, larger licon.5c all round
 pub const DIFF_LICON: i64 = 60;
-/// licon.11 asks 55; 60 keeps the contact centred on the grid.
+/// 60 rather than licon.11's 55 keeps the contact centred on the grid
 pub const GATE_LICON: i64 = 60;
-/// licon.7, tap around a contact along the tap
+/// licon.7, tap beyond a contact
 pub const TAP_LICON_END: i64 = 120;
 /// licon.8 and licon.8a
 pub const POLY_LICON: i64 = 50;
 pub const POLY_LICON_END: i64 = 80;
-/// licon.9 with psd.5a, the p-diffusion value used for both types
+/// licon.9 with psd.5a for both dopings
 pub const POLY_CONTACT_DIFF: i64 = 235;
 /// licon.15, npc around a poly contact
 pub const NPC_LICON: i64 = 100;
@@ -232,32 +230,31 @@ pub const MET1_AREA: i64 = 83_000;
 pub const POLY_ENDCAP: i64 = 130;
 /// nsd.5a and psd.5a
 pub const IMPLANT_DIFF: i64 = 125;
-/// nsd.1 and psd.1, between implants that do not abut
+/// nsd.1 and psd.1, separate implants
 pub const IMPLANT_SPACE: i64 = 380;
-/// A diffusion keeps this much from a tap ring of the other implant, so that the two implants
-/// stay the implant space apart.
+/// diffusion to an opposite-implant ring
 pub const RING_CLEAR: i64 = 2 * IMPLANT_DIFF + IMPLANT_SPACE;
 /// difftap.9, n diffusion to n-well
 pub const NDIFF_NWELL: i64 = 340;
-/// nwell.8 in Magic's full rules, between two n-wells of thick-oxide devices that do not touch
+/// separate thick wells, Magic's full nwell.8
 pub const HV_NWELL_SPACE: i64 = 2000;
-/// difftap.20 with .17 and .19, thick-oxide n tap to p tap
+/// n to p tap, difftap.20 with .17 and .19
 pub const THICK_TAP_SPACE: i64 = 760;
 /// poly.9, a poly resistor or its contact to diffusion or tap
 pub const POLY_RESISTOR_DIFF: i64 = 480;
 
-/// res_high_po: the head beyond the body and the contact slot, from the kit's model and licon.1b and 1c.
+/// model's head, licon.1b and 1c
 pub const RESISTOR_HEAD: i64 = 2080;
 pub const RESISTOR_SLOT: i64 = 190;
 pub const RESISTOR_SLOT_LENGTH: i64 = 2000;
 pub const RESISTOR_SLOT_SPACE: i64 = 520;
-/// rpm.1a, and the implant around the poly as Magic writes it
+/// rpm.1a, implant as Magic writes it
 pub const RPM_WIDTH: i64 = 1270;
 pub const RPM_POLY: i64 = 200;
-/// npc around the resistor poly as Magic writes it
+/// npc as Magic writes it
 pub const RESISTOR_NPC: i64 = 95;
 
-/// the widths that the kit models, with the model of each
+/// modelled widths and their models
 pub fn high_po_model(width: i64) -> Option<&'static str> {
     match width {
         350 => Some("sky130_fd_pr__res_high_po_0p35"),
@@ -274,7 +271,7 @@ mod tests {
     use super::*;
 
     #[test]
-    fn unit_capacitance_is_the_plan_value() {
+    fn committed_unit_is_62_5_ff() {
         let unit = mim_ff(5440, 5440);
         assert!((unit - 62.496).abs() < 1e-3, "{unit}");
         assert!((8.0 * unit - 499.97).abs() < 0.01);

@@ -135,7 +135,7 @@ class Centroid(Case):
         layout.create_cell("other").shapes(layout.layer(89, 44)).insert(db.Box(0, 0, 1000, 1000))
         layout.write(str(self.path("a.gds")))
         db.Layout().write(str(self.path("e.gds")))
-        for check in (centroid.check, rings.check, lambda path: readback.check(path, path, path)):
+        for check in (centroid.check, lambda path: rings.check(path, ["dummy"]), lambda path: readback.check(path, path, path)):
             for name, count in (("a.gds", 2), ("e.gds", 0)):
                 with self.assertRaisesRegex(CheckError, f"holds {count} top cells, not one"):
                     check(self.path(name))
@@ -161,7 +161,7 @@ class Centroid(Case):
 
 class Rings(Case):
     def check(self, rows, **kw):
-        return rings.check(arrays.array(self.path("r.gds"), rows, **kw))
+        return rings.check(arrays.array(self.path("r.gds"), rows, **kw), ["dummy"])
 
     def test_full_ring_passes(self):
         self.assertIn("dummy ring of 16 units", self.check(arrays.ringed(lambda c, r: "csp", 6, 4))[0])
@@ -194,26 +194,31 @@ class Rings(Case):
             self.check([["csp", "cfp"], ["cfp", "csp"]])
 
     def test_missing_and_garbled_files_fail(self):
-        with self.assertRaisesRegex(CheckError, "no such file"):
-            rings.check(self.path("none.gds"))
-        with self.assertRaisesRegex(CheckError, "cannot be read"):
-            rings.check(self.garbled())
+        for parts in (["dummy"], ["pring", "nwell"], ["dummy", "pring", "nwell"]):
+            with self.assertRaisesRegex(CheckError, "no such file"):
+                rings.check(self.path("none.gds"), parts)
+            with self.assertRaisesRegex(CheckError, "cannot be read"):
+                rings.check(self.garbled(), parts)
 
-    @unittest.expectedFailure
+    def core(self, tie):
+        path = arrays.core(self.path("core.gds"), arrays.ringed(lambda c, r: "csp", 5, 4), tie)
+        return rings.check(path, ["dummy"])
+
+    def test_ring_tied_to_the_cells_vss_passes(self):
+        self.assertEqual(self.core(("met3", "met4")), ["rings core: dummy ring of 14 units on vss around 3 by 2"])
+
     def test_ring_apart_from_the_cells_vss_fails(self):
         """A core whose array labels its dummy ring vss while the ring joins no vss of the core, as
         stage2_core to stage4_core stood before the vss tie reached the ring (fourth review, C6)."""
-        inner = arrays.array(self.path("inner.gds"), arrays.ringed(lambda c, r: "csp", 5, 4), name="inner")
-        layout = db.Layout()
-        layout.read(str(inner))
-        core = layout.create_cell("core")
-        core.insert(db.CellInstArray(layout.cell("inner").cell_index(), db.Trans(0, 0)))
-        core.shapes(layout.layer(68, 20)).insert(db.Box(-5000, -5000, -4000, -4000))
-        core.shapes(layout.layer(68, 5)).insert(db.Text("vss", db.Trans(-4500, -4500)))
-        path = self.path("core.gds")
-        layout.write(str(path))
-        with self.assertRaisesRegex(CheckError, "vss"):
-            rings.check(path)
+        message = r"core.gds: the ring unit at \(0, 0\) has both plates on nets with no label in the top cell, not on vss"
+        with self.assertRaisesRegex(CheckError, message):
+            self.core(())
+
+    def test_ring_tied_on_one_plate_fails_on_either(self):
+        apart = "a net with no label in the top cell"
+        for tie, plates in ((("met4",), f"vss and {apart}"), (("met3",), f"{apart} and vss")):
+            with self.assertRaisesRegex(CheckError, f"has plates on {plates}, not on vss"):
+                self.core(tie)
 
 
 GUARDED = "rings g: p+ ring on vss around 4 transistors, n-well ring on vddh around 2"
@@ -221,7 +226,8 @@ GUARDED = "rings g: p+ ring on vss around 4 transistors, n-well ring on vddh aro
 
 class Guard(Case):
     def check(self, **kw):
-        return rings.check(guard.cell(self.path("g.gds"), **kw))
+        parts = ["pring", "nwell"] if kw.get("well", True) else ["pring"]
+        return rings.check(guard.cell(self.path("g.gds"), **kw), parts)
 
     def test_guarded_cell_passes(self):
         self.assertEqual(self.check(), [GUARDED])
@@ -269,31 +275,74 @@ class Guard(Case):
         with self.assertRaisesRegex(CheckError, r"p\+ ring at \(0.2, 6\) is on a net with no label"):
             self.check(contacts=False)
 
-    def test_array_with_transistors_answers_for_both(self):
-        layout = db.Layout()
-        layout.read(str(arrays.array(self.path("a.gds"), arrays.ringed(lambda c, r: "csp", 3, 3))))
-        layout.read(str(guard.cell(self.path("g.gds"), name="switch")))
-        top = layout.create_cell("both")
-        for name, x in (("case", 0), ("switch", 20000)):
-            top.insert(db.CellInstArray(layout.cell(name).cell_index(), db.Trans(x, 0)))
-        layout.write(str(self.path("b.gds")))
-        self.assertEqual(rings.check(self.path("b.gds")),
-                         ["rings b: dummy ring of 8 units on vss around 1 by 1", GUARDED.replace("rings g", "rings b")])
-
-    def test_layout_without_capm_or_transistor_fails(self):
-        layout = db.Layout()
-        cell = layout.create_cell("empty")
-        cell.shapes(layout.layer(68, 20)).insert(db.Box(0, 0, 100, 100))
-        cell.shapes(layout.layer(65, 20)).insert(db.Box(0, 0, 100, 100))
-        layout.write(str(self.path("e.gds")))
-        with self.assertRaisesRegex(CheckError, "holds neither a capm unit nor a transistor"):
-            rings.check(self.path("e.gds"))
-
     def test_main_prints_one_line_per_file_and_exits_one_on_a_fault(self):
-        good = guard.cell(self.path("g.gds"))
+        good, none = guard.cell(self.path("g.gds")), self.path("none.gds")
         with contextlib.redirect_stdout(io.StringIO()) as printed:
-            self.assertEqual(rings.main(rings.check, [str(good), str(self.path("none.gds"))]), 1)
-        self.assertEqual(printed.getvalue().splitlines(), [GUARDED, f"FAIL {self.path('none.gds')}: no such file"])
+            self.assertEqual(rings.main(rings.argument, [f"{good}:pring,nwell", f"{none}:pring,nwell"]), 1)
+        self.assertEqual(printed.getvalue().splitlines(), [GUARDED, f"FAIL {none}: no such file"])
+
+
+ALL = ["dummy", "pring", "nwell"]
+CORE = ["rings core: dummy ring of 8 units on vss around 1 by 1", GUARDED.replace("rings g", "rings core")]
+
+
+class Parts(Case):
+    def core(self, **kw):
+        """An array with its ring tied to the core's vss and a switch right of it."""
+        path = arrays.core(self.path("core.gds"), arrays.ringed(lambda c, r: "csp", 3, 3))
+        layout = db.Layout()
+        layout.read(str(path))
+        layout.read(str(guard.cell(self.path("g.gds"), name="switch", **kw)))
+        layout.cell("core").insert(db.CellInstArray(layout.cell("switch").cell_index(), db.Trans(20000, 0)))
+        layout.write(str(path))
+        return path
+
+    def test_core_with_every_part_passes_in_any_order(self):
+        path = self.core()
+        self.assertEqual(rings.check(path, ALL), CORE)
+        self.assertEqual(rings.argument(f"{path}:nwell,dummy,pring"), CORE)
+
+    def test_core_with_its_transistors_stripped_fails(self):
+        array = arrays.array(self.path("a.gds"), arrays.ringed(lambda c, r: "csp", 5, 4))
+        for path in (self.core(transistors=False), array):
+            with self.assertRaisesRegex(CheckError, r"the p\+ ring \(pring\) is missing, as the cell holds no transistor"):
+                rings.check(path, ALL)
+
+    def test_named_part_missing_fails_for_each_part(self):
+        guarded = guard.cell(self.path("g.gds"))
+        array = arrays.array(self.path("a.gds"), arrays.ringed(lambda c, r: "csp", 3, 3))
+        thin = guard.cell(self.path("t.gds"), well=False)
+        for path, parts, message in ((guarded, ALL, r"dummy ring \(dummy\) is missing, as the cell holds no capm unit"),
+                                     (array, ["dummy", "pring"], r"p\+ ring \(pring\) is missing, as the cell holds no transistor"),
+                                     (thin, ["pring", "nwell"], r"n-well ring \(nwell\) is missing, as .* no thick-oxide pfet")):
+            with self.assertRaisesRegex(CheckError, message):
+                rings.check(path, parts)
+
+    def test_part_present_but_not_named_fails_for_each_part(self):
+        core, guarded = self.core(), guard.cell(self.path("g.gds"))
+        for path, parts, message in ((core, ["pring", "nwell"], r"holds a capm unit, .* the dummy ring \(dummy\)"),
+                                     (core, ["dummy", "nwell"], r"holds a transistor, .* the p\+ ring \(pring\)"),
+                                     (guarded, ["pring"], r"holds a thick-oxide pfet, but its part list does not name "
+                                                          r"the n-well ring \(nwell\)")):
+            with self.assertRaisesRegex(CheckError, message):
+                rings.check(path, parts)
+
+    def test_bad_part_list_fails(self):
+        good = guard.cell(self.path("g.gds"))
+        for text, message in ((str(good), "g.gds: has no part list"), (f"{good}:", "an empty name is no part"),
+                              (f"{good}:pring,pwell", "pwell is no part, not one of dummy, pring, nwell"),
+                              (f"{good}:pring,nwell,", "an empty name is no part"),
+                              (f"{good}:pring,nwell,pring", "names a part twice")):
+            with self.assertRaisesRegex(CheckError, message):
+                rings.argument(text)
+
+    def test_missing_and_garbled_files_fail_by_argument(self):
+        with self.assertRaisesRegex(CheckError, "none.gds: no such file"):
+            rings.argument(f"{self.path('none.gds')}:{','.join(ALL)}")
+        with self.assertRaisesRegex(CheckError, "cannot be read"):
+            rings.argument(f"{self.garbled()}:dummy")
+        with self.assertRaisesRegex(CheckError, "none.gds: has no part list"):
+            rings.argument(str(self.path("none.gds")))
 
 
 LEF = """MACRO tiny

@@ -80,7 +80,8 @@ class Ngspice(Case):
         stand_in = f".subckt tg_s1 a b g gb vddh vss\nrstand a b {STAND_IN_OHM:g}\n.ends\n"
         (self.dir / "ron.sp").write_text(f"{title}\n{stand_in}{rest}")
         try:
-            done = subprocess.run(["ngspice", "-b", "ron.sp"], cwd=self.dir, capture_output=True, text=True, timeout=120)
+            done = subprocess.run(["ngspice", "-b", "ron.sp"], cwd=self.dir, capture_output=True, text=True, timeout=120,
+                                  env={**os.environ, "OMP_NUM_THREADS": "1"})
         except OSError as error:
             self.fail(f"ngspice cannot be started ({error.strerror or error})")
         self.assertEqual(done.returncode, 0, done.stdout + done.stderr)

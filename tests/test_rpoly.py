@@ -7,6 +7,8 @@ import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+# the resistance at tt and 27 C that "Compiled cells" gives for the length in the source
+DOCUMENTED_OHM = 10910.0
 
 
 def hand_ohm(length, width=0.35, temperature=27.0):
@@ -26,23 +28,32 @@ def simulated_ohm(folder):
     for name in ("benches/rpoly.sp", "netlist/rpoly_s1.spice"):
         shutil.copy(ROOT / name, folder)
     (folder / "models.spice").write_text(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n")
-    done = subprocess.run(["ngspice", "-b", "rpoly.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    done = subprocess.run(["ngspice", "-b", "rpoly.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                          env={**os.environ, "OMP_NUM_THREADS": "1"})
     found = re.findall(r"^ohm = (\S+)\s*$", done.stdout, re.M)
     if done.returncode != 0 or len(found) != 1:
         raise AssertionError(f"ngspice exited {done.returncode} with {len(found)} lines of ohm:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     return float(found[0])
 
 
-class Resistance(unittest.TestCase):
-    def test_hand_terms_give_the_model_figure(self):
-        self.assertAlmostEqual(hand_ohm(10.0), 10911, delta=5)
+def source_length_um():
+    """The length of rpoly_s1 that the compiler's source gives, in um."""
+    found = re.findall(r'name: "rpoly_s1".*?length: ([\d_]+)', (ROOT / "src/clock/mod.rs").read_text())
+    if len(found) != 1:
+        raise AssertionError(f"src/clock/mod.rs gives {len(found)} lengths of rpoly_s1, not one")
+    return int(found[0].replace("_", "")) / 1000
 
-    def test_simulation_agrees_with_the_hand_value(self):
-        length = float(re.search(r" l=(\S+)", (ROOT / "netlist/rpoly_s1.spice").read_text()).group(1))
+
+class Resistance(unittest.TestCase):
+    def test_hand_terms_give_the_documented_figure(self):
+        self.assertEqual(source_length_um(), 10.0)
+        self.assertLess(abs(hand_ohm(source_length_um()) / DOCUMENTED_OHM - 1), 0.001)
+
+    def test_simulation_agrees_with_the_documented_figure(self):
         with tempfile.TemporaryDirectory() as folder:
             ohm = simulated_ohm(Path(folder))
-        print(f"\nrpoly_s1: {ohm:.0f} ohm simulated at tt and 27 C, {hand_ohm(length):.0f} ohm from the model's terms")
-        self.assertLess(abs(ohm / hand_ohm(length) - 1), 0.01)
+        print(f"\nrpoly_s1: {ohm:.0f} ohm simulated at tt and 27 C, {DOCUMENTED_OHM:.0f} ohm in the cell's description")
+        self.assertLess(abs(ohm / DOCUMENTED_OHM - 1), 0.01)
 
 
 if __name__ == "__main__":

@@ -12,9 +12,7 @@ enum Side {
     Top,
 }
 
-/// Units on every edge position of a grid of columns by rows, both plates on vss. A vss met4
-/// line runs over the centres of the ring and takes each top plate through its via3 array, and
-/// a met4 stub reaches a via3 on the bottom plate, which is widened on the side away from the array.
+/// edge units, both plates on vss
 pub struct DummyRing {
     pub unit: MimUnit,
     pub tiler: Tiler,
@@ -93,7 +91,6 @@ impl DummyRing {
         vec![Shape::new(Layer::Met3, widened), Shape::via(&VIA3, via), Shape::new(Layer::Met4, metal)]
     }
 
-    /// The units D0, D1 and on, their ties and the vss lines.
     pub fn draw(&self, cell: &mut Cell) -> Result<(), String> {
         for (k, (column, row)) in self.positions().into_iter().enumerate() {
             let t = self.tiler.at(column, row);

@@ -49,26 +49,21 @@ impl fmt::Display for Role {
     }
 }
 
-/// units per capacitor of the largest array
+/// units per capacitor, largest array
 pub const MOST_UNITS: usize = 64;
 
 pub const PORTS: [&str; 7] = ["sump", "sumn", "csp", "cfp", "csn", "cfn", "vss"];
 
-/// The common-centroid pattern of Cs and Cf of both halves, units each, as rows from the bottom.
-///
-/// Rows of one half share a summing node, so each row's top plates join on one met4 strip. The p
-/// half takes the outer rows and the n half the inner ones, and Cs and Cf alternate in a
-/// checkerboard, which puts every centroid on the array centre. One unit each gives a 2 by 2
-/// array with both Cs units in the column beside the sump trunk and both Cf units beside the sumn
-/// trunk. A trunk then couples to a Cs or a Cf of each half alike, which cancels in the
-/// differential gain, and each centroid lies half a diagonal pitch from the centre.
+/// common-centroid rows from the bottom
 pub fn pattern(units: usize) -> Result<Vec<Vec<Role>>, String> {
     if !units.is_power_of_two() || units > MOST_UNITS {
         return Err(format!("units per capacitor must be a power of two up to {MOST_UNITS}, found {units}"));
     }
+    // Cs beside the sump trunk and Cf beside sumn, so that each trunk couples to both halves alike
     if units == 1 {
         return Ok(vec![vec![Role::Csp, Role::Cfp], vec![Role::Csn, Role::Cfn]]);
     }
+    // p outer rows, n inner, checkerboard
     let row = |first: Role, second: Role, shift: usize| -> Vec<Role> {
         (0..units).map(|column| if (column + shift) % 2 == 0 { first } else { second }).collect()
     };
@@ -92,7 +87,7 @@ pub struct Floorplan {
 }
 
 impl Floorplan {
-    /// Space between bottom-plate wires under a column where there is room for it.
+    /// between bottom-plate wires, where room allows
     const TRACK_GAP: i64 = 1200;
     const WIRE: i64 = 300;
     const STRIP: i64 = 1200;
@@ -107,12 +102,12 @@ impl Floorplan {
         Floorplan { unit, tiler: Tiler::new(pitch_x, pitch_y), columns, rows }
     }
 
-    /// Origin of the active unit at column and row; the dummy ring takes the grid's edge.
+    /// active unit, inside the dummy ring
     pub fn origin(&self, column: usize, row: usize) -> Point {
         self.tiler.at(column + 1, row + 1).point(Point::new(0, 0))
     }
 
-    /// x of the bottom-plate wire of each row under a column, from the left of the top plate.
+    /// x of a row's bottom-plate wire
     pub fn track(&self, row: usize) -> i64 {
         let room = (self.unit.side - Self::WIRE) / (self.rows as i64 - 1).max(1) / 10 * 10;
         let step = (Self::WIRE + Self::TRACK_GAP).min(room);
@@ -126,23 +121,23 @@ impl Floorplan {
 
 pub fn compile(units: usize, side: i64) -> Result<Cell, String> {
     let rows = pattern(units)?;
-    let plan = Floorplan::new(side, rows[0].len(), rows.len());
-    let unit = plan.unit;
+    let floorplan = Floorplan::new(side, rows[0].len(), rows.len());
+    let unit = floorplan.unit;
     let mut cell = Cell::new(name(units), &PORTS);
-    let ring = DummyRing { unit, tiler: plan.tiler, columns: plan.columns + 2, rows: plan.rows + 2 };
+    let ring = DummyRing { unit, tiler: floorplan.tiler, columns: floorplan.columns + 2, rows: floorplan.rows + 2 };
     let lines = ring.lines();
     let full = lines.iter().fold(lines[0], |a, b| a.union(b));
 
     // units and their bottom-plate wires
     for (r, row) in rows.iter().enumerate() {
         for (c, role) in row.iter().enumerate() {
-            let t = plan.tiler.at(c + 1, r + 1);
+            let t = floorplan.tiler.at(c + 1, r + 1);
             let name = format!("C{}", r * row.len() + c);
             cell.place(&unit, &name, t, &[("top", role.top()), ("bottom", role.bottom())])?;
-            let tab = unit.tab_via(plan.track(r)).moved(&t);
+            let tab = unit.tab_via(floorplan.track(r)).moved(&t);
             let x = tab.rect.centre().x;
             let top = tab.rect.y1 + VIA2.below_end;
-            let bus = plan.bus_centre(role.index());
+            let bus = floorplan.bus_centre(role.index());
             let bottom = bus - VIA1.size / 2 - VIA1.below_end;
             cell.shapes.push(tab);
             cell.add(Layer::Met2, vertical(x, bottom, top, Floorplan::WIRE));
@@ -152,25 +147,25 @@ pub fn compile(units: usize, side: i64) -> Result<Cell, String> {
     ring.draw(&mut cell)?;
 
     // summing-node strips and trunks
-    // A trunk stands over the gap beside the outer column, since Magic stacks no via4 on a top-plate via3.
-    let first = plan.origin(0, 0);
-    let last = plan.origin(plan.columns - 1, plan.rows - 1);
+    let first = floorplan.origin(0, 0);
+    let last = floorplan.origin(floorplan.columns - 1, floorplan.rows - 1);
+    // the trunks stand over the outer column gaps, since Magic stacks no via4 on a top-plate via3
     let gap = CAPM_PLATE_ENCLOSURE + CAPM_PLATE_SPACE / 2;
     let ends = [("sump", first.x - gap), ("sumn", last.x + side + gap)];
     let reach = VIA4.size / 2 + VIA4.below;
-    let lowest = plan.bus_centre(Role::ALL.len() - 1) - Floorplan::BUS / 2;
+    let lowest = floorplan.bus_centre(Role::ALL.len() - 1) - Floorplan::BUS / 2;
     let trunk_top = last.y + side / 2 + VIA4.size / 2 + VIA4.above;
     let mut trunks = Vec::new();
     for (net, x) in ends {
         for (r, row) in rows.iter().enumerate() {
             if row[0].top() == net {
-                cell.shapes.push(Shape::via(&VIA4, Point::new(x, plan.origin(0, r).y + side / 2)));
+                cell.shapes.push(Shape::via(&VIA4, Point::new(x, floorplan.origin(0, r).y + side / 2)));
             }
         }
         trunks.push((net, vertical(x, lowest, trunk_top, MET5.width)));
     }
-    for r in 0..plan.rows {
-        let y = plan.origin(0, r).y + side / 2;
+    for r in 0..floorplan.rows {
+        let y = floorplan.origin(0, r).y + side / 2;
         cell.add(Layer::Met4, horizontal(y, ends[0].1 - reach, ends[1].1 + reach, Floorplan::STRIP));
     }
 
@@ -179,7 +174,7 @@ pub fn compile(units: usize, side: i64) -> Result<Cell, String> {
         cell.pin(net, Layer::Met5, &[rect], Use::Signal);
     }
     for role in Role::ALL {
-        let bus = horizontal(plan.bus_centre(role.index()), full.x0, full.x1, Floorplan::BUS);
+        let bus = horizontal(floorplan.bus_centre(role.index()), full.x0, full.x1, Floorplan::BUS);
         cell.pin(role.bottom(), Layer::Met1, &[bus], Use::Signal);
     }
     cell.pin("vss", Layer::Met4, &lines, Use::Ground);
@@ -250,7 +245,7 @@ mod tests {
     }
 
     #[test]
-    fn first_stage_array_has_the_plan_size() {
+    fn first_stage_array_is_caparray_32_about_69_um_wide() {
         let cell = compile(8, 5440).unwrap();
         let b = cell.bbox();
         assert_eq!(cell.name, "caparray_32");
@@ -260,21 +255,21 @@ mod tests {
 
     #[test]
     fn wires_under_a_column_are_spread_and_inside_the_plate() {
-        let plan = Floorplan::new(5440, 8, 4);
-        let tracks: Vec<i64> = (0..4).map(|r| plan.track(r)).collect();
+        let floorplan = Floorplan::new(5440, 8, 4);
+        let tracks: Vec<i64> = (0..4).map(|r| floorplan.track(r)).collect();
         assert!(tracks.windows(2).all(|w| w[1] - w[0] - Floorplan::WIRE >= Floorplan::TRACK_GAP));
         assert!(tracks[0] - Floorplan::WIRE / 2 >= 0 && tracks[3] + Floorplan::WIRE / 2 <= 5440);
     }
 
     #[test]
     fn pitch_keeps_the_capm_rules() {
-        let plan = Floorplan::new(5440, 8, 4);
-        let unit = plan.unit;
+        let floorplan = Floorplan::new(5440, 8, 4);
+        let unit = floorplan.unit;
         let plate = unit.plate();
-        assert_eq!((plan.tiler.pitch_x, plan.tiler.pitch_y), (6920, 7190));
-        assert!(plan.tiler.pitch_x - unit.side - CAPM_PLATE_ENCLOSURE >= CAPM_MET3_SPACE);
-        assert!(plan.tiler.pitch_y - unit.side + plate.y0 >= CAPM_MET3_SPACE);
-        assert!(plan.tiler.pitch_x - plate.width() >= CAPM_PLATE_SPACE);
+        assert_eq!((floorplan.tiler.pitch_x, floorplan.tiler.pitch_y), (6920, 7190));
+        assert!(floorplan.tiler.pitch_x - unit.side - CAPM_PLATE_ENCLOSURE >= CAPM_MET3_SPACE);
+        assert!(floorplan.tiler.pitch_y - unit.side + plate.y0 >= CAPM_MET3_SPACE);
+        assert!(floorplan.tiler.pitch_x - plate.width() >= CAPM_PLATE_SPACE);
     }
 
     #[test]

@@ -8,8 +8,7 @@ use crate::leaf::resistor::HighPoResistor;
 use crate::route::vertical;
 use crate::tech::{Doping, Layer, MosModel, IMPLANT_DIFF, LICON, POLY_CONTACT_DIFF, POLY_RESISTOR_DIFF, THIN, VIA1};
 
-/// A thin-oxide inverter on vdd. The pfet stands mirrored over the nfet so that the two gate bars
-/// and their contacts fall on the same place, and each transistor has its own tap.
+/// thin-oxide inverter on vdd
 #[derive(Clone, Debug)]
 pub struct Inverter {
     pub name: String,
@@ -27,7 +26,7 @@ impl Inverter {
         let nfet = Mos::new(MosModel::Nfet01v8, self.nfet_width, self.length, 1, true)?;
         let pfet = Mos::new(MosModel::Pfet01v8, self.pfet_width, self.length, 1, true)?;
         let mut cell = Cell::new(&self.name, &["in", "out", "vdd", "vss"]);
-        // mirrored, the pfet's gate contacts lie where the nfet's do
+        // pfet mirrored over the nfet's contacts
         let rise = self.nfet_width + self.pfet_width + 2 * POLY_CONTACT_DIFF + LICON;
         let up = Transform { dx: 0, dy: rise, flip_x: false, flip_y: true };
         let origin = Transform::shift(0, 0);
@@ -40,7 +39,7 @@ impl Inverter {
         cell.add(Layer::Met1, Rect::new(n_source.x0, n_tap.y0, n_source.x1, n_source.y1));
         cell.add(Layer::Met1, Rect::new(p_source.x0, p_source.y0, p_source.x1, p_tap.y1));
 
-        // drains joined on met2 over the gate strip
+        // drains joined on met2
         let (n_drain, p_drain) = (nfet.column(1), up.rect(&pfet.column(1)));
         let x = n_drain.centre().x;
         let low = n_drain.y1 - VIA1.below_end - VIA1.size / 2;
@@ -59,8 +58,7 @@ impl Inverter {
     }
 }
 
-/// A res_high_po resistor in a p+ ring on vss, the series resistor of an RC section of the
-/// clock generator.
+/// series resistor of the clock generator
 #[derive(Clone, Debug)]
 pub struct SeriesResistor {
     pub name: String,
@@ -80,7 +78,7 @@ impl SeriesResistor {
         let origin = Transform::shift(0, 0);
         cell.place(&resistor, "r", origin, &[("r0", "a"), ("r1", "b"), ("b", "vss")])?;
         cell.place(&ring, "ring", origin, &[("tap", "vss")])?;
-        // one p implant over the ring and all inside it, so that no gap opens between the two
+        // one psdm over the ring and all inside it, so that no gap opens between the two
         cell.add(Layer::Psdm, ring.outer().grown(IMPLANT_DIFF));
         cell.pin("a", Layer::Met1, &[resistor.head(0)], Use::Signal);
         cell.pin("b", Layer::Met1, &[resistor.head(1)], Use::Signal);

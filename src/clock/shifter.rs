@@ -12,44 +12,41 @@ use crate::tech::{
     VIA2,
 };
 
-/// A level-shifter channel. An inverter on vdd makes the inverse of in, and two thick-oxide
-/// pull-downs driven by in and its inverse flip a latch of cross-coupled pfets on vddh. A
-/// two-stage buffer on each side of the latch drives out and outb at vddh.
+/// level shifter from vdd to vddh
 #[derive(Clone, Debug)]
 pub struct Channel {
     pub name: String,
     /// the width of each pull-down
     pub pulldown: i64,
-    /// the width and length of each latch pfet
+    /// latch pfet width and length
     pub load: (i64, i64),
-    /// the nfet and pfet widths of the first and the last buffer stage
+    /// buffer stages, nfet and pfet widths
     pub first: (i64, i64),
     pub last: (i64, i64),
-    /// the widest finger of a buffer stage
+    /// widest buffer-stage finger
     pub finger: i64,
 }
 
 pub const PORTS: [&str; 6] = ["in", "out", "outb", "vdd", "vddh", "vss"];
 
-/// The channel of the first release, sized by `make size-shifter`. The last stage holds the 1 ns
-/// edge into 200 fF at ss, and the pull-downs are as wide as the last stage's fingers, which
-/// costs no area and gives the least switching energy.
+/// Sized by `make size-shifter`. The last stage holds the 1 ns edge into 200 fF at ss, and
+/// pull-downs as wide as its fingers cost no area and give the least switching energy.
 pub fn ls_channel() -> Channel {
     Channel { name: "ls_channel".to_string(), pulldown: 1500, load: (420, 500), first: (750, 1500), last: (4500, 10500), finger: 3500 }
 }
 
-/// between the diffusions of two neighbouring columns of a row, over the 0.3 um of MV diffusions
+/// neighbouring diffusions, over MV's 0.3 um
 const GAP: i64 = 400;
-/// a met2 pad that holds a via1 and a via2 with their end enclosures
+/// met2 pad for via1 and via2
 const PAD: i64 = VIA2.size + 2 * VIA2.below_end;
-/// the met2 of a drop between its pads
+/// drop width between pads
 const WIRE: i64 = 200;
-/// a met3 track that holds a via2
+/// met3 track over a via2
 const TRACK: i64 = VIA2.size + 2 * VIA2.above;
 const TRACK_PITCH: i64 = TRACK + MET3.space;
-/// half of a via1 with its end enclosure, the least reach of met1 around its centre
+/// least met1 reach around a via1
 const VIA1_REACH: i64 = VIA1.size / 2 + VIA1.below_end;
-/// diffusion (MV, outside a well) to an n-well on vdd, and hvi to that well, in Magic's full rules
+/// MV diffusion and hvi to a well on vdd, in Magic's full rules
 const MV_DIFF_LV_WELL: i64 = 825;
 const HVI_LV_WELL: i64 = 700;
 
@@ -82,7 +79,7 @@ impl Side {
         format!("stage_{}", self.suffix())
     }
 
-    /// side A mirrors side B about x = 0
+    /// side A mirrored about x=0
     fn place(self, x: i64, y: i64, flip_y: bool) -> Transform {
         match self {
             Side::A => Transform { dx: -x, dy: y, flip_x: true, flip_y },
@@ -91,26 +88,27 @@ impl Side {
     }
 }
 
-/// The nfet under the pfet of one column of a side, with the nets of their gates and drains and
-/// the column whose source carries the gate's via.
+/// an nfet under its pfet
 struct Column {
     name: &'static str,
     nfet: Mos,
     pfet: Mos,
     gates: [String; 2],
     drain: String,
+    /// source column under the gate's via
     gate_column: usize,
 }
 
-/// A via1 on met1 where via is set, at a point of a net that a met2 drop joins to its track.
+/// where a drop meets its net
 #[derive(Clone, Debug)]
 struct Terminal {
     net: String,
     at: Point,
+    /// a via1 onto met1
     via: bool,
 }
 
-/// A vertical met2 wire from a net's terminals at one x to its track.
+/// met2 from terminals to a track
 #[derive(Clone, Debug)]
 struct Drop {
     net: String,
@@ -121,12 +119,12 @@ struct Drop {
 }
 
 impl Drop {
-    /// the room that the drop takes, as wide as its pads
+    /// room as wide as its pads
     fn rect(&self) -> Rect {
         vertical(self.x, self.y0 - PAD / 2, self.y1 + PAD / 2, PAD)
     }
 
-    /// a narrow wire between square pads, which keeps the latch and stage nodes light
+    /// a narrow wire between square pads keeps the latch and stage nodes light
     fn shapes(&self) -> Vec<Rect> {
         let mut shapes = vec![vertical(self.x, self.y0, self.y1, WIRE)];
         shapes.extend(self.vias.iter().map(|y| Rect::square(Point::new(self.x, *y), PAD)));
@@ -142,8 +140,7 @@ impl Drop {
     }
 }
 
-/// The tracks of the channel from the bottom, where the stage nets of the two sides share one.
-/// The outputs run over the pfets instead.
+/// channel tracks from the bottom
 fn tracks(side: Side) -> [String; 5] {
     ["in".to_string(), "inb".to_string(), side.stage(), Side::A.latch(), Side::B.latch()]
 }
@@ -152,7 +149,7 @@ fn track_of(net: &str) -> Option<usize> {
     [Side::A, Side::B].iter().find_map(|side| tracks(*side).iter().position(|n| n == net))
 }
 
-/// the fewest fingers of at most finger that make both widths on the 10 nm grid
+/// fewest fingers within the widest
 fn fingers(widths: (i64, i64), finger: i64, name: &str) -> Result<i64, String> {
     let count = (widths.0.max(widths.1) + finger - 1) / finger;
     for width in [widths.0, widths.1] {
@@ -183,7 +180,7 @@ impl Channel {
                 pfet: Mos::new(MosModel::PfetG5v0d10v5, widths.1 / count, THICK.min_length, count as usize, false)?,
                 gates: [gate.clone(), gate],
                 drain,
-                // the gate's via stands over the middle source, clear of the drains on either side
+                // gate via over the middle source
                 gate_column: count as usize / 2 * 2,
             });
         }
@@ -197,7 +194,7 @@ impl Channel {
         let (strip_top, strip_centre) = (probe.gate().y1 - probe.width, probe.gate().centre().y - probe.width);
         let first_track = strip_top + MET2.space + PAD / 2;
         let top_pad = first_track + (tracks(Side::A).len() as i64 - 1) * TRACK_PITCH + PAD / 2;
-        // the pfets' diffusions start above the channel, their gate strips and pads clear of its top pad
+        // pfet row above the channel
         let pfet_bottom = top_pad + MET2.space + PAD / 2 + strip_centre;
 
         let mut terminals: Vec<Terminal> = Vec::new();
@@ -218,7 +215,7 @@ impl Channel {
                 cell.place(n, &n_name, tn, &[("d", &column.drain), ("g", &column.gates[0]), ("s", "vss"), ("b", "vss")])?;
                 cell.place(p, &p_name, tp, &[("d", &column.drain), ("g", &column.gates[1]), ("s", "vddh"), ("b", "vddh")])?;
                 for (mos, t, gate, is_n) in [(n, tn, &column.gates[0], true), (p, tp, &column.gates[1], false)] {
-                    // gate strip, reaching the via over the chosen source
+                    // gate strip out to its via
                     let strip = mos.gate();
                     let via_x = mos.column(column.gate_column).centre().x;
                     let reach = Rect::new(strip.x0.min(via_x - VIA1_REACH), strip.y0, strip.x1.max(via_x + VIA1_REACH), strip.y1);
@@ -248,11 +245,12 @@ impl Channel {
         }
 
         let track_y = |net: &str| match net {
+            // the outputs run over the pfets
             "out" | "outb" => Some(out_y),
             _ => track_of(net).map(|k| first_track + k as i64 * TRACK_PITCH),
         };
 
-        // the n-well ring on vddh around the pfets
+        // n-well ring on vddh
         let bbox = |rects: &[Rect]| rects.iter().copied().reduce(|a, b| a.union(&b)).expect("a drawn device");
         let pfet_area = bbox(&pfets).grown(RING_CLEAR).union(&bbox(&pfet_met1).grown(MET1.space));
         let well_ring = GuardRing { inner: pfet_area, doping: Doping::N, oxide: THICK };
@@ -264,14 +262,14 @@ impl Channel {
         let thick = well.union(&nfet_area.grown(RING_CLEAR - IMPLANT_DIFF));
         cell.add(Layer::Hvi, thick);
 
-        // the inverter on vdd, its well apart from the vddh well, the hvi and the thick diffusions
+        // inverter clear of the thick devices
         let inverter_well = inverter.shapes.iter().find(|s| s.layer == Layer::Nwell).map(|s| s.rect).ok_or("the inverter has no n-well")?;
         let inverter_in = pin(inverter, "in")?;
         let left = (well.x1 + HV_NWELL_SPACE).max(thick.x1 + HVI_LV_WELL).max(nfet_area.x1 + MV_DIFF_LV_WELL);
         let in_track = track_y("in").expect("a track for in");
         let ti = Transform::shift(left - inverter_well.x0, in_track - inverter_in.centre().y);
         cell.instance(inverter, "inverter", ti, &[("in", "in"), ("out", "inb"), ("vdd", "vdd"), ("vss", "vss")])?;
-        // the input's via stands left of the inverter, clear of its output on met2
+        // input via left of the inverter
         let in_strip = ti.rect(&inverter_in);
         let via_x = ti.rect(&inverter.bbox()).x0 - PAD / 2 - MET2.space;
         cell.add(Layer::Met1, Rect::new(via_x - VIA1_REACH, in_strip.y0, in_strip.x1, in_strip.y1));
@@ -303,7 +301,7 @@ impl Channel {
                 if ra.apart(&rb, MET2.space) {
                     continue;
                 }
-                // two drops of one net that come too close join over the height they share
+                // close drops of one net join
                 let (y0, y1) = (ra.y0.max(rb.y0), ra.y1.min(rb.y1));
                 if a.net != b.net || y0 >= y1 {
                     return Err(format!("{}: the drops of {} and {} at x = {} and {} um clash", self.name, a.net, b.net, microns(a.x), microns(b.x)));
@@ -330,7 +328,7 @@ impl Channel {
             }
         }
 
-        // the p+ ring on vss around the channel, thin oxide so that hvi stays off the inverter
+        // the p+ ring is of thin oxide, so that hvi stays off the inverter
         let placed = ti.rect(&inverter.bbox());
         let inner = nfet_area.grown(RING_CLEAR).union(&well_ring.outer().grown(THICK_TAP_SPACE)).union(&placed.grown(RING_CLEAR));
         let substrate_ring = GuardRing { inner, doping: Doping::P, oxide: THIN };
@@ -371,7 +369,7 @@ mod tests {
     }
 
     #[test]
-    fn channel_lists_the_plan_devices() {
+    fn channel_lists_its_devices_with_their_nets_and_sizes() {
         let cell = channel();
         let find = |name: &str| cell.devices.iter().find(|d| d.name == name).unwrap_or_else(|| panic!("no {name}"));
         assert_eq!(find("pull_a").nets, ["latch_a", "in", "vss", "vss"]);

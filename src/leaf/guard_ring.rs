@@ -4,8 +4,7 @@ use crate::tech::{
     Doping, Layer, Oxide, DIFF_LICON, IMPLANT_DIFF, LICON, LICON_SPACE, MCON, MCON_SPACE, MET1_MCON_END, TAP_LICON_END,
 };
 
-/// A closed tap ring around inner, with li and met1 over it. An n ring lies in an n-well that
-/// covers the ring and all it encloses, and a thick-oxide ring puts hvi over the same area.
+/// closed tap ring around inner
 #[derive(Clone, Copy, Debug)]
 pub struct GuardRing {
     pub inner: Rect,
@@ -24,8 +23,7 @@ impl GuardRing {
         ring(self.inner, Self::WIDTH)
     }
 
-    /// Cuts along the middle of each side, clear of the corners, where the cuts of two sides
-    /// would come closer than their space.
+    /// cuts kept clear of the corners
     fn cuts(&self, layer: Layer, size: i64, space: i64, end: i64) -> Vec<Shape> {
         let (i, o) = (self.inner, self.outer());
         let middle = (Self::WIDTH - size) / 2;
@@ -43,7 +41,7 @@ impl GuardRing {
         shapes
     }
 
-    /// Where the well reaches past the tap.
+    /// n-well of an n ring
     pub fn well(&self) -> Option<Rect> {
         (self.doping == Doping::N).then(|| self.outer().grown(self.oxide.nwell_enclosure))
     }
@@ -61,7 +59,7 @@ impl Leaf for GuardRing {
                 shapes.push(Shape::new(layer, side));
             }
         }
-        // the implant reaches its least enclosure both inside and outside the tap
+        // implant enclosing the tap both ways
         for side in ring(self.inner.grown(-IMPLANT_DIFF), Self::WIDTH + 2 * IMPLANT_DIFF) {
             shapes.push(Shape::new(self.doping.implant(), side));
         }
@@ -81,7 +79,7 @@ impl Leaf for GuardRing {
     }
 }
 
-/// the bottom, top, left and right sides of a ring of width around inner
+/// bottom, top, left and right sides
 fn ring(inner: Rect, width: i64) -> [Rect; 4] {
     let (i, o) = (inner, inner.grown(width));
     [

@@ -2,15 +2,14 @@ use crate::geometry::{Point, Rect, Shape};
 use crate::leaf::{microns, Device, Leaf};
 use crate::tech::{self, Layer, CAPM_PLATE_ENCLOSURE, CAPM_VIA2_SPACE, VIA2, VIA3};
 
-/// cap_mim_m3_1 with its top plate (capm) at (0, 0)..(side, side), a met3 bottom plate that
-/// reaches further below the top plate to hold a via2 tab, and a 2 by 2 via3 array at the centre.
+/// top plate at (0, 0)..(side, side)
 #[derive(Clone, Copy, Debug)]
 pub struct MimUnit {
     pub side: i64,
 }
 
 impl MimUnit {
-    /// The tab holds a via2 clear of the top plate (capm.8) inside met3 (met3.4), rounded up to 10 nm.
+    /// a via2 clear of the top plate (capm.8) inside met3 (met3.4), rounded up to 10 nm
     pub const TAB: i64 = 410;
 
     pub fn new(side: i64) -> Self {

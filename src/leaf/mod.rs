@@ -6,7 +6,7 @@ pub mod resistor;
 use crate::geometry::{Rect, Shape};
 use crate::tech::{Layer, GRID};
 
-/// A device as a leaf lists it. Its terminals name the leaf's ports or its inner nets.
+/// terminals name ports or inner nets
 #[derive(Clone, Debug, PartialEq)]
 pub struct Device {
     pub name: String,
@@ -26,12 +26,12 @@ pub fn microns(nm: i64) -> String {
     text.trim_end_matches('0').trim_end_matches('.').to_string()
 }
 
-/// a square cut with its lower left corner at (x, y)
+/// lower left corner at (x, y)
 pub fn square(layer: Layer, x: i64, y: i64, size: i64) -> Shape {
     Shape::new(layer, Rect::new(x, y, x + size, y + size))
 }
 
-/// The lower edges of as many cuts as fit between from and to, centred on the grid.
+/// lower edges, centred on the grid
 pub fn cuts(from: i64, to: i64, size: i64, space: i64) -> Vec<i64> {
     let count = (to - from + space).div_euclid(size + space).max(0);
     let used = count * (size + space) - space;

@@ -6,9 +6,7 @@ use crate::tech::{
     TAP_LICON_END, VIA1,
 };
 
-/// A transistor of fingers side by side, its diffusion at (0, 0)..(diffusion width, width) with the
-/// source left of the first gate. The gates join in a poly bar above the diffusion that holds the
-/// gate contacts, and the tap, where there is one, runs below the diffusion.
+/// diffusion from the origin, tap below
 #[derive(Clone, Copy, Debug)]
 pub struct Mos {
     pub model: MosModel,
@@ -18,17 +16,16 @@ pub struct Mos {
     pub tap: bool,
 }
 
-/// source or drain between two gates, or beyond the outer gate
+/// width of a source or drain
 const SOURCE_DRAIN: i64 = 2 * GATE_LICON + LICON;
 /// the tap's diffusion across the tap
 const TAP_WIDTH: i64 = LICON + 2 * DIFF_LICON;
-/// the met1 of a column or strip holds a via1 with its least enclosure across
+/// holds a via1 with least enclosure
 const MET1_WIDTH: i64 = VIA1.size + 2 * VIA1.below;
-/// The contacts of a source or drain stop this far below the top of the diffusion, so that its
-/// met1 keeps the met1 space to the gate strip.
+/// Column contacts stop this far under the diffusion's top, so that their met1 keeps its space to the gate strip.
 const COLUMN_MCON_TOP: i64 = 40;
 
-/// the least length on the grid of a wire of width that has area
+/// shortest wire of width with area
 fn least(area: i64, width: i64) -> i64 {
     let length = (area + width - 1) / width;
     (length + GRID - 1) / GRID * GRID
@@ -58,7 +55,7 @@ impl Mos {
         Rect::new(0, 0, self.fingers as i64 * self.pitch() + SOURCE_DRAIN, self.width)
     }
 
-    /// source columns are even, drain columns odd
+    /// even columns sources, odd drains
     pub fn terminal(column: usize) -> &'static str {
         if column % 2 == 0 {
             "s"
@@ -90,7 +87,7 @@ impl Mos {
         cuts(li.y0, li.y1.min(self.width - COLUMN_MCON_TOP), MCON, MCON_SPACE)
     }
 
-    /// the met1 over a source or drain, reaching down to the least met1 area
+    /// column met1 grown down to m1.6
     pub fn column(&self, column: usize) -> Rect {
         let ys = self.column_mcons(column);
         let x = self.centre(column);
@@ -103,7 +100,7 @@ impl Mos {
         self.fingers + 1
     }
 
-    /// the lower edge of the gate contacts
+    /// gate contacts' lower edge
     fn gate_contact_y(&self) -> i64 {
         self.width + POLY_CONTACT_DIFF
     }
@@ -132,7 +129,7 @@ impl Mos {
         cuts(li.x0, li.x1, MCON, MCON_SPACE)
     }
 
-    /// the met1 strip over the gate contacts
+    /// met1 strip over the gate contacts
     pub fn gate(&self) -> Rect {
         let xs = self.gate_mcons();
         let centre = self.gate_contact_y() + LICON / 2;
@@ -161,7 +158,7 @@ impl Mos {
         if !self.tap {
             return vec![Shape::new(doping.implant(), d)];
         }
-        // the two implants abut halfway between the diffusion and the tap
+        // implants abut halfway to the tap
         let middle = -self.model.oxide().tap_gap / 2 / GRID * GRID;
         let tap = self.tap_diffusion().grown(IMPLANT_DIFF);
         vec![
@@ -285,6 +282,17 @@ mod tests {
         assert!(Mos::new(MosModel::Pfet01v8, 400, 150, 1, false).unwrap_err().contains("finger width"));
         assert!(Mos::new(MosModel::Pfet01v8, 1005, 150, 1, false).is_err());
         assert!(Mos::new(MosModel::Pfet01v8, 1000, 150, 0, false).is_err());
+    }
+
+    #[test]
+    fn each_limit_is_accepted_and_ten_nanometres_past_it_refused() {
+        let mos = |model, width, length| Mos::new(model, width, length, 1, false);
+        assert!(mos(MosModel::Nfet01v8, 410, 150).unwrap_err().contains("finger width of 0.41 um"));
+        assert!(mos(MosModel::Nfet01v8, 420, 150).is_ok());
+        assert!(mos(MosModel::NfetG5v0d10v5, 5000, 490).unwrap_err().contains("length of 0.49 um"));
+        assert!(mos(MosModel::PfetG5v0d10v5, 5000, 500).is_ok());
+        assert!(mos(MosModel::Pfet01v8, 1000, 140).unwrap_err().contains("length of 0.14 um"));
+        assert!(mos(MosModel::Pfet01v8, 1000, 150).is_ok());
     }
 
     #[test]

@@ -5,8 +5,7 @@ use crate::tech::{
     RESISTOR_SLOT_LENGTH, RESISTOR_SLOT_SPACE, RPM_POLY, RPM_WIDTH,
 };
 
-/// res_high_po with its body at (0, 0)..(width, length) under the poly-resistor marker, a head
-/// below it for r0 and one above it for r1, each with slot contacts, li and met1.
+/// body at (0, 0)..(width, length)
 #[derive(Clone, Copy, Debug)]
 pub struct HighPoResistor {
     pub width: i64,
@@ -27,7 +26,7 @@ impl HighPoResistor {
         Rect::new(0, -RESISTOR_HEAD, self.width, self.length + RESISTOR_HEAD)
     }
 
-    /// the met1 of the head of r0 (0) or r1 (1)
+    /// met1 of head r0 or r1
     pub fn head(&self, end: usize) -> Rect {
         let y = if end == 0 { -RESISTOR_HEAD } else { self.length - LI_LICON_END };
         Rect::new(0, y, self.width, y + RESISTOR_HEAD + LI_LICON_END)
@@ -92,6 +91,12 @@ mod tests {
         assert!(HighPoResistor::new(400, 10_000).unwrap_err().contains("no width of 0.4 um"));
         assert!(HighPoResistor::new(350, 300).is_err());
         assert_eq!(HighPoResistor::new(690, 2000).unwrap().devices()[0].model, "sky130_fd_pr__res_high_po_0p69");
+    }
+
+    #[test]
+    fn least_length_is_accepted_and_ten_nanometres_under_it_refused() {
+        assert!(HighPoResistor::new(350, 490).unwrap_err().contains("length of 0.49 um"));
+        assert!(HighPoResistor::new(350, 500).is_ok());
     }
 
     #[test]

@@ -46,3 +46,26 @@ def stage(columns, starts=("csp", "cfn", "csn", "cfp")):
     Csn/Cfn, Csn/Cfn and Csp/Cfp, alternating along each row from the start given for it."""
     other = {"csp": "cfp", "cfp": "csp", "csn": "cfn", "cfn": "csn"}
     return ringed(lambda c, r: (starts[r - 1], other[starts[r - 1]])[(c - 1) % 2], columns + 2, 6)
+
+
+def core(path, rows, tie=("met3", "met4"), pitch=3000):
+    """The array of rows, a pitch apart, placed in a top cell named core, whose own vss label
+    names what tie joins. A met3 band through the centres of the edge units joins their bottom
+    plates and a met4 band their top plates. Without a tie, the core's vss is a met1 pad apart from
+    the array, while the array still labels its ring vss."""
+    array(path, rows, pitch, pitch, name="array")
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.create_cell("core")
+    cell.insert(db.CellInstArray(layout.cell("array").cell_index(), db.Trans()))
+    right, top = (len(rows[0]) - 1) * pitch, (len(rows) - 1) * pitch
+    band = db.Region(db.Box(-100, -100, right + 100, top + 100)) - db.Region(db.Box(100, 100, right - 100, top - 100))
+    for name, number in (("met3", 70), ("met4", 71)):
+        if name in tie:
+            cell.shapes(layout.layer(number, 20)).insert(band)
+            cell.shapes(layout.layer(number, 5)).insert(db.Text("vss", db.Trans(0, top // 2)))
+    if not tie:
+        cell.shapes(layout.layer(68, 20)).insert(db.Box(-5000, -5000, -4000, -4000))
+        cell.shapes(layout.layer(68, 5)).insert(db.Text("vss", db.Trans(-4500, -4500)))
+    layout.write(str(path))
+    return path

@@ -61,13 +61,14 @@ def transistor(cell, layout, box, implant, fingers=1, length=150):
 
 
 def cell(path, p_net="vss", n_net="vddh", drawn=("p+", "n-well"), opened=None, contacts=True, well=True, stray=False,
-         placed=False, name="guard", met2=None):
+         placed=False, name="guard", met2=None, transistors=True):
     """Two nfets in a p+ ring and a two-finger thick-oxide pfet in an n-well with an n+ ring.
     drawn names the rings present, opened the one cut by a one-grid slot, and a net of None
     leaves that ring unlabelled. Without well there is no pfet, and stray adds an nfet right
-    of the p+ ring. Placed, all is drawn in a child cell that the top cell holds turned by 90
-    degrees. With met2 the p+ ring's label moves to a met2 pad of the top cell over its left
-    side, reached through a via1 where met2 is "via1" and left unjoined where it is "apart"."""
+    of the p+ ring. Without transistors the rings and the well stand empty. Placed, all is drawn
+    in a child cell that the top cell holds turned by 90 degrees. With met2 the p+ ring's label
+    moves to a met2 pad of the top cell over its left side, reached through a via1 where met2 is
+    "via1" and left unjoined where it is "apart"."""
     layout = db.Layout()
     layout.dbu = 0.001
     body = top = layout.create_cell(name)
@@ -75,7 +76,7 @@ def cell(path, p_net="vss", n_net="vddh", drawn=("p+", "n-well"), opened=None, c
     if placed:
         body = layout.create_cell(f"{name}_body")
         top.insert(db.CellInstArray(body.cell_index(), trans))
-    for box in NFETS + ([STRAY] if stray else []):
+    for box in (NFETS + ([STRAY] if stray else [])) if transistors else []:
         transistor(body, layout, box, NSDM)
     if "p+" in drawn:
         ring(body, layout, OUTER, PSDM, None if met2 else p_net, opened == "p+", contacts)
@@ -88,7 +89,8 @@ def cell(path, p_net="vss", n_net="vddh", drawn=("p+", "n-well"), opened=None, c
     if well:
         put(body, layout, NWELL, WELL)
         put(body, layout, HVI, WELL.enlarged(600, 600))
-        transistor(body, layout, PFET, PSDM, fingers=2, length=500)
+        if transistors:
+            transistor(body, layout, PFET, PSDM, fingers=2, length=500)
         if "n-well" in drawn:
             ring(body, layout, WELL_RING, NSDM, n_net, opened == "n-well", contacts)
     layout.write(str(path))
