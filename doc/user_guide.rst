@@ -154,7 +154,7 @@ removes. That rename ends the swap, so the out folder holds the cells of one who
 of an earlier one. Every build first finishes what a stopped build left, before it reads
 ``stages.toml``, and says so when it undid a build. After a build killed at any point, the next
 build therefore recovers the earlier build or the new one, whole. ``cargo test`` checks this on a
-copy of the crate patched with ``tests/faults/stopped_swap.patch``, which stops after each rename
+copy of the crate patched with ``tests/cases/stopped_swap.patch``, which stops after each rename
 of the swap in turn.
 
 .. list-table:: Recovery at the start of a build
