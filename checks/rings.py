@@ -59,7 +59,7 @@ def drawn(layout, top, spec):
 def dummy_ring(path):
     """Every edge position of the capacitor grid holds a unit with both plates on the vss of the
     top cell."""
-    # the labels of a placed array name its ring vss whether or not the ring joins the cell's vss (C6)
+    # the labels of a placed array name its ring vss whether or not the ring joins the cell's vss (S6)
     found = grid(units(path, top_labels=True), path)
     if found.columns < 3 or found.rows < 3:
         fail(f"{path}: a {found.columns} by {found.rows} grid has no room for a ring around the array")

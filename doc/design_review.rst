@@ -361,16 +361,17 @@ Fourth review, the extracted stage cores
 ----------------------------------------
 
 The fourth review ran the ×2 residue bench of "Testbenches" on the extracted stage cores, before
-the first-stage tile is drawn. C1 to C5 are the findings that started it. C6 and C7 came up while
+the first-stage tile is drawn. S1 to S5 are the findings of the review of the stage cores that
+started it, under the same names. S6 and S7 came up while
 they were repaired. A review with no part in the design then worked failing cases through the
 change (the ampin class and bus order, the doubled top switch and the switches sized by
 capacitance) from the requirements and the change alone, with builds at other unit sides, its own
 ngspice decks and the extracted cores. Its runs are not in this repository, and its findings are
-C8 to C13. Each case below names the run that shows it. The case of C1 is kept as the
+S8 to S13. Each case below names the run that shows it. The case of S1 is kept as the
 patch ``tests/cases/review/ampin_buses.patch``, which puts the bus rows back in the order of the
 previous version. Applied to a copy and followed by ``make views``, ``signoff run
 signoff/mdac.toml --only pex``, ``signoff sim signoff/mdac.toml core_residue --corner tt`` and
-``make coupling``, it gave the figures of C1. The case of C5 is the deck
+``make coupling``, it gave the figures of S1. The case of S5 is the deck
 ``tests/cases/review/powerup.sp``, which ``make review-powerup`` runs with the kit's tt models.
 
 .. list-table::
@@ -382,7 +383,7 @@ signoff/mdac.toml --only pex``, ``signoff sim signoff/mdac.toml core_residue --c
      - Failing case
      - Fix
      - Covered by
-   * - C1
+   * - S1
      - high
      - The ampin and vout bus rows run side by side 0.4 µm apart under the switch block, and
        ampin is not in the summing-node class of the track rules. The extraction puts 2.588 fF,
@@ -396,7 +397,7 @@ signoff/mdac.toml --only pex``, ``signoff sim signoff/mdac.toml core_residue --c
        ampin and vout, and the residue gain error is at most 0.011 % in stages 1 to 3.
      - ``core_residue`` and its goals in ``signoff run signoff/mdac.toml``, ``make coupling`` and
        ``make check-residue``
-   * - C2
+   * - S2
      - medium
      - The switch of a stage follows its unit count, so a 30 µm unit side puts ``tg_s1`` on
        14.5 pF for each capacitor, 29 times its time constant, and a 2 µm side puts ``tg_x8`` on
@@ -406,7 +407,7 @@ signoff/mdac.toml --only pex``, ``signoff sim signoff/mdac.toml core_residue --c
        592 fF and a 30 µm side an nfet of 436.48 µm.
      - The unit test ``every_unit_side_keeps_the_first_stage_time_constant`` at sides of 2, 5.44
        and 30 µm
-   * - C3
+   * - S3
      - medium-low
      - The top switch carries Cs and Cf of its half at vcm, where a transmission gate conducts
        least. On the extracted ``stage1_core`` at ss and -40 °C the sampling time constant is
@@ -418,7 +419,7 @@ signoff/mdac.toml --only pex``, ``signoff sim signoff/mdac.toml core_residue --c
        it common mode, with a differential step of 0.094 mV.
      - ``settling`` in ``signoff run signoff/mdac.toml`` and the hand calculation in
        ``tests/test_settling.py``
-   * - C4
+   * - S4
      - medium
      - The noise budget holds at 300 K. At 125 °C, 2kT/C of 500 fF is 1.107 times Δ²/12, which
        leaves 70.77 dB and 11.46 bits from sampling and quantization noise alone.
@@ -426,16 +427,18 @@ signoff/mdac.toml --only pex``, ``signoff sim signoff/mdac.toml core_residue --c
        budget at the configured temperature and at 398.15 K, and the user guide states both.
      - The unit test ``hottest_corner_leaves_eleven_and_a_half_bits`` and
        ``build/report/noise_temperatures.csv``
-   * - C5
+   * - S5
      - medium
      - With vddh at 1.0 V while the references and a full-scale input are up, every switch
        n-well on vddh is forward biased from vrefp and vin, and 70.3 mA flows into vddh at tt.
+       The review of the stage cores reported 14.5 mA from a deck of its own, whose input and
+       gate levels are not recorded.
      - vddh comes up before, and goes down after, the references, the input and the amplifier,
        as "Compiled cells" states for the stage cores. The datasheet of the tile must say the
        same.
      - ``make review-powerup``. The tile's power-up bench is not built, and its row
        ``unbuilt:cell:stage1_tile:powerup`` stays in ``signoff/pending``.
-   * - C6
+   * - S6
      - high
      - In stages 2 to 4 the block is wider than the array, so the vss track of column 0 stands
        outside the array and its met4 stub misses the dummy ring's line. Every dummy unit of
@@ -448,18 +451,18 @@ signoff/mdac.toml --only pex``, ``signoff sim signoff/mdac.toml core_residue --c
        fails, as the cores of the previous version do.
      - The unit test ``every_core_ties_its_dummy_ring_to_the_vss_track``, ``make check-rings``
        and ``Rings.test_ring_apart_from_the_cells_vss_fails`` in ``tests/test_checks.py``
-   * - C7
+   * - S7
      - high
      - With one unit each, ``caparray_4`` put Cs and Cf crossed between the rows, so each trunk
        coupled to a Cs of its own half and a Cf of the other. Both raise the gain, and
-       ``stage4_core`` gave +0.32 % at tt once C1 and C6 were repaired.
+       ``stage4_core`` gave +0.32 % at tt once S1 and S6 were repaired.
      - Both Cs units stand in the column beside the sump trunk and both Cf units beside the sumn
        trunk, so each trunk's coupling cancels in the differential gain. ``stage4_core`` gives
        +0.051 % at tt, +0.046 % at ss and +0.059 % at ff.
      - ``core_residue`` and its goals in ``signoff run signoff/mdac.toml``, and the unit test
        ``one_unit_puts_each_kind_in_one_column``
 
-   * - C8
+   * - S8
      - medium
      - With switches sized by capacitance, unit sides of 2 µm, 2.5 µm and 3 µm stop the build,
        because the narrower switches of the later stages leave a column too little room for its
@@ -467,28 +470,28 @@ signoff/mdac.toml --only pex``, ``signoff sim signoff/mdac.toml core_residue --c
      - The compiler spreads the columns by 1, 2 or 4 µm where no block wires without, and joins
        the rings over the gap.
      - The unit test ``every_unit_side_builds_every_core`` at sides from 2 µm to 30 µm
-   * - C9
+   * - S9
      - medium
      - A unit side of 3.5 µm or 5.0 µm scales the nfet of stage 4 to 1.60 µm, which cannot hold
        both straps, and the build stops. Fingers of 1.57 µm to 1.63 µm fail while 1.43 µm holds,
        against the statement that no switch is drawn narrower than 1.43 µm.
      - A finger is widened to the next width that holds both straps.
      - The unit test ``a_finger_that_cannot_hold_its_straps_is_widened``
-   * - C10
+   * - S10
      - low
      - A first-stage capacitor under 499.97 fF, at a unit side of 5.08 µm for example, gives stage 1
        a switch smaller than ``tg_s1`` with 1,014 Ω at ss, -40 °C and 3.0 V, over the 1,000 Ω of
        the specification, which the bench ``ron`` does not see because it measures ``tg_s1``.
      - The first stage never takes a switch smaller than ``tg_s1``.
      - The unit test ``switches_scale_with_their_capacitance``
-   * - C11
+   * - S11
      - low
      - The switch of stage 4 rounds 1.875 µm up to 1.88 µm and carries its contacts alone, so its
        R·C at ss and -40 °C is 463.0 ps against 439.9 ps for ``tg_s1``, 5.2 % over, past the 5 %
        that the third review stated.
      - None. Stage 4 samples 63 fF, its 13-bit settling takes 9 R·C, and the 5 % is no limit.
      - Not covered by a bench. It stays open as a finding.
-   * - C12
+   * - S12
      - low
      - At a 30 µm unit side the first stage's top switches have nfets of 436.48 µm, and the φ1
        channel, sized for 200 fF, gives 4.35 ns of delay and edges up to 8.43 ns at ss and
@@ -497,10 +500,10 @@ signoff/mdac.toml --only pex``, ``signoff sim signoff/mdac.toml core_residue --c
        a unit side whose gate load passes the channel's rating must be refused or the channels
        sized with it.
      - Not covered. It stays open until the clock generator is built.
-   * - C13
+   * - S13
      - low
      - The ampin rows end at the outer sides of the core, where vout also leaves, so a tile route
-       of ampin beside vout would bring back C1.
+       of ampin beside vout would bring back S1.
      - "Compiled cells" states that the tile's ampin route keeps a vss or vcm wire between it and
        vout. The coupling of the extracted tile is checked when the tile is built.
      - Not covered until the tile is built, under ``unbuilt:cell:stage1_tile``.

@@ -294,7 +294,7 @@ A ring is closed when its tap and implant merge into a shape with a hole, and ea
 lie in that hole. The check names a guard ring's net by a label that the ring reaches through its
 contacts and met1 to met5 with their vias, so the rings of a stage core take their names from its
 met2 buses. It names the plates of a dummy unit by the labels of the top cell alone, so a dummy
-ring that its array labels vss but that joins no vss of the stage core fails (finding C6 of the
+ring that its array labels vss but that joins no vss of the stage core fails (finding S6 of the
 fourth review).
 
 .. list-table::

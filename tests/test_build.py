@@ -11,7 +11,7 @@ class UnitSide(unittest.TestCase):
     @unittest.expectedFailure
     def test_side_whose_gate_load_passes_the_channel_is_refused(self):
         """At a 30 um side the first stage's top switches load the phi1 channel, which is sized for
-        200 fF, about ten times over (fourth review, C12)."""
+        200 fF, about ten times over (fourth review, S12)."""
         if not PLAXEL.is_file():
             self.fail(f"{PLAXEL}: no such file")
         with tempfile.TemporaryDirectory() as folder:

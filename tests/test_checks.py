@@ -209,7 +209,7 @@ class Rings(Case):
 
     def test_ring_apart_from_the_cells_vss_fails(self):
         """A core whose array labels its dummy ring vss while the ring joins no vss of the core, as
-        stage2_core to stage4_core stood before the vss tie reached the ring (fourth review, C6)."""
+        stage2_core to stage4_core stood before the vss tie reached the ring (fourth review, S6)."""
         message = r"core.gds: the ring unit at \(0, 0\) has both plates on nets with no label in the top cell, not on vss"
         with self.assertRaisesRegex(CheckError, message):
             self.core(())
