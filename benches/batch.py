@@ -120,3 +120,18 @@ def waveforms(path, columns, supplies):
             raise Failed(f"{path}: {name} falls to {low:g} V, where a supply is positive")
     table["time"] = [seconds * 1e9 for seconds in table["time"]]
     return table
+
+
+RISE, FALL = 1, -1
+
+
+def crossings(times, values, levels):
+    """(time, direction) of each crossing of values through levels, interpolated linearly."""
+    found = []
+    for index in range(len(times) - 1):
+        before = values[index] - levels[index]
+        after = values[index + 1] - levels[index + 1]
+        if (before >= 0) != (after >= 0):
+            time = times[index] + (times[index + 1] - times[index]) * before / (before - after)
+            found.append((time, RISE if after >= 0 else FALL))
+    return found

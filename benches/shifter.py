@@ -1,12 +1,11 @@
 import os
 import sys
 
-from batch import Failed, post, waveforms
+from batch import FALL, RISE, Failed, crossings, post, waveforms
 
 WAVEFORMS = "shifter.txt"
 COLUMNS = ("time", "v(in)", "v(out)", "v(outb)", "v(vdd)", "v(vddh)")
 SUPPLIES = ("v(vdd)", "v(vddh)")
-RISE, FALL = 1, -1
 WORDS = {RISE: "upward", FALL: "downward"}
 # half a 20 MHz period, which an output that does not cross in it is reported as
 WINDOW_NS = 25.0
@@ -24,18 +23,6 @@ def table(path):
 
 def levels(supply, fraction):
     return [volts * fraction for volts in supply]
-
-
-def crossings(times, values, levels):
-    """(time, direction) of each crossing of values through levels, interpolated linearly."""
-    found = []
-    for index in range(len(times) - 1):
-        before = values[index] - levels[index]
-        after = values[index + 1] - levels[index + 1]
-        if (before >= 0) != (after >= 0):
-            time = times[index] + (times[index + 1] - times[index]) * before / (before - after)
-            found.append((time, RISE if after >= 0 else FALL))
-    return found
 
 
 def input_edges(path, columns):

@@ -8,8 +8,11 @@ from layout import CAPM, NSDM, NWELL, PSDM, TAP, Nets, fail, grid, main, read, u
 
 GROUND = "vss"
 HIGH = "vddh"
+LOW = "vdd"
+# nwell.8, between an n-well of thick-oxide devices and an n-well on another net
+WELL_SPACE = 2000
 DIFF, POLY, HVI = (65, 20), (66, 20), (75, 20)
-PARTS = {"dummy": "dummy ring", "pring": "p+ ring", "nwell": "n-well ring"}
+PARTS = {"dummy": "dummy ring", "pring": "p+ ring", "nwell": "n-well ring", "vddwell": "n-well on vdd"}
 # gaps up to twice this are located for the message only, the verdict takes the ring as drawn
 SEAL = 1000
 
@@ -28,9 +31,10 @@ def check(path, parts):
         fail(f"{path}: names a part twice in {','.join(parts)}")
     layout, top = read(path)
     diff, poly = drawn(layout, top, DIFF), drawn(layout, top, POLY)
-    thick = diff & drawn(layout, top, PSDM) & drawn(layout, top, NWELL) & drawn(layout, top, HVI)
+    thick = (diff & drawn(layout, top, PSDM) & drawn(layout, top, NWELL) & drawn(layout, top, HVI)) & poly
+    low, high = split_wells(layout, top, thick)
     guarded = {"dummy": ("capm unit", drawn(layout, top, CAPM)), "pring": ("transistor", diff & poly),
-               "nwell": ("thick-oxide pfet", thick & poly)}
+               "nwell": ("thick-oxide pfet on vddh", high), "vddwell": ("thick-oxide pfet on vdd", low)}
     for part, (device, region) in guarded.items():
         if part in parts and region.is_empty():
             fail(f"{path}: the {PARTS[part]} ({part}) is missing, as the cell holds no {device}")
@@ -40,8 +44,48 @@ def check(path, parts):
     if "dummy" in parts:
         lines += dummy_ring(path)
     if "pring" in parts:
-        lines += guard_rings(path, layout, top)
+        lines += guard_rings(path, layout, top, high)
+    if "vddwell" in parts:
+        lines += vdd_wells(path, layout, top, low)
     return lines
+
+
+def well_nets(layout, top):
+    """Each merged n-well with the net of its n+ taps, or None where it has none."""
+    nets = Nets(layout, top, taps=True)
+    found = []
+    for well in drawn(layout, top, NWELL).each_merged():
+        taps = nets.rings["n-well"] & db.Region(well)
+        names = {nets.name(nets.rings["n-well"], within(tap)) for tap in taps.each_merged()}
+        found.append((db.Region(well), names.pop() if len(names) == 1 else None))
+    return found
+
+
+def split_wells(layout, top, thick):
+    """The thick-oxide gates in n-wells tapped to vdd, and the others."""
+    low = db.Region()
+    for well, net in well_nets(layout, top):
+        if net == LOW:
+            low += thick.inside(well)
+    return low, thick - low
+
+
+def vdd_wells(path, layout, top, low):
+    """Every n-well of a thick-oxide pfet on vdd keeps nwell.8's 2.0 um from every n-well on another
+    net, such as the vddh wells of the switches and channels."""
+    wells = well_nets(layout, top)
+    own = [well for well, net in wells if net == LOW and not low.inside(well).is_empty()]
+    others = db.Region()
+    for well, net in wells:
+        if net != LOW:
+            others += well
+    for well in own:
+        near = others.interacting(well.sized(WELL_SPACE - 1))
+        if not near.is_empty():
+            fail(f"{path}: the vdd n-well at {um(well.bbox().center())} stands nearer than {WELL_SPACE / 1000:g} um "
+                 f"to an n-well on another net at {um(near.bbox().center())}")
+    return [f"rings {Path(path).stem}: {len(own)} n-well{'' if len(own) == 1 else 's'} on {LOW} around "
+            f"{count(low.merged(), 'thick-oxide pfet gate')}, {WELL_SPACE / 1000:g} um from every other n-well"]
 
 
 def argument(text):
@@ -74,14 +118,14 @@ def dummy_ring(path):
     return [f"rings {Path(path).stem}: dummy ring of {len(ring)} units on {GROUND} around {found.columns - 2} by {found.rows - 2}"]
 
 
-def guard_rings(path, layout, top):
-    """Every transistor stands in a closed p+ ring on vss, and every thick-oxide pfet also in a
-    closed n+ ring of its own n-well on vddh."""
+def guard_rings(path, layout, top, high):
+    """Every transistor stands in a closed p+ ring on vss, and every thick-oxide pfet outside a vdd
+    well also in a closed n+ ring of its own n-well on vddh."""
     diff, poly, tap = (drawn(layout, top, spec) for spec in (DIFF, POLY, TAP))
-    nwell, psdm, nsdm, hvi = (drawn(layout, top, spec) for spec in (NWELL, PSDM, NSDM, HVI))
+    nwell, psdm, nsdm = (drawn(layout, top, spec) for spec in (NWELL, PSDM, NSDM))
     gates = (diff & poly).merged()
     devices = diff.merged().overlapping(poly)
-    thick = (diff & psdm & nwell & hvi).merged().overlapping(poly)
+    thick = (diff & psdm & nwell).merged().overlapping(high)
     found = {"p+": enclose(path, "p+", "transistor", tap & psdm, devices)}
     # a ring counts for the pfets of its own well only, not for a well that sits in its hole
     ntap = tap & nsdm & nwell

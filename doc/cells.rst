@@ -2,9 +2,10 @@ Compiled cells
 ==============
 
 Besides the capacitor arrays of the user guide, ``plaxel build`` compiles the first-stage switch
-``tg_s1``, three cells of the clock generator, ``inv_lv``, ``rpoly_s1`` and the level-shifter
-channel ``ls_channel``, and the stage cores ``stage1_core`` to ``stage4_core``, each an array with
-its switches. They are drawn from the leaves ``Mos``, ``GuardRing`` and ``HighPoResistor``, which
+``tg_s1``, the cells of the clock generator (``inv_lv``, ``rpoly_s1``, the gate cells, the
+level-shifter channel ``ls_channel`` and the nonoverlap core ``clkgen_core``), and the stage cores
+``stage1_core`` to ``stage4_core``, each an array with its switches. They are drawn from the leaves
+``Mos``, ``Stack``, ``GuardRing`` and ``HighPoResistor``, which
 draw every shape from the crate's own table of the kit's rules and list their devices with the
 kit's model names. No cell of the kit is copied or placed.
 
@@ -195,6 +196,175 @@ at 27 °C and 0.1 V across the resistor. The run gives 10.91 kΩ, and the sum of
 terms of the kit's model, which the test computes, agrees within 1 %. Each 10 fF of gate load then
 adds 0.075 ns (0.69 RC) to a section. The length of 10 µm is a first value, and the sizing of the
 clock generator sets the final length and load.
+
+Gate cells
+----------
+
+The gate cells are the logic of the clock generator core ``clkgen_core``, which places them side
+by side in rows. ``inv_x1``, ``inv_x2``, ``nand2_x1``, ``nand3_x1``, ``nand4_x1``, ``nor2_x1`` and
+``nor3_x1`` are static gates of nfet_01v8 and pfet_01v8 devices, 0.15 µm long, on vdd and vss.
+``rc_load`` is the gate load of an RC section, an nfet_01v8 whose gate is ``node`` and whose
+source, drain and body are on vss. ``sense_inv`` is the thick-oxide inverter that senses a switch
+gate, described below.
+
+The cells are drawn from the leaf ``Stack``, which places fingers on one diffusion at a fixed pitch,
+each gate with a contact of its own at least 0.27 µm above the diffusion, and draws each source or
+drain column with met1, with li alone, or bare. The nfets stand in one stack at the bottom and the
+pfets in one stack above, mirrored, so that each input is one poly line with one contact between
+the two. A series stack has bare columns between its gates. In a parallel stack the outputs and the
+rail alternate, a met1 strap joins the outputs along the diffusion's edge beside the tap, and a rail
+column under the strap reaches its tap on li. Other rail columns reach their rail on met1.
+
+Every cell of a row has the same height. A vss rail of met1 over a p+ tap runs along the bottom and
+a vdd rail of met1 over an n+ tap along the top, both across the whole cell. The implants, the
+n-well over the pfets and the npc over the gate contacts also cross the whole cell, and every
+diffusion keeps the n-well's reach from the cell's sides. The cells of a row therefore abut in any
+order and either way round, with their rails, p+ taps, implants and wells joined, and each passes
+DRC on its own. The n+ tap stops the n-well's reach short of each side, so that the well still
+encloses it at the end of a row.
+
+A cell is a whole number of sites of 0.48 µm wide, and each signal pin stands at the middle of a
+site, so the pins of a row stay at least 0.48 µm apart however its cells abut. An input is a met1
+pad of 0.26 µm by 0.32 µm on its gate contact, which holds a via1 under a met2 pad. The output is a
+met2 strip 0.26 µm wide at the site after the last input, joined by a via1 to the nfets' and to the
+pfets' outputs. A router can thus drop a met2 wire onto every pin from a met3 track above the row.
+``gates::SITE``, ``Row::height`` and the pins of each cell give the core these positions.
+
+.. list-table:: Rows of gate cells, heights from the cell's lower edge
+   :header-rows: 1
+
+   * - Row
+     - Cells
+     - Room for an nfet and a pfet
+     - vss rail
+     - vdd rail
+     - Height
+   * - thin oxide
+     - the gates and ``rc_load``
+     - 1.3 µm and 2.6 µm
+     - 0.13 to 0.42 µm
+     - 5.57 to 5.86 µm
+     - 6.04 µm
+   * - thick oxide
+     - ``sense_inv``
+     - 0.75 µm and 1.5 µm
+     - 0.13 to 0.42 µm
+     - 4.14 to 4.43 µm
+     - 4.76 µm
+
+.. list-table:: Ports of the gate cells
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Function
+   * - a, b, c, d
+     - met1
+     - the inputs, as many as the gate has
+   * - node
+     - met1
+     - the gate of ``rc_load``
+   * - out
+     - met2
+     - the output
+   * - vdd
+     - met1
+     - the top rail, the n-well and the pfets' sources
+   * - vss
+     - met1
+     - the bottom rail and the nfets' sources and bodies
+
+In the inverters each pfet is twice as wide as the nfet. A device in a series stack of n is n
+times as wide as that of ``inv_x1``, up to the room of the row, so ``nand2_x1``
+and ``nor2_x1`` drive as ``inv_x1`` does. ``nand3_x1`` pulls down with two thirds and ``nand4_x1``
+with half of the current of ``inv_x1``, and ``nor3_x1`` pulls up with two thirds of it. The areas
+come from ``signoff run signoff/mdac.toml``.
+
+.. list-table:: Sizes of the gate cells, the width of each device
+   :header-rows: 1
+
+   * - Cell
+     - Output
+     - nfet
+     - pfet
+     - Size
+     - Area
+   * - inv_x1
+     - not a
+     - 0.65 µm
+     - 1.3 µm
+     - 1.44 µm by 6.04 µm
+     - 8.70 µm²
+   * - inv_x2
+     - not a
+     - 1 µm
+     - 2 µm
+     - 1.44 µm by 6.04 µm
+     - 8.70 µm²
+   * - nand2_x1
+     - not (a and b)
+     - 1.3 µm in series
+     - 1.3 µm
+     - 1.92 µm by 6.04 µm
+     - 11.60 µm²
+   * - nand3_x1
+     - not (a and b and c)
+     - 1.3 µm in series
+     - 1.3 µm
+     - 2.40 µm by 6.04 µm
+     - 14.50 µm²
+   * - nand4_x1
+     - not (a and b and c and d)
+     - 1.3 µm in series
+     - 1.3 µm
+     - 2.88 µm by 6.04 µm
+     - 17.40 µm²
+   * - nor2_x1
+     - not (a or b)
+     - 0.65 µm
+     - 2.6 µm in series
+     - 1.92 µm by 6.04 µm
+     - 11.60 µm²
+   * - nor3_x1
+     - not (a or b or c)
+     - 0.65 µm
+     - 2.6 µm in series
+     - 2.40 µm by 6.04 µm
+     - 14.50 µm²
+   * - sense_inv
+     - not a
+     - 0.75 µm, 0.5 µm long
+     - 1.5 µm, 0.5 µm long
+     - 2.40 µm by 4.76 µm
+     - 11.42 µm²
+   * - rc_load
+     - none
+     - 1.3 µm, 4.62 µm long
+     -
+     - 6.24 µm by 6.04 µm
+     - 37.69 µm²
+
+``inv_x2`` has the sizes of ``inv_lv``, which ``ls_channel`` keeps. ``rc_load`` holds 6.01 µm² of
+gate, 50.0 fF at the Cox of nfet_01v8, which is 8.32 fF/µm² from its toxe of 4.148 nm. The kit's tt
+model gives 47.5 fF at 1.8 V, 44.9 fF at 0.9 V and 13.2 fF at 0 V in small signal. The cell's
+width holds a gate up to 5.3 µm long without growing.
+
+``sense_inv`` takes the swing of a switch gate, up to vddh, on the thick gates of an
+nfet_g5v0d10v5 and a pfet_g5v0d10v5 and returns it at vdd to the logic. Its pfet lies in the cell's
+n-well on vdd, and hvi covers the whole cell. That well keeps 2.0 µm from any thin-oxide n-well,
+the space of nwell.8 in Magic's full rules, and hvi keeps 0.7 µm from it, so the sense inverters
+stand in a row of their own. An ngspice .dc of the schematic netlist with the kit's ss models,
+vdd at 1.62 V and the input swept from 0 V to 3.3 V in 1 mV steps puts the trip point at 0.724 V at
+-40 °C, 0.747 V at 27 °C and 0.777 V at 125 °C, inside the 0.54 V to 0.78 V of the second design
+review. The trip lies just above the nfet's threshold, so the size hardly moves it. An nfet of
+1 µm with a pfet of 1.2 µm gives 0.763 V at 125 °C.
+
+The unit test ``row_cells_abut_in_either_order_and_mirrored`` places every pair of cells of a row
+side by side in both orders and every mirroring. It holds the shapes of each layer that meet at the
+common side to the same spans, and the other shapes of the two cells to the spaces of the kit. A
+row of the eight thin-oxide cells in which each follows every other either way round, 257 cells
+and 661.92 µm long, and a row of five sense inverters passed drc and lvs in ``signoff run`` with a
+configuration that listed only the two rows.
 
 ls_channel
 ----------
@@ -423,6 +593,166 @@ up to about 0.36 mA from vddh at fs until vdd comes up, and vdd must come up bef
 The fault ``half_pulldown`` (``tests/faults/half_pulldown.patch``) halves the pull-downs to
 0.75 µm. The sign-off catches it by ls_delay, with 3.09 ns at ss and -40 °C on the extracted
 channel. The sizing deck, which reads low, gives 2.49 ns for the same channel.
+
+clkgen_core
+-----------
+
+``clkgen_core`` is the vdd part of the clock generator. It turns the 1.8 V clock ``clk`` and the
+decisions ``dp`` and ``dn`` into the seven drives of the level-shifter channels, and it releases
+every phase only after the other group is sensed off at the switch gates. The channels and the
+gate nets belong to the tile, which joins each sense input to the far end of its gate net.
+
+A sense inverter ``sense_inv`` takes each of the fourteen gate nets, a true rail and its
+complement for each of the seven phases, and returns it at vdd. A pair is off when its true rail is
+low and its complement high. Four releases follow from the sensed pairs.
+
+.. list-table:: Releases of clkgen_core
+   :header-rows: 1
+
+   * - Release
+     - High when
+     - Lets
+   * - release_2
+     - φ2d and the three gated φ2d are off
+     - φ1 rise
+   * - release_1
+     - φ1d is off
+     - φ2 rise
+   * - release_1a
+     - φ1 is off at the top-switch gates
+     - φ1d fall
+   * - release_2a
+     - φ2 is off at the share-switch gates
+     - φ2d fall
+
+Each release passes an RC section of ``rpoly_s1`` into ``rc_load`` before it reaches its gate, so
+that a fixed part of the gap and of the advance tracks the poly's sheet resistance. φ1 is clk and
+release_2, φ2 is the inverse of clk and release_1, φ1d is φ1 or the inverse of release_1a, and φ2d
+is φ2 or the inverse of release_2a, so a delayed phase rises with its phase and falls after the
+early phase is off at both rails. The decisions are decoded at vdd as dp·¬dn, ¬(dp ⊕ dn) and
+dn·¬dp, and each gates φ2d into one drive, so dp = dn = 1 selects vcm. Every drive leaves through
+an ``inv_x2``.
+
+.. list-table:: Ports of clkgen_core
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Function
+   * - clk, dp, dn
+     - met3
+     - clock and decisions at vdd
+   * - phi1, phi1d, phi2, phi2d
+     - met3
+     - drives of the four phase channels at vdd
+   * - phi2d_p, phi2d_z, phi2d_n
+     - met3
+     - drives of the three gated φ2d channels at vdd
+   * - sense_PHASE, sense_PHASE_b
+     - met3
+     - true rail and complement of each of the seven phases at the far end of its gate net,
+       swinging to vddh, for example ``sense_phi2d_z_b``
+   * - vdd
+     - met1
+     - rail of the logic and the sense inverters, and their n-wells
+   * - vss
+     - met1
+     - p+ ring and rails
+
+The core stands in one row: the fourteen sense inverters, 2.4 µm of well space, the 45 thin-oxide
+gates and gate loads, and the four resistors, each with a lane for the met2 of its lower head. A
+channel of met3 tracks above the row carries every net, one track each, packed by the left-edge
+rule, and a met2 wire drops from each track onto each pin at the middle of its site. A p+ ring on
+vss encloses the whole, 1 µm from it. The sense inverters' n-well is on vdd and keeps 2.4 µm from
+the thin-oxide wells, over the 2.0 µm of nwell.8. ``make check-rings`` holds the p+ ring around
+every transistor and the vdd well's space from every n-well on another net. The core measures
+149.63 µm by 32.73 µm, 4,897.39 µm² in ``signoff run signoff/mdac.toml``, against the floorplan's
+800 µm² for the clock logic, the RC sections and the sense inverters. The one row and its channel
+are the simplest placement that routes, and the resistors set the row's height.
+
+The RC section's delay at tt and 27 °C is 0.353 ns falling and 0.238 ns rising into ``rc_load``
+alone (``tests/test_rc_section.py``, ngspice on the committed netlists). 0.69 RC of the 10.91 kΩ
+of ``rpoly_s1`` into the 50.0 fF of the load's gate oxide is 0.377 ns. The gate is inverted at the
+start of a fall, so the fall lies 6 % under the hand value, and a rise starts from an empty channel
+and is faster. The test fails beyond 10 %.
+
+The bench ``clkgen_loop`` closes the loop on the extracted core through bench stand-ins for the
+channels. Each turns a drive into a rail from vss to vddh, which starts its edge a fixed delay after
+the drive crosses vdd/2 and rises or falls 10 to 90 % in 0.5 ns, and makes the complement the same
+way. The stand-ins belong to the bench. Three periods of 50 ns follow half a period of start-up,
+with d at +1, 0 and -1. ``benches/clocks.py`` measures gap_ns, advance_ns and edge_ns on the
+rails as "Testbenches" defines them, at 10 and 90 % of vddh. Goals hold the gap at 0.5 ns and the
+advance at 0.1 ns at least, at every corner and at -40, 27 and 125 °C, with channels of 0.5 ns and
+with channels of 3 ns whose complements come 1 ns later.
+
+.. list-table:: Least gap and advance of clkgen_loop over -40, 27 and 125 °C, from ``signoff run signoff/mdac.toml``
+   :header-rows: 1
+
+   * - Corner
+     - Gap, 0.5 ns channels
+     - Advance, 0.5 ns channels
+     - Gap, 3 ns channels
+     - Advance, 3 ns channels
+   * - tt
+     - 2.38 ns at 125 °C
+     - 2.45 ns at 27 °C
+     - 4.16 ns at -40 °C
+     - 4.27 ns at 27 °C
+   * - ss
+     - 3.15 ns at 125 °C
+     - 3.26 ns at 125 °C
+     - 4.86 ns at 125 °C
+     - 5.14 ns at 125 °C
+   * - ff
+     - 1.82 ns at -40 °C
+     - 1.86 ns at -40 °C
+     - 3.78 ns at -40 °C
+     - 3.75 ns at -40 °C
+   * - sf
+     - 2.45 ns at 125 °C
+     - 2.53 ns at 125 °C
+     - 4.22 ns at 125 °C
+     - 4.36 ns at 125 °C
+   * - fs
+     - 2.29 ns at -40 °C
+     - 2.35 ns at -40 °C
+     - 4.14 ns at -40 °C
+     - 4.19 ns at -40 °C
+
+The least gap is 1.82 ns and the least advance 1.86 ns, both at ff and -40 °C with channels of
+0.5 ns. The slowest 10 to 90 % edge on a rail is 0.53 ns in every run, the stand-ins' own. A
+channel of 3 ns adds about 2 ns to each figure, since every release waits for a rail to switch.
+
+The bench ``clkgen_decision`` holds clk low, so that φ2d stays high, and steps dp and dn through
++1, 0, -1 and 0. setup_ns is the slowest delay from a decision input to a gated drive that it
+moves, which a decision must lead φ2d's rise by, and hold_ns is minus the fastest, the time by
+which a decision may change before φ2d falls.
+
+.. list-table:: Decision timing of clkgen_core at 27 °C, from ``signoff run signoff/mdac.toml``
+   :header-rows: 1
+
+   * - Corner
+     - setup_ns
+     - hold_ns
+   * - tt
+     - 0.61 ns
+     - -0.43 ns
+   * - ss
+     - 0.84 ns
+     - -0.61 ns
+   * - ff
+     - 0.47 ns
+     - -0.31 ns
+   * - sf
+     - 0.64 ns
+     - -0.44 ns
+   * - fs
+     - 0.60 ns
+     - -0.43 ns
+
+The unit tests of ``clkgen_core`` evaluate its gates as logic. They hold a phase low while any net
+of the other group or its complement is on, hold a delayed phase high while either rail of its
+early phase is on, and select one gated drive for each decision, vcm for dp = dn = 1.
 
 Stage cores
 -----------

@@ -147,8 +147,8 @@ the well at 1.5 V.
      - φ2d and its complement are also sensed at the far end of their route, and phase 1 rises
        only after both have switched. The clocks bench loads φ2d with the later stage and the
        comparators.
-     - The clocks bench (gap) with the later-stage load. Pending as
-       ``unbuilt:cell:clkgen:sense_phi2d``.
+     - ``clkgen_core`` senses φ2d and its complement (see below). The clocks bench (gap) with
+       the later-stage load is pending with the tile.
    * - R14
      - high
      - The sense inverters are thick-oxide devices supplied from vdd. In the vddh n-well ring,
@@ -156,7 +156,8 @@ the well at 1.5 V.
        feeds vddh from vdd and injects into the substrate.
      - The sense inverters' pfets stand in their own n-well tied to vdd, apart from the vddh
        well, and the rings check knows both wells.
-     - The deck above shows the current. Pending as ``unbuilt:cell:clkgen:sense_well``.
+     - The deck above shows the current. ``clkgen_core`` puts the sense pfets in a vdd well
+       (see below).
    * - R15
      - medium
      - The decisions are gated in the vdd logic ahead of the level shifters, so they must be valid
@@ -524,3 +525,39 @@ through phase 1, since its pole lies at 10 kHz, and a capacitor between ampin an
 into the next conversion. With the 2.5 fF of ``make check-residue`` the change of gain was then
 49 % off the hand calculation, and the extracted ``stage1_core`` of the previous version gave
 -0.744 % instead of -0.499 %. The tile's residue bench takes the same reset.
+
+Runs of the clock generator core
+--------------------------------
+
+``clkgen_core`` carries the fixes of R2, R8, R13, R14 and R15 that lie in the vdd logic. The runs
+below cover them. The tile's clocks bench, with real channels and the switch gates' loads, stays
+pending under ``mdac:spec:gap*``, ``mdac:spec:advance*`` and the tile's rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - ID
+     - What the core does
+     - Covered by
+   * - R2
+     - φ1d falls only after φ1 and its complement are both sensed off, and φ2d after φ2 and its
+       complement.
+     - ``a_delayed_phase_falls_only_once_its_early_phase_is_off_at_both_rails`` in
+       ``src/clock/nonoverlap.rs``, and the goals on advance_ns of ``clkgen_loop`` in ``signoff run
+       signoff/mdac.toml``, whose slow case delays every complement 1 ns behind its true rail.
+   * - R8
+     - dp and dn are decoded at vdd as dp·¬dn, ¬(dp ⊕ dn) and dn·¬dp, so dp = dn = 1 selects vcm.
+     - ``decision_selects_one_dac_drive_and_vcm_for_both_high`` in ``src/clock/nonoverlap.rs``.
+   * - R13
+     - φ1 rises only after φ2d, the three gated φ2d and all their complements are sensed off.
+     - ``a_phase_rises_only_once_the_other_group_is_off_at_its_gates`` in
+       ``src/clock/nonoverlap.rs``, and the goals on gap_ns of ``clkgen_loop``.
+   * - R14
+     - The sense pfets stand in an n-well on vdd, 2.4 µm from every thin-oxide well.
+     - The part vddwell of ``make check-rings`` and the drc of ``clkgen_core`` in ``signoff run
+       signoff/mdac.toml``.
+   * - R15
+     - The decisions' setup and hold against φ2d at the gating logic are printed.
+     - setup_ns and hold_ns of ``clkgen_decision`` in ``signoff run signoff/mdac.toml``. The
+       timing at the tile pins stays pending as ``unbuilt:cell:stage1_tile:decision_timing``.

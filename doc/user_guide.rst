@@ -22,8 +22,8 @@ row and the n half the top one, and both Cs units stand in the column beside the
 both Cf units beside the sumn trunk. Each trunk then couples alike to a capacitor of its own half
 and to the same kind in the other half, which cancels in the differential gain. With Cs and Cf
 crossed between the rows, the extracted ``stage4_core`` gave a residue gain error of 0.32 % at tt,
-and with this order 0.05 % (``signoff sim signoff/mdac.toml core_residue --corner tt``). A ring of dummy units surrounds the grid with
-both plates on vss. A met4 line over the centres of the ring takes the dummies' top plates, and a
+and with this order 0.05 % (``signoff sim signoff/mdac.toml core_residue --corner tt``). A ring
+of dummy units surrounds the grid with both plates on vss. A met4 line over the centres of the ring takes the dummies' top plates, and a
 met4 stub reaches a via3 on each dummy's bottom plate, which is widened on the side away from the
 array.
 
@@ -285,8 +285,8 @@ arrays, the rings check every cell with rings, and the read-back check every cel
 The rings check takes each cell with the parts that it must hold, as
 ``build/gds/CELL.gds:PART,...``. The Makefile names them in ``RINGS`` by cell pattern, and a cell
 of ``signoff/mdac.toml`` without an entry reaches the check with no part list and fails.
-``inv_lv`` stands inside the rings of ``ls_channel``, and ``rpoly_s1`` holds no capm unit and no
-transistor, so neither is checked alone. A part is named exactly when the cell holds what it
+``inv_lv`` stands inside the rings of ``ls_channel``, the gate cells and ``rpoly_s1`` inside the
+ring of ``clkgen_core``, so none of them is checked alone. A part is named exactly when the cell holds what it
 guards, so a stage core whose transistors were not recognised fails for its missing p+ ring, and
 an array that gained a transistor fails too.
 
@@ -323,8 +323,12 @@ fourth review).
        p+ ring is not on vss
    * - rings, part nwell
      - ``make check-rings``
-     - in a switch, the channel or a stage core, a thick-oxide pfet lies in no closed n+ ring of
-       its own n-well, or that ring is not on vddh
+     - in a switch, the channel or a stage core, a thick-oxide pfet whose n-well is not on vdd
+       lies in no closed n+ ring of its own n-well, or that ring is not on vddh
+   * - rings, part vddwell
+     - ``make check-rings``
+     - in ``clkgen_core``, a thick-oxide pfet on vdd lies in an n-well that stands nearer than
+       2.0 µm (nwell.8) to an n-well on another net
    * - readback
      - ``make check-readback``
      - the shapes and labels read back from the GDS differ from those placed, or a LEF pin has

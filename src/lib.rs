@@ -43,7 +43,12 @@ pub fn cells(stages: &config::Stages) -> Result<Vec<Cell>, String> {
     let inverter = Rc::new(clock::inv_lv().compile()?);
     cells.push((*inverter).clone());
     cells.push(clock::rpoly_s1().compile()?);
+    for gate in clock::gates::thin_gates().into_iter().chain([clock::gates::sense_inv()]) {
+        cells.push(gate.compile()?);
+    }
+    cells.push(clock::gates::rc_load().compile()?);
     cells.push(clock::shifter::ls_channel().compile(&inverter)?);
+    cells.push(clock::nonoverlap::compile()?);
     for (index, (array, units)) in arrays.iter().zip(stages.units()).enumerate() {
         let capacitor_ff = units as f64 * tech::mim_ff(stages.unit_side, stages.unit_side);
         let gate = Rc::new(stage::switch(index + 1, capacitor_ff).compile()?);

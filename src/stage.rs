@@ -803,7 +803,7 @@ mod tests {
             let text = format!("[budget]\nresolution_bits = 12\nfull_scale_v = 2.0\ntemperature_k = 300\n[unit]\nside_um = {side}\n[stages]\ncount = 4\n");
             let stages = crate::config::parse(&text, "stages.toml").unwrap();
             let cells = crate::cells(&stages).unwrap_or_else(|e| panic!("side {side}: {e}"));
-            assert_eq!(cells.iter().filter(|c| c.name.ends_with("_core")).count(), 4, "side {side}");
+            assert_eq!(cells.iter().filter(|c| c.name.starts_with("stage")).count(), 4, "side {side}");
         }
     }
 

@@ -229,6 +229,25 @@ class Guard(Case):
         parts = ["pring", "nwell"] if kw.get("well", True) else ["pring"]
         return rings.check(guard.cell(self.path("g.gds"), **kw), parts)
 
+    def vdd_well(self, parts, **kw):
+        return rings.check(guard.cell(self.path("g.gds"), n_net="vdd", **kw), parts)
+
+    def test_sense_pfet_in_a_vdd_well_passes(self):
+        self.assertEqual(self.vdd_well(["pring", "vddwell"]),
+                         ["rings g: p+ ring on vss around 4 transistors",
+                          "rings g: 1 n-well on vdd around 2 thick-oxide pfet gates, 2 um from every other n-well"])
+
+    def test_vdd_well_named_as_a_vddh_ring_fails_and_the_reverse(self):
+        with self.assertRaisesRegex(CheckError, "holds no thick-oxide pfet on vddh"):
+            self.vdd_well(["pring", "nwell"])
+        with self.assertRaisesRegex(CheckError, r"does not name the n-well ring \(nwell\)"):
+            rings.check(guard.cell(self.path("g.gds")), ["pring", "vddwell"])
+
+    def test_vdd_well_keeps_two_micrometres_from_a_vddh_well(self):
+        self.assertIn("2 um from every other n-well", self.vdd_well(["pring", "vddwell"], neighbour=2000)[1])
+        with self.assertRaisesRegex(CheckError, "nearer than 2 um to an n-well on another net"):
+            self.vdd_well(["pring", "vddwell"], neighbour=1990)
+
     def test_guarded_cell_passes(self):
         self.assertEqual(self.check(), [GUARDED])
         self.assertEqual(self.check(well=False), ["rings g: p+ ring on vss around 2 transistors"])
@@ -322,7 +341,7 @@ class Parts(Case):
         core, guarded = self.core(), guard.cell(self.path("g.gds"))
         for path, parts, message in ((core, ["pring", "nwell"], r"holds a capm unit, .* the dummy ring \(dummy\)"),
                                      (core, ["dummy", "nwell"], r"holds a transistor, .* the p\+ ring \(pring\)"),
-                                     (guarded, ["pring"], r"holds a thick-oxide pfet, but its part list does not name "
+                                     (guarded, ["pring"], r"holds a thick-oxide pfet on vddh, but its part list does not name "
                                                           r"the n-well ring \(nwell\)")):
             with self.assertRaisesRegex(CheckError, message):
                 rings.check(path, parts)

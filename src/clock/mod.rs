@@ -1,3 +1,5 @@
+pub mod nonoverlap;
+pub mod gates;
 pub mod shifter;
 
 use crate::cell::{Cell, Use};

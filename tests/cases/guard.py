@@ -61,14 +61,15 @@ def transistor(cell, layout, box, implant, fingers=1, length=150):
 
 
 def cell(path, p_net="vss", n_net="vddh", drawn=("p+", "n-well"), opened=None, contacts=True, well=True, stray=False,
-         placed=False, name="guard", met2=None, transistors=True):
+         placed=False, name="guard", met2=None, transistors=True, neighbour=None):
     """Two nfets in a p+ ring and a two-finger thick-oxide pfet in an n-well with an n+ ring.
     drawn names the rings present, opened the one cut by a one-grid slot, and a net of None
     leaves that ring unlabelled. Without well there is no pfet, and stray adds an nfet right
     of the p+ ring. Without transistors the rings and the well stand empty. Placed, all is drawn
     in a child cell that the top cell holds turned by 90 degrees. With met2 the p+ ring's label
     moves to a met2 pad of the top cell over its left side, reached through a via1 where met2 is
-    "via1" and left unjoined where it is "apart"."""
+    "via1" and left unjoined where it is "apart". A neighbour is the gap in nm to a second n-well
+    right of the first, tapped by a ring on vddh."""
     layout = db.Layout()
     layout.dbu = 0.001
     body = top = layout.create_cell(name)
@@ -93,5 +94,9 @@ def cell(path, p_net="vss", n_net="vddh", drawn=("p+", "n-well"), opened=None, c
             transistor(body, layout, PFET, PSDM, fingers=2, length=500)
         if "n-well" in drawn:
             ring(body, layout, WELL_RING, NSDM, n_net, opened == "n-well", contacts)
+    if neighbour is not None:
+        other = db.Box(WELL.right + neighbour, WELL.bottom, WELL.right + neighbour + 3000, WELL.top)
+        put(body, layout, NWELL, other)
+        ring(body, layout, other.enlarged(-500, -500), NSDM, "vddh")
     layout.write(str(path))
     return path

@@ -1,0 +1,63 @@
+# nand3_x1, written by plaxel build from stages.toml
+VERSION 5.8 ;
+MACRO nand3_x1
+    CLASS BLOCK  ;
+    ORIGIN 0 0 ;
+    SIZE 2.4 BY 6.04 ;
+    PIN a
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER met1 ;
+                RECT 0.59 2.185 0.85 2.505 ;
+        END
+    END a
+    PIN b
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER met1 ;
+                RECT 1.07 2.185 1.33 2.505 ;
+        END
+    END b
+    PIN c
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER met1 ;
+                RECT 1.55 2.185 1.81 2.505 ;
+        END
+    END c
+    PIN out
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER met2 ;
+                RECT 2.03 0.805 2.29 5.185 ;
+        END
+    END out
+    PIN vdd
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER met1 ;
+                RECT 0 5.57 2.4 5.86 ;
+        END
+    END vdd
+    PIN vss
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER met1 ;
+                RECT 0 0.13 2.4 0.42 ;
+        END
+    END vss
+    OBS
+        LAYER li1 ;
+            RECT 0 0.19 2.4 5.8 ;
+        LAYER met1 ;
+            RECT 0.35 0.275 2.32 5.715 ;
+    END
+END nand3_x1
+END LIBRARY
+

@@ -1,0 +1,407 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
+
+import clocks  # noqa: E402
+from post_case import CommonFails, PostCase  # noqa: E402
+
+VDD_V, VDDH_V = 1.8, 3.3
+STEP_NS, STOP_NS = 0.1, 160.0
+# the run starts in phase 1 after start-up and holds three periods of 50 ns with d at +1, 0 and -1
+FALLS_NS, RISES_NS = (25.0, 75.0, 125.0), (50.0, 100.0, 150.0)
+SELECTED = ("phi2d_p", "phi2d_z", "phi2d_n")
+CLOCK_EDGE_NS = 0.1
+# the full width of a gate's ramp, of which 10 to 90 % is 0.4 ns
+EDGE_NS = 0.5
+# ns from clk's edge to the start of each gate's ramp, so that every gap and advance is 0.6 ns
+AFTER_FALL_NS = {"phi1": 1.0, "phi1d": 2.0, "phi2": 3.0, "phi2d": 4.0, "phi2d_p": 4.0, "phi2d_z": 4.0, "phi2d_n": 4.0}
+AFTER_RISE_NS = {"phi2": 1.0, "phi2d": 2.0, "phi2d_p": 2.0, "phi2d_z": 2.0, "phi2d_n": 2.0, "phi1": 3.0, "phi1d": 4.0}
+DEFAULT_NS = 0.6
+TOLERANCE_NS = 1e-6
+GAP_LIMIT_NS, ADVANCE_LIMIT_NS, EDGE_LIMIT_NS = 0.5, 0.1, 1.0
+MEAS_PCT = 1.0
+
+
+def ramp(time, start, width):
+    return min(max((time - start) / width, 0.0), 1.0)
+
+
+def line(values):
+    """A line as ngspice's wrdata writes it."""
+    return "".join(f"{value: .10e} " for value in values) + "\n"
+
+
+def header(names=clocks.COLUMNS):
+    return " " + " ".join(f"{name:<15}" for name in names) + "\n"
+
+
+def schedule(selected=SELECTED):
+    """The edges of each gate rail as [start, direction, width], with the gated net that each period
+    selects, or None for none."""
+    rails = {column: [] for column in clocks.COLUMNS[3:]}
+    for fall, rise, chosen in zip(FALLS_NS, RISES_NS, selected):
+        for clock, delays in ((fall, AFTER_FALL_NS), (rise, AFTER_RISE_NS)):
+            for net, delay in delays.items():
+                if net in clocks.GATED and net != chosen:
+                    continue
+                falls = (net in clocks.PHASE_1) == (clock in FALLS_NS)
+                direction = clocks.FALL if falls else clocks.RISE
+                rails[f"v({net})"].append([clock + delay, direction, EDGE_NS])
+                rails[f"v({net}_b)"].append([clock + delay, -direction, EDGE_NS])
+    return rails
+
+
+def edge(rails, column, clock):
+    """The one edge of a rail that follows the clk edge at clock."""
+    found = [entry for entry in rails[column] if clock < entry[0] < clock + 10.0]
+    assert len(found) == 1, (column, clock, found)
+    return found[0]
+
+
+def shift(rails, net, clock, by, sides=("", "_b")):
+    """Moves the net's edge after the clk edge at clock by some ns, on the rails given."""
+    for side in sides:
+        edge(rails, f"v({net}{side})", clock)[0] += by
+
+
+def drop(rails, net, clock, sides=("", "_b")):
+    for side in sides:
+        rails[f"v({net}{side})"].remove(edge(rails, f"v({net}{side})", clock))
+
+
+def waveforms(rails=None, stop=STOP_NS, vddh=VDDH_V, clock=True, columns=clocks.COLUMNS):
+    """Waveforms in wrdata's format, from the run's start in phase 1 with clk high. The samples fall on
+    a grid and on every corner of a ramp, as ngspice's breakpoints do, so that a crossing interpolated
+    between them is exact."""
+    rails = schedule() if rails is None else rails
+    initial = {column: float((column.startswith("v(phi1") and not column.endswith("_b)"))
+                             or (column.startswith("v(phi2") and column.endswith("_b)"))) for column in rails}
+    corners = [time for entries in rails.values() for start, _, width in entries for time in (start, start + width)]
+    corners += [time for start in FALLS_NS + RISES_NS for time in (start, start + CLOCK_EDGE_NS)]
+    grid = [index * STEP_NS for index in range(round(stop / STEP_NS) + 1)]
+    times = sorted({round(time, 9) for time in grid + corners if time <= stop})
+    text = header(columns)
+    for time in times:
+        high = 1.0 - sum(ramp(time, fall, CLOCK_EDGE_NS) for fall in FALLS_NS)
+        high += sum(ramp(time, rise, CLOCK_EDGE_NS) for rise in RISES_NS)
+        values = {"time": time * 1e-9, clocks.CLOCK: VDD_V * (high if clock else 1.0), clocks.RAIL: vddh}
+        for column, entries in rails.items():
+            share = initial[column] + sum(direction * ramp(time, start, width) for start, direction, width in entries)
+            values[column] = vddh * share
+        text += line(values[name] for name in columns)
+    return text
+
+
+class Case(PostCase):
+    module = clocks
+    file = "clocks.txt"
+    names = ("gap_ns", "gap_at_ns", "advance_ns", "advance_at_ns", "edge_ns", "edge_at_ns")
+
+    def figures(self, *arguments, **options):
+        """The figures that main printed, by name, with the three lines that name where each came from."""
+        code, out, err = self.measure(*arguments, **options)
+        self.assertEqual(code, 0, err)
+        self.assertRegex(err, r"^clocks: gap_ns runs .*\nclocks: advance_ns runs .*\nclocks: edge_ns is .*\n$")
+        self.assertNotIn(" = ", err)
+        pairs = [text.split(" = ") for text in out.splitlines()]
+        self.assertEqual(tuple(name for name, _ in pairs), self.names)
+        self.notes = err
+        return {name: float(value) for name, value in pairs}
+
+    def measured(self, rails, name=None, **options):
+        return self.figures(self.write(waveforms(rails, **options), name))
+
+
+class Defaults(Case):
+    def test_even_timing_gives_the_construction(self):
+        found = self.measured(schedule())
+        self.assertAlmostEqual(found["gap_ns"], DEFAULT_NS, delta=TOLERANCE_NS)
+        self.assertAlmostEqual(found["advance_ns"], DEFAULT_NS, delta=TOLERANCE_NS)
+        self.assertAlmostEqual(found["edge_ns"], 0.8 * EDGE_NS, delta=TOLERANCE_NS)
+
+    def test_signoff_folder_is_read(self):
+        self.write(waveforms())
+        found = self.figures(environment={"SIGNOFF_DIR": str(self.dir)})
+        self.assertAlmostEqual(found["gap_ns"], DEFAULT_NS, delta=TOLERANCE_NS)
+
+
+class Gap(Case):
+    def test_gap_just_under_and_just_over_half_a_ns(self):
+        # phi1d is off at 77.45 ns, where its ramp from 77 ns crosses 10 %
+        for gap in (0.499, 0.501):
+            with self.subTest(gap=gap):
+                rails = schedule()
+                shift(rails, "phi2", FALLS_NS[1], gap - DEFAULT_NS)
+                found = self.measured(rails)
+                self.assertAlmostEqual(found["gap_ns"], gap, delta=TOLERANCE_NS)
+                self.assertEqual(found["gap_ns"] < GAP_LIMIT_NS, gap < GAP_LIMIT_NS)
+                self.assertAlmostEqual(found["gap_at_ns"], 77.45, delta=TOLERANCE_NS)
+                self.assertRegex(self.notes, r"from phi1d off, where .* at 77.4500 ns, to phi2 on")
+
+    def test_least_gap_is_found_in_either_order(self):
+        # at 25 ns phi1d closes before phi2 opens, and at 100 ns phi2d before phi1
+        def timed(first, second):
+            rails = schedule()
+            shift(rails, "phi2", FALLS_NS[0], first - DEFAULT_NS)
+            shift(rails, "phi1", RISES_NS[1], second - DEFAULT_NS)
+            return self.measured(rails, f"{first}_{second}.txt")
+
+        early, late = timed(0.45, 0.55), timed(0.55, 0.45)
+        self.assertAlmostEqual(early["gap_ns"], 0.45, delta=TOLERANCE_NS)
+        self.assertAlmostEqual(late["gap_ns"], 0.45, delta=TOLERANCE_NS)
+        self.assertAlmostEqual(early["gap_at_ns"], 27.45, delta=TOLERANCE_NS)
+        self.assertAlmostEqual(late["gap_at_ns"], 102.45, delta=TOLERANCE_NS)
+
+    def test_least_pair_within_a_transition_is_found_in_either_order(self):
+        # at 125 ns phi2 and phi2d open in one order or the other after phi1d closes at 127.45 ns
+        for by, opening in (((-0.3, -1.2), "phi2"), ((-0.2, -1.3), "phi2d")):
+            with self.subTest(opening=opening):
+                rails = schedule()
+                shift(rails, "phi2", FALLS_NS[2], by[0])
+                shift(rails, "phi2d", FALLS_NS[2], by[1])
+                found = self.measured(rails)
+                self.assertAlmostEqual(found["gap_ns"], 0.3, delta=TOLERANCE_NS)
+                self.assertAlmostEqual(found["gap_at_ns"], 127.45, delta=TOLERANCE_NS)
+                self.assertIn(f"to {opening} on,", self.notes)
+
+    def test_last_closing_gate_sets_the_gap_in_either_order(self):
+        # at 150 ns phi2d and the gated phi2d_n close together unless one is moved
+        for net in ("phi2d", "phi2d_n"):
+            with self.subTest(net=net):
+                rails = schedule()
+                shift(rails, net, RISES_NS[2], 0.3)
+                found = self.measured(rails)
+                self.assertAlmostEqual(found["gap_ns"], 0.3, delta=TOLERANCE_NS)
+                self.assertAlmostEqual(found["gap_at_ns"], 152.75, delta=TOLERANCE_NS)
+                self.assertIn(f"from {net} off,", self.notes)
+
+    def test_complement_of_the_opening_gate_ahead_of_its_true_rail_sets_the_gap(self):
+        rails = schedule()
+        shift(rails, "phi2", FALLS_NS[1], -0.3, sides=("_b",))
+        found = self.measured(rails)
+        self.assertAlmostEqual(found["gap_ns"], 0.3, delta=TOLERANCE_NS)
+        self.assertIn("to phi2 on, where v(phi2_b) falls through 90 % at 77.7500 ns", self.notes)
+
+    def test_complement_of_the_closing_gate_behind_its_true_rail_sets_the_gap(self):
+        rails = schedule()
+        shift(rails, "phi2d_z", RISES_NS[1], 0.2, sides=("_b",))
+        found = self.measured(rails)
+        self.assertAlmostEqual(found["gap_ns"], 0.4, delta=TOLERANCE_NS)
+        self.assertAlmostEqual(found["gap_at_ns"], 102.65, delta=TOLERANCE_NS)
+        self.assertIn("from phi2d_z off, where v(phi2d_z_b) rises through 90 % at 102.6500 ns", self.notes)
+
+    def test_overlap_gives_a_negative_gap(self):
+        rails = schedule()
+        shift(rails, "phi1", RISES_NS[0], -1.0)
+        self.assertAlmostEqual(self.measured(rails)["gap_ns"], -0.4, delta=TOLERANCE_NS)
+
+    def test_gated_net_that_stays_low_makes_no_gap(self):
+        # a bump of 8 % on phi2d_p just after phi1d closes at 125 ns, where only phi2d_n is selected
+        rails = schedule()
+        rails["v(phi2d_p)"] += [[127.5, 0.08, 0.1], [127.7, -0.08, 0.1]]
+        self.assertAlmostEqual(self.measured(rails)["gap_ns"], DEFAULT_NS, delta=TOLERANCE_NS)
+
+
+class Advance(Case):
+    def test_advance_just_under_and_just_over_a_tenth_of_a_ns(self):
+        # phi1 is off at 76.45 ns and phi1d begins to fall at 77.05 ns, where it crosses 90 %
+        for advance in (0.099, 0.101):
+            with self.subTest(advance=advance):
+                rails = schedule()
+                shift(rails, "phi1d", FALLS_NS[1], advance - DEFAULT_NS)
+                found = self.measured(rails)
+                self.assertAlmostEqual(found["advance_ns"], advance, delta=TOLERANCE_NS)
+                self.assertEqual(found["advance_ns"] < ADVANCE_LIMIT_NS, advance < ADVANCE_LIMIT_NS)
+                self.assertAlmostEqual(found["advance_at_ns"], 76.45, delta=TOLERANCE_NS)
+
+    def test_least_advance_is_found_in_either_order(self):
+        # phase 1 at 25 ns against the gated phi2d_z at 100 ns
+        def timed(first, second):
+            rails = schedule()
+            shift(rails, "phi1d", FALLS_NS[0], first - DEFAULT_NS)
+            shift(rails, "phi2d_z", RISES_NS[1], second - DEFAULT_NS)
+            return self.measured(rails, f"{first}_{second}.txt")
+
+        early, late = timed(0.2, 0.3), timed(0.3, 0.2)
+        self.assertAlmostEqual(early["advance_ns"], 0.2, delta=TOLERANCE_NS)
+        self.assertAlmostEqual(late["advance_ns"], 0.2, delta=TOLERANCE_NS)
+        self.assertAlmostEqual(early["advance_at_ns"], 26.45, delta=TOLERANCE_NS)
+        self.assertAlmostEqual(late["advance_at_ns"], 101.45, delta=TOLERANCE_NS)
+        self.assertIn("to phi2d_z turning off", self.notes)
+
+    def test_ungated_phi2d_counts_against_phi2(self):
+        rails = schedule()
+        shift(rails, "phi2d", RISES_NS[2], -0.35)
+        found = self.measured(rails)
+        self.assertAlmostEqual(found["advance_ns"], 0.25, delta=TOLERANCE_NS)
+        self.assertIn("to phi2d turning off", self.notes)
+
+    def test_complement_of_the_delayed_gate_ahead_of_its_true_rail_sets_the_advance(self):
+        # the first design review's case R2, where phi1d_b rises 1.2 ns ahead of phi1d
+        rails = schedule()
+        shift(rails, "phi1d", FALLS_NS[1], -1.2, sides=("_b",))
+        found = self.measured(rails)
+        self.assertAlmostEqual(found["advance_ns"], -0.6, delta=TOLERANCE_NS)
+        self.assertIn("to phi1d turning off, where v(phi1d_b) rises through 10 % at 75.8500 ns", self.notes)
+
+    def test_complement_of_the_early_gate_behind_its_true_rail_sets_the_advance(self):
+        rails = schedule()
+        shift(rails, "phi2", RISES_NS[0], 0.4, sides=("_b",))
+        found = self.measured(rails)
+        self.assertAlmostEqual(found["advance_ns"], 0.2, delta=TOLERANCE_NS)
+        self.assertAlmostEqual(found["advance_at_ns"], 51.85, delta=TOLERANCE_NS)
+
+
+class Edge(Case):
+    def test_edge_just_over_a_ns_on_a_complement(self):
+        rails = schedule()
+        edge(rails, "v(phi2d_b)", RISES_NS[1])[2] = 1.001 / 0.8
+        found = self.measured(rails)
+        self.assertAlmostEqual(found["edge_ns"], 1.001, delta=TOLERANCE_NS)
+        self.assertGreater(found["edge_ns"], EDGE_LIMIT_NS)
+        self.assertAlmostEqual(found["edge_at_ns"], 102.0 + 0.1 * 1.001 / 0.8, delta=TOLERANCE_NS)
+        self.assertIn("edge_ns is v(phi2d_b) as it rises", self.notes)
+
+    def test_slowest_edge_is_found_in_either_order(self):
+        def timed(first, second):
+            rails = schedule()
+            edge(rails, "v(phi1)", FALLS_NS[0])[2] = first / 0.8
+            edge(rails, "v(phi2d_n_b)", FALLS_NS[2])[2] = second / 0.8
+            return self.measured(rails, f"{first}_{second}.txt")
+
+        early, late = timed(0.9, 0.7), timed(0.7, 0.9)
+        self.assertAlmostEqual(early["edge_ns"], 0.9, delta=TOLERANCE_NS)
+        self.assertAlmostEqual(late["edge_ns"], 0.9, delta=TOLERANCE_NS)
+        self.assertAlmostEqual(early["edge_at_ns"], 26.0 + 0.1 * 0.9 / 0.8, delta=TOLERANCE_NS)
+        self.assertAlmostEqual(late["edge_at_ns"], 129.0 + 0.1 * 0.9 / 0.8, delta=TOLERANCE_NS)
+
+
+class Fails(CommonFails, Case):
+    def test_gated_net_that_never_switches_fails(self):
+        self.fails(self.write(waveforms(schedule(("phi2d_p", "phi2d_p", "phi2d_n")))), r"v\(phi2d_z\) never switches")
+
+    def test_net_that_never_switches_fails(self):
+        rails = schedule()
+        rails["v(phi1d)"], rails["v(phi1d_b)"] = [], []
+        self.fails(self.write(waveforms(rails)), r"v\(phi1d\) never switches")
+
+    def test_net_missing_from_one_half_period_fails(self):
+        rails = schedule()
+        drop(rails, "phi2", FALLS_NS[1])
+        drop(rails, "phi2", RISES_NS[1])
+        self.fails(self.write(waveforms(rails)), r"v\(phi2\) does not switch in the half period from 75.05 ns")
+
+    def test_no_gated_net_in_a_period_fails(self):
+        # phi2d_z switches with phi2d_n in the last period, so that it switches at all
+        rails = schedule(("phi2d_p", None, "phi2d_n"))
+        for side in ("", "_b"):
+            rails[f"v(phi2d_z{side})"] = [list(entry) for entry in rails[f"v(phi2d_n{side})"]]
+        self.fails(self.write(waveforms(rails)), "0 gated copies of phi2d switch in the half period from 75.05 ns")
+
+    def test_two_gated_nets_in_a_period_fails(self):
+        rails = schedule()
+        for side in ("", "_b"):
+            rails[f"v(phi2d_z{side})"] += [list(entry) for entry in rails[f"v(phi2d_p{side})"]]
+        self.fails(self.write(waveforms(rails)), "2 gated copies of phi2d switch in the half period from 25.05 ns")
+
+    def test_rail_without_its_complement_fails(self):
+        rails = schedule()
+        drop(rails, "phi1", FALLS_NS[0], sides=("_b",))
+        drop(rails, "phi1", RISES_NS[0], sides=("_b",))
+        self.fails(self.write(waveforms(rails)),
+                   r"v\(phi1\) switches in the half period from 25.05 ns and v\(phi1_b\) does not")
+
+    def test_glitch_fails(self):
+        rails = schedule()
+        rails["v(phi1)"] += [[35.0, 0.5, EDGE_NS], [36.0, -0.5, EDGE_NS]]
+        self.fails(self.write(waveforms(rails)), r"v\(phi1\) crosses 10 % of vddh 3 times and 90 % once "
+                                                 "in the half period from 25.05 ns")
+
+    def test_swapped_phases_fail(self):
+        columns = list(clocks.COLUMNS)
+        columns[3], columns[7] = columns[7], columns[3]
+        text = waveforms(columns=tuple(columns))
+        self.fails(self.write(header() + text.split("\n", 1)[1]),
+                   r"v\(phi1\) rises in the half period from 25.05 ns, where it falls")
+
+    def test_run_that_ends_inside_an_edge_fails(self):
+        self.fails(self.write(waveforms(stop=151.2)),
+                   r"v\(phi2\) crosses 10 % of vddh never and 90 % once in the half period from 150.05 ns")
+
+    def test_run_that_ends_before_the_edges_of_its_last_half_period_fails(self):
+        self.fails(self.write(waveforms(stop=150.5)), r"v\(phi1\) does not switch in the half period from 150.05 ns")
+
+    def test_clock_without_edges_fails(self):
+        self.fails(self.write(waveforms(clock=False)), r"v\(clk\) rises never and falls never in the run")
+
+    def test_run_with_one_transition_fails(self):
+        self.fails(self.write(waveforms(stop=45.0)), r"v\(clk\) rises never and falls once in the run")
+
+    def test_garbled_line_fails(self):
+        lines = waveforms().splitlines(keepends=True)
+        for garbled in (" 1.0e-09 lots" + " 0" * 15 + " \n", " 1.0e-09" + " 1.0" * 17 + " \n",
+                        " 1.0e-09" + " 1.0" * 15 + " nan \n", "\n"):
+            with self.subTest(garbled):
+                self.fails(self.write("".join(lines[:100] + [garbled] + lines[100:])), "line 101 is not 17 numbers")
+
+    def test_missing_column_fails(self):
+        lines = waveforms().splitlines()
+        without = [header(clocks.COLUMNS[:-1])] + [" ".join(text.split()[:-1]) + "\n" for text in lines[1:]]
+        self.fails(self.write("".join(without)), r"no column v\(phi2d_n_b\)")
+
+    def test_missing_waveform_fails(self):
+        self.fails(self.write(waveforms(stop=60.0)), r"v\(phi2d_z\) never switches in the run")
+        self.fails(self.write(header()), "0 samples, where a waveform has two at least")
+
+    def test_time_running_back_fails(self):
+        lines = waveforms().splitlines(keepends=True)
+        self.fails(self.write("".join(lines[:200] + [lines[150]] + lines[200:])), "the time runs back at line 201")
+
+    def test_supply_at_zero_fails(self):
+        self.fails(self.write(waveforms(vddh=0.0)), r"v\(vddh\) falls to 0 V")
+
+
+class Ngspice(Case):
+    """One gap of an ngspice run of ideal phase sources against a meas of the same two crossings. The
+    deck closes phi1d at 77.75 ns, where phi1d_b rises through 90 %, and opens phi2 at 78.05 ns, where
+    phi2_b falls through 90 %, so the least gap is 0.3 ns and every other one at least 0.6 ns."""
+
+    def meas(self, output, name):
+        found = re.findall(rf"^{name} = (\S+)\s*$", output, re.M)
+        self.assertEqual(len(found), 1, output[-2000:])
+        return float(found[0]) * 1e9
+
+    def test_gap_agrees_with_a_meas_of_the_same_crossings(self):
+        shutil.copy(ROOT / "tests/cases/clocks_ideal.sp", self.dir)
+        try:
+            done = subprocess.run(["ngspice", "-b", "clocks_ideal.sp"], cwd=self.dir, capture_output=True, text=True,
+                                  timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
+        except OSError as error:
+            self.fail(f"ngspice cannot be started ({error.strerror or error})")
+        self.assertEqual(done.returncode, 0, done.stdout[-2000:] + done.stderr[-2000:])
+        self.assertNotRegex(done.stdout + done.stderr, r"(?im)^\s*error")
+        # the post script as signoff runs it, from the root with the run's folder in SIGNOFF_DIR
+        post = subprocess.run([sys.executable, "benches/clocks.py"], cwd=ROOT, capture_output=True, text=True,
+                              timeout=60, env={**os.environ, "SIGNOFF_DIR": str(self.dir)})
+        self.assertEqual(post.returncode, 0, post.stderr)
+        figures = {name: float(value) for name, value in (text.split(" = ") for text in post.stdout.splitlines())}
+        self.assertEqual(tuple(figures), self.names)
+        gap_ns, at_ns = self.meas(done.stdout, "gap_meas"), self.meas(done.stdout, "gap_at_meas")
+        print(f"\nclocks_ideal: gap_ns {figures['gap_ns']:.4f} at {figures['gap_at_ns']:.4f} ns, "
+              f"meas {gap_ns:.4f} at {at_ns:.4f} ns")
+        self.assertIn("from phi1d off, where v(phi1d_b) rises through 90 %", post.stderr)
+        self.assertIn("to phi2 on, where v(phi2_b) falls through 90 %", post.stderr)
+        self.assertLess(abs(figures["gap_ns"] / gap_ns - 1) * 100, MEAS_PCT)
+        self.assertLess(abs(figures["gap_at_ns"] - at_ns), gap_ns * MEAS_PCT / 100)
+
+
+if __name__ == "__main__":
+    unittest.main()
