@@ -7,7 +7,7 @@ use crate::clock::rpoly_s1;
 use crate::geometry::{Point, Rect, Shape, Transform};
 use crate::leaf::guard_ring::GuardRing;
 use crate::route::{horizontal, vertical};
-use crate::tech::{Doping, Layer, HV_NWELL_SPACE, MET2, MET3, THIN, VIA1, VIA2};
+use crate::tech::{Doping, Layer, HV_NWELL_SPACE, MET3, THIN, VIA1, VIA2};
 
 /// the seven channel drives, each with a true and a complement gate net that the core senses
 pub const PHASES: [&str; 7] = ["phi1", "phi1d", "phi2", "phi2d", "phi2d_p", "phi2d_z", "phi2d_n"];
@@ -47,46 +47,28 @@ struct Part {
 
 /// the cells that the core places, compiled once each
 struct Library {
-    cells: BTreeMap<&'static str, Rc<Cell>>,
+    cells: BTreeMap<String, Rc<Cell>>,
 }
 
 impl Library {
     fn new() -> Result<Library, String> {
-        let mut cells = BTreeMap::new();
-        for gate in [inv_x1(), inv_x2(), nand2_x1(), nand4_x1(), nor2_x1(), sense_inv()] {
-            let cell = gate.compile()?;
-            cells.insert(leak(&cell.name), Rc::new(cell));
-        }
-        cells.insert("rc_load", Rc::new(rc_load().compile()?));
-        cells.insert("rpoly_s1", Rc::new(rpoly_s1().compile()?));
-        Ok(Library { cells })
+        let gates = [inv_x1(), inv_x2(), nand2_x1(), nand4_x1(), nor2_x1(), sense_inv()].map(|gate| gate.compile());
+        let cells = gates.into_iter().chain([rc_load().compile(), rpoly_s1().compile()]).collect::<Result<Vec<Cell>, String>>()?;
+        Ok(Library { cells: cells.into_iter().map(|cell| (cell.name.clone(), Rc::new(cell))).collect() })
     }
 
-    fn part(&self, name: impl Into<String>, cell: &str, nets: &[&str]) -> Part {
+    fn part(&self, name: &str, cell: &str, nets: &[&str]) -> Part {
         let cell = Rc::clone(self.cells.get(cell).unwrap_or_else(|| panic!("no cell {cell} in the core's library")));
-        let nets = nets.iter().map(|n| n.to_string()).collect();
-        Part { name: name.into(), cell, nets }
-    }
-}
-
-fn leak(name: &str) -> &'static str {
-    match name {
-        "inv_x1" => "inv_x1",
-        "inv_x2" => "inv_x2",
-        "nand2_x1" => "nand2_x1",
-        "nand4_x1" => "nand4_x1",
-        "nor2_x1" => "nor2_x1",
-        "sense_inv" => "sense_inv",
-        other => panic!("no row cell named {other}"),
+        Part { name: name.to_string(), cell, nets: nets.iter().map(|n| n.to_string()).collect() }
     }
 }
 
 /// the sense inverters, the thin-oxide logic in the order of its row, and the RC sections' resistors
 fn parts(library: &Library) -> (Vec<Part>, Vec<Part>, Vec<Part>) {
-    let supply = |nets: &[&str]| -> Vec<String> { nets.iter().map(|s| s.to_string()).chain(["vdd", "vss"].map(String::from)).collect() };
+    // a row cell's signals, then its rails
     let gate = |name: &str, cell: &str, nets: &[&str]| {
-        let mut part = library.part(name, cell, &[]);
-        part.nets = supply(nets);
+        let mut part = library.part(name, cell, nets);
+        part.nets.extend(["vdd", "vss"].map(String::from));
         part
     };
 
@@ -156,10 +138,8 @@ fn parts(library: &Library) -> (Vec<Part>, Vec<Part>, Vec<Part>) {
     let mut resistors = Vec::new();
     for section in ["1", "1a", "2", "2a"] {
         let (release, slow) = (format!("release_{section}"), format!("slow_{section}"));
-        let mut load = library.part(format!("load_{section}"), "rc_load", &[]);
-        load.nets = supply(&[&slow]);
-        logic.push(load);
-        resistors.push(library.part(format!("resistor_{section}"), "rpoly_s1", &[&release, &slow, "vss"]));
+        logic.push(gate(&format!("load_{section}"), "rc_load", &[&slow]));
+        resistors.push(library.part(&format!("resistor_{section}"), "rpoly_s1", &[&release, &slow, "vss"]));
     }
     (sense, logic, resistors)
 }
@@ -201,7 +181,6 @@ pub fn compile() -> Result<Cell, String> {
         placed.push((part, Transform::shift(x, 0)));
         x += part.cell.bbox().width();
     }
-    let thin_end = x;
     for part in &resistors {
         x += RESISTOR_GAP;
         placed.push((part, Transform::shift(x, 0)));
@@ -311,16 +290,13 @@ pub fn compile() -> Result<Cell, String> {
     }
 
     // ring and supplies
-    let mut inner = cell.bbox().grown(RING_GAP);
-    inner = Rect::new(inner.x0, inner.y0, inner.x1, inner.y1);
-    let ring = GuardRing { inner, doping: Doping::P, oxide: THIN };
+    let ring = GuardRing { inner: cell.bbox().grown(RING_GAP), doping: Doping::P, oxide: THIN };
     cell.place(&ring, "ring", Transform::shift(0, 0), &[("tap", "vss")])?;
     let ring_left = ring.sides().iter().map(|r| r.x1).min().expect("a side");
     let vss_first = rail(first_thick.0, &first_thick.1, "vss");
     cell.add(Layer::Met1, Rect::new(ring_left - GuardRing::WIDTH, vss_first.y0, vss_first.x0, vss_first.y1));
     cell.pin("vss", Layer::Met1, &ring.sides(), Use::Ground);
     cell.pin("vdd", Layer::Met1, &[vdd_thin], Use::Power);
-    let _ = (thin_end, MET2.space);
     cell.to_origin();
     Ok(cell)
 }
