@@ -21,20 +21,20 @@ use std::rc::Rc;
 
 use cell::Cell;
 
-/// The folders of the out folder that a build owns.
+/// view folders of a build
 pub const VIEWS: [&str; 5] = ["gds", "lef", "netlist", "placed", "report"];
 
-/// every file of the last build, one a line, which marks an out folder that a build made
+/// marker listing the last build's files
 pub const LIST: &str = ".plaxel-files";
 
-/// what a swap moves, the view folders and then the list
+/// what a swap moves
 const MOVED: [&str; 6] = ["gds", "lef", "netlist", "placed", "report", LIST];
 
 const NEW: &str = ".plaxel-new";
 const OLD: &str = ".plaxel-old";
 const DONE: &str = ".plaxel-done";
 
-/// the arrays of every stage, the switch and the parts of the clock generator, then the stage cores
+/// every cell of a build
 pub fn cells(stages: &config::Stages) -> Result<Vec<Cell>, String> {
     let arrays: Vec<Rc<Cell>> =
         stages.units().into_iter().map(|units| array::compile(units, stages.unit_side).map(Rc::new)).collect::<Result<_, _>>()?;
@@ -57,12 +57,12 @@ pub fn cells(stages: &config::Stages) -> Result<Vec<Cell>, String> {
     Ok(cells)
 }
 
-/// the budget of the built capacitors at the configured temperature and at the hottest corner
+/// noise budget at two temperatures
 pub fn noise_figures(stages: &config::Stages) -> [noise::Figures; 2] {
     [stages.budget.temperature_k, noise::HOTTEST_K].map(|t| stages.budget.at(t, stages.sizing.capacitor_ff))
 }
 
-/// every file of a build by its path under the out folder
+/// files of a build by path
 pub fn views(cells: &[Cell], stages: &config::Stages) -> Result<Vec<(String, Vec<u8>)>, String> {
     let mut files = Vec::new();
     for cell in cells {

@@ -16,14 +16,13 @@ const TAP: i64 = LICON + 2 * DIFF_LICON;
 /// The p+ implant reaches this far below the tap, so that the tap keeps diff/tap.11's 0.13 um from the n-well of a
 /// row stacked below.
 const BELOW: i64 = 130;
-/// via1 centre to the end of its met1 or met2
 const VIA_REACH: i64 = VIA1.size / 2 + VIA1.below_end;
 /// met2 of an output
 const OUT_WIDTH: i64 = VIA1.size + 2 * VIA1.above;
 
 pub const INPUTS: [&str; 4] = ["a", "b", "c", "d"];
 
-/// vertical plan of a row, with room for its widest nfet and pfet
+/// vertical plan of a row
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Row {
     pub oxide: Oxide,
@@ -43,7 +42,6 @@ impl Row {
         }
     }
 
-    /// lower edge of the p+ tap under vss
     fn vss_tap(&self) -> i64 {
         BELOW
     }
@@ -65,7 +63,6 @@ impl Row {
         self.pfet_bottom() + self.pfet
     }
 
-    /// lower edge of the n+ tap under vdd
     fn vdd_tap(&self) -> i64 {
         self.pfet_top() + self.oxide.tap_gap
     }
@@ -83,7 +80,7 @@ impl Row {
         Rect::new(0, tap + DIFF_LICON, width, tap + DIFF_LICON + LICON)
     }
 
-    /// taps, rails, implants, n-well and npc across a cell, returning the vss and vdd rails
+    /// frame across a cell
     fn frame(&self, cell: &mut Cell, width: i64) -> (Rect, Rect) {
         let gap = self.oxide.tap_gap / 2 / GRID * GRID;
         let middle = self.contact() + LICON / 2;
@@ -102,7 +99,7 @@ impl Row {
         let mut rails = Vec::new();
         // The n tap stops the n-well's reach short of the cell's sides, which a row's end needs, and the rail joins.
         for (tap, inset) in [(self.vss_tap(), 0), (self.vdd_tap(), self.oxide.nwell_enclosure)] {
-            // cuts keep their space to those of a neighbour
+            // cuts clear the neighbour's
             let y = tap + DIFF_LICON;
             let rail = Rect::new(0, tap, width, tap + TAP);
             cell.add(Layer::Tap, Rect::new(inset, tap, width - inset, tap + TAP));
@@ -119,7 +116,6 @@ impl Row {
     }
 }
 
-/// centre of the first site at or right of x
 fn site_at_least(x: i64) -> i64 {
     let k = (x - SITE / 2 + SITE - 1).div_euclid(SITE).max(0);
     SITE / 2 + k * SITE
@@ -140,7 +136,7 @@ fn series(inputs: usize) -> Vec<Role> {
     roles
 }
 
-/// outputs and rails alternate, the last column an output
+/// outputs and rails alternate
 fn parallel(inputs: usize) -> Vec<Role> {
     (0..=inputs).map(|k| if (inputs - k) % 2 == 0 { Role::Out } else { Role::Rail }).collect()
 }
@@ -158,7 +154,7 @@ fn contacts(roles: &[Role]) -> Vec<Contact> {
     roles.iter().enumerate().map(contact).collect()
 }
 
-/// one polarity of a row cell, placed in its part of the row
+/// one polarity of a cell
 struct Side {
     stack: Stack,
     roles: Vec<Role>,
@@ -169,7 +165,7 @@ impl Side {
     fn new(row: &Row, model: MosModel, width: i64, length: i64, pitch: i64, roles: Vec<Role>) -> Result<Side, String> {
         let (rise, t) = match model.doping() {
             Doping::N => (row.contact() - row.nfet_bottom() - width, Transform::shift(0, row.nfet_bottom())),
-            // the pfet stands mirrored above its contacts
+            // pfet mirrored above contacts
             Doping::P => {
                 let mirror = Transform { dx: 0, dy: row.pfet_top(), flip_x: false, flip_y: true };
                 (row.pfet_top() - width - row.contact() - LICON, mirror)
@@ -183,13 +179,12 @@ impl Side {
         self.stack.model.doping() == Doping::N
     }
 
-    /// the first and the last gate's centre to the diffusion's ends
-    fn reach(&self) -> (i64, i64) {
+        fn reach(&self) -> (i64, i64) {
         let d = self.stack.diffusion();
         (self.stack.gate_x(0) - d.x0, d.x1 - self.stack.gate_x(self.stack.gates() - 1))
     }
 
-    /// Place with gate 0 at x and join the columns to the rail and the output. Returns the output via's height.
+    /// place from gate 0 at x
     fn draw(&mut self, cell: &mut Cell, row: &Row, x: i64, width: i64, gates: &[&str], out: Option<i64>) -> Result<Option<i64>, String> {
         self.t.dx = x - self.stack.gate_x(0);
         let (low, t, stack) = (self.low(), self.t, &self.stack);
@@ -247,7 +242,7 @@ struct Sites {
 }
 
 impl Sites {
-    /// gate 0 at the first site that leaves its diffusions their margin, the output at the next free site
+    /// first gate and output sites
     fn new(row: &Row, sides: &[&Side], pitch: i64, gates: usize, out: bool) -> Sites {
         let left = sides.iter().map(|s| s.reach().0).max().expect("a side");
         let right = sides.iter().map(|s| s.reach().1).max().expect("a side");
@@ -275,7 +270,7 @@ impl Logic {
     }
 }
 
-/// a gate of a row, each nfet and each pfet of the given width
+/// gate of a row
 #[derive(Clone, Debug)]
 pub struct Gate {
     pub name: String,
@@ -320,7 +315,7 @@ pub fn nor3_x1() -> Gate {
     thin("nor3_x1", Logic::Nor(3), 650, 2600)
 }
 
-/// thick-oxide inverter on vdd whose input swings to vddh
+/// thick-oxide inverter on vdd
 pub fn sense_inv() -> Gate {
     let length = THICK.min_length;
     Gate { name: "sense_inv".to_string(), logic: Logic::Inverter, row: THICK_ROW, nfet_width: 750, pfet_width: 1500, length }
@@ -331,7 +326,7 @@ pub fn rc_load() -> GateLoad {
     GateLoad { name: "rc_load".to_string(), width: 1300, length: 4620 }
 }
 
-/// the gates of the thin-oxide rows, in the order of cells()
+/// thin-oxide gates
 pub fn thin_gates() -> Vec<Gate> {
     vec![inv_x1(), inv_x2(), nand2_x1(), nand3_x1(), nand4_x1(), nor2_x1(), nor3_x1()]
 }
@@ -347,7 +342,7 @@ impl Gate {
                 return Err(format!("{}: the {device} of {} um does not fit the row's {} um", self.name, microns(width), microns(room)));
             }
         }
-        // gates of a stack stand a whole number of sites apart
+        // gates a site apart
         let least = Stack::least_pitch(self.length, inputs);
         let pitch = if inputs == 1 { least } else { (least + SITE - 1) / SITE * SITE };
         let (nfet_roles, pfet_roles) = match self.logic {
@@ -380,7 +375,7 @@ impl Gate {
     }
 }
 
-/// thin-oxide nfet whose gate is the node and whose source, drain and body are on vss
+/// gate load of RC sections
 #[derive(Clone, Debug)]
 pub struct GateLoad {
     pub name: String,
@@ -421,7 +416,7 @@ mod tests {
         cells
     }
 
-    /// net of each net after the conducting devices join them
+    /// nets joined by conducting devices
     fn joined(devices: &[Device], level: &BTreeMap<String, bool>) -> BTreeMap<String, String> {
         let mut root: BTreeMap<String, String> = BTreeMap::new();
         fn find(root: &BTreeMap<String, String>, net: &str) -> String {
@@ -555,14 +550,14 @@ mod tests {
         assert!(GateLoad { length: 140, ..rc_load() }.compile().unwrap_err().contains("length of 0.14 um"));
     }
 
-    /// shapes of a cell placed with its left side at x
+    /// shapes placed at x
     fn placed(cell: &Cell, x: i64, mirrored: bool) -> Vec<Shape> {
         let width = cell.bbox().width();
         let t = if mirrored { Transform { dx: x + width, dy: 0, flip_x: true, flip_y: false } } else { Transform::shift(x, 0) };
         cell.flattened().shapes.iter().map(|s| s.moved(&t)).collect()
     }
 
-    /// merged spans along y of the shapes of a layer with a side on x
+    /// merged spans at a side
     fn profile(shapes: &[Shape], layer: Layer, x: i64) -> Vec<(i64, i64)> {
         let mut spans: Vec<(i64, i64)> =
             shapes.iter().filter(|s| s.layer == layer && (s.rect.x0 == x || s.rect.x1 == x)).map(|s| (s.rect.y0, s.rect.y1)).collect();
@@ -592,7 +587,7 @@ mod tests {
         Layer::Met1,
     ];
 
-    /// spaces between the shapes of two cells that a side does not join, the larger of thin and thick oxide
+    /// spaces between unjoined shapes
     const SPACES: [(Layer, Layer, i64); 11] = [
         (Layer::Diff, Layer::Diff, 300),
         (Layer::Tap, Layer::Tap, 270),
@@ -611,7 +606,7 @@ mod tests {
         let what = format!("{} {} and {} {}", left.name, left_mirrored, right.name, right_mirrored);
         let x = left.bbox().width();
         let (a, b) = (placed(left, 0, left_mirrored), placed(right, x, right_mirrored));
-        // what meets at the common side joins with the same spans
+        // common side joins alike
         for layer in LAYERS {
             assert_eq!(profile(&a, layer, x), profile(&b, layer, x), "{what}: {layer:?}");
         }
@@ -623,7 +618,7 @@ mod tests {
         assert_eq!(profile(&a, Layer::Tap, x), [(vss.y0, vss.y1)], "{what}: the p taps join");
         assert_eq!(profile(&a, Layer::Nwell, x).len(), 1, "{what}: the wells join");
         assert_eq!(profile(&a, Layer::Nwell, x)[0].1, height);
-        // shapes that the side does not join keep their spaces
+        // other shapes keep spaces
         let touches = |s: &Shape| s.rect.x0 == x || s.rect.x1 == x;
         for (first, second, space) in SPACES {
             for (p, q) in [(first, second), (second, first)] {
@@ -635,7 +630,7 @@ mod tests {
                 }
             }
         }
-        // pins of the two cells stay a site apart
+        // pins a site apart
         let moved = |cell: &Cell, at: i64, mirrored: bool| {
             let width = cell.bbox().width();
             let x = |p: &Pin| if mirrored { at + width - p.rect.centre().x } else { at + p.rect.centre().x };

@@ -9,22 +9,19 @@ use crate::leaf::guard_ring::GuardRing;
 use crate::route::{horizontal, vertical};
 use crate::tech::{Doping, Layer, HV_NWELL_SPACE, MET3, THIN, VIA1, VIA2};
 
-/// the seven channel drives, each with a true and a complement gate net that the core senses
+/// channel drives, each sensed on two rails
 pub const PHASES: [&str; 7] = ["phi1", "phi1d", "phi2", "phi2d", "phi2d_p", "phi2d_z", "phi2d_n"];
 
-/// met2 of a vertical, which must enclose a via1 by 85 nm on two adjacent edges
+/// m2.5 wants 85 nm around a via1 on two adjacent edges
 const WIRE: i64 = VIA1.size + 2 * VIA1.below_end;
-/// a via2 keeps the larger enclosure towards the end of its vertical
 const WIRE_END: i64 = VIA2.size / 2 + VIA2.below_end;
 const TRACK: i64 = VIA2.size + 2 * VIA2.above;
 const TRACK_PITCH: i64 = TRACK + MET3.space;
 /// m3.6, 0.24 um2 of met3 over the track's width
 const LEAST_TRACK: i64 = 240_000 / TRACK + 10;
-/// between the tallest part and the lowest track
 const CHANNEL_GAP: i64 = 1000;
-/// between the resistors and what stands beside them, with a lane for the jog of each lower head
+/// room for each lower head's jog
 const RESISTOR_GAP: i64 = 4 * SITE;
-/// between the core's parts and its p+ ring
 const RING_GAP: i64 = 1000;
 
 pub fn ports() -> Vec<String> {
@@ -38,14 +35,13 @@ pub fn ports() -> Vec<String> {
     ports
 }
 
-/// an instance of the core with its nets in the order of its cell's ports
+/// instance with its nets
 struct Part {
     name: String,
     cell: Rc<Cell>,
     nets: Vec<String>,
 }
 
-/// the cells that the core places, compiled once each
 struct Library {
     cells: BTreeMap<String, Rc<Cell>>,
 }
@@ -63,9 +59,8 @@ impl Library {
     }
 }
 
-/// the sense inverters, the thin-oxide logic in the order of its row, and the RC sections' resistors
+/// sense inverters, logic and resistors
 fn parts(library: &Library) -> (Vec<Part>, Vec<Part>, Vec<Part>) {
-    // a row cell's signals, then its rails
     let gate = |name: &str, cell: &str, nets: &[&str]| {
         let mut part = library.part(name, cell, nets);
         part.nets.extend(["vdd", "vss"].map(String::from));
@@ -98,7 +93,7 @@ fn parts(library: &Library) -> (Vec<Part>, Vec<Part>, Vec<Part>) {
         logic.push(gate(&format!("high_{phase}_b"), "inv_x1", &[&format!("low_{phase}_b"), &format!("high_{phase}_b")]));
     }
 
-    // releases, high once a pair is off at its gates
+    // releases
     for (release, phase) in [("release_1", "phi1d"), ("release_1a", "phi1"), ("release_2a", "phi2")] {
         let on = format!("on_{}", &release[8..]);
         logic.push(gate(&on, "nand2_x1", &[&format!("off_{phase}"), &format!("high_{phase}_b"), &on]));
@@ -134,7 +129,7 @@ fn parts(library: &Library) -> (Vec<Part>, Vec<Part>, Vec<Part>) {
         logic.push(gate(&format!("drive_{drive}"), "inv_x2", &[&gated, &drive]));
     }
 
-    // RC sections, each a resistor into a gate load
+    // RC sections
     let mut resistors = Vec::new();
     for section in ["1", "1a", "2", "2a"] {
         let (release, slow) = (format!("release_{section}"), format!("slow_{section}"));
@@ -144,13 +139,12 @@ fn parts(library: &Library) -> (Vec<Part>, Vec<Part>, Vec<Part>) {
     (sense, logic, resistors)
 }
 
-/// a place on a net where a vertical meets the channel
+/// pin reached from the channel
 #[derive(Clone, Copy, Debug)]
 struct Drop {
     x: i64,
-    /// the end of the vertical away from the channel
     y: i64,
-    /// a via1 onto a met1 pin at the far end
+    /// onto a met1 pin
     via1: bool,
 }
 
@@ -167,7 +161,7 @@ pub fn compile() -> Result<Cell, String> {
     let port_names: Vec<&str> = names.iter().map(String::as_str).collect();
     let mut cell = Cell::new("clkgen_core", &port_names);
 
-    // row: sense inverters, the well space, the logic, then the resistors
+    // row
     let mut placed: Vec<(&Part, Transform)> = Vec::new();
     let mut x = 0;
     for part in &sense {
@@ -191,7 +185,7 @@ pub fn compile() -> Result<Cell, String> {
         cell.instance(&part.cell, &part.name, *t, &bound)?;
     }
 
-    // rails across the well space and on to the resistors' rings
+    // rails across the gaps
     let rail = |part: &Part, t: &Transform, net: &str| pins(&part.cell, net, t).first().map(|(_, r)| *r).expect("a rail");
     let (first_thick, last_thick) = (&placed[0], &placed[sense.len() - 1]);
     let (first_thin, last_thin) = (&placed[sense.len()], &placed[sense.len() + logic.len() - 1]);
@@ -210,7 +204,7 @@ pub fn compile() -> Result<Cell, String> {
     cell.add(Layer::Met1, Rect::new(step.x0, vdd_thin.y0, vdd_thin.x0, vdd_thin.y1));
     cell.add(Layer::Met1, step);
 
-    // drops of every net onto the channel
+    // pins of every net
     let top = placed.iter().map(|(part, t)| t.rect(&part.cell.bbox()).y1).max().expect("a part");
     let mut drops: BTreeMap<String, Vec<Drop>> = BTreeMap::new();
     for (part, t) in &placed {
@@ -243,7 +237,7 @@ pub fn compile() -> Result<Cell, String> {
         }
     }
 
-    // tracks by the left-edge rule, each net on one
+    // tracks by the left-edge rule
     let mut spans: Vec<(String, i64, i64)> = drops
         .iter()
         .map(|(net, list)| {
@@ -305,7 +299,7 @@ pub fn compile() -> Result<Cell, String> {
 mod tests {
     use super::*;
 
-    /// the core's drives from its inputs, each gate taken as its logic and each RC section as a wire
+    /// drives from the gates' logic
     fn evaluate(inputs: &[(&str, bool)]) -> BTreeMap<String, bool> {
         let library = Library::new().unwrap();
         let (sense, logic, resistors) = parts(&library);
@@ -334,7 +328,7 @@ mod tests {
         values
     }
 
-    /// every rail off, with its complement high, apart from those given
+    /// sense inputs, off unless given
     fn rails(on: &[&str], complements_low: &[&str]) -> Vec<(String, bool)> {
         let mut found = Vec::new();
         for phase in PHASES {
@@ -364,13 +358,13 @@ mod tests {
 
     #[test]
     fn a_phase_rises_only_once_the_other_group_is_off_at_its_gates() {
-        // phase 1 with the other group off, then held by each phase-2 net or complement still on
+        // held by any phase-2 rail
         assert_eq!(drives(true, (false, false), &[], &[]), [true, true, false, false, false, false, false]);
         for phase in ["phi2d", "phi2d_p", "phi2d_z", "phi2d_n"] {
             assert!(!drives(true, (false, false), &[phase], &[])[0], "{phase}");
             assert!(!drives(true, (false, false), &[], &[phase])[0], "{phase} complement");
         }
-        // phase 2 waits for phi1d and its complement
+        // phase 2 waits for phi1d
         assert!(drives(false, (false, false), &[], &[])[2]);
         assert!(!drives(false, (false, false), &["phi1d"], &[])[2]);
         assert!(!drives(false, (false, false), &[], &["phi1d"])[2]);
@@ -378,7 +372,7 @@ mod tests {
 
     #[test]
     fn a_delayed_phase_falls_only_once_its_early_phase_is_off_at_both_rails() {
-        // phi1 still on at the top switches holds phi1d, whichever rail lags
+        // either lagging rail holds
         assert!(drives(false, (false, false), &["phi1", "phi1d"], &[])[1]);
         assert!(drives(false, (false, false), &["phi1d"], &["phi1"])[1]);
         assert!(!drives(false, (false, false), &["phi1d"], &[])[1]);
