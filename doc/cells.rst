@@ -757,8 +757,8 @@ early phase is on, and select one gated drive for each decision, vcm for dp = dn
 Stage cores
 -----------
 
-A stage core is the array of one stage with the sixteen switches of its 1.5-bit MDAC, the eight
-of the switch table in each half. Stage k has N/2\ :sup:`k-1` units per capacitor. Its switch is
+A stage core is the array of one stage with the switches of its 1.5-bit MDAC, the eight of the
+switch table in each half, the top switch drawn twice. Stage k has N/2\ :sup:`k-1` units per capacitor. Its switch is
 ``tg_s1`` scaled by the capacitance of one of its capacitors over the 499.97 fF that ``tg_s1``
 serves in the first stage, so that every stage samples with the time constant of the first
 whatever the unit side. A width is rounded up until its fingers of at most 5 µm lie on the 10 nm

@@ -320,8 +320,9 @@ longer applies to the source.
        inverter fits, and a vdd well must keep 2.0 µm from the vddh wells.
      - Left to the tile. Each sensed route runs on past its last gate to a sense column at the
        edge of the block.
-     - The clocks bench of the tile. Pending as ``unbuilt:cell:clkgen:sense_phi2d`` and
-       ``unbuilt:cell:clkgen:sense_well``.
+     - The clocks bench of the tile, pending with the tile. The sense inverters of
+       ``clkgen_core`` sit in their own vdd well and sense φ2d too (see the runs of the clock
+       generator core).
    * - D8
      - low
      - The change gave the least finger as about 1.3 µm, the height of the two straps alone. With
