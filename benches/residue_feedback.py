@@ -55,7 +55,7 @@ def compare(simulation, prediction, limit=LIMIT_PCT):
     """The difference in per cent of the predicted change; beyond limit either way is an error."""
     error = (simulation - prediction) / abs(prediction) * 100
     if abs(error) > limit:
-        raise Failed(f"the gain changes by {simulation:+.6f} in ngspice and by {prediction:+.6f} by hand, "
+        raise Failed(f"the gain changes by {simulation:+.6f} in ngspice and by {prediction:+.6f} from the formula, "
                      f"{error:+.2f} % of the change, beyond {limit:g} %")
     return error
 
@@ -85,7 +85,7 @@ def main(root=ROOT, **options):
         print(f"FAIL residue feedback {CELL}: {problem}")
         return 1
     print(f"residue feedback {CELL}: {added:g} fF from ampin to vout moves the gain from {plain:.6f} to {loaded:.6f}, "
-          f"{loaded - plain:+.6f} in ngspice and {prediction:+.6f} by hand, {error:+.2f} % of the change")
+          f"{loaded - plain:+.6f} in ngspice and {prediction:+.6f} from the formula, {error:+.2f} % of the change")
     return 0
 
 

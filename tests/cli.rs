@@ -252,7 +252,7 @@ fn checkout_as_the_out_folder_is_refused() {
 fn file_of_ones_own_in_a_view_folder_is_refused() {
     let out = scratch("own");
     assert!(build(&committed(), &out).status.success());
-    fs::write(out.join("gds/notes.txt"), "kept by hand\n").unwrap();
+    fs::write(out.join("gds/notes.txt"), "a file of the user's own\n").unwrap();
     let before = contents(&out);
     let done = build(&cases().join("stages_sixteen.toml"), &out);
     assert_eq!(done.status.code(), Some(2));

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "checks"))
 import coupling  # noqa: E402
 from coupling import Failed, Rect  # noqa: E402
 
-# the case's vrefn and vrefp by hand: 20 um at 0.4 um, and the vrefn track of 0.33 um over the vrefp row of 0.4 um
+# estimate of the case's vrefn and vrefp: 20 um at 0.4 um, and the vrefn track of 0.33 um over the vrefp row of 0.4 um
 SIDE_AF = 20 * 50 / (0.4 + 0.3)
 CROSSING_AF = 86.19 * 0.33 * 0.4 + 69.85 * 2 * 0.4 + 44.43 * 2 * 0.33
 ESTIMATE_FF = (SIDE_AF + CROSSING_AF) / 1000
@@ -103,7 +103,7 @@ class Table(Case):
         cases = [("Cw4 sump csp 10e-15", "Cw4 sump csp 10e-1x5", 15, "capacitor Cw4 has no value but '10e-1x5'"),
                  ("Cw4 sump csp 10e-15", "Cw4 sump 10e-15", 15, "capacitor Cw4 has 2 fields"),
                  ("+ 1.5e-15", "+ 1.5e-15 cfp", 16, "capacitor Cw5 has 4 fields"),
-                 ("* stage1_core, written", "+ stage1_core, written", 1, "a continuation line with no statement")]
+                 ("* stage1_core, a case", "+ stage1_core, a case", 1, "a continuation line with no statement")]
         for old, new, line, reason in cases:
             path = self.copy("stage1_core.spice", changes=[(old, new)])
             self.fails(f".*stage1_core.spice:{line}: {reason}", path)

@@ -227,7 +227,7 @@ class FeedbackRun(unittest.TestCase):
     def test_change_by_hand_passes_and_the_case_is_in_the_loaded_deck(self):
         code, printed = self.main(stand_in(2.0001, 2.0001 + 1000 / 502.5 - 2))
         self.assertEqual(code, 0, printed)
-        self.assertRegex(printed, r"^residue feedback stage1_core: 2.5 fF .* -0.009950 in ngspice and -0.009950 by hand")
+        self.assertRegex(printed, r"^residue feedback stage1_core: 2.5 fF .* -0.009950 in ngspice and -0.009950 from the formula")
         plain, loaded = (self.root / f"build/residue_feedback/{case}/core_residue.sp" for case in ("plain", "feedback"))
         self.assertNotIn("cfeedbackp", plain.read_text())
         self.assertIn(".param feedback=2.5f\n", loaded.read_text())

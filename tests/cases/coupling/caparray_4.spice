@@ -1,4 +1,4 @@
-* caparray_4, written by hand for the coupling tests
+* caparray_4, a case for the coupling tests
 .subckt caparray_4 sump sumn csp cfp csn cfn vss
 X0 vss vss sky130_fd_pr__cap_mim_m3_1 l=5.44 w=5.44
 X1 sump csp sky130_fd_pr__cap_mim_m3_1 l=5.44 w=5.44

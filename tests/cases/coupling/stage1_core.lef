@@ -1,4 +1,4 @@
-# stage1_core, written by hand for the coupling tests
+# stage1_core, a case for the coupling tests
 VERSION 5.8 ;
 MACRO stage1_core
     CLASS BLOCK  ;

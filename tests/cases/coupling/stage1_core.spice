@@ -1,4 +1,4 @@
-* stage1_core, written by hand for the coupling tests
+* stage1_core, a case for the coupling tests
 .subckt stage1_core vinp vinn vrefp vrefn vcm sump sumn ampinp ampinn voutp voutn
 + vddh vss
 X0 vss vss sky130_fd_pr__cap_mim_m3_1 l=5.44 w=5.44
