@@ -562,3 +562,89 @@ pending under ``mdac:spec:gap*``, ``mdac:spec:advance*`` and the tile's rows.
      - The decisions' setup and hold against φ2d at the gating logic are printed.
      - setup_ns and hold_ns of ``clkgen_decision`` in ``signoff run signoff/mdac.toml``. The
        timing at the tile pins stays pending as ``unbuilt:cell:stage1_tile:decision_timing``.
+
+Review of the clock generator's floorplan
+-----------------------------------------
+
+Before the whole clock generator ``clkgen`` is drawn, a review with no part in the design worked
+its floorplan through from the requirements, the architecture's floorplan and the sizes of the
+built cells in their LEF and GDS views. It placed test cells through Magic's DRC in the drc(full)
+style, which alone checks nwell.8, and ran one ngspice gate-charge deck of ``tg_s1`` at tt. Those
+runs are not in this repository. The findings stand for the next step, and none is repaired yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - high
+     - ``clkgen_core`` is 149.63 µm by 32.73 µm. Standing left of ``stage1_core`` it makes the
+       tile at least 221.45 µm by 82.63 µm, 18,298 µm² without channels or ring, over the
+       15,000 µm² limit, and on end it passes the core's 82.63 µm height.
+     - Refold the core into three rows about 57.6 µm wide with the resistors laid flat, over a 3
+       by 3 block of channels, which gives a tile of about 11,310 µm².
+     - spec:area of the tile. Not built.
+   * - G2
+     - high
+     - The floorplan gives 800 µm² to the clock logic, the RC sections and the sense inverters.
+       Their cells alone take 867.6 µm², and a routed block 2,118 µm² to 2,394 µm².
+     - A budget of about 2,200 µm², stated as a column of at most 57.7 µm.
+     - The architecture's area table against the LEF sizes. Not built.
+   * - G3
+     - medium
+     - The tile's target of 10,000 µm² leaves a column of 42.36 µm, 1,490 µm² for the core over
+       a 2 by 4 block of channels, which the core with its RC sections cannot meet.
+     - Drop the RC sections only where a clocks run shows the loop alone meets the gap and the
+       advance, or record the target as missed.
+     - The tile's clocks bench with the RC sections bypassed. Not built.
+   * - G4
+     - medium
+     - Since the flip switches moved to φ2d, the ungated φ2d already drives two ``tg_s1`` gates,
+       as each gated copy does. The dummy of two DAC switches that R12 adds would double its
+       load, about 148 fF on outb against 74 fF at tt.
+     - Drop the dummy, or keep it only where the clocks bench shows φ2d and the gated nets
+       alike.
+     - The tile's clocks bench, φ2d against the gated nets. Not built.
+   * - G5
+     - medium
+     - Cells placed edge to edge at their LEF sizes fail DRC. Two ``ls_channel`` side by side put
+       a vdd well 1.89 µm from a vddh well, and mirrored two vddh wells 1.69 µm apart, both under
+       nwell.8's 2.0 µm, and ring taps 0.25 µm apart fail diff/tap.3.
+     - A channel pitch of 19.23 µm across and 11.725 µm up with the rings overlapped, which the
+       review's test cells passed.
+     - The DRC of ``clkgen``. Not built.
+   * - G6
+     - medium
+     - Every gate net's far end lies in the n half, so 28 wires cross the p half, and the met4
+       band clear of the summing-node stacks holds 39 tracks, too few for a shield beside each.
+     - Route the phase nets on met4 below the stacks with shields on met5, and rewrite the
+       architecture's routing rule.
+     - The coupling script on phase nets, and LVS of the tile. Not built.
+   * - G7
+     - medium
+     - ampinp and the bus rows end at the core's left side, where the generator stands, so
+       ampinp would run 57.7 µm further than ampinn.
+     - Bring the bus pins out at the tile's bottom edge in mirror-image places.
+     - The coupling script, ampinp against ampinn. Not built.
+   * - G8
+     - low
+     - The LEF of ``stage1_core`` blocks every gate pin under its met1 blockage, so a router that
+       reads the LEF reaches none.
+     - Write the blockages shape by shape, clear of the gate strips.
+     - A pin-access test of the LEF. Not built.
+   * - G9
+     - low
+     - The architecture lists the sensed nets as φ1d and the three gated φ2d, without the
+       ungated φ2d that ``clkgen_core`` senses as R13 asks.
+     - Correct the text of the architecture.
+     - Review of the documents.
+
+The review found no failure in these cases. Seven channels take 1,641.55 µm² of their 1,800 µm².
+The worst channel load, the outb of φ1 or φ1d on four pfets, is at most 148 fF at tt and about
+25 fF of estimated wiring, under the 200 fF of the shifter bench. ``clkgen_core`` above a channel
+with a 0.02 µm gap, and beside ``stage1_core`` with its sense side towards it, passed DRC.
