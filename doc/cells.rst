@@ -660,8 +660,8 @@ an ``inv_x2``.
      - p+ ring and rails
 
 The core stands in one row: the fourteen sense inverters, 2.4 µm of well space, the 41 thin-oxide
-gates, the four gate loads and the four resistors, each with a lane for the met2 of its lower head. A
-channel of met3 tracks above the row carries every net, one track each, packed by the left-edge
+gates, the four gate loads and the four resistors, each with a lane for the met2 of its lower head.
+A channel of met3 tracks above the row carries every net, one track each, packed by the left-edge
 rule, and a met2 wire drops from each track onto each pin at the middle of its site. A p+ ring on
 vss encloses the whole, 1 µm from it. The sense inverters' n-well is on vdd and keeps 2.4 µm from
 the thin-oxide wells, over the 2.0 µm of nwell.8. ``make check-rings`` holds the p+ ring around
