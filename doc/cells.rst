@@ -758,15 +758,15 @@ Stage cores
 -----------
 
 A stage core is the array of one stage with the switches of its 1.5-bit MDAC, the eight of the
-switch table in each half, the top switch drawn twice. Stage k has N/2\ :sup:`k-1` units per capacitor. Its switch is
-``tg_s1`` scaled by the capacitance of one of its capacitors over the 499.97 fF that ``tg_s1``
-serves in the first stage, so that every stage samples with the time constant of the first
-whatever the unit side. A width is rounded up until its fingers of at most 5 µm lie on the 10 nm
-grid. With the committed unit side the widths halve at each later stage, and stage 1 uses
-``tg_s1`` while the later stages use ``tg_s2`` to ``tg_s4``, which are drawn like ``tg_s1`` and
-placed only inside their cores. A switch twice or four times ``tg_s1`` is named ``tg_x2`` or
-``tg_x4``, and any other size after its nfet width, such as ``tg_n17p76`` for 17.76 µm. The switch
-gates are ports of the core until the tile routes the phase nets to them.
+switch table in each half, the top switch drawn twice. Stage k has N/2\ :sup:`k-1` units per
+capacitor. Its switch is ``tg_s1`` scaled by the capacitance of one of its capacitors over the
+499.97 fF that ``tg_s1`` serves in the first stage, so that every stage samples with the time
+constant of the first whatever the unit side. A width is rounded up until its fingers of at most 5
+µm lie on the 10 nm grid. With the committed unit side the widths halve at each later stage, and
+stage 1 uses ``tg_s1`` while the later stages use ``tg_s2`` to ``tg_s4``, which are drawn like
+``tg_s1`` and placed only inside their cores. A switch twice or four times ``tg_s1`` is named
+``tg_x2`` or ``tg_x4``, and any other size after its nfet width, such as ``tg_n17p76`` for 17.76
+µm. The switch gates are ports of the core until the tile routes the phase nets to them.
 
 The top switch carries both capacitors of its half at vcm, where a transmission gate conducts
 least, so each core places two copies of its switch in parallel as the top switch. The copies
