@@ -8,6 +8,10 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).parent))
+import readback  # noqa: E402
+from layout import CUTS, DRAWING, METALS, PIN, CheckError  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "stage1_core"
 SIGNOFF = "build/signoff/mdac"
@@ -31,8 +35,6 @@ SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, 
           "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?f?", re.I)
 TWO_NODES = "rclvi"
-MET3, VIA2 = 70, (69, 44)
-DRAWING, PIN = 20, 16
 
 
 class Failed(Exception):
@@ -199,30 +201,12 @@ class Rect:
 
 def pins(path):
     """[(net, use, rect in nm)] of every met2 RECT of the PINs of a LEF file."""
-    path = Path(path)
-    if not path.is_file():
-        raise Failed(f"{path}: no such file")
-    found, pin, use, layer = [], None, None, None
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        words = line.split("#")[0].replace(";", " ").split()
-        if not words:
-            continue
-        if words[0] == "PIN" and len(words) == 2:
-            # signal, LEF's default use
-            pin, use, layer = words[1].lower(), "signal", None
-        elif words[0] == "END" and pin and words[1:] == [pin]:
-            pin = None
-        elif words[0] == "USE" and pin and len(words) == 2:
-            use = words[1].lower()
-        elif words[0] == "LAYER" and pin:
-            layer = words[1] if len(words) > 1 else None
-        elif words[0] == "RECT" and pin and layer == "met2":
-            try:
-                x0, y0, x1, y1 = (round(float(word) * 1000) for word in words[1:])
-            except ValueError:
-                raise Failed(f"{path}:{number}: cannot read '{line.strip()[:60]}'") from None
-            found.append((pin, use, Rect(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
-    return found
+    try:
+        _, found, uses = readback.pins(path)
+    except CheckError as error:
+        raise Failed(str(error)) from None
+    return [(pin.lower(), uses[pin], Rect(box.left, box.bottom, box.right, box.top))
+            for pin, shapes in found.items() for metal, box in shapes if metal == METALS["met2"]]
 
 
 def uncovered(x0, x1, covers):
@@ -266,25 +250,12 @@ def choose(runs, lowest):
 
 def placed(path):
     """The met3 rects and via2 cuts of the compiler's list of placed shapes, in nm."""
-    path = Path(path)
-    if not path.is_file():
-        raise Failed(f"{path}: no such file")
-    metal, cuts = set(), set()
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        words = line.split()
-        try:
-            if words[0] == "shape" and len(words) == 7:
-                layer, datatype, *corners = map(int, words[1:])
-            elif words[0] == "label" and len(words) == 6:
-                continue
-            else:
-                raise ValueError
-        except (ValueError, IndexError):
-            raise Failed(f"{path}:{number}: cannot read '{line.strip()[:60]}'") from None
-        if layer == MET3 and datatype in (DRAWING, PIN):
-            metal.add(Rect(*corners))
-        elif (layer, datatype) == VIA2:
-            cuts.add(Rect(*corners))
+    try:
+        shapes, _ = readback.placed(path)
+    except CheckError as error:
+        raise Failed(str(error)) from None
+    metal = {Rect(*shape[2:]) for shape in shapes if shape[0] == METALS["met3"] and shape[1] in (DRAWING, PIN)}
+    cuts = {Rect(*shape[2:]) for shape in shapes if shape[:2] == CUTS["via2"]}
     if not metal and not cuts:
         raise Failed(f"{path}: lists no met3 or via2")
     return metal, cuts

@@ -51,7 +51,8 @@ def placed(path):
 
 
 def pins(path):
-    """{pin name: [(metal layer number, box in nm)]} of the one MACRO of a LEF file."""
+    """The one MACRO of a LEF file, {pin name: [(metal layer number, box in nm)]} and {pin name: use},
+    with LEF's default use of signal."""
     path = Path(path)
     if not path.is_file():
         fail(f"{path}: no such file")
@@ -59,16 +60,18 @@ def pins(path):
     macros = re.findall(r"^\s*MACRO\s+(\S+)", text, re.M)
     if len(macros) != 1:
         fail(f"{path}: holds {len(macros)} MACROs, not one")
-    found, pin, layer = {}, None, None
+    found, uses, pin, layer = {}, {}, None, None
     for number, line in enumerate(text.splitlines(), 1):
         words = line.replace(";", " ").split()
         if not words:
             continue
         if words[0] == "PIN" and len(words) == 2:
             pin, layer = words[1], None
-            found[pin] = []
+            found[pin], uses[pin] = [], "signal"
         elif words[0] == "END" and pin and words[1:] == [pin]:
             pin = None
+        elif words[0] == "USE" and pin and len(words) == 2:
+            uses[pin] = words[1].lower()
         elif words[0] == "LAYER" and pin:
             if len(words) != 2 or words[1] not in METALS:
                 fail(f"{path}:{number}: PIN {pin} is on '{' '.join(words[1:])}', which is no metal")
@@ -86,7 +89,7 @@ def pins(path):
     for pin, shapes in found.items():
         if not shapes:
             fail(f"{path}: PIN {pin} has no RECT")
-    return macros[0], found
+    return macros[0], found, uses
 
 
 def show(entries):
@@ -105,7 +108,7 @@ def check(gds, placement, lef):
         if extra:
             fail(f"{gds}: {sum(extra.values())} {what} of the GDS were not placed: {show(extra.elements())}")
         lines.append(f"readback {name}: {sum(got.values())} {what} as placed")
-    macro, found = pins(lef)
+    macro, found, _ = pins(lef)
     if macro != name:
         fail(f"{lef}: MACRO {macro} is not the GDS cell {name}")
     for pin, boxes in sorted(found.items()):

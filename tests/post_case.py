@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 import unittest
 from pathlib import Path
@@ -55,14 +56,35 @@ class PostCase(unittest.TestCase):
         self.assertEqual(rest.count("\n.endc\n"), 1)
         rest = rest.replace("\n.endc\n", f"\n{lines}.endc\n")
         (self.dir / "run.sp").write_text(f"{title}\n.include models.spice\n.include ls_channel.spice\n.temp 27\n{rest}")
+        return self.ngspice("run.sp")
+
+    def ngspice(self, deck, timeout=300):
+        """ngspice's output for deck in the case's folder on one thread. A run that cannot start, exits
+        with an error or prints one fails the test."""
         try:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=self.dir, capture_output=True, text=True, timeout=300,
+            done = subprocess.run(["ngspice", "-b", deck], cwd=self.dir, capture_output=True, text=True, timeout=timeout,
                                   env={**os.environ, "OMP_NUM_THREADS": "1"})
         except OSError as error:
             self.fail(f"ngspice cannot be started ({error.strerror or error})")
         self.assertEqual(done.returncode, 0, done.stdout[-2000:] + done.stderr[-2000:])
         self.assertNotRegex(done.stdout + done.stderr, r"(?im)^\s*error")
         return done.stdout
+
+    def signed_off(self):
+        """The figures of the post script run as the sign-off runs it, from the root with the case's
+        folder in SIGNOFF_DIR, and what it printed on stderr."""
+        post = subprocess.run([sys.executable, f"benches/{self.module.__name__}.py"], cwd=ROOT, capture_output=True,
+                              text=True, timeout=60, env={**os.environ, "SIGNOFF_DIR": str(self.dir)})
+        self.assertEqual(post.returncode, 0, post.stderr)
+        pairs = [text.split(" = ") for text in post.stdout.splitlines()]
+        self.assertEqual(tuple(name for name, _ in pairs), self.names)
+        return {name: float(value) for name, value in pairs}, post.stderr
+
+    def meas(self, output, name):
+        """The one value in ns that a meas printed as name = seconds."""
+        found = re.findall(rf"^{name} = (\S+)\s*$", output, re.M)
+        self.assertEqual(len(found), 1, output[-2000:])
+        return float(found[0]) * 1e9
 
 
 class CommonFails:

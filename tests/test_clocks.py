@@ -1,7 +1,4 @@
-import os
-import re
 import shutil
-import subprocess
 import sys
 import unittest
 from pathlib import Path
@@ -374,31 +371,15 @@ class Ngspice(Case):
     deck closes phi1d at 77.75 ns, where phi1d_b rises through 90 %, and opens phi2 at 78.05 ns, where
     phi2_b falls through 90 %, so the least gap is 0.3 ns and every other one at least 0.6 ns."""
 
-    def meas(self, output, name):
-        found = re.findall(rf"^{name} = (\S+)\s*$", output, re.M)
-        self.assertEqual(len(found), 1, output[-2000:])
-        return float(found[0]) * 1e9
-
     def test_gap_agrees_with_a_meas_of_the_same_crossings(self):
         shutil.copy(ROOT / "tests/cases/clocks_ideal.sp", self.dir)
-        try:
-            done = subprocess.run(["ngspice", "-b", "clocks_ideal.sp"], cwd=self.dir, capture_output=True, text=True,
-                                  timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
-        except OSError as error:
-            self.fail(f"ngspice cannot be started ({error.strerror or error})")
-        self.assertEqual(done.returncode, 0, done.stdout[-2000:] + done.stderr[-2000:])
-        self.assertNotRegex(done.stdout + done.stderr, r"(?im)^\s*error")
-        # the post script as signoff runs it, from the root with the run's folder in SIGNOFF_DIR
-        post = subprocess.run([sys.executable, "benches/clocks.py"], cwd=ROOT, capture_output=True, text=True,
-                              timeout=60, env={**os.environ, "SIGNOFF_DIR": str(self.dir)})
-        self.assertEqual(post.returncode, 0, post.stderr)
-        figures = {name: float(value) for name, value in (text.split(" = ") for text in post.stdout.splitlines())}
-        self.assertEqual(tuple(figures), self.names)
-        gap_ns, at_ns = self.meas(done.stdout, "gap_meas"), self.meas(done.stdout, "gap_at_meas")
+        output = self.ngspice("clocks_ideal.sp")
+        figures, notes = self.signed_off()
+        gap_ns, at_ns = self.meas(output, "gap_meas"), self.meas(output, "gap_at_meas")
         print(f"\nclocks_ideal: gap_ns {figures['gap_ns']:.4f} at {figures['gap_at_ns']:.4f} ns, "
               f"meas {gap_ns:.4f} at {at_ns:.4f} ns")
-        self.assertIn("from phi1d off, where v(phi1d_b) rises through 90 %", post.stderr)
-        self.assertIn("to phi2 on, where v(phi2_b) falls through 90 %", post.stderr)
+        self.assertIn("from phi1d off, where v(phi1d_b) rises through 90 %", notes)
+        self.assertIn("to phi2 on, where v(phi2_b) falls through 90 %", notes)
         self.assertLess(abs(figures["gap_ns"] / gap_ns - 1) * 100, MEAS_PCT)
         self.assertLess(abs(figures["gap_at_ns"] - at_ns), gap_ns * MEAS_PCT / 100)
 

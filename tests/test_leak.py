@@ -1,7 +1,5 @@
 import math
-import os
 import re
-import subprocess
 import sys
 import unittest
 from pathlib import Path
@@ -174,11 +172,8 @@ class Ngspice(Case):
             self.fail(f"{netlist}: no such file")
         transistors = devices(netlist)
         sums = drawn(readings(self.run_deck(transistors), transistors), transistors)
-        post = subprocess.run([sys.executable, "benches/leak.py"], cwd=ROOT, capture_output=True, text=True, timeout=60,
-                              env={**os.environ, "SIGNOFF_DIR": str(self.dir)})
-        self.assertEqual((post.returncode, post.stderr), (0, ""))
-        figures = {name: float(value) for name, value in (text.split(" = ") for text in post.stdout.splitlines())}
-        self.assertEqual(list(figures), ["static_na", "vddh_off_na"])
+        figures, notes = self.signed_off()
+        self.assertEqual(notes, "")
         print(f"\nls_channel: static_na {figures['static_na']:.4g} and vddh_off_na {figures['vddh_off_na']:.4g} "
               "at tt and 27 C")
         # each supply current is held to its own transistors, not the total alone, since the two states

@@ -1,5 +1,3 @@
-import os
-import subprocess
 import sys
 import unittest
 from pathlib import Path
@@ -79,20 +77,10 @@ class Ngspice(Case):
         title, rest = (ROOT / "benches/ron.sp").read_text().split("\n", 1)
         stand_in = f".subckt tg_s1 a b g gb vddh vss\nrstand a b {STAND_IN_OHM:g}\n.ends\n"
         (self.dir / "ron.sp").write_text(f"{title}\n{stand_in}{rest}")
-        try:
-            done = subprocess.run(["ngspice", "-b", "ron.sp"], cwd=self.dir, capture_output=True, text=True, timeout=120,
-                                  env={**os.environ, "OMP_NUM_THREADS": "1"})
-        except OSError as error:
-            self.fail(f"ngspice cannot be started ({error.strerror or error})")
-        self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
-        self.assertNotRegex(done.stdout + done.stderr, r"(?im)^\s*error")
-        # the post script as signoff runs it, from the root with the run's folder in SIGNOFF_DIR
-        post = subprocess.run([sys.executable, "benches/ron.py"], cwd=ROOT, capture_output=True, text=True, timeout=60,
-                              env={**os.environ, "SIGNOFF_DIR": str(self.dir)})
-        self.assertEqual((post.returncode, post.stderr), (0, ""))
-        name, value = post.stdout.split(" = ")
-        self.assertEqual(name, "max_ohm")
-        self.assertLess(abs(float(value) / STAND_IN_OHM - 1), 1e-3)
+        self.ngspice("ron.sp", timeout=120)
+        figures, notes = self.signed_off()
+        self.assertEqual(notes, "")
+        self.assertLess(abs(figures["max_ohm"] / STAND_IN_OHM - 1), 1e-3)
         self.assertEqual(len((self.dir / "ron.txt").read_text().splitlines()), 541)
 
 

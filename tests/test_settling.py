@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 import unittest
 from pathlib import Path
@@ -215,13 +214,7 @@ class HandCalculation(PostCase):
         rest = re.sub(r"\n\.end\s*$", f"\n.param vddh={VDDH_V:g}\n.end\n", rest)
         (self.dir / "run.sp").write_text(f"{title}\n.lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice ss\n"
                                          f".include {ROOT / netlist}\n.temp -40\n{rest}")
-        try:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=self.dir, capture_output=True, text=True,
-                                  timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
-        except OSError as error:
-            self.fail(f"ngspice cannot be started ({error.strerror or error})")
-        self.assertEqual(done.returncode, 0, done.stdout[-2000:] + done.stderr[-2000:])
-        self.assertNotRegex(done.stdout + done.stderr, r"(?im)^\s*error")
+        self.ngspice("run.sp")
 
     def top_switches(self):
         """The number of tg_s1 between vcm and sump in stage1_core, which stand in parallel."""

@@ -1,6 +1,3 @@
-import os
-import re
-import subprocess
 import sys
 import unittest
 from pathlib import Path
@@ -184,20 +181,10 @@ class Ngspice(Case):
         self.assertRegex((ROOT / "benches/shifter.sp").read_text(), rf"(?m)^\.param vdd={VDD_V:g} vddh={VDDH_V:g}$")
         return self.run_bench("benches/shifter.sp", measures)
 
-    def meas(self, output, name):
-        found = re.findall(rf"^{name} = (\S+)\s*$", output, re.M)
-        self.assertEqual(len(found), 1, output[-2000:])
-        return float(found[0]) * 1e9
-
     def test_delay_and_edge_agree_with_a_meas_of_the_slowest_edge(self):
         output = self.run_deck()
-        # the post script as signoff runs it, from the root with the run's folder in SIGNOFF_DIR
-        post = subprocess.run([sys.executable, "benches/shifter.py"], cwd=ROOT, capture_output=True, text=True, timeout=60,
-                              env={**os.environ, "SIGNOFF_DIR": str(self.dir)})
-        self.assertEqual((post.returncode, post.stderr), (0, ""))
-        pairs = [text.split(" = ") for text in post.stdout.splitlines()]
-        self.assertEqual([name for name, _ in pairs], ["delay_ns", "edge_ns"])
-        figures = {name: float(value) for name, value in pairs}
+        figures, notes = self.signed_off()
+        self.assertEqual(notes, "")
         delays, edges = shifter.delays(self.dir / "shifter.txt"), shifter.edges(self.dir / "shifter.txt")
         slowest_delay, slowest_edge = max(delays, key=delays.get), max(edges, key=edges.get)
         delay_ns, edge_ns = self.meas(output, meas_name(slowest_delay)), self.meas(output, f"{meas_name(slowest_edge)}_edge")

@@ -77,6 +77,17 @@ fn column_met1(width: i64, x: i64) -> Rect {
     Rect::new(x - MET1_WIDTH / 2, bottom, x + MET1_WIDTH / 2, top)
 }
 
+/// a pfet's n-well over its body, and hvi over all of a thick-oxide device
+fn finish(model: MosModel, body: Rect, shapes: &mut Vec<Shape>) {
+    if model.doping() == Doping::P {
+        shapes.push(Shape::new(Layer::Nwell, body.grown(model.oxide().nwell_enclosure)));
+    }
+    if model.oxide().thick {
+        let all = shapes.iter().map(|s| s.rect).reduce(|a, b| a.union(&b)).expect("a drawn device");
+        shapes.push(Shape::new(Layer::Hvi, all));
+    }
+}
+
 /// a source or drain column centred at x
 fn column_shapes(width: i64, x: i64, contact: Contact) -> Vec<Shape> {
     let mut shapes = Vec::new();
@@ -254,7 +265,6 @@ impl Leaf for Mos {
     }
 
     fn shapes(&self) -> Vec<Shape> {
-        let oxide = self.model.oxide();
         let diffusion = self.diffusion();
         let bar = self.bar();
         let mut shapes = vec![Shape::new(Layer::Diff, diffusion), Shape::new(Layer::Poly, bar)];
@@ -269,13 +279,7 @@ impl Leaf for Mos {
             shapes.extend(self.tap_shapes());
             body = body.union(&self.tap_diffusion());
         }
-        if self.model.doping() == Doping::P {
-            shapes.push(Shape::new(Layer::Nwell, body.grown(oxide.nwell_enclosure)));
-        }
-        if oxide.thick {
-            let all = shapes.iter().map(|s| s.rect).reduce(|a, b| a.union(&b)).expect("a drawn transistor");
-            shapes.push(Shape::new(Layer::Hvi, all));
-        }
+        finish(self.model, body, &mut shapes);
         shapes
     }
 
@@ -418,7 +422,6 @@ impl Leaf for Stack {
     }
 
     fn shapes(&self) -> Vec<Shape> {
-        let oxide = self.model.oxide();
         let diffusion = self.diffusion();
         let mut shapes = vec![Shape::new(Layer::Diff, diffusion)];
         for gate in 0..self.gates() {
@@ -431,13 +434,7 @@ impl Leaf for Stack {
             shapes.extend(column_shapes(self.width, self.column_x(column), *contact));
         }
         shapes.push(Shape::new(self.model.doping().implant(), diffusion.grown(IMPLANT_DIFF)));
-        if self.model.doping() == Doping::P {
-            shapes.push(Shape::new(Layer::Nwell, diffusion.grown(oxide.nwell_enclosure)));
-        }
-        if oxide.thick {
-            let all = shapes.iter().map(|s| s.rect).reduce(|a, b| a.union(&b)).expect("a drawn stack");
-            shapes.push(Shape::new(Layer::Hvi, all));
-        }
+        finish(self.model, diffusion, &mut shapes);
         shapes
     }
 
