@@ -2,7 +2,7 @@ use std::rc::Rc;
 
 use crate::cell::{Cell, Use};
 use crate::geometry::{Point, Rect, Shape, Transform};
-use crate::route::{horizontal, vertical};
+use crate::route::{horizontal, vertical, PAD, TRACK};
 use crate::leaf::microns;
 use crate::switch::{holds_straps, tg_s1, TransmissionGate};
 use crate::tech::{mim_ff, Layer, HV_NWELL_SPACE, MET2, MET3, MET4, MET5, VIA1, VIA2, VIA3, VIA4};
@@ -132,9 +132,6 @@ const BUSES: [(&str, &str); 8] = [
 
 /// array's lowest bus to the block
 const CHANNEL: i64 = 1000;
-const TRACK: i64 = VIA2.size + 2 * VIA2.above;
-/// met2 under a via1 and via2
-const PAD: i64 = VIA2.size + 2 * VIA2.below_end;
 /// met4 between via3 and via4
 const STACK: i64 = VIA4.size + 2 * VIA4.below;
 /// A femtofarad on the summing node costs 0.1 % of gain, so no loud track comes nearer.

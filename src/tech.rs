@@ -238,6 +238,9 @@ pub const RING_CLEAR: i64 = 2 * IMPLANT_DIFF + IMPLANT_SPACE;
 pub const NDIFF_NWELL: i64 = 340;
 /// separate thick wells, Magic's full nwell.8
 pub const HV_NWELL_SPACE: i64 = 2000;
+/// MV diffusion and hvi to a thin-oxide n-well, in Magic's full rules
+pub const MV_DIFF_LV_WELL: i64 = 825;
+pub const HVI_LV_WELL: i64 = 700;
 /// n to p tap, difftap.20 with .17 and .19
 pub const THICK_TAP_SPACE: i64 = 760;
 /// poly.9, a poly resistor or its contact to diffusion or tap

@@ -6,7 +6,7 @@ use crate::clock::gates::{inv_x1, inv_x2, nand2_x1, nand4_x1, nor2_x1, rc_load, 
 use crate::clock::rpoly_s1;
 use crate::geometry::{Point, Rect, Shape, Transform};
 use crate::leaf::guard_ring::GuardRing;
-use crate::route::{horizontal, vertical};
+use crate::route::{horizontal, vertical, TRACK, TRACK_PITCH};
 use crate::tech::{Doping, Layer, HV_NWELL_SPACE, MET3, THIN, VIA1, VIA2};
 
 /// channel drives, each sensed on two rails
@@ -15,8 +15,6 @@ pub const PHASES: [&str; 7] = ["phi1", "phi1d", "phi2", "phi2d", "phi2d_p", "phi
 /// m2.5 wants 85 nm around a via1 on two adjacent edges
 const WIRE: i64 = VIA1.size + 2 * VIA1.below_end;
 const WIRE_END: i64 = VIA2.size / 2 + VIA2.below_end;
-const TRACK: i64 = VIA2.size + 2 * VIA2.above;
-const TRACK_PITCH: i64 = TRACK + MET3.space;
 /// m3.6, 0.24 um2 of met3 over the track's width
 const LEAST_TRACK: i64 = 240_000 / TRACK + 10;
 const CHANNEL_GAP: i64 = 1000;

@@ -6,10 +6,10 @@ use crate::geometry::{Point, Rect, Shape, Transform};
 use crate::leaf::guard_ring::GuardRing;
 use crate::leaf::microns;
 use crate::leaf::mos::Mos;
-use crate::route::{horizontal, vertical};
+use crate::route::{horizontal, vertical, PAD, TRACK, TRACK_PITCH};
 use crate::tech::{
-    Doping, Layer, MosModel, HV_NWELL_SPACE, IMPLANT_DIFF, MET1, MET2, MET3, RING_CLEAR, THICK, THICK_TAP_SPACE, THIN, VIA1,
-    VIA2,
+    Doping, Layer, MosModel, HVI_LV_WELL, HV_NWELL_SPACE, IMPLANT_DIFF, MET1, MET2, MV_DIFF_LV_WELL, RING_CLEAR, THICK,
+    THICK_TAP_SPACE, THIN, VIA1, VIA2,
 };
 
 /// level shifter from vdd to vddh
@@ -37,18 +37,10 @@ pub fn ls_channel() -> Channel {
 
 /// neighbouring diffusions, over MV's 0.3 um
 const GAP: i64 = 400;
-/// met2 pad for via1 and via2
-const PAD: i64 = VIA2.size + 2 * VIA2.below_end;
 /// drop width between pads
 const WIRE: i64 = 200;
-/// met3 track over a via2
-const TRACK: i64 = VIA2.size + 2 * VIA2.above;
-const TRACK_PITCH: i64 = TRACK + MET3.space;
 /// least met1 reach around a via1
 const VIA1_REACH: i64 = VIA1.size / 2 + VIA1.below_end;
-/// MV diffusion and hvi to a well on vdd, in Magic's full rules
-const MV_DIFF_LV_WELL: i64 = 825;
-const HVI_LV_WELL: i64 = 700;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 enum Side {
