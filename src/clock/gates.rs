@@ -179,7 +179,7 @@ impl Side {
         self.stack.model.doping() == Doping::N
     }
 
-        fn reach(&self) -> (i64, i64) {
+    fn reach(&self) -> (i64, i64) {
         let d = self.stack.diffusion();
         (self.stack.gate_x(0) - d.x0, d.x1 - self.stack.gate_x(self.stack.gates() - 1))
     }
