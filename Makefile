@@ -6,7 +6,7 @@ ARRAYS := $(filter caparray_%,$(CELLS))
 # the parts that the rings check holds each cell to, by the first pattern that matches. inv_lv stands
 # inside the rings of ls_channel and rpoly_s1 holds no capm unit and no transistor, so neither is
 # checked alone. A cell of the sign-off without an entry reaches the check with no part list and fails.
-RINGS := caparray_%:dummy tg_%:pring,nwell ls_%:pring,nwell stage%_core:dummy,pring,nwell clkgen_core:pring,vddwell inv_lv:none rpoly_s1:none inv_x%:none nand%:none nor%:none sense_inv:none rc_load:none
+RINGS := caparray_%:dummy tg_%:pring,nwell ls_%:pring,nwell stage%_core:dummy,pring,nwell clkgen_core:pring,vddwell clkgen:pring,nwell,vddwell inv_lv:none rpoly_s1:none inv_x%:none nand%:none nor%:none sense_inv:none rc_load:none
 ring_parts = $(word 2,$(subst :, ,$(firstword $(foreach entry,$(RINGS),$(if $(filter $(firstword $(subst :, ,$(entry))),$(1)),$(entry))))))
 RINGED := $(strip $(foreach cell,$(CELLS),$(patsubst %:none,,$(patsubst %:,%,build/gds/$(cell).gds:$(call ring_parts,$(cell))))))
 

@@ -189,7 +189,8 @@ rpoly_s1
 ``rpoly_s1`` is the series resistor of an RC section of the clock generator, a res_high_po of
 0.35 µm by 10 µm in a p+ ring on vss that stands 0.48 µm from the poly. One psdm covers the ring
 and all it encloses. Its ports are ``a`` and ``b`` on the met1 of the two heads and ``vss`` on
-the ring. The cell measures 2.14 µm by 15.95 µm, 34.13 µm².
+the ring. The resistor lies along x, so that several stack under a row of gates. The cell measures
+15.95 µm by 2.14 µm, 34.13 µm².
 
 ``tests/test_rpoly.py`` runs ``benches/rpoly.sp`` on the committed netlist with the kit's tt models
 at 27 °C and 0.1 V across the resistor. The run gives 10.91 kΩ, and the sum of the body and head
@@ -643,32 +644,38 @@ an ``inv_x2``.
      - met3
      - clock and decisions at vdd
    * - phi1, phi1d, phi2, phi2d
-     - met3
+     - met4
      - drives of the four phase channels at vdd
    * - phi2d_p, phi2d_z, phi2d_n
-     - met3
+     - met4
      - drives of the three gated φ2d channels at vdd
    * - sense_PHASE, sense_PHASE_b
      - met3
      - true rail and complement of each of the seven phases at the far end of its gate net,
        swinging to vddh, for example ``sense_phi2d_z_b``
    * - vdd
-     - met1
-     - rail of the logic and the sense inverters, and their n-wells
+     - met2
+     - rails of the logic and the sense inverters, and their n-wells
    * - vss
      - met1
      - p+ ring and rails
 
-The core stands in one row: the fourteen sense inverters, 2.4 µm of well space, the 41 thin-oxide
-gates, the four gate loads and the four resistors, each with a lane for the met2 of its lower head.
-A channel of met3 tracks above the row carries every net, one track each, packed by the left-edge
-rule, and a met2 wire drops from each track onto each pin at the middle of its site. A p+ ring on
-vss encloses the whole, 1 µm from it. The sense inverters' n-well is on vdd and keeps 2.4 µm from
-the thin-oxide wells, over the 2.0 µm of nwell.8. ``make check-rings`` holds the p+ ring around
-every transistor and the vdd well's space from every n-well on another net. The core measures
-149.63 µm by 32.73 µm, 4,897.39 µm² in ``signoff run signoff/mdac.toml``, against the floorplan's
-800 µm² for the clock logic, the RC sections and the sense inverters. The one row and its channel
-are the simplest placement that routes, and the resistors set the row's height.
+The core stands in three rows of gates, each with a channel of met3 tracks above it. The rows hold
+the parts in a fixed floorplan, the first two the phase-1 and phase-2 logic with their sense
+inverters at the right end behind 2.4 µm of well space, and the third the four resistors, the
+decoder and the four gate loads. The resistors lie flat and stack on their shared ring sides at a
+pitch of 1.60 µm, under one rpm, since their own implants would stand closer than rpm.2 allows. In
+each channel the tracks are packed by the left-edge rule, and a met2 wire drops from each track
+onto each pin at the middle of its site. Because met3 crosses the gates freely, a channel starts
+0.3 µm above the highest pin of its row. A net with pins in two rows joins its tracks on a met4
+wire. The drives leave at the bottom edge on met4, the sense inputs at the right edge and clk, dp and
+dn at the left edge on met3, where ``clkgen`` takes them. A met2 wire at the right joins the vdd
+rails of the three rows. A p+ ring on vss encloses the whole, 1 µm from it. The sense inverters'
+n-well is on vdd and keeps 2.4 µm from the thin-oxide wells, over the 2.0 µm of nwell.8. ``make
+check-rings`` holds the p+ ring around every transistor and the vdd well's space from every n-well
+on another net. The core measures 60.62 µm by 35.89 µm, 2,175.7 µm² in ``signoff run
+signoff/mdac.toml``. Drawn in one row it measured 149.63 µm by 32.73 µm, which made the tile too
+wide (finding G1).
 
 The RC section's delay at tt and 27 °C is 0.353 ns falling and 0.238 ns rising into ``rc_load``
 alone (``tests/test_rc_section.py``, ngspice on the committed netlists). 0.69 RC of the 10.91 kΩ

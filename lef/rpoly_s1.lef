@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO rpoly_s1
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 2.14 BY 15.95 ;
+    SIZE 15.95 BY 2.14 ;
     PIN a
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 0.895 0.895 1.245 3.055 ;
+                RECT 0.895 0.895 3.055 1.245 ;
         END
     END a
     PIN b
@@ -17,7 +17,7 @@ MACRO rpoly_s1
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 0.895 12.895 1.245 15.055 ;
+                RECT 12.895 0.895 15.055 1.245 ;
         END
     END b
     PIN vss
@@ -25,15 +25,15 @@ MACRO rpoly_s1
         USE GROUND ;
         PORT
             LAYER met1 ;
-                RECT 0.125 0.125 2.015 0.415 ;
-                RECT 0.125 15.535 2.015 15.825 ;
-                RECT 0.125 0.415 0.415 15.535 ;
-                RECT 1.725 0.415 2.015 15.535 ;
+                RECT 0.125 0.125 0.415 2.015 ;
+                RECT 15.535 0.125 15.825 2.015 ;
+                RECT 0.415 0.125 15.535 0.415 ;
+                RECT 0.415 1.725 15.535 2.015 ;
         END
     END vss
     OBS
         LAYER li1 ;
-            RECT 0.125 0.125 2.015 15.825 ;
+            RECT 0.125 0.125 15.825 2.015 ;
     END
 END rpoly_s1
 END LIBRARY

@@ -47,13 +47,19 @@ pub fn cells(stages: &config::Stages) -> Result<Vec<Cell>, String> {
         cells.push(gate.compile()?);
     }
     cells.push(clock::gates::rc_load().compile()?);
-    cells.push(clock::shifter::ls_channel().compile(&inverter)?);
-    cells.push(clock::nonoverlap::compile()?);
+    let channel = Rc::new(clock::shifter::ls_channel().compile(&inverter)?);
+    cells.push((*channel).clone());
+    let core = Rc::new(clock::nonoverlap::compile()?);
+    cells.push((*core).clone());
+    let generator = clock::generator::compile(&core, &channel)?;
+    cells.push(generator.clone());
     for (index, (array, units)) in arrays.iter().zip(stages.units()).enumerate() {
         let capacitor_ff = units as f64 * tech::mim_ff(stages.unit_side, stages.unit_side);
         let gate = Rc::new(stage::switch(index + 1, capacitor_ff).compile()?);
         cells.push(stage::compile(index + 1, array, &gate)?);
     }
+    let first = cells.iter().find(|c| c.name == "stage1_core").ok_or("no stage1_core")?;
+    clock::generator::fits_beside(&generator, first)?;
     Ok(cells)
 }
 

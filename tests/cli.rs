@@ -96,7 +96,7 @@ fn out_folder_holds_only_the_cells_of_the_last_build() {
     assert!(done.status.success(), "{}", stderr(&done));
     for view in ["gds", "lef", "netlist", "placed"] {
         let cells: Vec<String> = names(&out.join(view)).iter().map(|n| n.split('.').next().unwrap().to_string()).collect();
-        let expected = ["caparray_16", "caparray_32", "caparray_4", "caparray_8", "clkgen_core", "inv_lv", "inv_x1", "inv_x2", "ls_channel"];
+        let expected = ["caparray_16", "caparray_32", "caparray_4", "caparray_8", "clkgen", "clkgen_core", "inv_lv", "inv_x1", "inv_x2", "ls_channel"];
         let gates = ["nand2_x1", "nand3_x1", "nand4_x1", "nor2_x1", "nor3_x1", "rc_load", "rpoly_s1", "sense_inv"];
         let cores = ["stage1_core", "stage2_core", "stage3_core", "stage4_core"];
         assert_eq!(cells, [&expected[..], &gates[..], &cores[..], &["tg_s1"]].concat(), "{view}");
@@ -141,7 +141,7 @@ fn an_empty_folder_in_the_place_of_a_view_is_replaced() {
     let done = build(&committed(), &out);
     assert!(done.status.success(), "{}", stderr(&done));
     assert!(out.join("gds/caparray_32.gds").is_file());
-    assert_eq!(contents(&out).len(), 22 * 4 + 4 + 1, "four views of 22 cells, four reports and the list");
+    assert_eq!(contents(&out).len(), 23 * 4 + 4 + 1, "four views of 23 cells, four reports and the list");
     fs::remove_dir_all(&out).ok();
 }
 

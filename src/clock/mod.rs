@@ -1,3 +1,4 @@
+pub mod generator;
 pub mod nonoverlap;
 pub mod gates;
 pub mod shifter;
@@ -85,9 +86,23 @@ impl SeriesResistor {
         cell.pin("a", Layer::Met1, &[resistor.head(0)], Use::Signal);
         cell.pin("b", Layer::Met1, &[resistor.head(1)], Use::Signal);
         cell.pin("vss", Layer::Met1, &ring.sides(), Use::Ground);
+        // laid flat, so that resistors stack on their shared ring sides under a row of gates
+        for shape in &mut cell.shapes {
+            shape.rect = transposed(&shape.rect);
+        }
+        for pin in &mut cell.pins {
+            pin.rect = transposed(&pin.rect);
+        }
+        for label in &mut cell.labels {
+            label.at = Point::new(label.at.y, label.at.x);
+        }
         cell.to_origin();
         Ok(cell)
     }
+}
+
+fn transposed(r: &Rect) -> Rect {
+    Rect::new(r.y0, r.x0, r.y1, r.x1)
 }
 
 #[cfg(test)]
@@ -121,5 +136,6 @@ mod tests {
         let gap = taps.iter().map(|t| (t.x0 - poly.x1).max(poly.x0 - t.x1).max(t.y0 - poly.y1).max(poly.y0 - t.y1)).min();
         assert_eq!(gap, Some(POLY_RESISTOR_DIFF));
         assert_eq!(cell.devices[0].nets, ["a", "b", "vss"]);
+        assert!(poly.width() > poly.height(), "the body lies along x");
     }
 }

@@ -7,7 +7,7 @@ use crate::clock::rpoly_s1;
 use crate::geometry::{Point, Rect, Shape, Transform};
 use crate::leaf::guard_ring::GuardRing;
 use crate::route::{horizontal, vertical, TRACK, TRACK_PITCH};
-use crate::tech::{Doping, Layer, HV_NWELL_SPACE, MET3, THIN, VIA1, VIA2};
+use crate::tech::{Doping, Layer, HV_NWELL_SPACE, IMPLANT_DIFF, MET3, MET4, THIN, VIA1, VIA2, VIA3};
 
 /// channel drives, each sensed on two rails
 pub const PHASES: [&str; 7] = ["phi1", "phi1d", "phi2", "phi2d", "phi2d_p", "phi2d_z", "phi2d_n"];
@@ -17,10 +17,39 @@ const WIRE: i64 = VIA1.size + 2 * VIA1.below_end;
 const WIRE_END: i64 = VIA2.size / 2 + VIA2.below_end;
 /// m3.6, 0.24 um2 of met3 over the track's width
 const LEAST_TRACK: i64 = 240_000 / TRACK + 10;
-const CHANNEL_GAP: i64 = 1000;
-/// room for each lower head's jog
-const RESISTOR_GAP: i64 = 4 * SITE;
+const CHANNEL_GAP: i64 = 300;
+const ROW_GAP: i64 = 300;
+/// the width of the channel block below
+pub const ROW_WIDTH: i64 = 120 * SITE;
+const RESISTOR_GAP: i64 = 2 * SITE;
+/// resistors share their ring sides
+const RESISTOR_OVERLAP: i64 = 2 * IMPLANT_DIFF + GuardRing::WIDTH;
 const RING_GAP: i64 = 1000;
+/// room for the tracks' ends past the parts
+const EDGE_MARGIN: i64 = 1000;
+const MET2_SPACE: i64 = 160;
+const MET4_WIRE: i64 = VIA3.size + 2 * VIA3.above;
+const MET4_PITCH: i64 = MET4_WIRE + MET4.space;
+const JOIN_END: i64 = VIA3.size / 2 + VIA3.below_end;
+
+/// Rows from the bottom, each from the left. The sense inverters stand at the right ends, where their
+/// inputs leave the cell, behind the well gap; the resistors stack at the left of the top row.
+const FLOORPLAN: [&[&str]; 3] = [
+    &[
+        "clock_b", "phi1_b", "drive_phi1", "phi1d_own", "phi1d_b", "drive_phi1d", "phi2_b", "drive_phi2", "on_1", "release_1", "on_1a",
+        "release_1a", "on_2a", "release_2a", "high_phi1_b", "high_phi1d_b", "high_phi2_b", GAP, "sense_phi1", "sense_phi1_b",
+        "sense_phi1d", "sense_phi1d_b", "sense_phi2", "sense_phi2_b",
+    ],
+    &[
+        "phi2d_own", "phi2d_b", "drive_phi2d", "gate_p", "drive_phi2d_p", "gate_z", "drive_phi2d_z", "gate_n", "drive_phi2d_n",
+        "on_2_true", "on_2_complement", "release_2", "high_phi2d_b", "high_phi2d_p_b", "high_phi2d_z_b", "high_phi2d_n_b", GAP,
+        "sense_phi2d", "sense_phi2d_b", "sense_phi2d_p", "sense_phi2d_p_b", "sense_phi2d_z", "sense_phi2d_z_b", "sense_phi2d_n",
+        "sense_phi2d_n_b",
+    ],
+    &[STACK, "dp_b", "dn_b", "select_p", "select_n", "both_n", "neither", "either", "select_z", "load_1", "load_1a", "load_2", "load_2a"],
+];
+const GAP: &str = "well gap";
+const STACK: &str = "resistors";
 
 pub fn ports() -> Vec<String> {
     let mut ports: Vec<String> = ["clk", "dp", "dn"].iter().map(|s| s.to_string()).collect();
@@ -137,10 +166,12 @@ fn parts(library: &Library) -> (Vec<Part>, Vec<Part>, Vec<Part>) {
     (sense, logic, resistors)
 }
 
-/// pin reached from the channel
+/// pin reached from a row's channel
 #[derive(Clone, Copy, Debug)]
 struct Drop {
+    row: usize,
     x: i64,
+    /// above the row's base
     y: i64,
     /// onto a met1 pin
     via1: bool,
@@ -150,8 +181,18 @@ fn pins(cell: &Cell, name: &str, t: &Transform) -> Vec<(Layer, Rect)> {
     cell.pins.iter().filter(|p| p.name == name).map(|p| (p.layer, t.rect(&p.rect))).collect()
 }
 
-/// The core of the clock generator at vdd: the sense inverters, the logic and the RC sections in one
-/// row, their nets on met3 tracks of one channel above it, all in a p+ ring on vss.
+/// a met4 wire between channels, or down to the bottom edge from row None
+#[derive(Clone, Copy, Debug)]
+struct Join {
+    x: i64,
+    low: Option<usize>,
+    high: usize,
+}
+
+/// The core of the clock generator at vdd: the sense inverters, the logic and the RC sections in rows
+/// with a channel of met3 tracks above each, nets that span rows on met4, all in a p+ ring on vss.
+/// The drives leave at the bottom edge on met4, the sense inputs at the right edge and clk, dp and dn
+/// at the left edge on met3.
 pub fn compile() -> Result<Cell, String> {
     let library = Library::new()?;
     let (sense, logic, resistors) = parts(&library);
@@ -159,53 +200,48 @@ pub fn compile() -> Result<Cell, String> {
     let port_names: Vec<&str> = names.iter().map(String::as_str).collect();
     let mut cell = Cell::new("clkgen_core", &port_names);
 
-    // row
-    let mut placed: Vec<(&Part, Transform)> = Vec::new();
-    let mut x = 0;
-    for part in &sense {
-        placed.push((part, Transform::shift(x, 0)));
-        x += part.cell.bbox().width();
+    // rows of gates
+    let gap = (HV_NWELL_SPACE + SITE - 1) / SITE * SITE;
+    let stack = resistors[0].cell.bbox();
+    let by_name: BTreeMap<&str, &Part> = sense.iter().chain(&logic).map(|p| (p.name.as_str(), p)).collect();
+    let mut placed: Vec<(&Part, Transform, usize)> = Vec::new();
+    let mut used = Vec::new();
+    for (row, names) in FLOORPLAN.iter().enumerate() {
+        let mut x = 0;
+        for name in names.iter() {
+            match *name {
+                GAP => x += gap,
+                STACK => {
+                    for (index, part) in resistors.iter().enumerate() {
+                        placed.push((part, Transform::shift(x, index as i64 * (stack.height() - RESISTOR_OVERLAP)), row));
+                    }
+                    x += stack.width() + RESISTOR_GAP;
+                }
+                _ => {
+                    let part = by_name.get(name).ok_or_else(|| format!("clkgen_core: the floorplan names no part {name}"))?;
+                    placed.push((part, Transform::shift(x, 0), row));
+                    x += part.cell.bbox().width();
+                }
+            }
+        }
+        if x > ROW_WIDTH {
+            return Err(format!("clkgen_core: row {row} is {} um wide, over {} um", x as f64 / 1000.0, ROW_WIDTH as f64 / 1000.0));
+        }
+        used.push(x);
     }
-    let thick_end = x;
-    x += (HV_NWELL_SPACE + SITE - 1) / SITE * SITE;
-    let thin_start = x;
-    for part in &logic {
-        placed.push((part, Transform::shift(x, 0)));
-        x += part.cell.bbox().width();
+    if placed.len() != sense.len() + logic.len() + resistors.len() {
+        return Err(format!("clkgen_core: the floorplan places {} of {} parts", placed.len(), sense.len() + logic.len() + resistors.len()));
     }
-    for part in &resistors {
-        x += RESISTOR_GAP;
-        placed.push((part, Transform::shift(x, 0)));
-        x += part.cell.bbox().width();
-    }
-    for (part, t) in &placed {
-        let bound: Vec<(&str, &str)> = part.cell.ports.iter().map(String::as_str).zip(part.nets.iter().map(String::as_str)).collect();
-        cell.instance(&part.cell, &part.name, *t, &bound)?;
-    }
-
-    // rails across the gaps
-    let rail = |part: &Part, t: &Transform, net: &str| pins(&part.cell, net, t).first().map(|(_, r)| *r).expect("a rail");
-    let (first_thick, last_thick) = (&placed[0], &placed[sense.len() - 1]);
-    let (first_thin, last_thin) = (&placed[sense.len()], &placed[sense.len() + logic.len() - 1]);
-    let vss_thick = rail(last_thick.0, &last_thick.1, "vss");
-    let vss_thin = rail(first_thin.0, &first_thin.1, "vss");
-    if vss_thick.y0 != vss_thin.y0 || vss_thick.y1 != vss_thin.y1 {
-        return Err("clkgen_core: the vss rails of the thick and the thin row do not line up".to_string());
-    }
-    let last_ring = placed.last().expect("a resistor");
-    let far = last_ring.1.rect(&last_ring.0.cell.bbox()).x1;
-    cell.add(Layer::Met1, Rect::new(vss_thick.x1, vss_thick.y0, vss_thin.x0, vss_thick.y1));
-    cell.add(Layer::Met1, Rect::new(rail(last_thin.0, &last_thin.1, "vss").x1, vss_thin.y0, far, vss_thin.y1));
-    let (vdd_thick, vdd_thin) = (rail(last_thick.0, &last_thick.1, "vdd"), rail(first_thin.0, &first_thin.1, "vdd"));
-    let step = vertical((thick_end + thin_start) / 2, vdd_thin.y0, vdd_thick.y1, vdd_thin.height());
-    cell.add(Layer::Met1, Rect::new(vdd_thick.x1, vdd_thick.y0, step.x1, vdd_thick.y1));
-    cell.add(Layer::Met1, Rect::new(step.x0, vdd_thin.y0, vdd_thin.x0, vdd_thin.y1));
-    cell.add(Layer::Met1, step);
+    let rows = FLOORPLAN.len();
+    let heights: Vec<i64> = (0..rows)
+        .map(|r| placed.iter().filter(|(_, _, pr)| *pr == r).map(|(p, t, _)| t.rect(&p.cell.bbox()).y1).max().unwrap_or(0))
+        .collect();
+    let right = placed.iter().map(|(p, t, _)| t.rect(&p.cell.bbox()).x1).max().expect("a part");
 
     // pins of every net
-    let top = placed.iter().map(|(part, t)| t.rect(&part.cell.bbox()).y1).max().expect("a part");
     let mut drops: BTreeMap<String, Vec<Drop>> = BTreeMap::new();
-    for (part, t) in &placed {
+    let mut resistor_index = 0;
+    for (part, t, row) in &placed {
         let is_resistor = part.cell.name == "rpoly_s1";
         for (port, net) in part.cell.ports.iter().zip(&part.nets) {
             if net == "vdd" || net == "vss" {
@@ -213,18 +249,17 @@ pub fn compile() -> Result<Cell, String> {
             }
             for (layer, rect) in pins(&part.cell, port, t) {
                 let centre = rect.centre();
-                let drop = match (is_resistor, port.as_str()) {
-                    // the lower head jogs on met2 into the lane left of its resistor
-                    (true, "a") => {
-                        let lane = t.rect(&part.cell.bbox()).x0 - RESISTOR_GAP / 2;
-                        cell.shapes.push(Shape::via(&VIA1, centre));
-                        cell.add(Layer::Met2, horizontal(centre.y, lane - WIRE / 2, centre.x + WIRE / 2, WIRE));
-                        Drop { x: lane, y: centre.y - WIRE / 2, via1: false }
-                    }
-                    _ => Drop { x: centre.x, y: if layer == Layer::Met2 { rect.y0 } else { centre.y }, via1: layer == Layer::Met1 },
+                // each resistor of the stack reaches up past those above it in its own lane
+                let drop = if is_resistor {
+                    Drop { row: *row, x: rect.x0 + WIRE / 2 + resistor_index * (WIRE + MET2_SPACE), y: centre.y, via1: true }
+                } else {
+                    Drop { row: *row, x: centre.x, y: if layer == Layer::Met2 { rect.y0 } else { centre.y }, via1: layer == Layer::Met1 }
                 };
                 drops.entry(net.clone()).or_default().push(drop);
             }
+        }
+        if is_resistor {
+            resistor_index += 1;
         }
     }
     for phase in PHASES {
@@ -235,60 +270,185 @@ pub fn compile() -> Result<Cell, String> {
         }
     }
 
-    // tracks by the left-edge rule
-    let mut spans: Vec<(String, i64, i64)> = drops
-        .iter()
-        .map(|(net, list)| {
-            let low = list.iter().map(|d| d.x).min().expect("a drop");
-            let high = list.iter().map(|d| d.x).max().expect("a drop");
-            // a track of one drop still keeps met3's least area
-            let reach = WIRE_END.max((LEAST_TRACK - (high - low)) / 2 / 10 * 10 + 10);
-            (net.clone(), low - reach, high + reach)
-        })
-        .collect();
-    spans.sort_by_key(|(net, low, _)| (*low, net.clone()));
-    let mut ends: Vec<i64> = Vec::new();
-    let mut track_of: BTreeMap<String, usize> = BTreeMap::new();
-    for (net, low, high) in &spans {
-        let free = ends.iter().position(|end| end + MET3.space <= *low);
-        let index = free.unwrap_or(ends.len());
-        if index == ends.len() {
-            ends.push(*high);
-        } else {
-            ends[index] = *high;
+    // ring edges, known before the tracks that reach them
+    let (left_edge, right_edge) = (-EDGE_MARGIN - RING_GAP - GuardRing::WIDTH, right + EDGE_MARGIN + RING_GAP + GuardRing::WIDTH);
+
+    // joins between rows and down to the bottom edge
+    let mut joins: BTreeMap<String, Join> = BTreeMap::new();
+    let mut taken: Vec<Join> = Vec::new();
+    for (net, list) in &drops {
+        let low = list.iter().map(|d| d.row).min().expect("a drop");
+        let high = list.iter().map(|d| d.row).max().expect("a drop");
+        let is_drive = PHASES.contains(&net.as_str());
+        if low == high && !is_drive {
+            continue;
         }
-        track_of.insert(net.clone(), index);
+        let low = if is_drive { None } else { Some(low) };
+        let target = list.iter().map(|d| d.x).sum::<i64>() / list.len() as i64;
+        let clashes = |x: i64| {
+            taken.iter().any(|j| (j.x - x).abs() < MET4_PITCH && j.low.map_or(0, |r| r + 1) <= high + 1 && low.map_or(0, |r| r + 1) <= j.high + 1)
+        };
+        let x = (0..)
+            .flat_map(|k: i64| [k, -k])
+            .map(|k| (target / SITE) * SITE + SITE / 2 + k * MET4_PITCH)
+            .filter(|x| *x >= MET4_PITCH && *x <= right - MET4_PITCH)
+            .take(400)
+            .find(|x| !clashes(*x))
+            .ok_or_else(|| format!("clkgen_core: no met4 column is free for {net}"))?;
+        let join = Join { x, low, high };
+        taken.push(join);
+        joins.insert(net.clone(), join);
     }
-    let channel = top + CHANNEL_GAP;
-    let track_y = |index: usize| channel + TRACK / 2 + index as i64 * TRACK_PITCH;
+
+    // tracks of each channel by the left-edge rule
+    let mut spans: Vec<(usize, String, i64, i64)> = Vec::new();
+    for (net, list) in &drops {
+        for row in 0..rows {
+            let mut xs: Vec<i64> = list.iter().filter(|d| d.row == row).map(|d| d.x).collect();
+            let join = joins.get(net).filter(|j| j.low.map_or(0, |r| r) <= row && row <= j.high);
+            let joined = join.is_some_and(|j| j.low == Some(row) || j.high == row || !xs.is_empty());
+            if joined {
+                xs.push(join.expect("a join").x);
+            }
+            if xs.is_empty() {
+                continue;
+            }
+            let low = *xs.iter().min().expect("an x");
+            let high = *xs.iter().max().expect("an x");
+            // a track of one drop still keeps met3's least area
+            let reach = JOIN_END.max((LEAST_TRACK - (high - low)) / 2 / 10 * 10 + 10);
+            let (mut low, mut high) = (low - reach, high + reach);
+            if ["clk", "dp", "dn"].contains(&net.as_str()) {
+                low = left_edge;
+            }
+            if net.starts_with("sense_") {
+                high = right_edge;
+            }
+            spans.push((row, net.clone(), low, high));
+        }
+    }
+    spans.sort_by_key(|(row, net, low, _)| (*row, *low, net.clone()));
+    let mut track_of: BTreeMap<(usize, String), usize> = BTreeMap::new();
+    let mut tracks = vec![0usize; rows];
+    for row in 0..rows {
+        let mut ends: Vec<i64> = Vec::new();
+        for (_, net, low, high) in spans.iter().filter(|(r, ..)| *r == row) {
+            let index = ends.iter().position(|end| end + MET3.space <= *low).unwrap_or(ends.len());
+            if index == ends.len() {
+                ends.push(*high);
+            } else {
+                ends[index] = *high;
+            }
+            track_of.insert((row, net.clone()), index);
+        }
+        tracks[row] = ends.len();
+    }
+
+    // heights of rows and channels
+    let mut base = vec![0i64; rows];
+    let mut channel = vec![0i64; rows];
+    for row in 0..rows {
+        if row > 0 {
+            base[row] = (channel[row - 1] + tracks[row - 1] as i64 * TRACK_PITCH - MET3.space).max(base[row - 1] + heights[row - 1]) + ROW_GAP;
+        }
+        // met3 crosses the gates freely, so the channel starts just above the highest pin
+        let highest = drops.values().flatten().filter(|d| d.row == row).map(|d| d.y + if d.via1 { VIA1.size / 2 + VIA1.below_end } else { 0 }).max().unwrap_or(heights[row]);
+        channel[row] = base[row] + highest + CHANNEL_GAP;
+    }
+    let track_y = |row: usize, index: usize| channel[row] + TRACK / 2 + index as i64 * TRACK_PITCH;
+    let top = channel[rows - 1] + tracks[rows - 1] as i64 * TRACK_PITCH - MET3.space;
+
+    // parts
+    let placed: Vec<(&Part, Transform, usize)> = placed.into_iter().map(|(p, t, r)| (p, Transform::shift(t.dx, t.dy + base[r]), r)).collect();
+    for (part, t, _) in &placed {
+        let bound: Vec<(&str, &str)> = part.cell.ports.iter().map(String::as_str).zip(part.nets.iter().map(String::as_str)).collect();
+        cell.instance(&part.cell, &part.name, *t, &bound)?;
+    }
+
+    // one rpm over the stack, whose implants would otherwise stand closer than rpm.2 allows
+    let rpm = placed
+        .iter()
+        .filter(|(p, _, _)| p.cell.name == "rpoly_s1")
+        .flat_map(|(p, t, _)| p.cell.shapes.iter().filter(|s| s.layer == Layer::Rpm).map(|s| t.rect(&s.rect)).collect::<Vec<_>>())
+        .reduce(|a, b| a.union(&b))
+        .expect("a resistor");
+    cell.add(Layer::Rpm, rpm);
 
     // tracks, verticals and vias
-    for (net, low, high) in &spans {
-        let y = track_y(track_of[net]);
+    for (row, net, low, high) in &spans {
+        let y = track_y(*row, track_of[&(*row, net.clone())]);
         let track = horizontal(y, *low, *high, TRACK);
-        if names.contains(net) {
+        if names.contains(net) && !PHASES.contains(&net.as_str()) && (*low == left_edge || *high == right_edge) {
             cell.pin(net, Layer::Met3, &[track], Use::Signal);
         } else {
             cell.add(Layer::Met3, track);
         }
-        for drop in &drops[net] {
+        for drop in drops[net].iter().filter(|d| d.row == *row) {
+            let drop_y = drop.y + base[*row];
             cell.shapes.push(Shape::via(&VIA2, Point::new(drop.x, y)));
-            let from = if drop.via1 { drop.y - VIA1.size / 2 - VIA1.below_end } else { drop.y };
+            let from = if drop.via1 { drop_y - VIA1.size / 2 - VIA1.below_end } else { drop_y };
             cell.add(Layer::Met2, vertical(drop.x, from, y + WIRE_END, WIRE));
             if drop.via1 {
-                cell.shapes.push(Shape::via(&VIA1, Point::new(drop.x, drop.y)));
+                cell.shapes.push(Shape::via(&VIA1, Point::new(drop.x, drop_y)));
             }
         }
     }
+    let bottom = -RING_GAP - GuardRing::WIDTH;
+    for (net, join) in &joins {
+        let end_y = |row: usize| track_y(row, track_of[&(row, net.clone())]);
+        let high = end_y(join.high) + MET4_WIRE / 2;
+        let low = join.low.map_or(bottom, |row| end_y(row) - MET4_WIRE / 2);
+        let wire = vertical(join.x, low, high, MET4_WIRE);
+        for row in (0..rows).filter(|r| track_of.contains_key(&(*r, net.clone())) && join.low.map_or(0, |l| l) <= *r && *r <= join.high) {
+            cell.shapes.push(Shape::via(&VIA3, Point::new(join.x, end_y(row))));
+        }
+        if join.low.is_none() {
+            cell.pin(net, Layer::Met4, &[wire], Use::Signal);
+        } else {
+            cell.add(Layer::Met4, wire);
+        }
+    }
+
+    // rails across the gaps
+    let rail = |part: &Part, t: &Transform, net: &str| pins(&part.cell, net, t).first().map(|(_, r)| *r).expect("a rail");
+    let gates: Vec<&(&Part, Transform, usize)> = placed.iter().filter(|(p, _, _)| p.cell.name != "rpoly_s1").collect();
+    for pair in gates.windows(2).filter(|pair| pair[0].2 == pair[1].2) {
+        let (a, b) = (pair[0], pair[1]);
+        let (vss_a, vss_b) = (rail(a.0, &a.1, "vss"), rail(b.0, &b.1, "vss"));
+        if vss_a.x1 == vss_b.x0 {
+            continue;
+        }
+        if vss_a.y0 != vss_b.y0 || vss_a.y1 != vss_b.y1 {
+            return Err(format!("clkgen_core: the vss rails of {} and {} do not line up", a.0.name, b.0.name));
+        }
+        cell.add(Layer::Met1, Rect::new(vss_a.x1, vss_a.y0, vss_b.x0, vss_a.y1));
+        let (vdd_a, vdd_b) = (rail(a.0, &a.1, "vdd"), rail(b.0, &b.1, "vdd"));
+        let step = vertical((vss_a.x1 + vss_b.x0) / 2, vdd_a.y0.min(vdd_b.y0), vdd_a.y1.max(vdd_b.y1), vdd_a.height());
+        cell.add(Layer::Met1, Rect::new(vdd_a.x1, vdd_a.y0, step.x1, vdd_a.y1));
+        cell.add(Layer::Met1, Rect::new(step.x0, vdd_b.y0, vdd_b.x0, vdd_b.y1));
+        cell.add(Layer::Met1, step);
+    }
+    let supply_x = right + EDGE_MARGIN / 2;
+    let mut vdd_ends = Vec::new();
+    for row in 0..rows {
+        let in_row: Vec<&&(&Part, Transform, usize)> = gates.iter().filter(|(_, _, r)| *r == row).collect();
+        let (first, end) = (in_row.first().expect("a gate"), in_row.last().expect("a gate"));
+        let (vss_first, vdd_end) = (rail(first.0, &first.1, "vss"), rail(end.0, &end.1, "vdd"));
+        cell.add(Layer::Met1, Rect::new(left_edge + GuardRing::WIDTH, vss_first.y0, vss_first.x0, vss_first.y1));
+        cell.add(Layer::Met1, Rect::new(vdd_end.x1, vdd_end.y0, supply_x + WIRE / 2, vdd_end.y1));
+        let y = vdd_end.centre().y;
+        cell.shapes.push(Shape::via(&VIA1, Point::new(supply_x, y)));
+        vdd_ends.push(y);
+    }
+    let vdd_top = vdd_ends.iter().max().expect("a row") + WIRE / 2;
+    let vdd = vertical(supply_x, bottom, vdd_top, WIRE);
 
     // ring and supplies
-    let ring = GuardRing { inner: cell.bbox().grown(RING_GAP), doping: Doping::P, oxide: THIN };
+    let inner = Rect::new(left_edge + GuardRing::WIDTH, bottom + GuardRing::WIDTH, right_edge - GuardRing::WIDTH, top + RING_GAP);
+    let ring = GuardRing { inner, doping: Doping::P, oxide: THIN };
     cell.place(&ring, "ring", Transform::shift(0, 0), &[("tap", "vss")])?;
-    let ring_left = ring.sides().iter().map(|r| r.x1).min().expect("a side");
-    let vss_first = rail(first_thick.0, &first_thick.1, "vss");
-    cell.add(Layer::Met1, Rect::new(ring_left - GuardRing::WIDTH, vss_first.y0, vss_first.x0, vss_first.y1));
     cell.pin("vss", Layer::Met1, &ring.sides(), Use::Ground);
-    cell.pin("vdd", Layer::Met1, &[vdd_thin], Use::Power);
+    cell.pin("vdd", Layer::Met2, &[vdd], Use::Power);
     cell.to_origin();
     Ok(cell)
 }
