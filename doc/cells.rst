@@ -3,8 +3,9 @@ Compiled cells
 
 Besides the capacitor arrays of the user guide, ``plaxel build`` compiles the first-stage switch
 ``tg_s1``, the cells of the clock generator (``inv_lv``, ``rpoly_s1``, the gate cells, the
-level-shifter channel ``ls_channel`` and the nonoverlap core ``clkgen_core``), and the stage cores
-``stage1_core`` to ``stage4_core``, each an array with its switches. They are drawn from the leaves
+level-shifter channel ``ls_channel``, the nonoverlap core ``clkgen_core`` and the whole generator
+``clkgen``), and the stage cores ``stage1_core`` to ``stage4_core``, each an array with its
+switches. They are drawn from the leaves
 ``Mos``, ``Stack``, ``GuardRing`` and ``HighPoResistor``, which
 draw every shape from the crate's own table of the kit's rules and list their devices with the
 kit's model names. No cell of the kit is copied or placed.
@@ -588,8 +589,9 @@ devices on them balances. The operating point that ngspice finds then differs fr
 corner. In the extracted channel at tt it holds latch_b at vddh and leaves latch_a between the
 rails, so the first stage of side A conducts. At ss it draws 0.063 nA. The schematic netlist at
 tt, whose two sides are exactly alike, finds a point where they stay alike and draws about
-0.1 nA (``tests/test_leak.py``), but such a point is not stable. Seven channels can therefore draw
-up to about 0.36 mA from vddh at fs until vdd comes up, and vdd must come up before vddh.
+0.1 nA (``tests/test_leak.py``), but such a point is not stable. The whole generator draws up to
+0.48 mA from vddh at ff and -40 °C until vdd comes up (``clkgen_powerup``, under ``clkgen``), and
+vdd must come up before vddh.
 
 The fault ``half_pulldown`` (``tests/faults/half_pulldown.patch``) halves the pull-downs to
 0.75 µm. The sign-off catches it by ls_delay, with 3.09 ns at ss and -40 °C on the extracted
@@ -701,32 +703,32 @@ with channels of 3 ns whose complements come 1 ns later.
      - Gap, 3 ns channels
      - Advance, 3 ns channels
    * - tt
-     - 2.38 ns at 125 °C
-     - 2.45 ns at 27 °C
-     - 4.16 ns at -40 °C
-     - 4.27 ns at 27 °C
-   * - ss
-     - 3.15 ns at 125 °C
-     - 3.26 ns at 125 °C
-     - 4.86 ns at 125 °C
-     - 5.14 ns at 125 °C
-   * - ff
-     - 1.82 ns at -40 °C
-     - 1.86 ns at -40 °C
-     - 3.78 ns at -40 °C
+     - 1.78 ns at 27 °C
+     - 1.75 ns at 27 °C
      - 3.75 ns at -40 °C
+     - 3.67 ns at -40 °C
+   * - ss
+     - 2.29 ns at 125 °C
+     - 2.26 ns at 125 °C
+     - 4.21 ns at 125 °C
+     - 4.15 ns at 125 °C
+   * - ff
+     - 1.41 ns at -40 °C
+     - 1.39 ns at -40 °C
+     - 3.47 ns at -40 °C
+     - 3.41 ns at -40 °C
    * - sf
-     - 2.45 ns at 125 °C
-     - 2.53 ns at 125 °C
-     - 4.22 ns at 125 °C
-     - 4.36 ns at 125 °C
+     - 1.82 ns at 125 °C
+     - 1.80 ns at 125 °C
+     - 3.74 ns at 27 °C
+     - 3.65 ns at 27 °C
    * - fs
-     - 2.29 ns at -40 °C
-     - 2.35 ns at -40 °C
-     - 4.14 ns at -40 °C
-     - 4.19 ns at -40 °C
+     - 1.74 ns at -40 °C
+     - 1.70 ns at -40 °C
+     - 3.78 ns at -40 °C
+     - 3.71 ns at -40 °C
 
-The least gap is 1.82 ns and the least advance 1.86 ns, both at ff and -40 °C with channels of
+The least gap is 1.41 ns and the least advance 1.39 ns, both at ff and -40 °C with channels of
 0.5 ns. The slowest 10 to 90 % edge on a rail is 0.53 ns in every run, the stand-ins' own. A
 channel of 3 ns adds about 2 ns to each figure, since every release waits for a rail to switch.
 
@@ -735,31 +737,308 @@ The bench ``clkgen_decision`` holds clk low, so that φ2d stays high, and steps 
 moves, which a decision must lead φ2d's rise by, and hold_ns is minus the fastest, the time by
 which a decision may change before φ2d falls.
 
-.. list-table:: Decision timing of clkgen_core at 27 °C, from ``signoff run signoff/mdac.toml``
+.. list-table:: Decision timing of clkgen_core at each corner's temperature, from ``signoff run signoff/mdac.toml``
    :header-rows: 1
 
    * - Corner
      - setup_ns
      - hold_ns
-   * - tt
-     - 0.61 ns
-     - -0.43 ns
-   * - ss
-     - 0.84 ns
-     - -0.61 ns
-   * - ff
-     - 0.47 ns
-     - -0.31 ns
-   * - sf
-     - 0.64 ns
-     - -0.44 ns
-   * - fs
-     - 0.60 ns
-     - -0.43 ns
+   * - tt, 27 °C
+     - 0.35 ns
+     - -0.27 ns
+   * - ss, 125 °C
+     - 0.48 ns
+     - -0.38 ns
+   * - ff, -40 °C
+     - 0.26 ns
+     - -0.20 ns
+   * - sf, 27 °C
+     - 0.36 ns
+     - -0.27 ns
+   * - fs, 27 °C
+     - 0.35 ns
+     - -0.27 ns
 
 The unit tests of ``clkgen_core`` evaluate its gates as logic. They hold a phase low while any net
 of the other group or its complement is on, hold a delayed phase high while either rail of its
 early phase is on, and select one gated drive for each decision, vcm for dp = dn = 1.
+
+clkgen
+------
+
+``clkgen`` is the whole clock generator: ``clkgen_core`` over a block of the seven level-shifter
+channels ``ls_channel``, one for each drive of the core. Each channel turns its drive into the phase
+and its complement at vddh, and both leave the cell as ports. The fourteen sense inputs of the core
+are ports too, for the tile to join at the far end of each gate net. The generator stands left of
+the first stage's core in the tile, so it is drawn as a column no taller than ``stage1_core``, with
+the phase ports and the sense inputs at its right edge, which faces the core.
+
+.. list-table:: Ports of clkgen
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Function
+   * - clk, dp, dn
+     - met3, left edge
+     - clock and decisions at vdd
+   * - phi1, phi1d, phi2, phi2d, phi2d_p, phi2d_z, phi2d_n
+     - met4, right edge
+     - phases at vddh, the out of each channel
+   * - PHASE_b, for example ``phi2d_z_b``
+     - met4, right edge
+     - complements at vddh, the outb of each channel
+   * - sense_PHASE, sense_PHASE_b
+     - met3, right edge
+     - sense inputs of the core, joined to the far end of each gate net
+   * - vdd
+     - met2
+     - the core and the input inverter of each channel
+   * - vddh
+     - met2
+     - the channels' latches, buffers and n-well rings
+   * - vss
+     - met1
+     - the outer p+ ring, joined to the rings of the core and the channels
+
+The channels stand in three rows of at most three, 19.23 µm apart across and 11.725 µm apart up.
+Across, that keeps each channel's vdd well 2.0 µm from its neighbour's vddh well, and up the
+channels share the sides of their rings. One psdm fills the 0.11 µm between two columns, where the
+rings' implants would otherwise stand closer than psdm.1 allows. The drives leave the core at its
+bottom edge on met4, turn along the gap between the core and the block at one level each, and run
+down on met3 in the lanes between the columns, where no channel draws met3, into each channel's
+input. Each output rises on met4 from its pin to a level of its own and runs to the right edge over
+the channels, which draw no met4. A met2 strap across each row of channels takes vddh from a wire
+at the left, and another takes vdd from the core's vdd wire at the right. A p+ ring on vss, 1 µm
+from the core and the block, encloses the whole. The slots are chosen so that the drive wires
+leave the core in the order of their lanes. The build stops if two drive wires would cross twice, and
+``tests/instances.rs`` holds the generator no taller than ``stage1_core``.
+
+The architecture gives the φ2d channel a dummy load of two DAC switches (finding R12), so that its
+timing matches the gated copies. Since the flip switches moved to φ2d, φ2d already drives two
+switches, one in each half, as each gated copy does, and the dummy would double its load (finding
+G4). ``clkgen`` therefore carries no dummy, and the phases bench prints the delay of φ2d beside
+that of the gated copy that each period selects.
+
+The bench ``clkgen_phases`` drives the extracted ``stage1_core`` from the extracted ``clkgen``.
+Each channel's out and outb join the gate ports of the switches that it drives in both halves, and
+each sense input joins its gate net. The sign-off extracts ``stage1_core`` with capacitance only,
+so every gate port of a net is one node, and the farthest port is the same node as the nearest.
+The other ports of the core sit at vcm and the references. The clock and the decisions are those
+of ``clkgen_loop``, three periods of 50 ns with d at +1, 0 and -1, and ``benches/clocks.py``
+measures gap_ns, advance_ns and edge_ns at 10 and 90 % of vddh. The bench also prints the 50 % rise
+of φ2d and of the selected gated copy after clk falls, the slowest of the three periods. Goals hold
+the gap at 0.5 ns and the advance at 0.1 ns at least, at every corner and at -40, 27 and 125 °C.
+
+.. list-table:: Phases of clkgen at the gates of stage1_core, from ``signoff run signoff/mdac.toml``
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - gap_ns
+     - advance_ns
+     - edge_ns
+     - φ2d delay
+     - gated delay
+   * - tt
+     - -40 °C
+     - 1.52 ns
+     - 1.51 ns
+     - 0.34 ns
+     - 5.78 ns
+     - 5.76 ns
+   * - tt
+     - 27 °C
+     - 1.56 ns
+     - 1.56 ns
+     - 0.40 ns
+     - 6.20 ns
+     - 6.17 ns
+   * - tt
+     - 125 °C
+     - 1.66 ns
+     - 1.67 ns
+     - 0.52 ns
+     - 6.90 ns
+     - 6.87 ns
+   * - ss
+     - -40 °C
+     - 2.31 ns
+     - 2.28 ns
+     - 0.40 ns
+     - 8.30 ns
+     - 8.26 ns
+   * - ss
+     - 27 °C
+     - 2.22 ns
+     - 2.19 ns
+     - 0.47 ns
+     - 8.48 ns
+     - 8.45 ns
+   * - ss
+     - 125 °C
+     - 2.23 ns
+     - 2.23 ns
+     - 0.61 ns
+     - 9.05 ns
+     - 9.01 ns
+   * - ff
+     - -40 °C
+     - 1.14 ns
+     - 1.14 ns
+     - 0.32 ns
+     - 4.47 ns
+     - 4.46 ns
+   * - ff
+     - 27 °C
+     - 1.20 ns
+     - 1.21 ns
+     - 0.37 ns
+     - 4.86 ns
+     - 4.85 ns
+   * - ff
+     - 125 °C
+     - 1.31 ns
+     - 1.33 ns
+     - 0.46 ns
+     - 5.49 ns
+     - 5.48 ns
+   * - sf
+     - -40 °C
+     - 1.51 ns
+     - 1.48 ns
+     - 0.35 ns
+     - 5.78 ns
+     - 5.76 ns
+   * - sf
+     - 27 °C
+     - 1.50 ns
+     - 1.48 ns
+     - 0.41 ns
+     - 6.08 ns
+     - 6.05 ns
+   * - sf
+     - 125 °C
+     - 1.55 ns
+     - 1.55 ns
+     - 0.49 ns
+     - 6.67 ns
+     - 6.65 ns
+   * - fs
+     - -40 °C
+     - 1.62 ns
+     - 1.61 ns
+     - 0.34 ns
+     - 6.01 ns
+     - 5.98 ns
+   * - fs
+     - 27 °C
+     - 1.68 ns
+     - 1.69 ns
+     - 0.42 ns
+     - 6.48 ns
+     - 6.45 ns
+   * - fs
+     - 125 °C
+     - 1.81 ns
+     - 1.83 ns
+     - 0.56 ns
+     - 7.25 ns
+     - 7.21 ns
+
+The least gap is 1.14 ns and the least advance 1.14 ns, both at ff and -40 °C. The slowest 10 to
+90 % edge is 0.61 ns, at ss and 125 °C, under the architecture's stretch bound of 1 ns. φ2d and the
+gated copies rise within 0.04 ns of each other everywhere. The gaps are smaller than those of
+``clkgen_loop`` with 0.5 ns channels because the sense inverters trip before a falling rail reaches
+10 % of vddh, and the real channels' edges are faster than the stand-ins'. One phases run takes
+77 s on one thread at ff and -40 °C.
+
+The bench ``clkgen_startup`` starts every channel latch in the wrong state with ``.ic``, each
+holding its phase high, with clk low and d = +1. ``benches/startup.py`` counts a switch on while its
+true rail is above 10 % of vddh or its complement below 90 %. overlap_ns is the time after the
+first 0.2 ns during which a switch of each group is on, low_ns the time during which every switch
+is off before the first one turns on again, and release_ns the time at which it does.
+
+.. list-table:: Start-up of clkgen from every latch wrong, from ``signoff run signoff/mdac.toml``
+   :header-rows: 1
+
+   * - Corner
+     - overlap_ns
+     - low_ns
+     - release_ns
+   * - tt, 27 °C
+     - 3.37 ns
+     - 1.57 ns
+     - 5.17 ns
+   * - ss, 125 °C
+     - 5.05 ns
+     - 2.25 ns
+     - 7.57 ns
+
+Both groups are off for at least 1.57 ns before the first phase is released. The overlap lasts while
+the core pulls the wrong phases down in turn, the early phases and then the delayed ones, and it
+stays under the 8 ns that two channel delays at their 3 ns limit and 2 ns of sensing and release
+logic allow.
+
+With vdd at 0 V the pull-downs of every channel are off, and each latch can rest in a latched state
+whose low node settles where the leakages balance, near 0 V at ss and about half of vddh at ff. Its
+inverters then conduct. The bench ``clkgen_powerup`` steers every latch into that state with
+``.nodeset`` and prints the vddh current of the whole generator. The leak bench of ``ls_channel``
+runs at 27 °C and leaves its operating point unsteered. It finds the latched state at tt and fs,
+where seven channels draw 35.5 µA and 361.7 µA against the 35.8 µA and 347.9 µA of ``clkgen``, and
+the unlatched one at the other corners.
+
+.. list-table:: vddh current with vdd at 0 V, from ``signoff run signoff/mdac.toml``
+   :header-rows: 1
+
+   * - Corner
+     - clkgen, vddh_off_ua, at the corner's temperature
+     - ls_channel, vddh_off_na, at 27 °C
+   * - tt
+     - 35.83 µA at 27 °C
+     - 5,077 nA
+   * - ss
+     - 0.0069 µA at 125 °C
+     - 0.063 nA
+   * - ff
+     - 481.2 µA at -40 °C
+     - 16.7 nA
+   * - sf
+     - 0.0017 µA at 27 °C
+     - 0.24 nA
+   * - fs
+     - 347.9 µA at 27 °C
+     - 51,674 nA
+
+vdd must therefore come up before vddh, and go down after it. With vdd up, the core drives every
+channel and no static path remains.
+
+The bench ``clkgen_pin_decision`` holds clk low, so that φ2d stays high, steps dp and dn through
++1, 0, -1 and 0, and measures from each step at vdd/2 to each rail of each gated net that it moves
+at vddh/2, at the ``clkgen`` pins with the gates of ``stage1_core`` as load. setup_ns is the slowest
+of these delays and hold_ns minus the fastest, as in ``clkgen_decision``.
+
+.. list-table:: Decision timing at the clkgen pins, from ``signoff run signoff/mdac.toml``
+   :header-rows: 1
+
+   * - Corner
+     - setup_ns
+     - hold_ns
+   * - tt, 27 °C
+     - 1.49 ns
+     - -1.07 ns
+   * - ss, 125 °C
+     - 2.22 ns
+     - -1.55 ns
+   * - ff, -40 °C
+     - 1.06 ns
+     - -0.79 ns
+   * - sf, 27 °C
+     - 1.46 ns
+     - -1.04 ns
+   * - fs, 27 °C
+     - 1.56 ns
+     - -1.15 ns
 
 Stage cores
 -----------

@@ -117,7 +117,8 @@ the plan's review, which are not in this repository.
      - The ungated φ2d channel carried the load of one DAC switch while each gated copy drives
        two.
      - The dummy load of the φ2d channel equals two DAC switches.
-     - The clocks bench figures of φ2d against the gated nets. Not built yet.
+     - phases_phi2d_delay against phases_gated_delay of ``clkgen_phases`` in ``signoff run
+       signoff/mdac.toml``. The dummy is left out since the flip switches moved to φ2d (G4 below).
 
 Second review
 -------------
@@ -176,7 +177,9 @@ the well at 1.5 V.
      - The four phases and their complements become output ports with a stated maximum load.
        The clocks bench applies that load, and the residue bench times its amplifier-input
        switches from these ports.
-     - The clocks and residue benches. Pending as ``unbuilt:cell:stage1_tile:phase_ports``.
+     - ``clkgen_phases`` in ``signoff run signoff/mdac.toml`` drives the gates of
+       ``stage1_core`` from the phase ports of ``clkgen``. The tile's ports, their stated load and
+       the residue bench are pending as ``unbuilt:cell:stage1_tile:phase_ports``.
 
 Findings in layout
 ------------------
@@ -570,7 +573,8 @@ Before the whole clock generator ``clkgen`` is drawn, a review with no part in t
 its floorplan through from the requirements, the architecture's floorplan and the sizes of the
 built cells in their LEF and GDS views. It placed test cells through Magic's DRC in the drc(full)
 style, which alone checks nwell.8, and ran one ngspice gate-charge deck of ``tg_s1`` at tt. Those
-runs are not in this repository. The findings stand for the next step, and none is repaired yet.
+runs are not in this repository. ``clkgen`` acts on G1, G2, G4 and G5, as the table after the
+findings shows. The others stand for the tile.
 
 .. list-table::
    :header-rows: 1
@@ -648,3 +652,42 @@ The review found no failure in these cases. Seven channels take 1,641.55 µm² o
 The worst channel load, the outb of φ1 or φ1d on four pfets, is at most 148 fF at tt and about
 25 fF of estimated wiring, under the 200 fF of the shifter bench. ``clkgen_core`` above a channel
 with a 0.02 µm gap, and beside ``stage1_core`` with its sense side towards it, passed DRC.
+
+The whole clock generator
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - ID
+     - What ``clkgen`` does
+     - Covered by
+   * - G1, G2
+     - ``clkgen_core`` stands in three rows 60.62 µm wide over a block of three rows of channels,
+       with its resistors laid flat. The core measures 2,175.7 µm² and ``clkgen`` 63.45 µm by
+       80.845 µm, 5,129.6 µm², against the floorplan's 2,600 µm² for the clock logic and the
+       channels. Beside the 71.82 µm of ``stage1_core`` the tile is at least 135.27 µm by
+       82.63 µm, 11,177 µm² before its rings, shields and routing.
+     - The areas of ``clkgen_core`` and ``clkgen`` in ``signoff run signoff/mdac.toml``, and
+       ``the_generator_is_no_taller_than_the_first_stage_core`` in ``tests/instances.rs``. The
+       tile's area row stays pending.
+   * - G4, R12
+     - ``clkgen`` carries no dummy load on the φ2d channel. φ2d drives the two flip switches, as
+       each gated copy drives two DAC switches.
+     - phases_phi2d_delay against phases_gated_delay of ``clkgen_phases`` in ``signoff run
+       signoff/mdac.toml``, within 0.04 ns of each other at every corner and temperature.
+   * - G5
+     - The channels stand 19.23 µm apart across and 11.725 µm apart up, and one psdm fills the gap
+       between two columns.
+     - The drc of ``clkgen`` in ``signoff run signoff/mdac.toml``.
+   * - R15
+     - The decisions' setup and hold against φ2d are printed at the ``clkgen`` pins.
+     - pin_decision_setup and pin_decision_hold of ``clkgen_pin_decision`` in ``signoff run
+       signoff/mdac.toml``. The timing at the tile pins stays pending as
+       ``unbuilt:cell:stage1_tile:decision_timing``.
+   * - R16
+     - The four phases, the three gated copies and all their complements are output ports of
+       ``clkgen``, and the phases bench loads each with the gates of ``stage1_core``.
+     - ``clkgen_phases`` in ``signoff run signoff/mdac.toml``. The tile's phase ports and their
+       stated load stay pending as ``unbuilt:cell:stage1_tile:phase_ports``.

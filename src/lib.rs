@@ -51,15 +51,12 @@ pub fn cells(stages: &config::Stages) -> Result<Vec<Cell>, String> {
     cells.push((*channel).clone());
     let core = Rc::new(clock::nonoverlap::compile()?);
     cells.push((*core).clone());
-    let generator = clock::generator::compile(&core, &channel)?;
-    cells.push(generator.clone());
+    cells.push(clock::generator::compile(&core, &channel)?);
     for (index, (array, units)) in arrays.iter().zip(stages.units()).enumerate() {
         let capacitor_ff = units as f64 * tech::mim_ff(stages.unit_side, stages.unit_side);
         let gate = Rc::new(stage::switch(index + 1, capacitor_ff).compile()?);
         cells.push(stage::compile(index + 1, array, &gate)?);
     }
-    let first = cells.iter().find(|c| c.name == "stage1_core").ok_or("no stage1_core")?;
-    clock::generator::fits_beside(&generator, first)?;
     Ok(cells)
 }
 

@@ -47,3 +47,12 @@ fn mirrored_instances_read_back_through_klayout() {
     assert!(netlist.contains("Xu3 a vss child\n"), "{netlist}");
     std::fs::remove_dir_all(&out).ok();
 }
+
+/// The floorplan sets the generator beside the first stage's core, so it may be no taller.
+#[test]
+fn the_generator_is_no_taller_than_the_first_stage_core() {
+    let stages = plaxel::config::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("stages.toml")).unwrap();
+    let cells = plaxel::cells(&stages).unwrap();
+    let find = |name: &str| cells.iter().find(|c| c.name == name).unwrap();
+    plaxel::clock::generator::fits_beside(find("clkgen"), find("stage1_core")).unwrap();
+}

@@ -166,6 +166,13 @@ fn parts(library: &Library) -> (Vec<Part>, Vec<Part>, Vec<Part>) {
     (sense, logic, resistors)
 }
 
+fn fits(row: usize, width: i64, limit: i64) -> Result<(), String> {
+    if width > limit {
+        return Err(format!("clkgen_core: row {row} is {} um wide, over {} um", width as f64 / 1000.0, limit as f64 / 1000.0));
+    }
+    Ok(())
+}
+
 /// pin reached from a row's channel
 #[derive(Clone, Copy, Debug)]
 struct Drop {
@@ -224,9 +231,7 @@ pub fn compile() -> Result<Cell, String> {
                 }
             }
         }
-        if x > ROW_WIDTH {
-            return Err(format!("clkgen_core: row {row} is {} um wide, over {} um", x as f64 / 1000.0, ROW_WIDTH as f64 / 1000.0));
-        }
+        fits(row, x, ROW_WIDTH)?;
         used.push(x);
     }
     if placed.len() != sense.len() + logic.len() + resistors.len() {
@@ -512,6 +517,12 @@ mod tests {
         assert!(cell.shapes.iter().all(|s| s.rect.on_grid()));
         assert_eq!(cell.instances.iter().filter(|i| i.cell.name == "sense_inv").count(), 14);
         assert_eq!(cell.instances.iter().filter(|i| i.cell.name == "rpoly_s1").count(), 4);
+    }
+
+    #[test]
+    fn a_row_one_grid_step_wider_than_the_block_is_refused() {
+        assert!(fits(2, ROW_WIDTH, ROW_WIDTH).is_ok());
+        assert!(fits(2, ROW_WIDTH + 5, ROW_WIDTH).unwrap_err().contains("row 2 is 57.605 um wide, over 57.6 um"));
     }
 
     #[test]

@@ -2,7 +2,7 @@
 
 Plaxel compiles the switched-capacitor front stages of a 1.5-bit-per-stage pipeline ADC on SKY130. One Rust program, `plaxel`, places typed leaf cells and writes the GDS, the LEF and the SPICE netlist of every cell from that one placement. The stages follow the flip-around MDAC of "A Low-Power Reconfigurable Analog-to-Digital Converter" (sections III-B, IV and VI-C).
 
-This version sizes the first stage from a kT/C noise budget and holds the common-centroid Cs/Cf capacitor arrays `caparray_4` to `caparray_32`, the first-stage transmission gate `tg_s1`, the cells of the clock generator (the inverter `inv_lv`, the series resistor `rpoly_s1`, the level-shifter channel `ls_channel`, the gate cells `inv_x1` to `nor3_x1`, the sense inverter `sense_inv`, the gate load `rc_load` and the nonoverlap core `clkgen_core`), and the stage cores `stage1_core` to `stage4_core`, each an array with the bottom-plate switches of its 1.5-bit MDAC, which hold the residue gain within 0.2 % after extraction. Joining the core to seven channels as the whole clock generator, and the first-stage tile, come next. `signoff/pending` lists every item that is not built or not met yet, and while it holds a row this is a version, not a release.
+This version sizes the first stage from a kT/C noise budget and holds the common-centroid Cs/Cf capacitor arrays `caparray_4` to `caparray_32`, the first-stage transmission gate `tg_s1`, the cells of the clock generator (the inverter `inv_lv`, the series resistor `rpoly_s1`, the level-shifter channel `ls_channel`, the gate cells `inv_x1` to `nor3_x1`, the sense inverter `sense_inv`, the gate load `rc_load`, the nonoverlap core `clkgen_core` and the whole clock generator `clkgen`, the core over seven channels), and the stage cores `stage1_core` to `stage4_core`, each an array with the bottom-plate switches of its 1.5-bit MDAC, which hold the residue gain within 0.2 % after extraction. The first-stage tile comes next. `signoff/pending` lists every item that is not built or not met yet, and while it holds a row this is a version, not a release.
 
 ## Commands
 
@@ -34,5 +34,5 @@ Plaxel needs Rust, ngspice, Magic, Netgen, KLayout with its Python module (`$PYT
 | Document | Content |
 |---|---|
 | doc/user_guide.rst | `plaxel build`, `stages.toml` and the noise budget, the arrays and the layout checks |
-| doc/cells.rst | the leaves, `tg_s1`, `inv_lv`, `rpoly_s1`, `ls_channel` and the stage cores, with their ports, sizes and figures |
+| doc/cells.rst | the leaves, `tg_s1`, `inv_lv`, `rpoly_s1`, `ls_channel`, the clock generator and the stage cores, with their ports, sizes and figures |
 | doc/design_review.rst | the findings of the design reviews and where each is covered |
