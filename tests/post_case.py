@@ -18,6 +18,8 @@ class PostCase(unittest.TestCase):
     module = None
     file = None
     names = ()
+    # the lines that main must write to stderr beside its figures, or none
+    notes = None
 
     def setUp(self):
         self.dir = Path(self.enterContext(tempfile.TemporaryDirectory()))
@@ -34,11 +36,18 @@ class PostCase(unittest.TestCase):
         return code, out.getvalue(), err.getvalue()
 
     def figures(self, *arguments, **options):
-        """The figures that main printed, by name, which must be the names of the case in order."""
+        """The figures that main printed, by name, which must be the names of the case in order. What
+        it wrote to stderr is kept as self.written."""
         code, out, err = self.measure(*arguments, **options)
-        self.assertEqual((code, err), (0, ""))
+        self.assertEqual(code, 0, err)
+        if self.notes is None:
+            self.assertEqual(err, "")
+        else:
+            self.assertRegex(err, self.notes)
+            self.assertNotIn(" = ", err)
         pairs = [text.split(" = ") for text in out.splitlines()]
         self.assertEqual(tuple(name for name, _ in pairs), self.names)
+        self.written = err
         return {name: float(value) for name, value in pairs}
 
     def run_bench(self, deck, lines):
@@ -105,3 +114,29 @@ class CommonFails:
         code, out, err = self.measure()
         expected = f"FAIL {self.module.__name__}: SIGNOFF_DIR is not set and no file is given\n"
         self.assertEqual((code, out, err), (1, "", expected))
+
+
+def ramp(time, start, width):
+    return min(max((time - start) / width, 0.0), 1.0)
+
+
+def line(values):
+    """A line as ngspice's wrdata writes it."""
+    return "".join(f"{value: .10e} " for value in values) + "\n"
+
+
+def header(names):
+    return " " + " ".join(f"{name:<15}" for name in names) + "\n"
+
+
+def sampled(rails, initial, times, vddh, columns, fixed):
+    """Rails in wrdata's format at times, each from its initial share of vddh moved by its ramps of
+    [start, direction, width], with the other columns at a time from fixed."""
+    text = header(columns)
+    for time in times:
+        values = {"time": time * 1e-9, **fixed(time)}
+        for column, entries in rails.items():
+            share = initial[column] + sum(direction * ramp(time, start, width) for start, direction, width in entries)
+            values[column] = vddh * share
+        text += line(values[name] for name in columns)
+    return text

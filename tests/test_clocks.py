@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
 
 import clocks  # noqa: E402
-from post_case import CommonFails, PostCase  # noqa: E402
+from post_case import CommonFails, PostCase, header, ramp, sampled  # noqa: E402
 
 VDD_V, VDDH_V = 1.8, 3.3
 STEP_NS, STOP_NS = 0.1, 160.0
@@ -27,17 +27,7 @@ GAP_LIMIT_NS, ADVANCE_LIMIT_NS, EDGE_LIMIT_NS = 0.5, 0.1, 1.0
 MEAS_PCT = 1.0
 
 
-def ramp(time, start, width):
-    return min(max((time - start) / width, 0.0), 1.0)
 
-
-def line(values):
-    """A line as ngspice's wrdata writes it."""
-    return "".join(f"{value: .10e} " for value in values) + "\n"
-
-
-def header(names=clocks.COLUMNS):
-    return " " + " ".join(f"{name:<15}" for name in names) + "\n"
 
 
 def schedule(selected=SELECTED):
@@ -85,33 +75,20 @@ def waveforms(rails=None, stop=STOP_NS, vddh=VDDH_V, clock=True, columns=clocks.
     corners += [time for start in FALLS_NS + RISES_NS for time in (start, start + CLOCK_EDGE_NS)]
     grid = [index * STEP_NS for index in range(round(stop / STEP_NS) + 1)]
     times = sorted({round(time, 9) for time in grid + corners if time <= stop})
-    text = header(columns)
-    for time in times:
+
+    def fixed(time):
         high = 1.0 - sum(ramp(time, fall, CLOCK_EDGE_NS) for fall in FALLS_NS)
         high += sum(ramp(time, rise, CLOCK_EDGE_NS) for rise in RISES_NS)
-        values = {"time": time * 1e-9, clocks.CLOCK: VDD_V * (high if clock else 1.0), clocks.RAIL: vddh}
-        for column, entries in rails.items():
-            share = initial[column] + sum(direction * ramp(time, start, width) for start, direction, width in entries)
-            values[column] = vddh * share
-        text += line(values[name] for name in columns)
-    return text
+        return {clocks.CLOCK: VDD_V * (high if clock else 1.0), clocks.RAIL: vddh}
+
+    return sampled(rails, initial, times, vddh, columns, fixed)
 
 
 class Case(PostCase):
     module = clocks
     file = "clocks.txt"
+    notes = r"^clocks: gap_ns runs .*\nclocks: advance_ns runs .*\nclocks: edge_ns is .*\n$"
     names = ("gap_ns", "gap_at_ns", "advance_ns", "advance_at_ns", "edge_ns", "edge_at_ns")
-
-    def figures(self, *arguments, **options):
-        """The figures that main printed, by name, with the three lines that name where each came from."""
-        code, out, err = self.measure(*arguments, **options)
-        self.assertEqual(code, 0, err)
-        self.assertRegex(err, r"^clocks: gap_ns runs .*\nclocks: advance_ns runs .*\nclocks: edge_ns is .*\n$")
-        self.assertNotIn(" = ", err)
-        pairs = [text.split(" = ") for text in out.splitlines()]
-        self.assertEqual(tuple(name for name, _ in pairs), self.names)
-        self.notes = err
-        return {name: float(value) for name, value in pairs}
 
     def measured(self, rails, name=None, **options):
         return self.figures(self.write(waveforms(rails, **options), name))
@@ -141,7 +118,7 @@ class Gap(Case):
                 self.assertAlmostEqual(found["gap_ns"], gap, delta=TOLERANCE_NS)
                 self.assertEqual(found["gap_ns"] < GAP_LIMIT_NS, gap < GAP_LIMIT_NS)
                 self.assertAlmostEqual(found["gap_at_ns"], 77.45, delta=TOLERANCE_NS)
-                self.assertRegex(self.notes, r"from phi1d off, where .* at 77.4500 ns, to phi2 on")
+                self.assertRegex(self.written, r"from phi1d off, where .* at 77.4500 ns, to phi2 on")
 
     def test_least_gap_is_found_in_either_order(self):
         # at 25 ns phi1d closes before phi2 opens, and at 100 ns phi2d before phi1
@@ -167,7 +144,7 @@ class Gap(Case):
                 found = self.measured(rails)
                 self.assertAlmostEqual(found["gap_ns"], 0.3, delta=TOLERANCE_NS)
                 self.assertAlmostEqual(found["gap_at_ns"], 127.45, delta=TOLERANCE_NS)
-                self.assertIn(f"to {opening} on,", self.notes)
+                self.assertIn(f"to {opening} on,", self.written)
 
     def test_last_closing_gate_sets_the_gap_in_either_order(self):
         # at 150 ns phi2d and the gated phi2d_n close together unless one is moved
@@ -178,14 +155,14 @@ class Gap(Case):
                 found = self.measured(rails)
                 self.assertAlmostEqual(found["gap_ns"], 0.3, delta=TOLERANCE_NS)
                 self.assertAlmostEqual(found["gap_at_ns"], 152.75, delta=TOLERANCE_NS)
-                self.assertIn(f"from {net} off,", self.notes)
+                self.assertIn(f"from {net} off,", self.written)
 
     def test_complement_of_the_opening_gate_ahead_of_its_true_rail_sets_the_gap(self):
         rails = schedule()
         shift(rails, "phi2", FALLS_NS[1], -0.3, sides=("_b",))
         found = self.measured(rails)
         self.assertAlmostEqual(found["gap_ns"], 0.3, delta=TOLERANCE_NS)
-        self.assertIn("to phi2 on, where v(phi2_b) falls through 90 % at 77.7500 ns", self.notes)
+        self.assertIn("to phi2 on, where v(phi2_b) falls through 90 % at 77.7500 ns", self.written)
 
     def test_complement_of_the_closing_gate_behind_its_true_rail_sets_the_gap(self):
         rails = schedule()
@@ -193,7 +170,7 @@ class Gap(Case):
         found = self.measured(rails)
         self.assertAlmostEqual(found["gap_ns"], 0.4, delta=TOLERANCE_NS)
         self.assertAlmostEqual(found["gap_at_ns"], 102.65, delta=TOLERANCE_NS)
-        self.assertIn("from phi2d_z off, where v(phi2d_z_b) rises through 90 % at 102.6500 ns", self.notes)
+        self.assertIn("from phi2d_z off, where v(phi2d_z_b) rises through 90 % at 102.6500 ns", self.written)
 
     def test_overlap_gives_a_negative_gap(self):
         rails = schedule()
@@ -232,14 +209,14 @@ class Advance(Case):
         self.assertAlmostEqual(late["advance_ns"], 0.2, delta=TOLERANCE_NS)
         self.assertAlmostEqual(early["advance_at_ns"], 26.45, delta=TOLERANCE_NS)
         self.assertAlmostEqual(late["advance_at_ns"], 101.45, delta=TOLERANCE_NS)
-        self.assertIn("to phi2d_z turning off", self.notes)
+        self.assertIn("to phi2d_z turning off", self.written)
 
     def test_ungated_phi2d_counts_against_phi2(self):
         rails = schedule()
         shift(rails, "phi2d", RISES_NS[2], -0.35)
         found = self.measured(rails)
         self.assertAlmostEqual(found["advance_ns"], 0.25, delta=TOLERANCE_NS)
-        self.assertIn("to phi2d turning off", self.notes)
+        self.assertIn("to phi2d turning off", self.written)
 
     def test_complement_of_the_delayed_gate_ahead_of_its_true_rail_sets_the_advance(self):
         # the first design review's case R2, where phi1d_b rises 1.2 ns ahead of phi1d
@@ -247,7 +224,7 @@ class Advance(Case):
         shift(rails, "phi1d", FALLS_NS[1], -1.2, sides=("_b",))
         found = self.measured(rails)
         self.assertAlmostEqual(found["advance_ns"], -0.6, delta=TOLERANCE_NS)
-        self.assertIn("to phi1d turning off, where v(phi1d_b) rises through 10 % at 75.8500 ns", self.notes)
+        self.assertIn("to phi1d turning off, where v(phi1d_b) rises through 10 % at 75.8500 ns", self.written)
 
     def test_complement_of_the_early_gate_behind_its_true_rail_sets_the_advance(self):
         rails = schedule()
@@ -265,7 +242,7 @@ class Edge(Case):
         self.assertAlmostEqual(found["edge_ns"], 1.001, delta=TOLERANCE_NS)
         self.assertGreater(found["edge_ns"], EDGE_LIMIT_NS)
         self.assertAlmostEqual(found["edge_at_ns"], 102.0 + 0.1 * 1.001 / 0.8, delta=TOLERANCE_NS)
-        self.assertIn("edge_ns is v(phi2d_b) as it rises", self.notes)
+        self.assertIn("edge_ns is v(phi2d_b) as it rises", self.written)
 
     def test_slowest_edge_is_found_in_either_order(self):
         def timed(first, second):
@@ -326,7 +303,7 @@ class Fails(CommonFails, Case):
         columns = list(clocks.COLUMNS)
         columns[3], columns[7] = columns[7], columns[3]
         text = waveforms(columns=tuple(columns))
-        self.fails(self.write(header() + text.split("\n", 1)[1]),
+        self.fails(self.write(header(clocks.COLUMNS) + text.split("\n", 1)[1]),
                    r"v\(phi1\) rises in the half period from 25.05 ns, where it falls")
 
     def test_run_that_ends_inside_an_edge_fails(self):
@@ -356,7 +333,7 @@ class Fails(CommonFails, Case):
 
     def test_missing_waveform_fails(self):
         self.fails(self.write(waveforms(stop=60.0)), r"v\(phi2d_z\) never switches in the run")
-        self.fails(self.write(header()), "0 samples, where a waveform has two at least")
+        self.fails(self.write(header(clocks.COLUMNS)), "0 samples, where a waveform has two at least")
 
     def test_time_running_back_fails(self):
         lines = waveforms().splitlines(keepends=True)

@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 
 import clocks  # noqa: E402
 import startup  # noqa: E402
-from post_case import CommonFails, PostCase  # noqa: E402
+from post_case import CommonFails, PostCase, header, sampled  # noqa: E402
 
 VDDH_V = 3.3
 STEP_NS, STOP_NS = 0.05, 12.0
@@ -24,17 +24,7 @@ TOLERANCE_NS = 1e-6
 OVERLAP_LIMIT_NS, LOW_LIMIT_NS = 8.0, 0.5
 
 
-def ramp(time, start, width):
-    return min(max((time - start) / width, 0.0), 1.0)
 
-
-def line(values):
-    """A line as ngspice's wrdata writes it."""
-    return "".join(f"{value: .10e} " for value in values) + "\n"
-
-
-def header(names=clocks.COLUMNS):
-    return " " + " ".join(f"{name:<15}" for name in names) + "\n"
 
 
 def schedule(falls=FALLS_NS, rises=RISES_NS):
@@ -64,31 +54,14 @@ def waveforms(rails=None, stop=STOP_NS, vddh=VDDH_V, columns=clocks.COLUMNS):
     corners = [time for entries in rails.values() for start, _, width in entries for time in (start, start + width)]
     grid = [index * STEP_NS for index in range(round(stop / STEP_NS) + 1)]
     times = sorted({round(time, 9) for time in grid + corners if 0 <= time <= stop})
-    text = header(columns)
-    for time in times:
-        values = {"time": time * 1e-9, clocks.CLOCK: 0.0, clocks.RAIL: vddh}
-        for column, entries in rails.items():
-            share = initial[column] + sum(direction * ramp(time, start, width) for start, direction, width in entries)
-            values[column] = vddh * share
-        text += line(values[name] for name in columns)
-    return text
+    return sampled(rails, initial, times, vddh, columns, lambda time: {clocks.CLOCK: 0.0, clocks.RAIL: vddh})
 
 
 class Case(PostCase):
     module = startup
     file = "startup.txt"
+    notes = r"^startup: release_ns is \w+ turning on\n"
     names = ("overlap_ns", "release_ns", "low_ns")
-
-    def figures(self, *arguments, **options):
-        """The figures that main printed, by name, with the lines that name the released net."""
-        code, out, err = self.measure(*arguments, **options)
-        self.assertEqual(code, 0, err)
-        self.assertRegex(err, r"^startup: release_ns is \w+ turning on\n")
-        self.assertNotIn(" = ", err)
-        pairs = [text.split(" = ") for text in out.splitlines()]
-        self.assertEqual(tuple(name for name, _ in pairs), self.names)
-        self.notes = err
-        return {name: float(value) for name, value in pairs}
 
     def measured(self, rails, name=None, **options):
         return self.figures(self.write(waveforms(rails, **options), name))
@@ -100,7 +73,7 @@ class Defaults(Case):
         self.assertAlmostEqual(found["overlap_ns"], OVERLAP_NS, delta=TOLERANCE_NS)
         self.assertAlmostEqual(found["release_ns"], RELEASE_NS, delta=TOLERANCE_NS)
         self.assertAlmostEqual(found["low_ns"], LOW_NS, delta=TOLERANCE_NS)
-        self.assertIn("release_ns is phi2 turning on", self.notes)
+        self.assertIn("release_ns is phi2 turning on", self.written)
 
     def test_signoff_folder_is_read(self):
         self.write(waveforms())
@@ -152,7 +125,7 @@ class Release(Case):
                 rails = schedule(rises=rises)
                 found = self.measured(rails)
                 self.assertAlmostEqual(found["release_ns"], 3.02, delta=TOLERANCE_NS)
-                self.assertIn(f"release_ns is {first} turning on", self.notes)
+                self.assertIn(f"release_ns is {first} turning on", self.written)
 
     def test_complement_ahead_of_its_true_rail_sets_the_release(self):
         rails = schedule()
@@ -189,7 +162,7 @@ class Low(Case):
         rises = {"phi2": 3.0, "phi2d_p": 3.2}
         found = self.measured(schedule(falls, rises))
         self.assertEqual(found["low_ns"], 0.0)
-        self.assertIn("low_ns is zero, as phi2d is still on when phi2 turns on", self.notes)
+        self.assertIn("low_ns is zero, as phi2d is still on when phi2 turns on", self.written)
 
 
 class Fails(CommonFails, Case):
@@ -226,7 +199,7 @@ class Fails(CommonFails, Case):
         self.fails(self.write("".join(without)), r"no column v\(phi2d_n_b\)")
 
     def test_header_alone_fails(self):
-        self.fails(self.write(header()), "0 samples, where a waveform has two at least")
+        self.fails(self.write(header(clocks.COLUMNS)), "0 samples, where a waveform has two at least")
 
     def test_supply_at_zero_fails(self):
         self.fails(self.write(waveforms(vddh=0.0)), r"v\(vddh\) falls to 0 V")
