@@ -814,6 +814,13 @@ from the core and the block, encloses the whole. The slots are chosen so that th
 leave the core in the order of their lanes. The build stops if two drive wires would cross twice, and
 ``tests/instances.rs`` holds the generator no taller than ``stage1_core``.
 
+``clkgen`` measures 63.45 µm by 80.845 µm, 5,129.6 µm² in ``signoff run signoff/mdac.toml``,
+against the 2,600 µm² that the floorplan gives the clock logic and the seven channels. The core
+takes 2,175.7 µm² of it and the block of channels 2,056 µm², of which the channels themselves fill
+1,641.6 µm². Standing beside the 71.82 µm of ``stage1_core``, it makes the tile at least 135.27 µm
+by 82.63 µm, 11,177 µm² before the tile's rings, shields and routing, which leaves 3,823 µm², 34 %
+of that, under the 15,000 µm² limit.
+
 The architecture gives the φ2d channel a dummy load of two DAC switches (finding R12), so that its
 timing matches the gated copies. Since the flip switches moved to φ2d, φ2d already drives two
 switches, one in each half, as each gated copy does, and the dummy would double its load (finding
@@ -950,8 +957,11 @@ The least gap is 1.14 ns and the least advance 1.14 ns, both at ff and -40 °C. 
 90 % edge is 0.61 ns, at ss and 125 °C, under the architecture's stretch bound of 1 ns. φ2d and the
 gated copies rise within 0.04 ns of each other everywhere. The gaps are smaller than those of
 ``clkgen_loop`` with 0.5 ns channels because the sense inverters trip before a falling rail reaches
-10 % of vddh, and the real channels' edges are faster than the stand-ins'. One phases run takes
-77 s on one thread at ff and -40 °C.
+10 % of vddh, and the real channels' edges are faster than the stand-ins'. The sign-off extracts
+``clkgen`` with capacitance only, so the wire resistance that the shifter bench gives
+``ls_channel`` is left out here. One phases run takes 77 s on one thread at ff and -40 °C, and the
+fifteen runs of the bench take 11 min 32 s on two cores (``signoff sim signoff/mdac.toml
+clkgen_phases``).
 
 The bench ``clkgen_startup`` starts every channel latch in the wrong state with ``.ic``, each
 holding its phase high, with clk low and d = +1. ``benches/startup.py`` counts a switch on while its

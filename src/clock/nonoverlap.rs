@@ -212,7 +212,6 @@ pub fn compile() -> Result<Cell, String> {
     let stack = resistors[0].cell.bbox();
     let by_name: BTreeMap<&str, &Part> = sense.iter().chain(&logic).map(|p| (p.name.as_str(), p)).collect();
     let mut placed: Vec<(&Part, Transform, usize)> = Vec::new();
-    let mut used = Vec::new();
     for (row, names) in FLOORPLAN.iter().enumerate() {
         let mut x = 0;
         for name in names.iter() {
@@ -232,7 +231,6 @@ pub fn compile() -> Result<Cell, String> {
             }
         }
         fits(row, x, ROW_WIDTH)?;
-        used.push(x);
     }
     if placed.len() != sense.len() + logic.len() + resistors.len() {
         return Err(format!("clkgen_core: the floorplan places {} of {} parts", placed.len(), sense.len() + logic.len() + resistors.len()));
