@@ -602,8 +602,9 @@ clkgen_core
 
 ``clkgen_core`` is the vdd part of the clock generator. It turns the 1.8 V clock ``clk`` and the
 decisions ``dp`` and ``dn`` into the seven drives of the level-shifter channels, and it releases
-every phase only after the other group is sensed off at the switch gates. The channels and the
-gate nets belong to the tile, which joins each sense input to the far end of its gate net.
+every phase only after the other group is sensed off at the switch gates. The channels belong to
+``clkgen`` and the gate nets to the tile, which joins each sense input to the far end of its gate
+net.
 
 A sense inverter ``sense_inv`` takes each of the fourteen gate nets, a true rail and its
 complement for each of the seven phases, and returns it at vdd. A pair is off when its true rail is
