@@ -1,3 +1,4 @@
+import bisect
 import math
 import re
 import shutil
@@ -135,3 +136,13 @@ def crossings(times, values, levels):
             time = times[index] + (times[index + 1] - times[index]) * before / (before - after)
             found.append((time, RISE if after >= 0 else FALL))
     return found
+
+
+def at(times, values, time):
+    """values at time, interpolated linearly between the samples around it."""
+    if len(times) < 2 or not times[0] <= time <= times[-1]:
+        raise Failed(f"no sample at {time:g} ns")
+    index = min(bisect.bisect_right(times, time), len(times) - 1)
+    before, after = times[index - 1], times[index]
+    share = (time - before) / (after - before) if after > before else 0.0
+    return values[index - 1] + (values[index] - values[index - 1]) * share

@@ -2,7 +2,7 @@ import math
 import os
 import sys
 
-from batch import Failed, post, waveforms
+from batch import Failed, at, post, waveforms
 
 WAVEFORMS = "settling.txt"
 COLUMNS = ("time", "v(vinp)", "v(vinn)", "v(phi1)", "v(phi1d)", "v(vddh)", "v(xdut.csp)", "v(xdut.cfp)",
@@ -38,16 +38,6 @@ def across(columns, capacitor):
     plus, minus = CAPACITORS[capacitor]
     return [(p - sump) - (n - sumn)
             for p, n, sump, sumn in zip(columns[plus], columns[minus], columns["v(sump)"], columns["v(sumn)"])]
-
-
-def at(times, values, time):
-    """values at time, interpolated linearly."""
-    for index in range(len(times) - 1):
-        if times[index] <= time <= times[index + 1]:
-            span = times[index + 1] - times[index]
-            share = 0.0 if span == 0 else (time - times[index]) / span
-            return values[index] + (values[index + 1] - values[index]) * share
-    raise Failed(f"no sample at {time:g} ns")
 
 
 def first_crossing(times, values, level, start=-math.inf):

@@ -1,8 +1,7 @@
-import bisect
 import os
 import sys
 
-from batch import Failed, crossings, post, waveforms
+from batch import Failed, at, crossings, post, waveforms
 from clocks import COLUMNS, HIGH, LOW, NETS, PHASE_1, PHASE_2, RAIL
 
 WAVEFORMS = "startup.txt"
@@ -12,14 +11,6 @@ START_NS = 0.2
 
 def table(path):
     return waveforms(path, COLUMNS, (RAIL,))
-
-
-def value(times, values, time):
-    """values at time, interpolated linearly between the samples around it."""
-    index = min(max(bisect.bisect_right(times, time), 1), len(times) - 1)
-    before, after = times[index - 1], times[index]
-    share = (time - before) / (after - before) if after > before else 0.0
-    return values[index - 1] + (values[index] - values[index - 1]) * share
 
 
 def spans(path):
@@ -39,10 +30,10 @@ def spans(path):
     found = []
     for start, end in zip(edges, edges[1:]):
         middle = (start + end) / 2
-        supply = value(times, rail, middle)
+        supply = at(times, rail, middle)
         on = {net for net in NETS
-              if value(times, columns[f"v({net})"], middle) > LOW * supply
-              or value(times, columns[f"v({net}_b)"], middle) < HIGH * supply}
+              if at(times, columns[f"v({net})"], middle) > LOW * supply
+              or at(times, columns[f"v({net}_b)"], middle) < HIGH * supply}
         found.append((start, end, on))
     return columns, found
 

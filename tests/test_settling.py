@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 
 import ron  # noqa: E402
 import settling  # noqa: E402
+from batch import Failed, at  # noqa: E402
 from post_case import CommonFails, PostCase  # noqa: E402
 
 VDDH_V, VCM_V = 3.0, 1.65
@@ -239,6 +240,22 @@ class HandCalculation(PostCase):
               f"switch at vcm, from {', '.join(f'{ohms[volts]:.1f}' for volts in (*INPUTS_V, VCM_V))} ohm at "
               f"{', '.join(f'{volts:g}' for volts in (*INPUTS_V, VCM_V))} V and {switches} tg_s1 at top")
         self.assertLess(abs(tau / hand - 1) * 100, HAND_PCT)
+
+
+class Interpolation(unittest.TestCase):
+    def test_a_time_between_samples_is_interpolated_and_a_sample_is_read_as_it_is(self):
+        times, values = [0.0, 1.0, 3.0], [0.0, 2.0, 1.0]
+        self.assertAlmostEqual(at(times, values, 0.5), 1.0)
+        self.assertAlmostEqual(at(times, values, 2.0), 1.5)
+        self.assertEqual([at(times, values, t) for t in times], values)
+
+    def test_a_time_just_outside_the_run_fails(self):
+        times, values = [0.0, 1.0], [0.0, 1.0]
+        for time in (-1e-9, 1.0 + 1e-9):
+            with self.assertRaisesRegex(Failed, "no sample at"):
+                at(times, values, time)
+        with self.assertRaisesRegex(Failed, "no sample at"):
+            at([0.0], [0.0], 0.0)
 
 
 if __name__ == "__main__":
