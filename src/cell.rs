@@ -142,6 +142,16 @@ impl Cell {
         self.labels.push(Label { layer, at: rects[0].centre(), text: name.to_string() });
     }
 
+    /// every rect of a pin
+    pub fn pin_rects(&self, name: &str) -> Vec<Rect> {
+        self.pins.iter().filter(|p| p.name == name).map(|p| p.rect).collect()
+    }
+
+    /// the first rect of a pin
+    pub fn pin_rect(&self, name: &str) -> Result<Rect, String> {
+        self.pin_rects(name).first().copied().ok_or_else(|| format!("{} has no pin {name}", self.name))
+    }
+
     pub fn bbox(&self) -> Rect {
         let own = self.shapes.iter().map(|s| s.rect);
         let placed = self.instances.iter().map(|i| i.transform.rect(&i.cell.bbox()));

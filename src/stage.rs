@@ -218,8 +218,8 @@ struct Gate {
 impl Gate {
     fn read(cell: &Rc<Cell>) -> Result<Gate, String> {
         let name = &cell.name;
-        let pins = |pin: &str| cell.pins.iter().filter(|p| p.name == pin).map(|p| p.rect).collect::<Vec<_>>();
-        let first = |pin: &str| pins(pin).first().copied().ok_or_else(|| format!("{name} has no pin {pin}"));
+        let pins = |pin: &str| cell.pin_rects(pin);
+        let first = |pin: &str| cell.pin_rect(pin);
         let sides = |pin: &str| pins(pin).into_iter().filter(|r| r.width() > r.height()).collect::<Vec<_>>();
         let top = |pin: &str| sides(pin).into_iter().max_by_key(|r| r.y0).ok_or_else(|| format!("{name} has no ring side for {pin}"));
         let bottom = |pin: &str| sides(pin).into_iter().min_by_key(|r| r.y0).ok_or_else(|| format!("{name} has no ring side for {pin}"));
@@ -403,11 +403,11 @@ struct Placed {
 
 impl Placed {
     fn pins(&self, name: &str) -> Vec<Rect> {
-        self.array.pins.iter().filter(|p| p.name == name).map(|p| self.t.rect(&p.rect)).collect()
+        self.array.pin_rects(name).iter().map(|r| self.t.rect(r)).collect()
     }
 
     fn pin(&self, name: &str) -> Result<Rect, String> {
-        self.pins(name).first().copied().ok_or_else(|| format!("{} has no pin {name}", self.array.name))
+        self.array.pin_rect(name).map(|r| self.t.rect(&r))
     }
 
     fn shapes(&self, layer: Layer) -> Vec<Rect> {

@@ -38,14 +38,6 @@ pub fn ports() -> Vec<String> {
     ports
 }
 
-fn pin(cell: &Cell, name: &str) -> Result<Vec<(Layer, Rect)>, String> {
-    let found: Vec<(Layer, Rect)> = cell.pins.iter().filter(|p| p.name == name).map(|p| (p.layer, p.rect)).collect();
-    if found.is_empty() {
-        return Err(format!("clkgen: {} has no pin {name}", cell.name));
-    }
-    Ok(found)
-}
-
 /// Levels of the wires from the core's drive pins to the lanes, from the top: a wire whose pin lies
 /// over another's horizontal run turns off above it.
 fn levels(wires: &[(i64, i64)]) -> Result<Vec<usize>, String> {
@@ -79,29 +71,29 @@ pub fn compile(core: &Rc<Cell>, channel: &Rc<Cell>) -> Result<Cell, String> {
     let block_height = (rows - 1) * ROW_PITCH + size.height();
 
     // channel pins and its met3 strips
-    let single = |name: &str| -> Result<Rect, String> { Ok(pin(channel, name)?[0].1) };
-    let (input, out, outb) = (single("in")?, single("out")?, single("outb")?);
-    let vdd_pin = single("vdd")?;
-    let vddh_top = pin(channel, "vddh")?.into_iter().map(|(_, r)| r).max_by_key(|r| r.y1).expect("a side");
-    let vss_sides: Vec<Rect> = pin(channel, "vss")?.into_iter().map(|(_, r)| r).collect();
+    let (input, out, outb) = (channel.pin_rect("in")?, channel.pin_rect("out")?, channel.pin_rect("outb")?);
+    let vdd_pin = channel.pin_rect("vdd")?;
+    let vddh_top = channel.pin_rects("vddh").into_iter().max_by_key(|r| r.y1).ok_or("clkgen: a channel without vddh")?;
+    let bottom_side = channel.pin_rects("vss").into_iter().min_by_key(|r| r.y0).ok_or("clkgen: a channel without vss")?;
     let met3: Vec<Rect> = channel.flattened().shapes.iter().filter(|s| s.layer == Layer::Met3).map(|s| s.rect).collect();
     let strip_left = met3.iter().map(|r| r.x0).min().expect("met3") - MET3.space - TRACK / 2;
     let strip_right = met3.iter().map(|r| r.x1).max().expect("met3") + MET3.space + TRACK / 2;
 
     // core above the block, its vdd pin just right of the block
-    let core_vdd = pin(core, "vdd")?[0].1;
+    let core_vdd = core.pin_rect("vdd")?;
     let block_x = core_vdd.x0 - GAP / 2 - block_width;
     if block_x < 0 {
         return Err("clkgen: the block is wider than the core".to_string());
     }
     let slot = |row: usize, column: usize| Transform::shift(block_x + column as i64 * COLUMN_PITCH, (rows - 1 - row as i64) * ROW_PITCH);
+    let by_row: Vec<Vec<Transform>> = (0..rows as usize).map(|row| SLOTS.iter().filter(|s| s.1 == row).map(|s| slot(s.1, s.2)).collect()).collect();
 
     // lanes left of each column, the deepest row farthest left
     let mut lanes: BTreeMap<&str, i64> = BTreeMap::new();
     for (phase, row, column) in SLOTS {
-        let depth = (rows - 1 - row as i64) as i64;
+        let depth = rows - 1 - row as i64;
         let x = if column == 0 {
-            block_x + strip_left - (rows - 1 - depth) * LANE_PITCH
+            block_x + strip_left - row as i64 * LANE_PITCH
         } else {
             block_x + (column as i64 - 1) * COLUMN_PITCH + strip_right + depth * LANE_PITCH
         };
@@ -112,7 +104,7 @@ pub fn compile(core: &Rc<Cell>, channel: &Rc<Cell>) -> Result<Cell, String> {
     }
 
     // drive wires down from the core
-    let drive_pins: Vec<Rect> = PHASES.iter().map(|p| Ok(pin(core, p)?[0].1)).collect::<Result<_, String>>()?;
+    let drive_pins: Vec<Rect> = PHASES.iter().map(|p| core.pin_rect(p)).collect::<Result<_, String>>()?;
     let wires: Vec<(i64, i64)> = PHASES.iter().zip(&drive_pins).map(|(p, r)| (r.centre().x, lanes[p])).collect();
     let level = levels(&wires)?;
     let lane_top = block_height + GAP;
@@ -175,7 +167,7 @@ pub fn compile(core: &Rc<Cell>, channel: &Rc<Cell>) -> Result<Cell, String> {
     // sense inputs and the clock and decision reach the edges
     let left_edge = -RING_GAP - GuardRing::WIDTH - IMPLANT_DIFF;
     for port in core.ports.iter().filter(|p| p.starts_with("sense_") || ["clk", "dp", "dn"].contains(&p.as_str())) {
-        let rect = core_at.rect(&pin(core, port)?[0].1);
+        let rect = core_at.rect(&core.pin_rect(port)?);
         let wire = if port.starts_with("sense_") { Rect::new(rect.x0, rect.y0, right_edge, rect.y1) } else { Rect::new(left_edge, rect.y0, rect.x1, rect.y1) };
         cell.pin(port, Layer::Met3, &[wire], Use::Signal);
     }
@@ -184,12 +176,11 @@ pub fn compile(core: &Rc<Cell>, channel: &Rc<Cell>) -> Result<Cell, String> {
     let vdd_x = core_at.rect(&core_vdd).centre().x;
     let vddh_x = block_x - GAP;
     let (mut vdd_low, mut vddh_low, mut vddh_high) = (i64::MAX, i64::MAX, i64::MIN);
-    for row in 0..rows as usize {
-        let in_row: Vec<Transform> = SLOTS.iter().filter(|s| s.1 == row).map(|s| slot(s.1, s.2)).collect();
+    for in_row in &by_row {
         let base = in_row[0].dy;
         let vddh_y = base + vddh_top.centre().y;
         let vdd_y = vddh_y - STRAP - VIA1.space - STRAP;
-        for t in &in_row {
+        for t in in_row {
             let supply = t.rect(&vdd_pin);
             let drop = supply.centre();
             cell.shapes.push(Shape::via(&VIA1, drop));
@@ -209,34 +200,23 @@ pub fn compile(core: &Rc<Cell>, channel: &Rc<Cell>) -> Result<Cell, String> {
     cell.add(Layer::Met2, Rect::new(core_vdd_at.x0, vdd_low, core_vdd_at.x1, core_vdd_at.y0 + STRAP));
     let vddh = vertical(vddh_x, vddh_low, vddh_high, STRAP);
 
-    // one psdm across the narrow gaps between columns
-    for row in 0..rows as usize {
-        let in_row: Vec<Transform> = SLOTS.iter().filter(|s| s.1 == row).map(|s| slot(s.1, s.2)).collect();
-        for pair in in_row.windows(2) {
-            let (a, b) = (pair[0].rect(&size), pair[1].rect(&size));
-            cell.add(Layer::Psdm, Rect::new(a.x1, a.y0, b.x0, a.y1));
-        }
-    }
-
-    // channel rings joined to each other and to the outer ring
-    let bottom_side = vss_sides.iter().min_by_key(|r| r.y0).copied().expect("a side");
-    for row in 0..rows as usize {
-        let in_row: Vec<Transform> = SLOTS.iter().filter(|s| s.1 == row).map(|s| slot(s.1, s.2)).collect();
-        for pair in in_row.windows(2) {
-            let (a, b) = (pair[0].rect(&bottom_side), pair[1].rect(&bottom_side));
-            cell.add(Layer::Met1, Rect::new(a.x1 - GuardRing::WIDTH, a.y0, b.x0 + GuardRing::WIDTH, a.y1));
-        }
+    // one psdm across the narrow gaps between columns, and the channel rings joined
+    for pair in by_row.iter().flat_map(|in_row| in_row.windows(2)) {
+        let (a, b) = (pair[0].rect(&size), pair[1].rect(&size));
+        cell.add(Layer::Psdm, Rect::new(a.x1, a.y0, b.x0, a.y1));
+        let (a, b) = (pair[0].rect(&bottom_side), pair[1].rect(&bottom_side));
+        cell.add(Layer::Met1, Rect::new(a.x1 - GuardRing::WIDTH, a.y0, b.x0 + GuardRing::WIDTH, a.y1));
     }
 
     let inner = Rect::new(-RING_GAP, -RING_GAP, right_edge - IMPLANT_DIFF - GuardRing::WIDTH, core_y + core.bbox().height() + RING_GAP);
     let ring = GuardRing { inner, doping: Doping::P, oxide: THIN };
     cell.place(&ring, "ring", Transform::shift(0, 0), &[("tap", "vss")])?;
-    for row in 0..rows as usize {
-        let first = SLOTS.iter().filter(|s| s.1 == row).map(|s| slot(s.1, s.2)).next().expect("a channel");
-        let side = first.rect(&bottom_side);
+    // to the outer ring
+    for in_row in &by_row {
+        let side = in_row[0].rect(&bottom_side);
         cell.add(Layer::Met1, Rect::new(inner.x0, side.y0, side.x0 + GuardRing::WIDTH, side.y1));
     }
-    let core_ring = core_at.rect(&pin(core, "vss")?.into_iter().map(|(_, r)| r).min_by_key(|r| r.x0).expect("a side"));
+    let core_ring = core_at.rect(&core.pin_rects("vss").into_iter().min_by_key(|r| r.x0).ok_or("clkgen: a core without vss")?);
     cell.add(Layer::Met1, Rect::new(inner.x0, core_ring.y0 + GuardRing::WIDTH, core_ring.x1, core_ring.y0 + 2 * GuardRing::WIDTH));
     cell.pin("vss", Layer::Met1, &ring.sides(), Use::Ground);
     cell.pin("vdd", Layer::Met2, &[core_vdd_at], Use::Power);

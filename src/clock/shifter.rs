@@ -256,7 +256,7 @@ impl Channel {
 
         // inverter clear of the thick devices
         let inverter_well = inverter.shapes.iter().find(|s| s.layer == Layer::Nwell).map(|s| s.rect).ok_or("the inverter has no n-well")?;
-        let inverter_in = pin(inverter, "in")?;
+        let inverter_in = inverter.pin_rect("in")?;
         let left = (well.x1 + HV_NWELL_SPACE).max(thick.x1 + HVI_LV_WELL).max(nfet_area.x1 + MV_DIFF_LV_WELL);
         let in_track = track_y("in").expect("a track for in");
         let ti = Transform::shift(left - inverter_well.x0, in_track - inverter_in.centre().y);
@@ -266,7 +266,7 @@ impl Channel {
         let via_x = ti.rect(&inverter.bbox()).x0 - PAD / 2 - MET2.space;
         cell.add(Layer::Met1, Rect::new(via_x - VIA1_REACH, in_strip.y0, in_strip.x1, in_strip.y1));
         terminals.push(Terminal { net: "in".to_string(), at: Point::new(via_x, in_strip.centre().y), via: true });
-        let inverter_out = ti.rect(&pin(inverter, "out")?);
+        let inverter_out = ti.rect(&inverter.pin_rect("out")?);
         let middle = Point::new(inverter_out.centre().x / 10 * 10, inverter_out.centre().y / 10 * 10);
         terminals.push(Terminal { net: "inb".to_string(), at: middle, via: false });
 
@@ -332,23 +332,19 @@ impl Channel {
             let wire = if is_n { Rect::new(met1.x0, inner.y0 - reach, met1.x1, met1.y1) } else { Rect::new(met1.x0, met1.y0, met1.x1, pfet_area.y1 + reach) };
             cell.add(Layer::Met1, wire);
         }
-        let inverter_vss = ti.rect(&pin(inverter, "vss")?);
+        let inverter_vss = ti.rect(&inverter.pin_rect("vss")?);
         cell.add(Layer::Met1, Rect::new(inverter_vss.x0, inner.y0 - reach, inverter_vss.x1, inverter_vss.y1));
 
         // ports
         for (net, rect) in pins {
             cell.pin(&net, Layer::Met3, &[rect], Use::Signal);
         }
-        cell.pin("vdd", Layer::Met1, &[ti.rect(&pin(inverter, "vdd")?)], Use::Power);
+        cell.pin("vdd", Layer::Met1, &[ti.rect(&inverter.pin_rect("vdd")?)], Use::Power);
         cell.pin("vddh", Layer::Met1, &well_ring.sides(), Use::Power);
         cell.pin("vss", Layer::Met1, &substrate_ring.sides(), Use::Ground);
         cell.to_origin();
         Ok(cell)
     }
-}
-
-fn pin(cell: &Cell, name: &str) -> Result<Rect, String> {
-    cell.pins.iter().find(|p| p.name == name).map(|p| p.rect).ok_or_else(|| format!("{} has no pin {name}", cell.name))
 }
 
 #[cfg(test)]
