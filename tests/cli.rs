@@ -290,7 +290,7 @@ fn patched(folder: &Path, patch: &str) -> PathBuf {
     };
     run(Command::new("cp").arg("-a").args([root.join("Cargo.toml"), root.join("Cargo.lock"), root.join("src")]).arg(&copy));
     run(Command::new("cp").arg("-a").arg(target).arg(copy.join("target")));
-    run(Command::new("patch").args(["-p1", "--quiet", "-i"]).arg(root.join("tests/cases").join(patch)).current_dir(&copy));
+    run(Command::new("patch").args(["-p1", "--quiet", "--fuzz=0", "-i"]).arg(root.join("tests/cases").join(patch)).current_dir(&copy));
     // the jobserver of an enclosing make is not open in this process
     run(Command::new(std::env::var("CARGO").unwrap_or_else(|_| "cargo".to_string()))
         .args(["build", "--release", "--locked", "--offline", "--quiet", "--bin", "plaxel"])
