@@ -10,7 +10,7 @@ RINGS := caparray_%:dummy tg_%:pring,nwell ls_%:pring,nwell stage%_core:dummy,pr
 ring_parts = $(word 2,$(subst :, ,$(firstword $(foreach entry,$(RINGS),$(if $(filter $(firstword $(subst :, ,$(entry))),$(1)),$(entry))))))
 RINGED := $(strip $(foreach cell,$(CELLS),$(patsubst %:none,,$(patsubst %:,%,build/gds/$(cell).gds:$(call ring_parts,$(cell))))))
 
-.PHONY: all build views unit checks check-centroid check-rings check-readback check-capacitance check-noise check-residue review-sense-well review-powerup size-shifter signoff figures coupling check-coupling pending test
+.PHONY: all build views unit checks check-centroid check-rings check-readback check-capacitance check-noise check-residue review-sense-well review-powerup review-thirty size-shifter signoff figures coupling check-coupling pending test
 
 all: build
 
@@ -62,6 +62,14 @@ review-powerup:
 	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/review/models.spice
 	cp tests/cases/review/powerup.sp netlist/stage1_core.spice build/review/
 	cd build/review && ngspice -b powerup.sp
+
+# fourth design review, case S12, the phi1 channel on the top switches of a core built at a 30 um unit side
+review-thirty: build
+	mkdir -p build/review/thirty
+	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice ss" > build/review/thirty/models.spice
+	$(PLAXEL) build --config tests/cases/stages_thirty.toml --out build/review/thirty/out
+	cp tests/cases/review/thirty_phi1.sp netlist/ls_channel.spice build/review/thirty/out/netlist/stage1_core.spice build/review/thirty/
+	cd build/review/thirty && ngspice -b thirty_phi1.sp
 
 # the sizing runs of the level-shifter channel, at ss and at fs, where the pull-downs are weakest against the latch
 size-shifter:

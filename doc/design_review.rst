@@ -246,8 +246,8 @@ the four arrays with Magic, and ran schematic decks of the switches. Those runs 
 repository. The case of D1 is kept as the patch ``tests/cases/review/rows_shared.patch``. Applied
 to a copy and followed by ``make build`` and ``signoff run signoff/mdac.toml --only drc``, it
 gave 10 nwell.2a errors in KLayout's deck, 10 nwell.2a errors and 20 nwell.8 errors in Magic's
-rules in ``stage1_core``. The unit test ``tests/test_review_cases.py`` fails when a kept case no
-longer applies to the source.
+rules in ``stage1_core``. The unit test ``tests/test_patches.py`` fails when a kept case or
+fault no longer applies exactly to a clean copy of the source.
 
 .. list-table::
    :header-rows: 1
@@ -498,13 +498,16 @@ signoff/mdac.toml --only pex``, ``signoff sim signoff/mdac.toml core_residue --c
      - Not covered by a bench. It stays open as a finding.
    * - S12
      - low
-     - At a 30 µm unit side the first stage's top switches have nfets of 436.48 µm, and the φ1
-       channel, sized for 200 fF, gives 4.35 ns of delay and edges up to 8.43 ns at ss and
-       125 °C. The build accepts the side without a word.
-     - Not repaired. The clock generator of the tile is sized for the committed unit side, and
+     - At a 30 µm unit side the first stage's top switches have nfets of 436.48 µm, and the
+       charge that the φ1 rail delivers to the nfet gates of the four top switches in one rise is
+       that of 1,832 fF at vddh, where the channel is sized for 200 fF. The schematic channel
+       gives up to 5.53 ns of delay and edges up to 8.32 ns at ss and 125 °C
+       (``make review-thirty``). The build accepts the side without a word.
+     - Not repaired. ``clkgen`` is built and sized for the committed unit side of 5.44 µm, and
        a unit side whose gate load passes the channel's rating must be refused or the channels
        sized with it.
-     - Not covered. It stays open until the clock generator is built.
+     - The listed miss ``test_side_whose_gate_load_passes_the_channel_is_refused`` in
+       ``tests/test_build.py``, which fails while the build accepts the side.
    * - S13
      - low
      - The ampin rows end at the outer sides of the core, where vout also leaves, so a tile route

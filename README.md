@@ -2,7 +2,7 @@
 
 Plaxel compiles the switched-capacitor front stages of a 1.5-bit-per-stage pipeline ADC on SKY130. One Rust program, `plaxel`, places typed leaf cells and writes the GDS, the LEF and the SPICE netlist of every cell from that one placement. The stages follow the flip-around MDAC of "A Low-Power Reconfigurable Analog-to-Digital Converter" (sections III-B, IV and VI-C).
 
-This version sizes the first stage from a kT/C noise budget and holds the common-centroid Cs/Cf capacitor arrays `caparray_4` to `caparray_32`, the first-stage transmission gate `tg_s1`, the cells of the clock generator (the inverter `inv_lv`, the series resistor `rpoly_s1`, the level-shifter channel `ls_channel`, the gate cells `inv_x1` to `nor3_x1`, the sense inverter `sense_inv`, the gate load `rc_load`, the nonoverlap core `clkgen_core` and the whole clock generator `clkgen`, the core over seven channels), and the stage cores `stage1_core` to `stage4_core`, each an array with the bottom-plate switches of its 1.5-bit MDAC, which hold the residue gain within 0.2 % after extraction. The first-stage tile comes next. `signoff/pending` lists every item that is not built or not met yet, and while it holds a row this is a version, not a release.
+This version sizes the first stage from a kT/C noise budget and holds the common-centroid Cs/Cf capacitor arrays `caparray_4` to `caparray_32`, the first-stage transmission gate `tg_s1`, the cells of the clock generator (the inverter `inv_lv`, the series resistor `rpoly_s1`, the level-shifter channel `ls_channel`, the gate cells `inv_x1` to `nor3_x1`, the sense inverter `sense_inv`, the gate load `rc_load`, the nonoverlap core `clkgen_core` and the whole clock generator `clkgen`, the core over seven channels), and the stage cores `stage1_core` to `stage4_core`, each an array with the bottom-plate switches of its 1.5-bit MDAC. The bench `core_residue` of `signoff run signoff/mdac.toml` holds the residue gain of each extracted core within 0.2 % at tt, ss and ff. The first-stage tile comes next. `signoff/pending` lists every item that is not built or not met yet, and while it holds a row this is a version, not a release.
 
 ## Commands
 
@@ -17,6 +17,7 @@ This version sizes the first stage from a kT/C noise budget and holds the common
 | `make check-coupling` | compares the extracted coupling of the longest facing bus rows of `stage1_core` with a hand estimate from their run length and spacing |
 | `make review-sense-well` | runs the deck of the second design review's case 2 with the kit's tt models |
 | `make review-powerup` | runs the deck of the fourth design review's power-up case with the kit's tt models |
+| `make review-thirty` | builds the stages at a 30 µm unit side and runs the fourth design review's case S12, the φ1 channel on their top switches, with the kit's ss models at 125 °C |
 | `make size-shifter` | runs the sizing candidates of `ls_channel` at ss and fs and prints their delay, edge and energy |
 
 `make views` copies the built LEF and netlists over the committed ones in `lef/` and `netlist/`. The sign-off holds the committed views equal to the built ones. The layout checks and `make views` take the cells that `signoff/mdac.toml` lists, so a listed cell that was not built fails.
