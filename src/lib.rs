@@ -61,8 +61,8 @@ pub fn cells(stages: &config::Stages) -> Result<Vec<Cell>, String> {
 }
 
 /// noise budget at two temperatures
-pub fn noise_figures(stages: &config::Stages) -> [noise::Figures; 2] {
-    [stages.budget.temperature_k, noise::HOTTEST_K].map(|t| stages.budget.at(t, stages.sizing.capacitor_ff))
+pub fn noise_figures(stages: &config::Stages) -> Result<Vec<noise::Figures>, String> {
+    [stages.budget.temperature_k, noise::HOTTEST_K].into_iter().map(|t| stages.budget.at(t, stages.sizing.capacitor_ff)).collect()
 }
 
 /// files of a build by path
@@ -95,7 +95,7 @@ pub fn views(cells: &[Cell], stages: &config::Stages) -> Result<Vec<(String, Vec
     );
     files.push(("report/noise.csv".to_string(), noise.into_bytes()));
     let mut temperatures = String::from("temperature_k,capacitor_ff,least_ff,ratio,snr_db,bits\n");
-    for figures in noise_figures(stages) {
+    for figures in noise_figures(stages)? {
         let noise::Figures { temperature_k, least_ff, ratio, snr_db, bits } = figures;
         temperatures += &format!("{temperature_k},{:.3},{least_ff:.3},{ratio:.4},{snr_db:.3},{bits:.3}\n", sizing.capacitor_ff);
     }

@@ -43,7 +43,7 @@ fn run(args: &[String]) -> Result<(), String> {
         sizing.sampled_v2,
         if sizing.limit == plaxel::noise::Limit::StageCount { ", units set by the stage count" } else { "" }
     );
-    for figures in plaxel::noise_figures(&stages) {
+    for figures in plaxel::noise_figures(&stages)? {
         println!(
             "noise at {} K: 2kT/C {:.3} times the quantization noise, {:.2} dB, {:.2} bits",
             figures.temperature_k, figures.ratio, figures.snr_db, figures.bits

@@ -27,19 +27,24 @@ impl Budget {
     }
 
     /// figures of capacitor_ff at temperature_k
-    pub fn at(&self, temperature_k: f64, capacitor_ff: f64) -> Figures {
+    pub fn at(&self, temperature_k: f64, capacitor_ff: f64) -> Result<Figures, String> {
+        for (name, value, unit) in [("temperature", temperature_k, "K"), ("capacitance", capacitor_ff, "fF")] {
+            if !(value.is_finite() && value > 0.0) {
+                return Err(format!("the noise has no figures at a {name} of {value} {unit}, which must be finite and above zero"));
+            }
+        }
         let budget = Budget { temperature_k, ..self.clone() };
         let sampling_v2 = 2.0 * BOLTZMANN * temperature_k / (capacitor_ff * 1e-15);
         // full-scale sine against both noises
         let signal_v2 = self.full_scale_v * self.full_scale_v / 8.0;
         let snr_db = 10.0 * (signal_v2 / (sampling_v2 + self.quantization_v2())).log10();
-        Figures {
+        Ok(Figures {
             temperature_k,
             least_ff: budget.least_ff(),
             ratio: sampling_v2 / self.quantization_v2(),
             snr_db,
             bits: (snr_db - 1.76) / 6.02,
-        }
+        })
     }
 }
 
@@ -111,14 +116,29 @@ mod tests {
     #[test]
     fn hottest_corner_leaves_eleven_and_a_half_bits() {
         let budget = budget(2.0);
-        let hot = budget.at(HOTTEST_K, 500.0);
+        let hot = budget.at(HOTTEST_K, 500.0).unwrap();
         assert!((hot.ratio - 1.107).abs() < 0.001, "{}", hot.ratio);
         assert!((hot.snr_db - 70.77).abs() < 0.01, "{}", hot.snr_db);
         assert!((hot.bits - 11.46).abs() < 0.005, "{}", hot.bits);
         assert!((hot.least_ff - 553.35).abs() < 0.01, "{}", hot.least_ff);
-        let room = budget.at(300.0, 500.0);
+        let room = budget.at(300.0, 500.0).unwrap();
         assert!((room.ratio - 0.834).abs() < 0.001 && (room.snr_db - 71.37).abs() < 0.01, "{room:?}");
-        assert!((budget.at(300.0, budget.least_ff()).ratio - 1.0).abs() < 1e-12);
+        assert!((budget.at(300.0, budget.least_ff()).unwrap().ratio - 1.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn figures_need_a_finite_positive_temperature_and_capacitance() {
+        let budget = budget(2.0);
+        for temperature_k in [0.0, -1.0, f64::NAN, f64::INFINITY] {
+            let message = budget.at(temperature_k, 500.0).unwrap_err();
+            assert!(message.starts_with(&format!("the noise has no figures at a temperature of {temperature_k} K")), "{message}");
+        }
+        for capacitor_ff in [0.0, -500.0, f64::NAN, f64::INFINITY] {
+            let message = budget.at(300.0, capacitor_ff).unwrap_err();
+            assert!(message.starts_with(&format!("the noise has no figures at a capacitance of {capacitor_ff} fF")), "{message}");
+        }
+        // the least positive values still give figures
+        assert!(budget.at(f64::MIN_POSITIVE, 500.0).is_ok() && budget.at(300.0, f64::MIN_POSITIVE).is_ok());
     }
 
     #[test]
