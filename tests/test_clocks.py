@@ -344,21 +344,44 @@ class Fails(CommonFails, Case):
 
 
 class Ngspice(Case):
-    """One gap of an ngspice run of ideal phase sources against a meas of the same two crossings. The
-    deck closes phi1d at 77.75 ns, where phi1d_b rises through 90 %, and opens phi2 at 78.05 ns, where
-    phi2_b falls through 90 %, so the least gap is 0.3 ns and every other one at least 0.6 ns."""
+    """The figures of an ngspice run of ideal phase sources against meas lines of the same crossings.
+    The deck closes phi1d at 77.75 ns, where phi1d_b rises through 90 %, and opens phi2 at 78.05 ns,
+    where phi2_b falls through 90 %, so the least gap is 0.3 ns and every other one at least 0.6 ns.
+    It closes phi2 at 101.45 ns and begins to close phi2d_z at 101.95 ns, where phi2d_z_b rises through
+    10 %, so the least advance is 0.5 ns and every other one 0.6 ns. phi2d_p rises over 1 ns, an edge
+    of 0.8 ns against 0.4 ns on every other rail."""
+
+    def setUp(self):
+        super().setUp()
+        shutil.copy(ROOT / "tests/cases/clocks_ideal.sp", self.dir)
+        self.output = self.ngspice("clocks_ideal.sp")
+        self.found, self.notes = self.signed_off()
 
     def test_gap_agrees_with_a_meas_of_the_same_crossings(self):
-        shutil.copy(ROOT / "tests/cases/clocks_ideal.sp", self.dir)
-        output = self.ngspice("clocks_ideal.sp")
-        figures, notes = self.signed_off()
-        gap_ns, at_ns = self.meas(output, "gap_meas"), self.meas(output, "gap_at_meas")
-        print(f"\nclocks_ideal: gap_ns {figures['gap_ns']:.4f} at {figures['gap_at_ns']:.4f} ns, "
+        gap_ns, at_ns = self.meas(self.output, "gap_meas"), self.meas(self.output, "gap_at_meas")
+        print(f"\nclocks_ideal: gap_ns {self.found['gap_ns']:.4f} at {self.found['gap_at_ns']:.4f} ns, "
               f"meas {gap_ns:.4f} at {at_ns:.4f} ns")
-        self.assertIn("from phi1d off, where v(phi1d_b) rises through 90 %", notes)
-        self.assertIn("to phi2 on, where v(phi2_b) falls through 90 %", notes)
-        self.assertLess(abs(figures["gap_ns"] / gap_ns - 1) * 100, MEAS_PCT)
-        self.assertLess(abs(figures["gap_at_ns"] - at_ns), gap_ns * MEAS_PCT / 100)
+        self.assertIn("from phi1d off, where v(phi1d_b) rises through 90 %", self.notes)
+        self.assertIn("to phi2 on, where v(phi2_b) falls through 90 %", self.notes)
+        self.assertLess(abs(self.found["gap_ns"] / gap_ns - 1) * 100, MEAS_PCT)
+        self.assertLess(abs(self.found["gap_at_ns"] - at_ns), gap_ns * MEAS_PCT / 100)
+
+    def test_advance_agrees_with_a_meas_of_the_same_crossings(self):
+        advance_ns, at_ns = self.meas(self.output, "advance_meas"), self.meas(self.output, "advance_at_meas")
+        print(f"\nclocks_ideal: advance_ns {self.found['advance_ns']:.4f} at {self.found['advance_at_ns']:.4f} ns, "
+              f"meas {advance_ns:.4f} at {at_ns:.4f} ns")
+        self.assertIn("advance_ns runs from phi2 off", self.notes)
+        self.assertIn("to phi2d_z turning off, where v(phi2d_z_b) rises through 10 %", self.notes)
+        self.assertAlmostEqual(advance_ns, 0.5, delta=0.01)
+        self.assertLess(abs(self.found["advance_ns"] / advance_ns - 1) * 100, MEAS_PCT)
+        self.assertLess(abs(self.found["advance_at_ns"] - at_ns), advance_ns * MEAS_PCT / 100)
+
+    def test_edge_agrees_with_a_meas_of_the_same_crossings(self):
+        edge_ns = self.meas(self.output, "edge_meas")
+        print(f"\nclocks_ideal: edge_ns {self.found['edge_ns']:.4f} at {self.found['edge_at_ns']:.4f} ns, meas {edge_ns:.4f}")
+        self.assertIn("edge_ns is v(phi2d_p) as it rises", self.notes)
+        self.assertAlmostEqual(edge_ns, 0.8, delta=0.01)
+        self.assertLess(abs(self.found["edge_ns"] / edge_ns - 1) * 100, MEAS_PCT)
 
 
 if __name__ == "__main__":

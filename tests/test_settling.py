@@ -2,6 +2,7 @@ import math
 import os
 import re
 import sys
+import tomllib
 import unittest
 from pathlib import Path
 
@@ -73,6 +74,14 @@ def waveforms(error=exponential(1.0), error_f=None, sense=1, step_v=1.0, top_mv=
     return text
 
 
+def settle_bound_ns():
+    """The sign-off's bound on settle_ns, the 23 ns of phase 1 at 20 MHz."""
+    rows = [row for row in tomllib.loads((ROOT / "signoff/mdac.toml").read_text())["spec"] if row["name"] == "settle"]
+    if len(rows) != 1 or "max" not in rows[0]:
+        raise AssertionError(f"signoff/mdac.toml holds {len(rows)} settle rows, not one with a max")
+    return rows[0]["max"]
+
+
 def ringing(tau, period):
     return lambda time: math.exp(-time / tau) * math.cos(2 * math.pi * time / period)
 
@@ -128,6 +137,14 @@ class Settle(Case):
         self.assertEqual(on_cs, on_cf)
         self.assertAlmostEqual(on_cs["settle_ns"], 1.2 * math.log(2 ** 13), delta=TOLERANCE_NS)
         self.assertAlmostEqual(on_cs["tau_ns"], 1.2, delta=TOLERANCE_NS)
+
+    def test_settling_just_within_and_just_past_the_bound(self):
+        bound = settle_bound_ns()
+        for settle in (bound - 0.01, bound + 0.01):
+            with self.subTest(settle=settle):
+                found = self.figures(self.write(waveforms(exponential(settle / math.log(2 ** 13)))))
+                self.assertAlmostEqual(found["settle_ns"], settle, delta=TOLERANCE_NS)
+                self.assertEqual(found["settle_ns"] > bound, settle > bound)
 
     def test_signoff_folder_is_read(self):
         self.write(waveforms(exponential(0.8)))
