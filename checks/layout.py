@@ -53,23 +53,34 @@ class Unit:
 class Nets:
     """Connectivity of the met1 to met5 stack with the MIM top plate. A via3 over a capm joins
     the top plate to met4 and one beside it joins met3 to met4, so the two plates stay apart.
-    With taps, the p+ and n-well tap rings join met1 through licon, li1 and mcon."""
+    With taps, the p+ and n-well tap rings join met1 through licon, li1 and mcon. With top_labels
+    a net takes its name from the labels of the top cell only, so a shape that is named inside a
+    placed cell but joins no labelled wire of the top cell has no name."""
 
-    def __init__(self, layout, top, taps=False):
+    def __init__(self, layout, top, taps=False, top_labels=False):
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         l2n = self.l2n
 
         def drawn(number, datatype=DRAWING):
             return l2n.make_layer(layout.layer(number, datatype), f"l{number}_{datatype}")
 
-        self.metal = {}
+        def labels(number, name):
+            if not top_labels:
+                return l2n.make_text_layer(layout.layer(number, LABEL), name)
+            shapes = top.begin_shapes_rec(layout.layer(number, LABEL))
+            shapes.max_depth = 0
+            text = db.Texts(shapes)
+            l2n.register(text, name)
+            return text
+
+        self.metal, self.labels = {}, {}
         for name, number in METALS.items():
             region = drawn(number) + drawn(number, PIN)
             l2n.register(region, name)
             self.metal[name] = region
-            text = l2n.make_text_layer(layout.layer(number, LABEL), f"{name}_label")
+            self.labels[name] = labels(number, f"{name}_label")
             l2n.connect(region)
-            l2n.connect(region, text)
+            l2n.connect(region, self.labels[name])
         cut = {name: drawn(*spec) for name, spec in CUTS.items()}
         self.capm = drawn(*CAPM)
         over, beside = cut["via3"] & self.capm, cut["via3"] - self.capm
@@ -108,12 +119,7 @@ def units(path, top_labels=False):
     top_labels a net takes its name from the labels of the top cell only, so a plate that is named
     inside a placed cell but joins no net of the top cell has no name."""
     layout, top = read(path)
-    if top_labels:
-        for cell in layout.each_cell():
-            if cell.cell_index() != top.cell_index():
-                for number in METALS.values():
-                    cell.clear(layout.layer(number, LABEL))
-    nets = Nets(layout, top)
+    nets = Nets(layout, top, top_labels=top_labels)
     found = []
     for polygon in nets.capm.each_merged():
         box = polygon.bbox()

@@ -30,9 +30,14 @@ def check(path, parts):
     if len(set(parts)) < len(parts):
         fail(f"{path}: names a part twice in {','.join(parts)}")
     layout, top = read(path)
+    # the labels of placed cells name no net here, so a ring is on vss only where its shapes reach the cell's own vss label
+    nets = Nets(layout, top, taps=True, top_labels=True)
     diff, poly = drawn(layout, top, DIFF), drawn(layout, top, POLY)
     thick = (diff & drawn(layout, top, PSDM) & drawn(layout, top, NWELL) & drawn(layout, top, HVI)) & poly
-    low, high = split_wells(layout, top, thick)
+    wells = well_nets(layout, top, nets)
+    low, high = split_wells(wells, thick)
+    if "vddwell" in parts and "nwell" not in parts:
+        floating_wells(path, wells, high)
     guarded = {"dummy": ("capm unit", drawn(layout, top, CAPM)), "pring": ("transistor", diff & poly),
                "nwell": ("thick-oxide pfet on vddh", high), "vddwell": ("thick-oxide pfet on vdd", low)}
     for part, (device, region) in guarded.items():
@@ -44,15 +49,15 @@ def check(path, parts):
     if "dummy" in parts:
         lines += dummy_ring(path)
     if "pring" in parts:
-        lines += guard_rings(path, layout, top, high)
+        lines += guard_rings(path, layout, top, nets, high)
     if "vddwell" in parts:
-        lines += vdd_wells(path, layout, top, low)
+        lines += vdd_wells(path, wells, low)
     return lines
 
 
-def well_nets(layout, top):
-    """Each merged n-well with the net of its n+ taps, or None where it has none."""
-    nets = Nets(layout, top, taps=True)
+def well_nets(layout, top, nets):
+    """Each merged n-well with the net of its n+ taps, or None where they are on no labelled net
+    of the top cell or on more than one."""
     found = []
     for well in drawn(layout, top, NWELL).each_merged():
         taps = nets.rings["n-well"] & db.Region(well)
@@ -61,19 +66,28 @@ def well_nets(layout, top):
     return found
 
 
-def split_wells(layout, top, thick):
+def split_wells(wells, thick):
     """The thick-oxide gates in n-wells tapped to vdd, and the others."""
     low = db.Region()
-    for well, net in well_nets(layout, top):
+    for well, net in wells:
         if net == LOW:
             low += thick.inside(well)
     return low, thick - low
 
 
-def vdd_wells(path, layout, top, low):
+def floating_wells(path, wells, high):
+    """In a cell held to vdd wells alone, a thick-oxide pfet whose n-well is on no labelled net of the
+    top cell fails as such, not as a vddh well that the part list leaves out."""
+    for well, net in wells:
+        gates = high.inside(well)
+        if net is None and not gates.is_empty():
+            fail(f"{path}: the n-well around the thick-oxide pfet at {um(gates.bbox().center())} is on a net with "
+                 f"no label, not on {LOW}")
+
+
+def vdd_wells(path, wells, low):
     """Every n-well of a thick-oxide pfet on vdd keeps nwell.8's 2.0 um from every n-well on another
     net, such as the vddh wells of the switches and channels."""
-    wells = well_nets(layout, top)
     own = [well for well, net in wells if net == LOW and not low.inside(well).is_empty()]
     others = db.Region()
     for well, net in wells:
@@ -118,9 +132,10 @@ def dummy_ring(path):
     return [f"rings {Path(path).stem}: dummy ring of {len(ring)} units on {GROUND} around {found.columns - 2} by {found.rows - 2}"]
 
 
-def guard_rings(path, layout, top, high):
+def guard_rings(path, layout, top, nets, high):
     """Every transistor stands in a closed p+ ring on vss, and every thick-oxide pfet outside a vdd
-    well also in a closed n+ ring of its own n-well on vddh."""
+    well also in a closed n+ ring of its own n-well on vddh. A ring is on a net when its shapes
+    reach a label of that net in the top cell."""
     diff, poly, tap = (drawn(layout, top, spec) for spec in (DIFF, POLY, TAP))
     nwell, psdm, nsdm = (drawn(layout, top, spec) for spec in (NWELL, PSDM, NSDM))
     gates = (diff & poly).merged()
@@ -133,7 +148,6 @@ def guard_rings(path, layout, top, high):
     for well in nwell.each_merged():
         well = db.Region(well)
         found["n-well"] += enclose(path, "n-well", "thick-oxide pfet", ntap.inside(well), thick.inside(well))
-    nets = Nets(layout, top, taps=True)
     for kind, net in (("p+", GROUND), ("n-well", HIGH)):
         for ring in found[kind]:
             point = within(ring)

@@ -291,11 +291,16 @@ guards, so a stage core whose transistors were not recognised fails for its miss
 an array that gained a transistor fails too.
 
 A ring is closed when its tap and implant merge into a shape with a hole, and each transistor must
-lie in that hole. The check names a guard ring's net by a label that the ring reaches through its
-contacts and met1 to met5 with their vias, so the rings of a stage core take their names from its
-met2 buses. It names the plates of a dummy unit by the labels of the top cell alone, so a dummy
-ring that its array labels vss but that joins no vss of the stage core fails (finding S6 of the
-fourth review).
+lie in that hole. The check names the net of a guard ring, of the taps of an n-well and of each
+plate of a dummy unit by the labels of the top cell alone that the drawn contacts, met1 to met5 and
+their vias join it to, so the rings of a stage core take their names from its met2 buses. A ring
+that a placed cell labels vss but that no drawn wire joins to the vss of the checked cell fails,
+as does a dummy ring apart from the vss of its stage core (finding S6 of the fourth review). The
+unit tests build ``stage1_core`` with the case patches ``tests/cases/cut_ring_tie.patch``, which
+takes the via1s from under the vss track on the switches' p+ ring, and
+``tests/cases/cut_well_tie.patch``, which does the same to the vddh track on their n-well rings,
+and hold the check's refusal of each. A check that took net names from the labels of the placed
+switches passed the second case.
 
 .. list-table::
    :header-rows: 1
@@ -319,16 +324,19 @@ fourth review).
        unit with a plate off the top cell's vss
    * - rings, part pring
      - ``make check-rings``
-     - in a switch, the channel or a stage core, a transistor lies in no closed p+ ring, or a
-       p+ ring is not on vss
+     - in a switch, the channel, a stage core or the clock generator, a transistor lies in no
+       closed p+ ring, or a p+ ring is not joined to the cell's own vss
    * - rings, part nwell
      - ``make check-rings``
-     - in a switch, the channel or a stage core, a thick-oxide pfet whose n-well is not on vdd
-       lies in no closed n+ ring of its own n-well, or that ring is not on vddh
+     - in a switch, the channel, a stage core or the clock generator, a thick-oxide pfet whose
+       n-well is not on vdd lies in no closed n+ ring of its own n-well, or that ring is not
+       joined to the cell's own vddh
    * - rings, part vddwell
      - ``make check-rings``
-     - in ``clkgen_core``, a thick-oxide pfet on vdd lies in an n-well that stands nearer than
-       2.0 µm (nwell.8) to an n-well on another net
+     - in ``clkgen_core`` and ``clkgen``, a thick-oxide pfet on vdd lies in an n-well that stands
+       nearer than 2.0 µm (nwell.8) to an n-well on another net. In a cell held to vdd wells but
+       not to n-well rings, a thick-oxide pfet whose n-well reaches no labelled net of the cell
+       also fails
    * - readback
      - ``make check-readback``
      - the shapes and labels read back from the GDS differ from those placed, or a LEF pin has

@@ -1,11 +1,17 @@
 import contextlib
+import difflib
 import io
+import os
+import re
+import shutil
+import subprocess
 import sys
 import tempfile
 import unittest
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
 sys.path[:0] = [str(HERE.parent / "checks"), str(HERE / "cases")]
 
 import arrays  # noqa: E402
@@ -13,7 +19,7 @@ import centroid  # noqa: E402
 import guard  # noqa: E402
 import readback  # noqa: E402
 import rings  # noqa: E402
-from layout import CheckError  # noqa: E402
+from layout import CUTS, CheckError  # noqa: E402
 
 import klayout.db as db  # noqa: E402
 
@@ -222,6 +228,44 @@ class Rings(Case):
 
 
 GUARDED = "rings g: p+ ring on vss around 4 transistors, n-well ring on vddh around 2"
+# the middle of the left side of each ring of guard.cell, in the coordinates of the cell that draws it
+SIDES = {"p+": db.Point(guard.OUTER.left + guard.WIDTH // 2, guard.OUTER.center().y),
+         "n-well": db.Point(guard.WELL_RING.left + guard.WIDTH // 2, guard.WELL_RING.center().y)}
+# each wire leaves its ring away from the other ring
+ROUTES = {"p+": db.Vector(-4000, 0), "n-well": db.Vector(0, 8000)}
+WIRE = 300
+
+
+def wire(cell, layout, start, end, net=None, joined=True, past=0):
+    """A met2 wire from start to end, joined by a via1 to the met1 under start where joined and
+    labelled net on its end edge, or past nm beyond that edge."""
+    cell.shapes(layout.layer(*guard.MET2)).insert(db.Box(start, end).enlarged(WIRE // 2, WIRE // 2))
+    if joined:
+        cell.shapes(layout.layer(*guard.VIA1)).insert(db.Box(start, start).enlarged(75, 75))
+    if net:
+        step = end - start
+        reach = WIRE // 2 + past
+        edge = end + db.Vector((step.x > 0) - (step.x < 0), (step.y > 0) - (step.y < 0)) * reach
+        cell.shapes(layout.layer(*guard.MET2_LABEL)).insert(db.Text(net, db.Trans(edge.x, edge.y)))
+
+
+def tie(path, body, ties, past=0):
+    """Ties the rings of body, a guard cell that the top cell of path places, each by a met2 wire of
+    the top cell to a label of its net. ties maps p+ or n-well to the net and to whether a via1 joins
+    the wire to the ring."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()[0]
+    trans = next(inst.trans for inst in top.each_inst() if inst.cell.name == body)
+    for ring, (net, joined) in ties.items():
+        start = trans * SIDES[ring]
+        wire(top, layout, start, start + trans * ROUTES[ring], net, joined, past)
+    layout.write(str(path))
+    return path
+
+
+TIED = {"p+": ("vss", True), "n-well": ("vddh", True)}
+UNLABELLED = r"the {} ring at \(.*\) is on a net with no label, not on {}"
 
 
 class Guard(Case):
@@ -231,6 +275,11 @@ class Guard(Case):
 
     def vdd_well(self, parts, **kw):
         return rings.check(guard.cell(self.path("g.gds"), n_net="vdd", **kw), parts)
+
+    def placed(self, ties, parts=("pring", "nwell"), past=0, **kw):
+        """The guard cell placed and turned, with ties drawn in the top cell."""
+        path = tie(guard.cell(self.path("g.gds"), placed=True, **kw), "guard_body", ties, past)
+        return rings.check(path, list(parts))
 
     def test_sense_pfet_in_a_vdd_well_passes(self):
         self.assertEqual(self.vdd_well(["pring", "vddwell"]),
@@ -243,6 +292,15 @@ class Guard(Case):
         with self.assertRaisesRegex(CheckError, r"does not name the n-well ring \(nwell\)"):
             rings.check(guard.cell(self.path("g.gds")), ["pring", "vddwell"])
 
+    def test_vdd_well_tied_by_a_wire_passes_and_named_only_inside_fails(self):
+        vdd = {"p+": TIED["p+"], "n-well": ("vdd", True)}
+        self.assertEqual(self.placed(vdd, ["pring", "vddwell"], n_net="vdd"),
+                         ["rings g: p+ ring on vss around 4 transistors",
+                          "rings g: 1 n-well on vdd around 2 thick-oxide pfet gates, 2 um from every other n-well"])
+        floating = r"the n-well around the thick-oxide pfet at \(.*\) is on a net with no label, not on vdd"
+        with self.assertRaisesRegex(CheckError, floating):
+            self.placed({"p+": TIED["p+"]}, ["pring", "vddwell"], n_net="vdd")
+
     def test_vdd_well_keeps_two_micrometres_from_a_vddh_well(self):
         self.assertIn("2 um from every other n-well", self.vdd_well(["pring", "vddwell"], neighbour=2000)[1])
         with self.assertRaisesRegex(CheckError, "nearer than 2 um to an n-well on another net"):
@@ -252,8 +310,45 @@ class Guard(Case):
         self.assertEqual(self.check(), [GUARDED])
         self.assertEqual(self.check(well=False), ["rings g: p+ ring on vss around 2 transistors"])
 
-    def test_placed_and_turned_cell_passes(self):
-        self.assertEqual(self.check(placed=True), [GUARDED])
+    def test_placed_and_turned_cell_tied_by_wires_passes(self):
+        self.assertEqual(self.placed(TIED), [GUARDED])
+
+    def test_rings_named_only_inside_the_placed_cell_fail(self):
+        """Each ring is labelled with its net inside the placed cell, which names no net of the top
+        cell."""
+        with self.assertRaisesRegex(CheckError, UNLABELLED.format(r"p\+", "vss")):
+            self.placed({})
+        with self.assertRaisesRegex(CheckError, UNLABELLED.format("n-well", "vddh")):
+            self.placed({"p+": TIED["p+"]})
+
+    def test_wire_without_its_via_fails_for_either_ring(self):
+        with self.assertRaisesRegex(CheckError, UNLABELLED.format(r"p\+", "vss")):
+            self.placed({"p+": ("vss", False), "n-well": TIED["n-well"]})
+        with self.assertRaisesRegex(CheckError, UNLABELLED.format("n-well", "vddh")):
+            self.placed({"p+": TIED["p+"], "n-well": ("vddh", False)})
+
+    def test_label_one_grid_past_its_wire_fails(self):
+        self.assertEqual(self.placed(TIED, past=0), [GUARDED])
+        with self.assertRaisesRegex(CheckError, UNLABELLED.format(r"p\+", "vss")):
+            self.placed(TIED, past=guard.GRID)
+
+    def test_wires_of_the_other_net_fail_whatever_the_placed_cell_says(self):
+        with self.assertRaisesRegex(CheckError, r"the p\+ ring at \(.*\) is on vddh, not on vss"):
+            self.placed({"p+": ("vddh", True), "n-well": ("vss", True)})
+        with self.assertRaisesRegex(CheckError, r"the n-well ring at \(.*\) is on vss, not on vddh"):
+            self.placed({"p+": ("vss", True), "n-well": ("vss", True)})
+
+    def test_ring_tied_to_vss_and_to_another_net_fails(self):
+        path = tie(guard.cell(self.path("g.gds"), placed=True), "guard_body", TIED)
+        layout = db.Layout()
+        layout.read(str(path))
+        top = layout.top_cell()
+        trans = next(top.each_inst()).trans
+        bottom = trans * db.Point(guard.OUTER.center().x, guard.OUTER.bottom + guard.WIDTH // 2)
+        wire(top, layout, bottom, bottom + trans * db.Vector(0, -4000), "vddh")
+        layout.write(str(path))
+        with self.assertRaisesRegex(CheckError, r"the p\+ ring at \(.*\) is on vddh,vss, not on vss"):
+            rings.check(path, ["pring", "nwell"])
 
     def test_ring_open_by_one_grid_fails(self):
         # the slot is 5 nm wide, so its centre falls on 2 nm past its left edge
@@ -284,7 +379,7 @@ class Guard(Case):
                 self.check(p_net=p_net, n_net=n_net)
 
     def test_ring_named_on_met2_of_the_placing_cell_passes(self):
-        self.assertEqual(self.check(placed=True, met2="via1"), [GUARDED])
+        self.assertEqual(self.placed({"n-well": TIED["n-well"]}, met2="via1"), [GUARDED])
 
     def test_ring_beside_an_unjoined_met2_label_fails(self):
         with self.assertRaisesRegex(CheckError, r"p\+ ring at \(.*\) is on a net with no label, not on vss"):
@@ -306,13 +401,22 @@ CORE = ["rings core: dummy ring of 8 units on vss around 1 by 1", GUARDED.replac
 
 
 class Parts(Case):
-    def core(self, **kw):
-        """An array with its ring tied to the core's vss and a switch right of it."""
+    def core(self, tied=True, **kw):
+        """An array with its ring tied to the core's vss and a switch right of it. Tied, a met2 wire
+        of the core joins the switch's p+ ring through a via2 to the met3 vss band of the array's
+        ring, and another labels its n-well ring vddh."""
         path = arrays.core(self.path("core.gds"), arrays.ringed(lambda c, r: "csp", 3, 3))
         layout = db.Layout()
         layout.read(str(path))
         layout.read(str(guard.cell(self.path("g.gds"), name="switch", **kw)))
-        layout.cell("core").insert(db.CellInstArray(layout.cell("switch").cell_index(), db.Trans(20000, 0)))
+        core, trans = layout.cell("core"), db.Trans(20000, 0)
+        core.insert(db.CellInstArray(layout.cell("switch").cell_index(), trans))
+        if tied:
+            start, band = trans * SIDES["p+"], db.Point(6000, 3000)
+            wire(core, layout, db.Point(start.x, band.y), band)
+            core.shapes(layout.layer(*CUTS["via2"])).insert(db.Box(band, band).enlarged(75, 75))
+            start = trans * SIDES["n-well"]
+            wire(core, layout, start, start + ROUTES["n-well"], "vddh")
         layout.write(str(path))
         return path
 
@@ -320,6 +424,12 @@ class Parts(Case):
         path = self.core()
         self.assertEqual(rings.check(path, ALL), CORE)
         self.assertEqual(rings.argument(f"{path}:nwell,dummy,pring"), CORE)
+
+    def test_switch_named_vss_only_inside_itself_fails(self):
+        """The switch labels its p+ ring vss, but no wire joins the ring to the core's vss."""
+        message = r"core.gds: the p\+ ring at \(20.2, 6\) is on a net with no label, not on vss"
+        with self.assertRaisesRegex(CheckError, message):
+            rings.check(self.core(tied=False), ALL)
 
     def test_core_with_its_transistors_stripped_fails(self):
         array = arrays.array(self.path("a.gds"), arrays.ringed(lambda c, r: "csp", 5, 4))
@@ -362,6 +472,67 @@ class Parts(Case):
             rings.argument(f"{self.garbled()}:dummy")
         with self.assertRaisesRegex(CheckError, "none.gds: has no part list"):
             rings.argument(str(self.path("none.gds")))
+
+
+def patched(folder, patch):
+    """The out folder of plaxel build from a copy of the crate with patch applied, compiled on a copy
+    of build/target. A patch that does not apply exactly or a build that fails raises, so that it is
+    an error of the test."""
+    copy = folder / "crate"
+    copy.mkdir(parents=True)
+    for name in ("Cargo.toml", "Cargo.lock", "stages.toml"):
+        shutil.copy2(ROOT / name, copy / name)
+    shutil.copytree(ROOT / "src", copy / "src")
+    shutil.copytree(ROOT / "build/target", copy / "target", symlinks=True)
+
+    def run(*command, env=None):
+        done = subprocess.run(command, cwd=copy, env=env, capture_output=True, text=True, timeout=900)
+        if done.returncode != 0:
+            raise RuntimeError(f"{' '.join(command)} exited with {done.returncode}: {done.stderr[-2000:]}")
+
+    run("git", "apply", str(ROOT / "tests/cases" / patch))
+    # the jobserver of an enclosing make is not open in this process
+    env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "CARGO_MAKEFLAGS")}
+    env["CARGO_TARGET_DIR"] = str(copy / "target")
+    run(os.environ.get("CARGO", "cargo"), "build", "--release", "--locked", "--offline", "--quiet", "--bin", "plaxel", env=env)
+    run(str(copy / "target/release/plaxel"), "build", "--config", str(copy / "stages.toml"), "--out", str(copy / "out"))
+    return copy / "out"
+
+
+class CutTie(unittest.TestCase):
+    def folder(self):
+        return Path(self.enterContext(tempfile.TemporaryDirectory()))
+
+    def refused(self, patch, kind, net):
+        out = patched(self.folder(), patch)
+        core = out / "gds/stage1_core.gds"
+        done = subprocess.run([sys.executable, str(ROOT / "checks/rings.py"), f"{core}:dummy,pring,nwell"],
+                              capture_output=True, text=True, timeout=300)
+        self.assertEqual(done.returncode, 1, done.stdout + done.stderr)
+        message = rf"FAIL {re.escape(str(core))}: the {re.escape(kind)} ring at \([-\d.]+, [-\d.]+\) is on a net with no label, not on {net}"
+        self.assertRegex(done.stdout.strip(), f"^{message}$")
+
+    def test_switch_ring_cut_from_the_cores_vss_fails(self):
+        """stage1_core built with cut_ring_tie.patch, whose switches label their p+ ring vss inside
+        tg_s1 while no via1 joins the ring to the core's vss track."""
+        self.refused("cut_ring_tie.patch", "p+", "vss")
+
+    def test_switch_wells_cut_from_the_cores_vddh_fail(self):
+        """stage1_core built with cut_well_tie.patch, whose switches label their n-well ring vddh
+        inside tg_s1 while no via1 joins a ring to the core's vddh track. Each ring's net lies inside
+        its switch, which labels of placed cells would have named vddh."""
+        self.refused("cut_well_tie.patch", "n-well", "vddh")
+
+    def test_a_patch_that_does_not_apply_or_does_not_build_is_an_error(self):
+        folder = self.folder()
+        with self.assertRaisesRegex(RuntimeError, "git apply .* exited with"):
+            patched(folder / "missing", folder / "none.patch")
+        lib = (ROOT / "src/lib.rs").read_text().splitlines(keepends=True)
+        broken = folder / "broken.patch"
+        broken.write_text("".join(difflib.unified_diff(lib, ['compile_error!("a deliberate break");\n', *lib],
+                                                       "a/src/lib.rs", "b/src/lib.rs")))
+        with self.assertRaisesRegex(RuntimeError, "cargo build .* exited with"):
+            patched(folder / "broken", broken)
 
 
 LEF = """MACRO tiny
