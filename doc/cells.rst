@@ -348,25 +348,26 @@ come from ``signoff run signoff/mdac.toml``.
 
 ``inv_x2`` has the sizes of ``inv_lv``, which ``ls_channel`` keeps. ``rc_load`` holds 6.01 µm² of
 gate, 50.0 fF at the Cox of nfet_01v8, which is 8.32 fF/µm² from its toxe of 4.148 nm. The kit's tt
-model gives 47.5 fF at 1.8 V, 44.9 fF at 0.9 V and 13.2 fF at 0 V in small signal. The cell's
-width holds a gate up to 5.3 µm long without growing.
+model gives 47.5 fF at 1.8 V, 44.9 fF at 0.9 V and 13.2 fF at 0 V in small signal at 27 °C
+(``tests/cases/rc_load_cv.sp`` on the committed netlist, which ``tests/test_rc_section.py`` runs).
+The cell's width holds a gate up to 5.3 µm long without growing.
 
 ``sense_inv`` takes the swing of a switch gate, up to vddh, on the thick gates of an
 nfet_g5v0d10v5 and a pfet_g5v0d10v5 and returns it at vdd to the logic. Its pfet lies in the cell's
 n-well on vdd, and hvi covers the whole cell. That well keeps 2.0 µm from any thin-oxide n-well,
 the space of nwell.8 in Magic's full rules, and hvi keeps 0.7 µm from it, so the sense inverters
-stand in a row of their own. An ngspice .dc of the schematic netlist with the kit's ss models,
-vdd at 1.62 V and the input swept from 0 V to 3.3 V in 1 mV steps puts the trip point at 0.724 V at
--40 °C, 0.747 V at 27 °C and 0.777 V at 125 °C, inside the 0.54 V to 0.78 V of the second design
-review. The trip lies just above the nfet's threshold, so the size hardly moves it. An nfet of
-1 µm with a pfet of 1.2 µm gives 0.763 V at 125 °C.
+stand in a row of their own. The deck ``tests/cases/sense_trip.sp`` sweeps the input of the
+committed netlist from 0 V to 3.3 V in 1 mV steps with the kit's ss models and vdd at 1.62 V, and
+``tests/test_sense_trip.py`` runs it. The output crosses vdd/2 at an input of 0.724 V at -40 °C,
+0.747 V at 27 °C and 0.777 V at 125 °C, inside the 0.54 V to 0.78 V of the second design review.
+The trip lies just above the nfet's threshold, so the size hardly moves it. An nfet of 1 µm with a
+pfet of 1.2 µm gives 0.763 V at 125 °C in the same deck.
 
 The unit test ``row_cells_abut_in_either_order_and_mirrored`` places every pair of cells of a row
 side by side in both orders and every mirroring. It holds the shapes of each layer that meet at the
-common side to the same spans, and the other shapes of the two cells to the spaces of the kit. A
-row of the eight thin-oxide cells in which each follows every other either way round, 257 cells
-and 661.92 µm long, and a row of five sense inverters passed drc and lvs in ``signoff run`` with a
-configuration that listed only the two rows.
+common side to the same spans, and the other shapes of the two cells to the spaces of the kit. The
+rows of ``clkgen_core``, which abut the cells as they are placed there, pass drc and lvs in
+``signoff run signoff/mdac.toml``.
 
 ls_channel
 ----------
@@ -683,8 +684,12 @@ wide (finding G1).
 The RC section's delay at tt and 27 °C is 0.353 ns falling and 0.238 ns rising into ``rc_load``
 alone (``tests/test_rc_section.py``, ngspice on the committed netlists). 0.69 RC of the 10.91 kΩ
 of ``rpoly_s1`` into the 50.0 fF of the load's gate oxide is 0.377 ns. The gate is inverted at the
-start of a fall, so the fall lies 6 % under the hand value, and a rise starts from an empty channel
-and is faster. The test fails beyond 10 %.
+start of a fall, so the fall lies 6 % under the hand value, and the test fails beyond 10 %. A rise
+starts from a depleted gate, which holds about a quarter of the oxide's capacitance, and is faster.
+Each edge therefore also has a hand value of its own, the sum of R·C(V)·dV over the resistor's
+voltage, with the gate's small-signal capacitance C(V) from ``tests/cases/rc_load_cv.sp`` in steps
+of 50 mV. It gives 0.237 ns rising and 0.352 ns falling, and the test fails beyond 3 % on either
+edge.
 
 The bench ``clkgen_loop`` closes the loop on the extracted core through bench stand-ins for the
 channels. Each turns a drive into a rail from vss to vddh, which starts its edge a fixed delay after
@@ -737,6 +742,14 @@ The bench ``clkgen_decision`` holds clk low, so that φ2d stays high, and steps 
 +1, 0, -1 and 0. setup_ns is the slowest delay from a decision input to a gated drive that it
 moves, which a decision must lead φ2d's rise by, and hold_ns is minus the fastest, the time by
 which a decision may change before φ2d falls.
+
+A negative hold_ns means that the decision may change that long before φ2d falls without moving a
+gated drive during phase 2. A positive hold_ns means that the decision must stay that long after φ2d
+falls, as it must when a gated net moves before the decision edge that triggers it. The tests
+``Decision.test_drive_that_moves_before_its_decision_gives_a_positive_hold`` and
+``PinDecision.test_rail_that_moves_before_its_decision_gives_a_positive_hold`` in
+``tests/test_deck_measures.py`` run the control blocks of both decision benches on stand-ins in
+which a gated net moves 0.15 ns before its decision edge, and hold hold_ns at 0.15 ns.
 
 .. list-table:: Decision timing of clkgen_core at each corner's temperature, from ``signoff run signoff/mdac.toml``
    :header-rows: 1
