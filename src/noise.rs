@@ -38,13 +38,18 @@ impl Budget {
         // full-scale sine against both noises
         let signal_v2 = self.full_scale_v * self.full_scale_v / 8.0;
         let snr_db = 10.0 * (signal_v2 / (sampling_v2 + self.quantization_v2())).log10();
-        Ok(Figures {
+        let figures = Figures {
             temperature_k,
             least_ff: budget.least_ff(),
             ratio: sampling_v2 / self.quantization_v2(),
             snr_db,
             bits: (snr_db - 1.76) / 6.02,
-        })
+        };
+        // a capacitance or temperature near the ends of the f64 range overflows
+        if ![figures.least_ff, figures.ratio, figures.snr_db, figures.bits].iter().all(|value| value.is_finite()) {
+            return Err(format!("the noise figures at {temperature_k} K and {capacitor_ff} fF are not finite: {figures:?}"));
+        }
+        Ok(figures)
     }
 }
 
@@ -137,8 +142,12 @@ mod tests {
             let message = budget.at(300.0, capacitor_ff).unwrap_err();
             assert!(message.starts_with(&format!("the noise has no figures at a capacitance of {capacitor_ff} fF")), "{message}");
         }
-        // the least positive values still give figures
-        assert!(budget.at(f64::MIN_POSITIVE, 500.0).is_ok() && budget.at(300.0, f64::MIN_POSITIVE).is_ok());
+        // small but sound values give figures, and values that overflow do not
+        assert!(budget.at(1e-3, 500.0).is_ok() && budget.at(300.0, 1e-3).is_ok());
+        for (temperature_k, capacitor_ff) in [(300.0, f64::MIN_POSITIVE), (f64::MAX, 500.0)] {
+            let message = budget.at(temperature_k, capacitor_ff).unwrap_err();
+            assert!(message.contains("are not finite"), "{message}");
+        }
     }
 
     #[test]

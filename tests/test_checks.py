@@ -529,8 +529,9 @@ class CutTie(unittest.TestCase):
             patched(folder / "missing", folder / "none.patch")
         lib = (ROOT / "src/lib.rs").read_text().splitlines(keepends=True)
         broken = folder / "broken.patch"
-        broken.write_text("".join(difflib.unified_diff(lib, ['compile_error!("a deliberate break");\n', *lib],
-                                                       "a/src/lib.rs", "b/src/lib.rs")))
+        header = "Deliberate test bug: the crate stops compiling, so that the build of the copy fails.\n\n"
+        broken.write_text(header + "".join(difflib.unified_diff(lib, ['compile_error!("a deliberate break");\n', *lib],
+                                                                "a/src/lib.rs", "b/src/lib.rs")))
         with self.assertRaisesRegex(RuntimeError, "cargo build .* exited with"):
             patched(folder / "broken", broken)
 
