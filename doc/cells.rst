@@ -975,7 +975,9 @@ gated copies rise within 0.04 ns of each other everywhere. The gaps are smaller 
 ``clkgen`` with capacitance only, so the wire resistance that the shifter bench gives
 ``ls_channel`` is left out here. One phases run takes 77 s on one thread at ff and -40 °C, and the
 fifteen runs of the bench take 11 min 32 s on two cores (``signoff sim signoff/mdac.toml
-clkgen_phases``).
+clkgen_phases``). ``tests/test_deck_measures.py`` runs the meas lines of ``clkgen_phases``,
+``clkgen_powerup`` and both decision benches on stand-ins of known delays and currents, with the
+figure on either side of zero and a missing node, which must leave the figure unprinted.
 
 The bench ``clkgen_startup`` starts every channel latch in the wrong state with ``.ic``, each
 holding its phase high, with clk low and d = +1. ``benches/startup.py`` counts a switch on while its
