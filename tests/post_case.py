@@ -96,6 +96,19 @@ class PostCase(unittest.TestCase):
         return float(found[0]) * 1e9
 
 
+def kit_run(folder, deck, netlists, corner="tt"):
+    """ngspice's run on one thread of deck, a path from the root, on committed netlists with the kit's
+    models of corner, which the deck includes as models.spice."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise AssertionError("PDK_ROOT is not set")
+    for name in (deck, *(f"netlist/{netlist}.spice" for netlist in netlists)):
+        shutil.copy(ROOT / name, folder)
+    (Path(folder) / "models.spice").write_text(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {corner}\n")
+    return subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, capture_output=True, text=True, timeout=300,
+                          env={**os.environ, "OMP_NUM_THREADS": "1"})
+
+
 class CommonFails:
     """The failures that every post script shares, for a subclass of PostCase."""
 

@@ -357,31 +357,29 @@ class Ngspice(Case):
         self.output = self.ngspice("clocks_ideal.sp")
         self.found, self.notes = self.signed_off()
 
+    def agrees(self, name, notes, timed=True):
+        """The meas of the figure's crossings in ns, which the figure and, where timed, its time match."""
+        measured = self.meas(self.output, f"{name}_meas")
+        print(f"\nclocks_ideal: {name}_ns {self.found[f'{name}_ns']:.4f} at {self.found[f'{name}_at_ns']:.4f} ns, "
+              f"meas {measured:.4f}")
+        for note in notes:
+            self.assertIn(note, self.notes)
+        self.assertLess(abs(self.found[f"{name}_ns"] / measured - 1) * 100, MEAS_PCT)
+        if timed:
+            at_ns = self.meas(self.output, f"{name}_at_meas")
+            self.assertLess(abs(self.found[f"{name}_at_ns"] - at_ns), measured * MEAS_PCT / 100)
+        return measured
+
     def test_gap_agrees_with_a_meas_of_the_same_crossings(self):
-        gap_ns, at_ns = self.meas(self.output, "gap_meas"), self.meas(self.output, "gap_at_meas")
-        print(f"\nclocks_ideal: gap_ns {self.found['gap_ns']:.4f} at {self.found['gap_at_ns']:.4f} ns, "
-              f"meas {gap_ns:.4f} at {at_ns:.4f} ns")
-        self.assertIn("from phi1d off, where v(phi1d_b) rises through 90 %", self.notes)
-        self.assertIn("to phi2 on, where v(phi2_b) falls through 90 %", self.notes)
-        self.assertLess(abs(self.found["gap_ns"] / gap_ns - 1) * 100, MEAS_PCT)
-        self.assertLess(abs(self.found["gap_at_ns"] - at_ns), gap_ns * MEAS_PCT / 100)
+        notes = ("from phi1d off, where v(phi1d_b) rises through 90 %", "to phi2 on, where v(phi2_b) falls through 90 %")
+        self.assertAlmostEqual(self.agrees("gap", notes), 0.3, delta=0.01)
 
     def test_advance_agrees_with_a_meas_of_the_same_crossings(self):
-        advance_ns, at_ns = self.meas(self.output, "advance_meas"), self.meas(self.output, "advance_at_meas")
-        print(f"\nclocks_ideal: advance_ns {self.found['advance_ns']:.4f} at {self.found['advance_at_ns']:.4f} ns, "
-              f"meas {advance_ns:.4f} at {at_ns:.4f} ns")
-        self.assertIn("advance_ns runs from phi2 off", self.notes)
-        self.assertIn("to phi2d_z turning off, where v(phi2d_z_b) rises through 10 %", self.notes)
-        self.assertAlmostEqual(advance_ns, 0.5, delta=0.01)
-        self.assertLess(abs(self.found["advance_ns"] / advance_ns - 1) * 100, MEAS_PCT)
-        self.assertLess(abs(self.found["advance_at_ns"] - at_ns), advance_ns * MEAS_PCT / 100)
+        notes = ("advance_ns runs from phi2 off", "to phi2d_z turning off, where v(phi2d_z_b) rises through 10 %")
+        self.assertAlmostEqual(self.agrees("advance", notes), 0.5, delta=0.01)
 
     def test_edge_agrees_with_a_meas_of_the_same_crossings(self):
-        edge_ns = self.meas(self.output, "edge_meas")
-        print(f"\nclocks_ideal: edge_ns {self.found['edge_ns']:.4f} at {self.found['edge_at_ns']:.4f} ns, meas {edge_ns:.4f}")
-        self.assertIn("edge_ns is v(phi2d_p) as it rises", self.notes)
-        self.assertAlmostEqual(edge_ns, 0.8, delta=0.01)
-        self.assertLess(abs(self.found["edge_ns"] / edge_ns - 1) * 100, MEAS_PCT)
+        self.assertAlmostEqual(self.agrees("edge", ("edge_ns is v(phi2d_p) as it rises",), timed=False), 0.8, delta=0.01)
 
 
 if __name__ == "__main__":

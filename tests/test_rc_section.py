@@ -1,8 +1,5 @@
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 import unittest
@@ -11,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests"))
 
+from post_case import kit_run  # noqa: E402
 from test_rpoly import DOCUMENTED_OHM  # noqa: E402
 
 # gate capacitance of nfet_01v8 over its area, from the kit's toxe of 4.148 nm
@@ -37,21 +35,9 @@ def hand_ns():
     return 0.69 * DOCUMENTED_OHM * COX_FF_PER_UM2 * load_um2() * 1e-15 * 1e9
 
 
-def run(folder, deck, netlists):
-    """ngspice's run of a case deck on committed netlists with the kit's tt models."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise AssertionError("PDK_ROOT is not set")
-    for name in (f"tests/cases/{deck}", *(f"netlist/{netlist}.spice" for netlist in netlists)):
-        shutil.copy(ROOT / name, folder)
-    (folder / "models.spice").write_text(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n")
-    return subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=300,
-                          env={**os.environ, "OMP_NUM_THREADS": "1"})
-
-
 def simulated_ns(folder):
     """ngspice's 50 % delays of the committed rpoly_s1 into the committed rc_load, rising and falling."""
-    done = run(folder, "rc_section.sp", ("rpoly_s1", "rc_load"))
+    done = kit_run(folder, "tests/cases/rc_section.sp", ("rpoly_s1", "rc_load"))
     found = {name: re.findall(rf"^{name} = (\S+)\s*$", done.stdout, re.M) for name in ("rise_ns", "fall_ns")}
     if done.returncode != 0 or any(len(values) != 1 for values in found.values()):
         raise AssertionError(f"ngspice exited {done.returncode} with {found}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
@@ -61,7 +47,7 @@ def simulated_ns(folder):
 def gate_ff(folder):
     """The kit's small-signal gate capacitance of the committed rc_load in fF, by gate voltage, from 0 V
     to 1.8 V in steps of 50 mV."""
-    done = run(folder, "rc_load_cv.sp", ("rc_load",))
+    done = kit_run(folder, "tests/cases/rc_load_cv.sp", ("rc_load",))
     points = [(float(volts), float(femtofarads)) for volts, femtofarads in re.findall(r"^cv (\S+) (\S+)\s*$", done.stdout, re.M)]
     volts = [round(volts, 6) for volts, _ in points]
     if done.returncode != 0 or volts != [round(step * STEP_V, 6) for step in range(37)]:

@@ -1,12 +1,14 @@
-import os
 import re
-import shutil
-import subprocess
+import sys
 import tempfile
 import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tests"))
+
+from post_case import kit_run  # noqa: E402
+
 # the resistance at tt and 27 C that "Compiled cells" gives for the length in the source
 DOCUMENTED_OHM = 10910.0
 
@@ -22,14 +24,7 @@ def hand_ohm(length, width=0.35, temperature=27.0):
 
 def simulated_ohm(folder):
     """ngspice's resistance of the committed rpoly_s1 at tt and 27 C."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise AssertionError("PDK_ROOT is not set")
-    for name in ("benches/rpoly.sp", "netlist/rpoly_s1.spice"):
-        shutil.copy(ROOT / name, folder)
-    (folder / "models.spice").write_text(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n")
-    done = subprocess.run(["ngspice", "-b", "rpoly.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                          env={**os.environ, "OMP_NUM_THREADS": "1"})
+    done = kit_run(folder, "benches/rpoly.sp", ("rpoly_s1",))
     found = re.findall(r"^ohm = (\S+)\s*$", done.stdout, re.M)
     if done.returncode != 0 or len(found) != 1:
         raise AssertionError(f"ngspice exited {done.returncode} with {len(found)} lines of ohm:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")

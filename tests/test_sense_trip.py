@@ -1,12 +1,14 @@
-import os
 import re
-import shutil
-import subprocess
+import sys
 import tempfile
 import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tests"))
+
+from post_case import kit_run  # noqa: E402
+
 # the trip points that doc/cells.rst gives at ss with vdd at 1.62 V, by temperature
 DOCUMENTED_V = {-40: 0.724, 27: 0.747, 125: 0.777}
 WIDE_V = {125: 0.763}
@@ -30,15 +32,8 @@ def trips(output):
 
 class Trip(unittest.TestCase):
     def test_trip_points_at_ss_lie_in_the_window(self):
-        pdk = os.environ.get("PDK_ROOT")
-        if not pdk:
-            self.fail("PDK_ROOT is not set")
         with tempfile.TemporaryDirectory() as folder:
-            for name in ("tests/cases/sense_trip.sp", "netlist/sense_inv.spice"):
-                shutil.copy(ROOT / name, folder)
-            (Path(folder) / "models.spice").write_text(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice ss\n")
-            done = subprocess.run(["ngspice", "-b", "sense_trip.sp"], cwd=folder, capture_output=True, text=True,
-                                  timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
+            done = kit_run(folder, "tests/cases/sense_trip.sp", ("sense_inv",), corner="ss")
         self.assertEqual(done.returncode, 0, done.stdout[-2000:] + done.stderr[-2000:])
         cell, wide = trips(done.stdout)
         print(f"\nsense_inv trip at ss: {', '.join(f'{volts:.3f} V at {celsius} C' for celsius, volts in cell.items())}")
