@@ -29,6 +29,8 @@ vdn dn 0 0
 .ic v(xdut.xchannel_phi2d_p.latch_a)=0 v(xdut.xchannel_phi2d_p.latch_b)={vddh}
 .ic v(xdut.xchannel_phi2d_z.latch_a)=0 v(xdut.xchannel_phi2d_z.latch_b)={vddh}
 .ic v(xdut.xchannel_phi2d_n.latch_a)=0 v(xdut.xchannel_phi2d_n.latch_b)={vddh}
+* the latches that hold the early phases start low, so that both groups are forced off before one is released
+.ic v(xdut.xcore.phi1_b)={vdd} v(xdut.xcore.hold_1)=0 v(xdut.xcore.phi2_b)={vdd} v(xdut.xcore.hold_2)=0
 .tran 50p 50n 0 50p
 .control
 set num_threads=1

@@ -3,7 +3,7 @@ VERSION 5.8 ;
 MACRO clkgen
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 63.45 BY 80.845 ;
+    SIZE 66.33 BY 81.475 ;
     PIN clk
         DIRECTION INOUT ;
         USE SIGNAL ;
@@ -17,7 +17,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 0 72.015 30.29 72.345 ;
+                RECT 0 73.275 30.29 73.605 ;
         END
     END dp
     PIN dn
@@ -25,7 +25,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 0 71.385 30.77 71.715 ;
+                RECT 0 72.645 30.77 72.975 ;
         END
     END dn
     PIN phi1
@@ -33,7 +33,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 14.515 35.64 63.45 35.97 ;
+                RECT 17.395 35.64 66.33 35.97 ;
         END
     END phi1
     PIN phi1_b
@@ -41,7 +41,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 4.745 36.27 63.45 36.6 ;
+                RECT 7.625 36.27 66.33 36.6 ;
         END
     END phi1_b
     PIN phi1d
@@ -49,7 +49,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 33.745 34.38 63.45 34.71 ;
+                RECT 36.625 34.38 66.33 34.71 ;
         END
     END phi1d
     PIN phi1d_b
@@ -57,7 +57,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 23.975 35.01 63.45 35.34 ;
+                RECT 26.855 35.01 66.33 35.34 ;
         END
     END phi1d_b
     PIN phi2
@@ -65,7 +65,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 52.975 33.12 63.45 33.45 ;
+                RECT 55.855 33.12 66.33 33.45 ;
         END
     END phi2
     PIN phi2_b
@@ -73,7 +73,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 43.205 33.75 63.45 34.08 ;
+                RECT 46.085 33.75 66.33 34.08 ;
         END
     END phi2_b
     PIN phi2d
@@ -81,7 +81,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 14.515 23.915 63.45 24.245 ;
+                RECT 17.395 23.915 66.33 24.245 ;
         END
     END phi2d
     PIN phi2d_b
@@ -89,7 +89,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 4.745 24.545 63.45 24.875 ;
+                RECT 7.625 24.545 66.33 24.875 ;
         END
     END phi2d_b
     PIN phi2d_p
@@ -97,7 +97,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 14.515 9.67 63.45 10 ;
+                RECT 17.395 9.67 66.33 10 ;
         END
     END phi2d_p
     PIN phi2d_p_b
@@ -105,7 +105,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 4.745 10.3 63.45 10.63 ;
+                RECT 7.625 10.3 66.33 10.63 ;
         END
     END phi2d_p_b
     PIN phi2d_z
@@ -113,7 +113,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 33.745 22.655 63.45 22.985 ;
+                RECT 36.625 22.655 66.33 22.985 ;
         END
     END phi2d_z
     PIN phi2d_z_b
@@ -121,7 +121,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 23.975 23.285 63.45 23.615 ;
+                RECT 26.855 23.285 66.33 23.615 ;
         END
     END phi2d_z_b
     PIN phi2d_n
@@ -129,7 +129,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 52.975 21.395 63.45 21.725 ;
+                RECT 55.855 21.395 66.33 21.725 ;
         END
     END phi2d_n
     PIN phi2d_n_b
@@ -137,7 +137,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 43.205 22.025 63.45 22.355 ;
+                RECT 46.085 22.025 66.33 22.355 ;
         END
     END phi2d_n_b
     PIN sense_phi1
@@ -145,7 +145,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 34.42 50.91 63.45 51.24 ;
+                RECT 48.82 49.65 66.33 49.98 ;
         END
     END sense_phi1
     PIN sense_phi1_b
@@ -153,7 +153,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 36.82 50.28 63.45 50.61 ;
+                RECT 51.22 48.39 66.33 48.72 ;
         END
     END sense_phi1_b
     PIN sense_phi1d
@@ -161,7 +161,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 39.22 49.02 63.45 49.35 ;
+                RECT 53.62 47.76 66.33 48.09 ;
         END
     END sense_phi1d
     PIN sense_phi1d_b
@@ -169,7 +169,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 41.62 48.39 63.45 48.72 ;
+                RECT 56.02 50.28 66.33 50.61 ;
         END
     END sense_phi1d_b
     PIN sense_phi2
@@ -177,7 +177,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 44.02 49.65 63.45 49.98 ;
+                RECT 58.42 49.02 66.33 49.35 ;
         END
     END sense_phi2
     PIN sense_phi2_b
@@ -185,7 +185,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 46.42 47.76 63.45 48.09 ;
+                RECT 60.82 51.54 66.33 51.87 ;
         END
     END sense_phi2_b
     PIN sense_phi2d
@@ -193,7 +193,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 35.38 61.905 63.45 62.235 ;
+                RECT 42.58 63.165 66.33 63.495 ;
         END
     END sense_phi2d
     PIN sense_phi2d_b
@@ -201,7 +201,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 37.78 58.125 63.45 58.455 ;
+                RECT 44.98 58.755 66.33 59.085 ;
         END
     END sense_phi2d_b
     PIN sense_phi2d_p
@@ -209,7 +209,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 40.18 56.865 63.45 57.195 ;
+                RECT 47.38 60.645 66.33 60.975 ;
         END
     END sense_phi2d_p
     PIN sense_phi2d_p_b
@@ -217,7 +217,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 42.58 60.645 63.45 60.975 ;
+                RECT 49.78 58.125 66.33 58.455 ;
         END
     END sense_phi2d_p_b
     PIN sense_phi2d_z
@@ -225,7 +225,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 44.98 57.495 63.45 57.825 ;
+                RECT 52.18 60.015 66.33 60.345 ;
         END
     END sense_phi2d_z
     PIN sense_phi2d_z_b
@@ -233,7 +233,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 47.38 58.755 63.45 59.085 ;
+                RECT 54.58 59.385 66.33 59.715 ;
         END
     END sense_phi2d_z_b
     PIN sense_phi2d_n
@@ -241,7 +241,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 49.78 59.385 63.45 59.715 ;
+                RECT 56.98 61.905 66.33 62.235 ;
         END
     END sense_phi2d_n
     PIN sense_phi2d_n_b
@@ -249,7 +249,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 52.18 61.275 63.45 61.605 ;
+                RECT 59.38 61.275 66.33 61.605 ;
         END
     END sense_phi2d_n_b
     PIN vdd
@@ -257,7 +257,7 @@ MACRO clkgen
         USE POWER ;
         PORT
             LAYER met2 ;
-                RECT 59.96 43.665 60.28 70.93 ;
+                RECT 62.84 43.665 63.16 72.19 ;
         END
     END vdd
     PIN vddh
@@ -265,7 +265,7 @@ MACRO clkgen
         USE POWER ;
         PORT
             LAYER met2 ;
-                RECT 0.72 12.2 1.04 35.97 ;
+                RECT 3.6 12.2 3.92 35.97 ;
         END
     END vddh
     PIN vss
@@ -273,23 +273,23 @@ MACRO clkgen
         USE GROUND ;
         PORT
             LAYER met1 ;
-                RECT 0.125 0.125 63.325 0.415 ;
-                RECT 0.125 80.43 63.325 80.72 ;
-                RECT 0.125 0.415 0.415 80.43 ;
-                RECT 63.035 0.415 63.325 80.43 ;
+                RECT 0.125 0.125 66.205 0.415 ;
+                RECT 0.125 81.06 66.205 81.35 ;
+                RECT 0.125 0.415 0.415 81.06 ;
+                RECT 65.915 0.415 66.205 81.06 ;
         END
     END vss
     OBS
         LAYER li1 ;
-            RECT 0.125 0.125 63.325 80.72 ;
+            RECT 0.125 0.125 66.205 81.35 ;
         LAYER met1 ;
-            RECT 0.415 1.54 61.91 79.305 ;
+            RECT 0.415 1.54 64.79 79.935 ;
         LAYER met2 ;
-            RECT 0.72 3.025 60.28 78.035 ;
+            RECT 3.6 3.025 63.16 78.665 ;
         LAYER met3 ;
-            RECT 1.54 4.57 61.91 78.015 ;
+            RECT 1.54 4.57 64.79 78.645 ;
         LAYER met4 ;
-            RECT 1.945 9.67 53.305 78.015 ;
+            RECT 4.825 9.67 56.185 78.015 ;
     END
 END clkgen
 END LIBRARY

@@ -3,13 +3,14 @@ VERSION 5.8 ;
 MACRO clkgen_core
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 60.62 BY 35.89 ;
+    SIZE 63.5 BY 36.52 ;
     PIN clk
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER met3 ;
                 RECT 0.125 4.22 4.765 4.55 ;
+                RECT 0.125 14.585 3.805 14.915 ;
         END
     END clk
     PIN dp
@@ -17,7 +18,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 0.125 28.475 28.875 28.805 ;
+                RECT 0.125 29.735 28.875 30.065 ;
         END
     END dp
     PIN dn
@@ -25,7 +26,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 0.125 27.845 29.355 28.175 ;
+                RECT 0.125 29.105 29.355 29.435 ;
         END
     END dn
     PIN phi1
@@ -33,7 +34,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 6.81 0.125 7.14 6.44 ;
+                RECT 14.01 0.125 14.34 8.33 ;
         END
     END phi1
     PIN phi1d
@@ -41,7 +42,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 11.61 0.125 11.94 4.55 ;
+                RECT 18.81 0.125 19.14 10.22 ;
         END
     END phi1d
     PIN phi2
@@ -49,7 +50,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 14.97 0.125 15.3 5.18 ;
+                RECT 27.45 0.125 27.78 5.18 ;
         END
     END phi2
     PIN phi2d
@@ -57,7 +58,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 7.44 0.125 7.77 16.175 ;
+                RECT 11.13 0.125 11.46 19.955 ;
         END
     END phi2d
     PIN phi2d_p
@@ -65,7 +66,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 10.8 0.125 11.13 16.805 ;
+                RECT 15.12 0.125 15.45 14.915 ;
         END
     END phi2d_p
     PIN phi2d_z
@@ -73,7 +74,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 13.53 0.125 13.86 16.805 ;
+                RECT 17.22 0.125 17.55 21.215 ;
         END
     END phi2d_z
     PIN phi2d_n
@@ -81,7 +82,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 16.89 0.125 17.22 17.435 ;
+                RECT 21.21 0.125 21.54 19.325 ;
         END
     END phi2d_n
     PIN sense_phi1
@@ -89,7 +90,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 33.005 7.37 60.495 7.7 ;
+                RECT 47.405 6.11 63.375 6.44 ;
         END
     END sense_phi1
     PIN sense_phi1_b
@@ -97,7 +98,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 35.405 6.74 60.495 7.07 ;
+                RECT 49.805 4.85 63.375 5.18 ;
         END
     END sense_phi1_b
     PIN sense_phi1d
@@ -105,7 +106,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 37.805 5.48 60.495 5.81 ;
+                RECT 52.205 4.22 63.375 4.55 ;
         END
     END sense_phi1d
     PIN sense_phi1d_b
@@ -113,7 +114,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 40.205 4.85 60.495 5.18 ;
+                RECT 54.605 6.74 63.375 7.07 ;
         END
     END sense_phi1d_b
     PIN sense_phi2
@@ -121,7 +122,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 42.605 6.11 60.495 6.44 ;
+                RECT 57.005 5.48 63.375 5.81 ;
         END
     END sense_phi2
     PIN sense_phi2_b
@@ -129,7 +130,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 45.005 4.22 60.495 4.55 ;
+                RECT 59.405 8 63.375 8.33 ;
         END
     END sense_phi2_b
     PIN sense_phi2d
@@ -137,7 +138,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 33.965 18.365 60.495 18.695 ;
+                RECT 41.165 19.625 63.375 19.955 ;
         END
     END sense_phi2d
     PIN sense_phi2d_b
@@ -145,7 +146,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 36.365 14.585 60.495 14.915 ;
+                RECT 43.565 15.215 63.375 15.545 ;
         END
     END sense_phi2d_b
     PIN sense_phi2d_p
@@ -153,7 +154,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 38.765 13.325 60.495 13.655 ;
+                RECT 45.965 17.105 63.375 17.435 ;
         END
     END sense_phi2d_p
     PIN sense_phi2d_p_b
@@ -161,7 +162,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 41.165 17.105 60.495 17.435 ;
+                RECT 48.365 14.585 63.375 14.915 ;
         END
     END sense_phi2d_p_b
     PIN sense_phi2d_z
@@ -169,7 +170,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 43.565 13.955 60.495 14.285 ;
+                RECT 50.765 16.475 63.375 16.805 ;
         END
     END sense_phi2d_z
     PIN sense_phi2d_z_b
@@ -177,7 +178,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 45.965 15.215 60.495 15.545 ;
+                RECT 53.165 15.845 63.375 16.175 ;
         END
     END sense_phi2d_z_b
     PIN sense_phi2d_n
@@ -185,7 +186,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 48.365 15.845 60.495 16.175 ;
+                RECT 55.565 18.365 63.375 18.695 ;
         END
     END sense_phi2d_n
     PIN sense_phi2d_n_b
@@ -193,7 +194,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 50.765 17.735 60.495 18.065 ;
+                RECT 57.965 17.735 63.375 18.065 ;
         END
     END sense_phi2d_n_b
     PIN vdd
@@ -201,7 +202,7 @@ MACRO clkgen_core
         USE POWER ;
         PORT
             LAYER met2 ;
-                RECT 58.545 0.125 58.865 27.39 ;
+                RECT 61.425 0.125 61.745 28.65 ;
         END
     END vdd
     PIN vss
@@ -209,23 +210,23 @@ MACRO clkgen_core
         USE GROUND ;
         PORT
             LAYER met1 ;
-                RECT 0.125 0.125 60.495 0.415 ;
-                RECT 0.125 35.475 60.495 35.765 ;
-                RECT 0.125 0.415 0.415 35.475 ;
-                RECT 60.205 0.415 60.495 35.475 ;
+                RECT 0.125 0.125 63.375 0.415 ;
+                RECT 0.125 36.105 63.375 36.395 ;
+                RECT 0.125 0.415 0.415 36.105 ;
+                RECT 63.085 0.415 63.375 36.105 ;
         END
     END vss
     OBS
         LAYER li1 ;
-            RECT 0.125 0.125 60.495 35.765 ;
+            RECT 0.125 0.125 63.375 36.395 ;
         LAYER met1 ;
-            RECT 0.415 1.545 58.865 28.33 ;
+            RECT 0.415 1.545 61.745 29.59 ;
         LAYER met2 ;
-            RECT 2.975 2.045 55.245 34.495 ;
+            RECT 2.975 2.045 60.415 35.125 ;
         LAYER met3 ;
-            RECT 2.945 4.22 55.275 34.475 ;
+            RECT 3.28 4.22 60.445 35.105 ;
         LAYER met4 ;
-            RECT 9.39 4.22 25.38 34.475 ;
+            RECT 3.45 4.22 35.94 34.475 ;
     END
 END clkgen_core
 END LIBRARY

@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 use std::rc::Rc;
 
 use crate::cell::{Cell, Use};
-use crate::clock::gates::{inv_x1, inv_x2, nand2_x1, nand4_x1, nor2_x1, rc_load, sense_inv, SITE};
+use crate::clock::gates::{inv_x1, inv_x2, nand2_x1, nand3_x1, nand4_x1, nor2_x1, rc_load, sense_inv, SITE};
 use crate::clock::rpoly_s1;
 use crate::geometry::{Point, Rect, Shape, Transform};
 use crate::leaf::guard_ring::GuardRing;
@@ -19,8 +19,8 @@ const WIRE_END: i64 = VIA2.size / 2 + VIA2.below_end;
 const LEAST_TRACK: i64 = 240_000 / TRACK + 10;
 const CHANNEL_GAP: i64 = 300;
 const ROW_GAP: i64 = 300;
-/// the width of the channel block below
-pub const ROW_WIDTH: i64 = 120 * SITE;
+/// The rows stand 3.84 um wider than the channel block below, for the latches that hold the early phases.
+pub const ROW_WIDTH: i64 = 128 * SITE;
 const RESISTOR_GAP: i64 = 2 * SITE;
 /// resistors share their ring sides
 const RESISTOR_OVERLAP: i64 = 2 * IMPLANT_DIFF + GuardRing::WIDTH;
@@ -36,17 +36,20 @@ const JOIN_END: i64 = VIA3.size / 2 + VIA3.below_end;
 /// inputs leave the cell, behind the well gap; the resistors stack at the left of the top row.
 const FLOORPLAN: [&[&str]; 3] = [
     &[
-        "clock_b", "phi1_b", "drive_phi1", "phi1d_own", "phi1d_b", "drive_phi1d", "phi2_b", "drive_phi2", "on_1", "release_1", "on_1a",
-        "release_1a", "on_2a", "release_2a", "high_phi1_b", "high_phi1d_b", "high_phi2_b", GAP, "sense_phi1", "sense_phi1_b",
-        "sense_phi1d", "sense_phi1d_b", "sense_phi2", "sense_phi2_b",
+        "clock_b", "set_1", "hold_1", "phi1_b", "reset_1", "drive_phi1", "phi1d_own", "phi1d_b", "drive_phi1d", "set_2", "hold_2",
+        "phi2_b", "drive_phi2", "phi1_on", "on_1", "release_1", "on_1a", "release_1a", "on_2a", "release_2a", "high_phi1_b",
+        "high_phi1d_b", "high_phi2_b", GAP, "sense_phi1", "sense_phi1_b", "sense_phi1d", "sense_phi1d_b", "sense_phi2", "sense_phi2_b",
     ],
     &[
-        "phi2d_own", "phi2d_b", "drive_phi2d", "gate_p", "drive_phi2d_p", "gate_z", "drive_phi2d_z", "gate_n", "drive_phi2d_n",
-        "on_2_true", "on_2_complement", "release_2", "high_phi2d_b", "high_phi2d_p_b", "high_phi2d_z_b", "high_phi2d_n_b", GAP,
-        "sense_phi2d", "sense_phi2d_b", "sense_phi2d_p", "sense_phi2d_p_b", "sense_phi2d_z", "sense_phi2d_z_b", "sense_phi2d_n",
-        "sense_phi2d_n_b",
+        "reset_2", "phi2_on", "phi2d_own", "phi2d_b", "drive_phi2d", "gate_p", "drive_phi2d_p", "gate_z", "drive_phi2d_z", "gate_n",
+        "drive_phi2d_n", "slow_2a_b", "late_2a", "on_2_true", "on_2_complement", "release_2", "high_phi2d_b", "high_phi2d_p_b",
+        "high_phi2d_z_b", "high_phi2d_n_b", GAP, "sense_phi2d", "sense_phi2d_b", "sense_phi2d_p", "sense_phi2d_p_b", "sense_phi2d_z",
+        "sense_phi2d_z_b", "sense_phi2d_n", "sense_phi2d_n_b",
     ],
-    &[STACK, "dp_b", "dn_b", "select_p", "select_n", "both_n", "neither", "either", "select_z", "load_1", "load_1a", "load_2", "load_2a"],
+    &[
+        STACK, "dp_b", "dn_b", "select_p", "select_n", "both_n", "neither", "either", "select_z", "load_1", "load_1a", "slow_1a_b",
+        "late_1a", "load_2", "load_2a",
+    ],
 ];
 const GAP: &str = "well gap";
 const STACK: &str = "resistors";
@@ -75,7 +78,7 @@ struct Library {
 
 impl Library {
     fn new() -> Result<Library, String> {
-        let gates = [inv_x1(), inv_x2(), nand2_x1(), nand4_x1(), nor2_x1(), sense_inv()].map(|gate| gate.compile());
+        let gates = [inv_x1(), inv_x2(), nand2_x1(), nand3_x1(), nand4_x1(), nor2_x1(), sense_inv()].map(|gate| gate.compile());
         let cells = gates.into_iter().chain([rc_load().compile(), rpoly_s1().compile()]).collect::<Result<Vec<Cell>, String>>()?;
         Ok(Library { cells: cells.into_iter().map(|cell| (cell.name.clone(), Rc::new(cell))).collect() })
     }
@@ -137,16 +140,35 @@ fn parts(library: &Library) -> (Vec<Part>, Vec<Part>, Vec<Part>) {
     logic.push(gate("on_2_complement", "nand4_x1", &complements));
     logic.push(gate("release_2", "nor2_x1", &["on_2_true", "on_2_complement", "release_2"]));
 
+    // The early phase of a group is held in a latch. It is set only once its own group is off and the other group is
+    // off and not set, and reset only once it is on at both rails and its RC section has passed that on to the delayed
+    // phase, so that no drive still inside its channel is cut short or hidden from the other group. One inverter reads
+    // each section for both the reset and the delayed phase, so that the two see it change together.
+    for (phase, clock, opposite, other) in [("1", "clk", "clk_b", "2"), ("2", "clk_b", "clk", "1")] {
+        let early = format!("phi{phase}");
+        let (on, held, set, reset) = (format!("{early}_on"), format!("hold_{phase}"), format!("set_{phase}"), format!("reset_{phase}"));
+        let (slow, slow_b, late) = (format!("slow_{phase}a"), format!("slow_{phase}a_b"), format!("late_{phase}a"));
+        let (early_b, other_b) = (format!("{early}_b"), format!("phi{other}_b"));
+        logic.extend([
+            gate(&on, "nor2_x1", &[&format!("off_{early}"), &format!("high_{early}_b"), &on]),
+            gate(&slow_b, "inv_x1", &[&slow, &slow_b]),
+            gate(&late, "inv_x1", &[&slow_b, &late]),
+            gate(&set, "nand4_x1", &[clock, &format!("slow_{other}"), &format!("release_{phase}"), &other_b, &set]),
+            gate(&reset, "nand3_x1", &[opposite, &on, &slow_b, &reset]),
+            gate(&held, "nand2_x1", &[&set, &early_b, &held]),
+        ]);
+    }
+    // phase 1 wins where both latches come up set
+    logic.extend([gate("phi1_b", "nand2_x1", &["reset_1", "hold_1", "phi1_b"]), gate("phi2_b", "nand3_x1", &["reset_2", "hold_2", "phi1_b", "phi2_b"])]);
+
     // phases and their drives
     logic.extend([
-        gate("phi1_b", "nand2_x1", &["clk", "slow_2", "phi1_b"]),
         gate("drive_phi1", "inv_x2", &["phi1_b", "phi1"]),
-        gate("phi1d_own", "nand2_x1", &["phi1_b", "slow_1a", "phi1d_own"]),
+        gate("phi1d_own", "nand2_x1", &["phi1_b", "late_1a", "phi1d_own"]),
         gate("phi1d_b", "inv_x1", &["phi1d_own", "phi1d_b"]),
         gate("drive_phi1d", "inv_x2", &["phi1d_b", "phi1d"]),
-        gate("phi2_b", "nand2_x1", &["clk_b", "slow_1", "phi2_b"]),
         gate("drive_phi2", "inv_x2", &["phi2_b", "phi2"]),
-        gate("phi2d_own", "nand2_x1", &["phi2_b", "slow_2a", "phi2d_own"]),
+        gate("phi2d_own", "nand2_x1", &["phi2_b", "late_2a", "phi2d_own"]),
         gate("phi2d_b", "inv_x1", &["phi2d_own", "phi2d_b"]),
         gate("drive_phi2d", "inv_x2", &["phi2d_b", "phi2d"]),
     ]);
@@ -460,11 +482,11 @@ pub fn compile() -> Result<Cell, String> {
 mod tests {
     use super::*;
 
-    /// drives from the gates' logic
-    fn evaluate(inputs: &[(&str, bool)]) -> BTreeMap<String, bool> {
+    /// drives from the gates' logic, from a state of the latches
+    fn evaluate(inputs: &[(&str, bool)], state: &[(&str, bool)]) -> BTreeMap<String, bool> {
         let library = Library::new().unwrap();
         let (sense, logic, resistors) = parts(&library);
-        let mut values: BTreeMap<String, bool> = inputs.iter().map(|(n, v)| (n.to_string(), *v)).collect();
+        let mut values: BTreeMap<String, bool> = state.iter().chain(inputs).map(|(n, v)| (n.to_string(), *v)).collect();
         let all: Vec<&Part> = sense.iter().chain(&logic).chain(&resistors).collect();
         for _ in 0..all.len() {
             for part in &all {
@@ -481,7 +503,8 @@ mod tests {
                     _ => ("out", ins[0].map(|x| !x)),
                 };
                 let index = part.cell.ports.iter().position(|p| p == out).unwrap();
-                if let Some(result) = result {
+                // a given net stays as given
+                if let Some(result) = result.filter(|_| !inputs.iter().any(|(n, _)| *n == part.nets[index])) {
                     values.insert(part.nets[index].clone(), result);
                 }
             }
@@ -499,12 +522,24 @@ mod tests {
         found
     }
 
-    fn drives(clk: bool, d: (bool, bool), on: &[&str], complements_low: &[&str]) -> Vec<bool> {
+    /// both early phases held low
+    const RESET: [(&str, bool); 4] = [("phi1_b", true), ("hold_1", false), ("phi2_b", true), ("hold_2", false)];
+
+    fn drives_from(state: &[(&str, bool)], clk: bool, d: (bool, bool), on: &[&str], complements_low: &[&str]) -> Vec<bool> {
         let senses = rails(on, complements_low);
         let mut inputs: Vec<(&str, bool)> = vec![("clk", clk), ("dp", d.0), ("dn", d.1)];
         inputs.extend(senses.iter().map(|(n, v)| (n.as_str(), *v)));
-        let values = evaluate(&inputs);
+        let values = evaluate(&inputs, state);
         PHASES.iter().map(|p| values[*p]).collect()
+    }
+
+    fn drives(clk: bool, d: (bool, bool), on: &[&str], complements_low: &[&str]) -> Vec<bool> {
+        drives_from(&RESET, clk, d, on, complements_low)
+    }
+
+    /// phase 1 held high
+    fn held_1() -> Vec<(&'static str, bool)> {
+        vec![("phi1_b", false), ("hold_1", true), ("phi2_b", true), ("hold_2", false)]
     }
 
     #[test]
@@ -520,7 +555,7 @@ mod tests {
     #[test]
     fn a_row_one_grid_step_wider_than_the_block_is_refused() {
         assert!(fits(2, ROW_WIDTH, ROW_WIDTH).is_ok());
-        assert!(fits(2, ROW_WIDTH + 5, ROW_WIDTH).unwrap_err().contains("row 2 is 57.605 um wide, over 57.6 um"));
+        assert!(fits(2, ROW_WIDTH + 5, ROW_WIDTH).unwrap_err().contains("row 2 is 61.445 um wide, over 61.44 um"));
     }
 
     #[test]
@@ -546,6 +581,54 @@ mod tests {
         assert!(drives(true, (false, false), &["phi2", "phi2d"], &[])[3]);
         assert!(drives(true, (false, false), &["phi2d"], &["phi2"])[3]);
         assert!(!drives(true, (false, false), &["phi2d"], &[])[3]);
+    }
+
+    #[test]
+    fn a_held_phase_falls_only_once_it_is_on_at_both_rails() {
+        // still inside its channel
+        assert!(drives_from(&held_1(), false, (false, false), &[], &[])[0]);
+        assert!(drives_from(&held_1(), false, (false, false), &[], &["phi1"])[0]);
+        assert!(!drives_from(&held_1(), false, (false, false), &["phi1"], &[])[0]);
+        // and phase 2 waits for it
+        assert!(!drives_from(&held_1(), false, (false, false), &[], &[])[2]);
+        assert!(drives_from(&held_1(), true, (false, false), &[], &[])[0]);
+    }
+
+    #[test]
+    fn a_held_phase_waits_for_its_rc_section_to_pass_it_on() {
+        let mut inputs: Vec<(String, bool)> = vec![("clk".into(), false), ("dp".into(), false), ("dn".into(), false), ("slow_1a".into(), true)];
+        inputs.extend(rails(&["phi1"], &[]));
+        let inputs: Vec<(&str, bool)> = inputs.iter().map(|(n, v)| (n.as_str(), *v)).collect();
+        let values = evaluate(&inputs, &held_1());
+        assert!(values["phi1"] && values["phi1d"], "phi1 {} phi1d {}", values["phi1"], values["phi1d"]);
+    }
+
+    #[test]
+    fn phase_1_wins_where_both_latches_come_up_set() {
+        let both = [("phi1_b", false), ("hold_1", true), ("phi2_b", false), ("hold_2", true)];
+        for clk in [false, true] {
+            let found = drives_from(&both, clk, (false, false), &[], &[]);
+            assert!(found[0] && !found[2], "clk {clk}: {found:?}");
+        }
+    }
+
+    #[test]
+    fn a_phase_rises_again_only_once_its_own_group_is_off() {
+        assert!(!drives(true, (false, false), &["phi1d"], &[])[0]);
+        assert!(!drives(true, (false, false), &[], &["phi1d"])[0]);
+        assert!(drives(true, (false, false), &[], &[])[0]);
+        for phase in ["phi2d", "phi2d_p", "phi2d_z", "phi2d_n"] {
+            assert!(!drives(false, (false, false), &[phase], &[])[2], "{phase}");
+        }
+    }
+
+    #[test]
+    fn a_held_group_keeps_the_other_low() {
+        let held_2 = [("phi1_b", true), ("hold_1", false), ("phi2_b", false), ("hold_2", true)];
+        let found = drives_from(&held_2, true, (false, false), &[], &[]);
+        assert!(!found[0] && found[2], "{found:?}");
+        let found = drives_from(&held_2, true, (false, false), &["phi2"], &[]);
+        assert!(!found[2], "{found:?}");
     }
 
     #[test]

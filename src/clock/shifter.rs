@@ -22,6 +22,7 @@ pub struct Channel {
     pub load: (i64, i64),
     /// buffer stages, nfet and pfet widths
     pub first: (i64, i64),
+    pub first_complement: (i64, i64),
     pub last: (i64, i64),
     /// widest buffer-stage finger
     pub finger: i64,
@@ -30,9 +31,21 @@ pub struct Channel {
 pub const PORTS: [&str; 6] = ["in", "out", "outb", "vdd", "vddh", "vss"];
 
 /// Sized by `make size-shifter`. The last stage holds the 1 ns edge into 200 fF at ss, and
-/// pull-downs as wide as its fingers cost no area and give the least switching energy.
+/// pull-downs as wide as its fingers cost no area and give the least switching energy. A latch
+/// node that rises through its pfet load lags the one that is pulled down, so the first stages
+/// favour their nfets, which pass the rising node on, and the complement's side, whose output
+/// drives the wider pfet gates of the switches, is the stronger. The outputs then cross vddh/2
+/// together at the top switch (finding T1).
 pub fn ls_channel() -> Channel {
-    Channel { name: "ls_channel".to_string(), pulldown: 1500, load: (420, 500), first: (750, 1500), last: (4500, 10500), finger: 3500 }
+    Channel {
+        name: "ls_channel".to_string(),
+        pulldown: 1500,
+        load: (420, 500),
+        first: (1200, 800),
+        first_complement: (1250, 1000),
+        last: (4500, 10500),
+        finger: 3500,
+    }
 }
 
 /// neighbouring diffusions, over MV's 0.3 um
@@ -164,7 +177,8 @@ impl Channel {
             gate_column: 0,
         }];
         let out = if side == Side::A { "outb" } else { "out" };
-        for (name, widths, gate, drain) in [("first", self.first, side.latch(), side.stage()), ("last", self.last, side.stage(), out.to_string())] {
+        let first = if side == Side::A { self.first_complement } else { self.first };
+        for (name, widths, gate, drain) in [("first", first, side.latch(), side.stage()), ("last", self.last, side.stage(), out.to_string())] {
             let count = fingers(widths, self.finger, &self.name)?;
             columns.push(Column {
                 name,
