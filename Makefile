@@ -10,7 +10,7 @@ RINGS := caparray_%:dummy tg_%:pring,nwell ls_%:pring,nwell stage%_core:dummy,pr
 ring_parts = $(word 2,$(subst :, ,$(firstword $(foreach entry,$(RINGS),$(if $(filter $(firstword $(subst :, ,$(entry))),$(1)),$(entry))))))
 RINGED := $(strip $(foreach cell,$(CELLS),$(patsubst %:none,,$(patsubst %:,%,build/gds/$(cell).gds:$(call ring_parts,$(cell))))))
 
-.PHONY: all build views unit checks check-centroid check-rings check-readback check-capacitance check-noise check-residue review-sense-well review-powerup review-thirty size-shifter signoff figures coupling check-coupling pending test
+.PHONY: all build views unit checks check-centroid check-rings check-readback check-capacitance check-noise check-residue review-sense-well review-powerup review-thirty review-skew size-shifter signoff figures coupling check-coupling pending test
 
 all: build
 
@@ -70,6 +70,16 @@ review-thirty: build
 	$(PLAXEL) build --config tests/cases/stages_thirty.toml --out build/review/thirty/out
 	cp tests/cases/review/thirty_phi1.sp netlist/ls_channel.spice build/review/thirty/out/netlist/stage1_core.spice build/review/thirty/
 	cd build/review/thirty && ngspice -b thirty_phi1.sp
+
+# review of the tile plan, finding T1, the residue of the last sign-off's extracted stage1_core with phi1_b displaced
+review-skew:
+	mkdir -p build/review/skew
+	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/review/skew/models.spice
+	cp tests/cases/review/skew_phi1.sp build/signoff/mdac/netlists/stage1_core.spice build/review/skew/
+	rm -f build/review/skew/residue.txt
+	(cd build/review/skew && ngspice -b skew_phi1.sp > ngspice.txt 2>&1) || { cat build/review/skew/ngspice.txt; exit 1; }
+	grep "phi1_b lags phi1" build/review/skew/ngspice.txt
+	$(PYTHON) benches/residue.py --cores=ideal,late_100ps,late_200ps,late_380ps,early_200ps build/review/skew/residue.txt
 
 # the sizing runs of the level-shifter channel, at ss and at fs, where the pull-downs are weakest against the latch
 size-shifter:

@@ -12,12 +12,12 @@ EARLY = {PHASE_1: "phi1", PHASE_2: "phi2"}
 GATED = ("phi2d_p", "phi2d_z", "phi2d_n")
 NETS = PHASE_1 + PHASE_2
 COLUMNS = ("time", CLOCK, RAIL, *(f"v({net}{side})" for net in NETS for side in ("", "_b")))
-LOW, HIGH = 0.1, 0.9
+LOW, MIDDLE, HIGH = 0.1, 0.5, 0.9
 WORDS = {RISE: "rises", FALL: "falls"}
 GROUP_WORDS = {PHASE_1: "phase 1", PHASE_2: "phase 2"}
 
 # first is the crossing of the level that the rail leaves, last that of the level it reaches
-Rail = namedtuple("Rail", "column direction first last")
+Rail = namedtuple("Rail", "column direction first middle last")
 Edge = namedtuple("Edge", "net rails")
 Half = namedtuple("Half", "start end falling rising edges")
 
@@ -64,14 +64,15 @@ def rail_edge(path, column, marks, start, end, direction):
     if not any(inside.values()):
         return None
     if any(len(found) != 1 for found in inside.values()):
-        raise Failed(f"{path}: {column} crosses {percent(LOW)} of vddh {counted(len(inside[LOW]))} and "
-                     f"{percent(HIGH)} {counted(len(inside[HIGH]))} in the half period from {start:g} ns, "
+        raise Failed(f"{path}: {column} crosses {percent(LOW)} of vddh {counted(len(inside[LOW]))}, "
+                     f"{percent(MIDDLE)} {counted(len(inside[MIDDLE]))} and {percent(HIGH)} "
+                     f"{counted(len(inside[HIGH]))} in the half period from {start:g} ns, "
                      f"where it {WORDS[direction]} once through each")
     if any(found[0][1] != direction for found in inside.values()):
         raise Failed(f"{path}: {column} {WORDS[-direction]} in the half period from {start:g} ns, "
                      f"where it {WORDS[direction]}")
     leaves, reaches = levels(direction)
-    return Rail(column, direction, inside[leaves][0][0], inside[reaches][0][0])
+    return Rail(column, direction, inside[leaves][0][0], inside[MIDDLE][0][0], inside[reaches][0][0])
 
 
 def net_edge(path, marks, net, start, end, direction):
@@ -101,7 +102,7 @@ def halves(path):
     columns = table(path)
     times = columns["time"]
     marks = {column: {level: crossings(times, columns[column], [volts * level for volts in columns[RAIL]])
-                      for level in (LOW, HIGH)} for column in COLUMNS[3:]}
+                      for level in (LOW, MIDDLE, HIGH)} for column in COLUMNS[3:]}
     found = []
     for start, end, falling, rising in half_periods(path, columns):
         edges = {}
@@ -145,10 +146,18 @@ def advances(found):
                 yield begins(half.edges[delayed]).first - ends(early).last, early, half.edges[delayed]
 
 
+def skews(found):
+    """(skew, edge) of each net, the crossing of vddh/2 by its complement less that by its true rail,
+    the largest in magnitude over the run."""
+    for net in NETS:
+        edges = [half.edges[net] for half in found if net in half.edges]
+        yield max(((edge.rails[1].middle - edge.rails[0].middle, edge) for edge in edges), key=lambda item: abs(item[0]))
+
+
 def crossing(rail, last):
-    """The rail's last or first crossing in words."""
+    """The rail's last or first crossing in words, or that of the middle where last is None."""
     leaves, reaches = levels(rail.direction)
-    level, time = (reaches, rail.last) if last else (leaves, rail.first)
+    level, time = (MIDDLE, rail.middle) if last is None else (reaches, rail.last) if last else (leaves, rail.first)
     return f"{rail.column} {WORDS[rail.direction]} through {percent(level)} at {time:.4f} ns"
 
 
@@ -165,10 +174,13 @@ def figures(path):
           f"to {delayed.net} turning off, where {crossing(begins(delayed), False)}", file=sys.stderr)
     print(f"clocks: edge_ns is {slowest.column} as it {WORDS[slowest.direction]} from {slowest.first:.4f} "
           f"to {slowest.last:.4f} ns", file=sys.stderr)
+    for skew, edge in skews(found):
+        print(f"clocks: skew_{edge.net}_ns is {crossing(edge.rails[1], None)} against "
+              f"{crossing(edge.rails[0], None)}", file=sys.stderr)
     # each at figure is where its gap or advance begins, or where the slowest edge leaves its first level
     return [("gap_ns", gap), ("gap_at_ns", ends(closing).last), ("advance_ns", advance),
             ("advance_at_ns", ends(early).last), ("edge_ns", slowest.last - slowest.first),
-            ("edge_at_ns", slowest.first)]
+            ("edge_at_ns", slowest.first), *((f"skew_{edge.net}_ns", skew) for skew, edge in skews(found))]
 
 
 def main(arguments=sys.argv[1:], environment=os.environ):

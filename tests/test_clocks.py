@@ -23,7 +23,9 @@ AFTER_FALL_NS = {"phi1": 1.0, "phi1d": 2.0, "phi2": 3.0, "phi2d": 4.0, "phi2d_p"
 AFTER_RISE_NS = {"phi2": 1.0, "phi2d": 2.0, "phi2d_p": 2.0, "phi2d_z": 2.0, "phi2d_n": 2.0, "phi1": 3.0, "phi1d": 4.0}
 DEFAULT_NS = 0.6
 TOLERANCE_NS = 1e-6
-GAP_LIMIT_NS, ADVANCE_LIMIT_NS, EDGE_LIMIT_NS = 0.5, 0.1, 1.0
+GAP_LIMIT_NS, ADVANCE_LIMIT_NS, EDGE_LIMIT_NS, SKEW_LIMIT_NS = 0.5, 0.1, 1.0, 0.1
+SKEWS = ("skew_phi1_ns", "skew_phi1d_ns", "skew_phi2_ns", "skew_phi2d_ns", "skew_phi2d_p_ns", "skew_phi2d_z_ns",
+         "skew_phi2d_n_ns")
 MEAS_PCT = 1.0
 
 
@@ -87,8 +89,9 @@ def waveforms(rails=None, stop=STOP_NS, vddh=VDDH_V, clock=True, columns=clocks.
 class Case(PostCase):
     module = clocks
     file = "clocks.txt"
-    notes = r"^clocks: gap_ns runs .*\nclocks: advance_ns runs .*\nclocks: edge_ns is .*\n$"
-    names = ("gap_ns", "gap_at_ns", "advance_ns", "advance_at_ns", "edge_ns", "edge_at_ns")
+    notes = (r"^clocks: gap_ns runs .*\nclocks: advance_ns runs .*\nclocks: edge_ns is .*\n"
+             + "".join(rf"clocks: {name} is .*\n" for name in SKEWS) + "$")
+    names = ("gap_ns", "gap_at_ns", "advance_ns", "advance_at_ns", "edge_ns", "edge_at_ns", *SKEWS)
 
     def measured(self, rails, name=None, **options):
         return self.figures(self.write(waveforms(rails, **options), name))
@@ -100,6 +103,8 @@ class Defaults(Case):
         self.assertAlmostEqual(found["gap_ns"], DEFAULT_NS, delta=TOLERANCE_NS)
         self.assertAlmostEqual(found["advance_ns"], DEFAULT_NS, delta=TOLERANCE_NS)
         self.assertAlmostEqual(found["edge_ns"], 0.8 * EDGE_NS, delta=TOLERANCE_NS)
+        for name in SKEWS:
+            self.assertAlmostEqual(found[name], 0.0, delta=TOLERANCE_NS)
 
     def test_signoff_folder_is_read(self):
         self.write(waveforms())
@@ -258,6 +263,54 @@ class Edge(Case):
         self.assertAlmostEqual(late["edge_at_ns"], 129.0 + 0.1 * 0.9 / 0.8, delta=TOLERANCE_NS)
 
 
+class Skew(Case):
+    def test_skew_just_within_and_just_past_a_tenth_of_a_ns_on_either_side(self):
+        # phi1 crosses vddh/2 at 76.25 ns as it falls and at 103.25 ns as it rises
+        for clock, middle in ((FALLS_NS[1], 76.25), (RISES_NS[1], 103.25)):
+            for skew in (0.099, 0.101, -0.099, -0.101):
+                with self.subTest(clock=clock, skew=skew):
+                    rails = schedule()
+                    shift(rails, "phi1", clock, skew, sides=("_b",))
+                    found = self.measured(rails)
+                    self.assertAlmostEqual(found["skew_phi1_ns"], skew, delta=TOLERANCE_NS)
+                    self.assertEqual(abs(found["skew_phi1_ns"]) <= SKEW_LIMIT_NS, abs(skew) <= SKEW_LIMIT_NS)
+                    self.assertIn(f"through 50 % at {middle + skew:.4f} ns against v(phi1) ", self.written)
+
+    def test_largest_skew_in_magnitude_is_found_in_either_order(self):
+        # phi1_b moved where phi1 falls at 26 ns and where it rises at 153 ns
+        def timed(first, second):
+            rails = schedule()
+            shift(rails, "phi1", FALLS_NS[0], first, sides=("_b",))
+            shift(rails, "phi1", RISES_NS[2], second, sides=("_b",))
+            return self.measured(rails, f"{first}_{second}.txt")
+
+        for first, second, largest, middle in ((0.15, 0.25, 0.25, 153.25), (0.25, 0.15, 0.25, 26.25),
+                                               (0.2, -0.3, -0.3, 153.25), (-0.3, 0.2, -0.3, 26.25),
+                                               (-0.15, -0.25, -0.25, 153.25)):
+            with self.subTest(first=first, second=second):
+                found = timed(first, second)
+                self.assertAlmostEqual(found["skew_phi1_ns"], largest, delta=TOLERANCE_NS)
+                self.assertIn(f"through 50 % at {middle + largest:.4f} ns against v(phi1) ", self.written)
+
+    def test_each_net_has_its_own_skew(self):
+        rails = schedule()
+        shift(rails, "phi2d_z", RISES_NS[1], 0.3, sides=("_b",))
+        found = self.measured(rails)
+        for name in SKEWS:
+            self.assertAlmostEqual(found[name], 0.3 if name == "skew_phi2d_z_ns" else 0.0, delta=TOLERANCE_NS)
+
+    def test_skew_agrees_with_the_hand_crossings_of_two_ramps(self):
+        # phi1 falls over 0.5 ns from 76 ns and passes vddh/2 at 76.25 ns, and phi1_b rises over 1 ns from
+        # 76.3 ns and passes it at 76.8 ns. Their 10 % crossings give -0.05 ns and their 90 % crossings 1.15 ns.
+        rails = schedule()
+        edge(rails, "v(phi1)", FALLS_NS[1])[:] = [76.0, clocks.FALL, 0.5]
+        edge(rails, "v(phi1_b)", FALLS_NS[1])[:] = [76.3, clocks.RISE, 1.0]
+        found = self.measured(rails, vddh=3.0)
+        self.assertAlmostEqual(found["skew_phi1_ns"], 0.55, delta=TOLERANCE_NS)
+        self.assertIn("skew_phi1_ns is v(phi1_b) rises through 50 % at 76.8000 ns against v(phi1) falls through 50 % "
+                      "at 76.2500 ns", self.written)
+
+
 class Fails(CommonFails, Case):
     def test_gated_net_that_never_switches_fails(self):
         self.fails(self.write(waveforms(schedule(("phi2d_p", "phi2d_p", "phi2d_n")))), r"v\(phi2d_z\) never switches")
@@ -296,8 +349,25 @@ class Fails(CommonFails, Case):
     def test_glitch_fails(self):
         rails = schedule()
         rails["v(phi1)"] += [[35.0, 0.5, EDGE_NS], [36.0, -0.5, EDGE_NS]]
-        self.fails(self.write(waveforms(rails)), r"v\(phi1\) crosses 10 % of vddh 3 times and 90 % once "
-                                                 "in the half period from 25.05 ns")
+        self.fails(self.write(waveforms(rails)), r"v\(phi1\) crosses 10 % of vddh 3 times, 50 % 3 times and 90 % "
+                                                 "once in the half period from 25.05 ns")
+
+    def test_complement_that_crosses_its_middle_three_times_fails(self):
+        # phi1_b rises to 55 %, falls back to 45 % and rises on, so that its 10 and 90 % crossings are single
+        rails = schedule()
+        edge(rails, "v(phi1_b)", FALLS_NS[1])[:] = [76.0, 0.55, 0.3]
+        rails["v(phi1_b)"] += [[76.4, -0.1, 0.1], [76.6, 0.55, 0.3]]
+        self.fails(self.write(waveforms(rails)), r"v\(phi1_b\) crosses 10 % of vddh once, 50 % 3 times and 90 % once "
+                                                 "in the half period from 75.05 ns")
+
+    def test_garbled_sample_beside_a_middle_crossing_fails(self):
+        # phi1_b passes vddh/2 at 76.25 ns, between the samples at 76.2 and 76.3 ns
+        lines = waveforms().splitlines(keepends=True)
+        number = next(index for index, text in enumerate(lines[1:], 1) if abs(float(text.split()[0]) - 76.3e-9) < 1e-15)
+        fields = lines[number].split()
+        fields[clocks.COLUMNS.index("v(phi1_b)")] = "1.65e+0x"
+        lines[number] = " ".join(fields) + "\n"
+        self.fails(self.write("".join(lines)), f"line {number + 1} is not 17 numbers")
 
     def test_swapped_phases_fail(self):
         columns = list(clocks.COLUMNS)
@@ -308,7 +378,7 @@ class Fails(CommonFails, Case):
 
     def test_run_that_ends_inside_an_edge_fails(self):
         self.fails(self.write(waveforms(stop=151.2)),
-                   r"v\(phi2\) crosses 10 % of vddh never and 90 % once in the half period from 150.05 ns")
+                   r"v\(phi2\) crosses 10 % of vddh never, 50 % never and 90 % once in the half period from 150.05 ns")
 
     def test_run_that_ends_before_the_edges_of_its_last_half_period_fails(self):
         self.fails(self.write(waveforms(stop=150.5)), r"v\(phi1\) does not switch in the half period from 150.05 ns")

@@ -18,6 +18,7 @@ This version sizes the first stage from a kT/C noise budget and holds the common
 | `make review-sense-well` | runs the deck of the second design review's case 2 with the kit's tt models |
 | `make review-powerup` | runs the deck of the fourth design review's power-up case with the kit's tt models |
 | `make review-thirty` | builds the stages at a 30 µm unit side and runs the fourth design review's case S12, the φ1 channel on their top switches, with the kit's ss models at 125 °C |
+| `make review-skew` | runs the case of finding T1 of the review of the tile plan, the residue gain of the last sign-off's extracted `stage1_core` with ideal phases and the complement of φ1 late by 0.1, 0.2 and 0.38 ns and early by 0.2 ns, with the kit's tt models at 27 °C, and prints the gain error of each case |
 | `make size-shifter` | runs the sizing candidates of `ls_channel` at ss and fs and prints their delay, edge and energy |
 
 `make views` copies the built LEF and netlists over the committed ones in `lef/` and `netlist/`. The sign-off holds the committed views equal to the built ones. The layout checks and `make views` take the cells that `signoff/mdac.toml` lists, so a listed cell that was not built fails.
