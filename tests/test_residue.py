@@ -87,8 +87,9 @@ class Gain(Case):
         self.assertAlmostEqual(values["gain_dev_pct_stage2"], -0.3, places=6)
 
 
-class OneCore(PostCase):
-    """The bench of one unnamed core, such as the first-stage tile's, prints the figures without a suffix."""
+class OneCore(CommonFails, PostCase):
+    """The bench of one unnamed core, such as the first-stage tile's or that of clkgen driving stage1_core, prints
+    the figures without a suffix."""
 
     module = residue
     file = "residue.txt"
@@ -98,6 +99,17 @@ class OneCore(PostCase):
         values = self.figures(self.write(conversions({None: -PAST_PCT}, cores=(None,))))
         self.assertAlmostEqual(values["gain_error_pct"], PAST_PCT, places=6)
         self.assertAlmostEqual(values["gain_dev_pct"], -PAST_PCT, places=6)
+
+    def test_just_past_the_limit_above_is_reported_past_it(self):
+        values = self.figures(self.write(conversions({None: PAST_PCT}, cores=(None,))))
+        self.assertGreater(values["gain_error_pct"], LIMIT_PCT)
+        self.assertAlmostEqual(values["gain_dev_pct"], PAST_PCT, places=6)
+
+    def test_missing_or_garbled_output_fails(self):
+        text = conversions(cores=(None,))
+        self.fails(self.write(without(text, "vout_minus")), "no vout_minus$")
+        self.fails(self.write(text.replace(line("vout_plus", 2 * STEP_V), "vout_plus = lots\n")),
+                   "line 5 has no number for vout_plus")
 
     def test_named_cores_without_the_option_fail(self):
         code, out, err = self.measure(self.write(conversions()))
@@ -150,6 +162,25 @@ class Fails(CommonFails, Case):
             with self.subTest(option):
                 code, out, err = PostCase.measure(self, option, path)
                 self.assertEqual((code, out, err), (1, "", f"FAIL residue: {reason}\n"))
+
+
+class GeneratorDeck(unittest.TestCase):
+    """The deck of clkgen driving stage1_core prints one unnamed core's conversions, which the post script reads
+    without the option."""
+
+    def test_printed_names_are_those_of_one_unnamed_core(self):
+        deck = (ROOT / "benches/clkgen_residue.sp").read_text()
+        printed = [name for text in deck.splitlines() if text.startswith("print ")
+                   for name in text.split(">")[0].split()[1:]]
+        expected = [residue.name(quantity, None, step) for quantity in ("vin", "vout") for step in residue.STEPS]
+        self.assertEqual(printed, expected)
+
+    def test_hold_and_reset_follow_the_generator_phase(self):
+        deck = (ROOT / "benches/clkgen_residue.sp").read_text()
+        for switch in ("sholdp ampinp vcm", "sholdn ampinn vcm", "sreset amp 0"):
+            with self.subTest(switch):
+                self.assertIn(f"\n{switch} phi1 0 hold\n", deck)
+        self.assertNotRegex(deck, r"(?m)^vphi")
 
 
 def stand_in(plain_gain, loaded_gain):
