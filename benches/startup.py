@@ -14,18 +14,24 @@ def table(path):
 
 
 def spans(path):
-    """(start, end, nets that are on) of each stretch of the run from START_NS on in which no switch
-    changes state. A switch is on while its true rail is above 10 % of vddh or its complement below
-    90 %, so that either device conducts."""
+    """The columns and each stretch of the run from START_NS on in which no switch changes state."""
     columns = table(path)
-    times, rail = columns["time"], columns[RAIL]
+    times = columns["time"]
     if times[-1] <= START_NS:
         raise Failed(f"{path}: the run ends at {times[-1]:g} ns, before the count starts at {START_NS:g} ns")
-    edges = {START_NS, times[-1]}
+    return columns, stretches(columns, START_NS)
+
+
+def stretches(columns, begin):
+    """(start, end, nets that are on) of each stretch of the run from begin on in which no switch
+    changes state. A switch is on while its true rail is above 10 % of vddh or its complement below
+    90 %, so that either device conducts."""
+    times, rail = columns["time"], columns[RAIL]
+    edges = {begin, times[-1]}
     for net in NETS:
         for side, level in (("", LOW), ("_b", HIGH)):
             found = crossings(times, columns[f"v({net}{side})"], [volts * level for volts in rail])
-            edges.update(time for time, _ in found if START_NS < time < times[-1])
+            edges.update(time for time, _ in found if begin < time < times[-1])
     edges = sorted(edges)
     found = []
     for start, end in zip(edges, edges[1:]):
@@ -35,7 +41,7 @@ def spans(path):
               if at(times, columns[f"v({net})"], middle) > LOW * supply
               or at(times, columns[f"v({net}_b)"], middle) < HIGH * supply}
         found.append((start, end, on))
-    return columns, found
+    return found
 
 
 def overlap_ns(found):
@@ -43,9 +49,9 @@ def overlap_ns(found):
     return sum(end - start for start, end, on in found if on & set(PHASE_1) and on & set(PHASE_2))
 
 
-def release(path, columns, found):
-    """(time, net) of the first switch that turns on after it was off, which must then turn fully on,
-    its true rail above 90 % of vddh and its complement below 10 %, before it turns off again."""
+def released(path, found):
+    """(index, time, net) of the stretch in which the first switch turns on after it was off, and of
+    that switch."""
     first = found[0][2]
     missing = [net for net in NETS if net not in first]
     if missing:
@@ -54,18 +60,24 @@ def release(path, columns, found):
     for index, (start, end, on) in enumerate(found):
         rising = sorted((on & been_off), key=NETS.index)
         if rising:
-            net = rising[0]
-            stop = next((later_start for later_start, _, later_on in found[index:] if net not in later_on), None)
-            times = columns["time"]
-            window = [row for row, time in enumerate(times) if start <= time <= (times[-1] if stop is None else stop)]
-            full = any(columns[f"v({net})"][row] >= HIGH * columns[RAIL][row]
-                       and columns[f"v({net}_b)"][row] <= LOW * columns[RAIL][row] for row in window)
-            if not full:
-                where = "the run ends" if stop is None else f"it is off again at {stop:.4f} ns"
-                raise Failed(f"{path}: v({net}) turns on at {start:.4f} ns and {where} before it is fully on")
-            return start, net
+            return index, start, rising[0]
         been_off |= set(NETS) - on
     raise Failed(f"{path}: no phase turns on again in the run, where one group is released")
+
+
+def release(path, columns, found):
+    """(time, net) of the first switch that turns on after it was off, which must then turn fully on,
+    its true rail above 90 % of vddh and its complement below 10 %, before it turns off again."""
+    index, start, net = released(path, found)
+    stop = next((later_start for later_start, _, later_on in found[index:] if net not in later_on), None)
+    times = columns["time"]
+    window = [row for row, time in enumerate(times) if start <= time <= (times[-1] if stop is None else stop)]
+    full = any(columns[f"v({net})"][row] >= HIGH * columns[RAIL][row]
+               and columns[f"v({net}_b)"][row] <= LOW * columns[RAIL][row] for row in window)
+    if not full:
+        where = "the run ends" if stop is None else f"it is off again at {stop:.4f} ns"
+        raise Failed(f"{path}: v({net}) turns on at {start:.4f} ns and {where} before it is fully on")
+    return start, net
 
 
 def low_ns(found, time):
