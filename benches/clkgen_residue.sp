@@ -23,7 +23,7 @@ vclk clk 0 pulse(0 {vdd} 25n 0.1n 0.1n 24.9n 50n)
 vdp dp 0 0
 vdn dn 0 0
 * The input steps to +0.4 V and then -0.4 V differential between 77.5 and 78 ns and between 127.5 and 128 ns, in the
-* gap before phase 1, after phi2 falls (76.5 ns at ss) and before the complement of phi1 falls (79.3 ns at ff).
+* gap before phase 1, after phi2 is off (77.3 ns at ss) and before the complement of phi1 falls (80.2 ns at ff).
 vvinp vinp 0 pwl(0 {vcm} 77.5n {vcm} 78n {vcm+step/2} 127.5n {vcm+step/2} 128n {vcm-step/2})
 vvinn vinn 0 pwl(0 {vcm} 77.5n {vcm} 78n {vcm-step/2} 127.5n {vcm-step/2} 128n {vcm+step/2})
 * The switches that hold ampin at vcm and return the amplifier output to vcm during phase 1 stand in for the stage

@@ -2,7 +2,7 @@ clkgen start-up at the stage1_core switch gates with every channel latch wrong a
 * signoff places each corner's .param vddh after this default, and the last one wins
 .param vddh=3.3
 .param vrefp=2.15 vcm=1.65 vrefn=1.15
-* the sign-off sweeps the first rise across the first release, which comes at 6.1 ns at tt and 8.8 ns at ss
+* the sign-off sweeps the first rise across the first release, which comes at 6.4 ns at tt and 9.2 ns at ss
 .param first=6n
 * the sense inputs and the core wired as in the phases bench
 xdut clk dp dn phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi2d_p phi2d_p_b phi2d_z phi2d_z_b phi2d_n phi2d_n_b
@@ -32,7 +32,7 @@ vdn dn 0 0
 .ic v(xdut.xchannel_phi2d_n.latch_a)=0 v(xdut.xchannel_phi2d_n.latch_b)={vddh}
 * the latches that hold the early phases start low, so that both groups are forced off before one is released
 .ic v(xdut.xcore.phi1_b)={vdd} v(xdut.xcore.hold_1)=0 v(xdut.xcore.phi2_b)={vdd} v(xdut.xcore.hold_2)=0
-* phase 1 has followed the first rise by first + 17 ns at ss
+* every run of the sweep at ss follows clk again by 20 ns after the first rise
 .tran 50p {first+20n} 0 50p
 .control
 set num_threads=1

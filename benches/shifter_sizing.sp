@@ -1,7 +1,7 @@
 ls_channel sizing, 1.62 V in, 3.0 V out, 200 fF on each output
 * models.spice holds the kit's .lib line of one corner, as `make size-shifter` writes it
 .include models.spice
-.param pulldown=1.5 load_w=0.42 load_l=0.5 first_n=0.75 first_p=1.5 last_n=1.5 last_p=3.5
+.param pulldown=1.5 load_w=0.42 load_l=0.5 first_n=1.2 first_p=0.8 first_complement_n=1.25 first_complement_p=1 last_n=1.5 last_p=3.5
 * Each source and drain is 0.29 um long as drawn, and in the last stage two columns serve three
 * fingers. The wiring capacitance of each node is that of ls_channel as extracted by signoff.
 .param side=0.29 shared={2/3}
@@ -12,8 +12,8 @@ xpull_a latch_a in vss vss sky130_fd_pr__nfet_g5v0d10v5 w={pulldown} l=0.5 ad={p
 xpull_b latch_b inb vss vss sky130_fd_pr__nfet_g5v0d10v5 w={pulldown} l=0.5 ad={pulldown*side} as={pulldown*side} pd={2*(pulldown+side)} ps={2*(pulldown+side)}
 xload_a latch_a latch_b vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w={load_w} l={load_l} ad={load_w*side} as={load_w*side} pd={2*(load_w+side)} ps={2*(load_w+side)}
 xload_b latch_b latch_a vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w={load_w} l={load_l} ad={load_w*side} as={load_w*side} pd={2*(load_w+side)} ps={2*(load_w+side)}
-xfirst_a_n stage_a latch_a vss vss sky130_fd_pr__nfet_g5v0d10v5 w={first_n} l=0.5 ad={first_n*side} as={first_n*side} pd={2*(first_n+side)} ps={2*(first_n+side)}
-xfirst_a_p stage_a latch_a vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w={first_p} l=0.5 ad={first_p*side} as={first_p*side} pd={2*(first_p+side)} ps={2*(first_p+side)}
+xfirst_a_n stage_a latch_a vss vss sky130_fd_pr__nfet_g5v0d10v5 w={first_complement_n} l=0.5 ad={first_complement_n*side} as={first_complement_n*side} pd={2*(first_complement_n+side)} ps={2*(first_complement_n+side)}
+xfirst_a_p stage_a latch_a vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w={first_complement_p} l=0.5 ad={first_complement_p*side} as={first_complement_p*side} pd={2*(first_complement_p+side)} ps={2*(first_complement_p+side)}
 xfirst_b_n stage_b latch_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w={first_n} l=0.5 ad={first_n*side} as={first_n*side} pd={2*(first_n+side)} ps={2*(first_n+side)}
 xfirst_b_p stage_b latch_b vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w={first_p} l=0.5 ad={first_p*side} as={first_p*side} pd={2*(first_p+side)} ps={2*(first_p+side)}
 xlast_a_n outb stage_a vss vss sky130_fd_pr__nfet_g5v0d10v5 w={last_n} l=0.5 m=3 ad={shared*last_n*side} as={shared*last_n*side} pd={shared*2*(last_n+side)} ps={shared*2*(last_n+side)}
@@ -38,14 +38,17 @@ coutb outb 0 200f
 .tran 10p 55n 0 50p
 .control
 set num_threads=1
-* one candidate a column: pull-down, latch pfet width and length, first stage n and p, last-stage finger n and p
-compose pulldown values 1.5 2 1 0.75 1.5 1.5 1.5 1.5 1.5 1.5 0.84
-compose load_w values 0.42 0.42 0.42 0.42 0.5 0.42 0.42 0.42 0.42 0.42 0.5
-compose load_l values 0.5 0.5 0.5 0.5 1 0.5 0.5 0.5 0.5 0.5 1
-compose first_n values 0.75 0.75 0.75 0.75 0.75 0.5 1 0.75 0.75 0.75 0.75
-compose first_p values 1.5 1.5 1.5 1.5 1.5 1 2 1.5 1.5 1.5 1.5
-compose last_n values 1.5 1.5 1.5 1.5 1.5 1.5 1.5 1.5 0.5 2 1.5
-compose last_p values 3.5 3.5 3.5 3.5 3.5 3.5 3.5 3 1 4 3.5
+* one candidate a column: pull-down, latch pfet width and length, first stage n and p of side B
+* and of side A, last-stage finger n and p. Candidate 5 has the equal first stages of the former design.
+compose pulldown values 1.5 2 1 0.75 1.5 1.5 1.5 1.5 1.5 0.84
+compose load_w values 0.42 0.42 0.42 0.42 0.5 0.42 0.42 0.42 0.42 0.5
+compose load_l values 0.5 0.5 0.5 0.5 1 0.5 0.5 0.5 0.5 1
+compose first_n values 1.2 1.2 1.2 1.2 1.2 0.75 1.2 1.2 1.2 1.2
+compose first_p values 0.8 0.8 0.8 0.8 0.8 1.5 0.8 0.8 0.8 0.8
+compose first_complement_n values 1.25 1.25 1.25 1.25 1.25 0.75 1.25 1.25 1.25 1.25
+compose first_complement_p values 1 1 1 1 1 1.5 1 1 1 1
+compose last_n values 1.5 1.5 1.5 1.5 1.5 1.5 1.5 0.5 2 1.5
+compose last_p values 3.5 3.5 3.5 3.5 3.5 3.5 3 1 4 3.5
 let k = 0
 while k < length(pulldown)
   let value = pulldown[k]
@@ -58,6 +61,10 @@ while k < length(pulldown)
   alterparam first_n = $&value
   let value = first_p[k]
   alterparam first_p = $&value
+  let value = first_complement_n[k]
+  alterparam first_complement_n = $&value
+  let value = first_complement_p[k]
+  alterparam first_complement_p = $&value
   let value = last_n[k]
   alterparam last_n = $&value
   let value = last_p[k]

@@ -6,7 +6,7 @@ import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-NAMES = ("pulldown", "load_w", "load_l", "first_n", "first_p", "last_n", "last_p")
+NAMES = ("pulldown", "load_w", "load_l", "first_n", "first_p", "first_complement_n", "first_complement_p", "last_n", "last_p")
 
 
 def deck_sizes(text):
@@ -25,21 +25,30 @@ def deck_sizes(text):
 
 
 def netlist_sizes(text):
-    """The same sizes of side A of the channel's netlist, with the last stage per finger."""
+    """The same sizes from the channel's netlist, the first stage of side B as first_n and first_p,
+    that of side A as first_complement_n and first_complement_p, and the last stage per finger."""
     devices = {}
     for name, width, length in re.findall(r"^X(\w+) .* w=(\S+) l=(\S+)$", text, re.M):
         devices[name] = (float(width), float(length))
     fingers = [name for name in devices if name.startswith("last_a_n_f")]
     if len(fingers) != 3:
         raise ValueError(f"the last stage has {len(fingers)} nfet fingers, where the deck takes three")
+
+    def device(name):
+        if name not in devices:
+            raise ValueError(f"the netlist has no {name}")
+        return devices[name]
+
     return {
-        "pulldown": devices["pull_a"][0],
-        "load_w": devices["load_a"][0],
-        "load_l": devices["load_a"][1],
-        "first_n": devices["first_a_n"][0],
-        "first_p": devices["first_a_p"][0],
-        "last_n": devices["last_a_n_f0"][0],
-        "last_p": devices["last_a_p_f0"][0],
+        "pulldown": device("pull_a")[0],
+        "load_w": device("load_a")[0],
+        "load_l": device("load_a")[1],
+        "first_n": device("first_b_n")[0],
+        "first_p": device("first_b_p")[0],
+        "first_complement_n": device("first_a_n")[0],
+        "first_complement_p": device("first_a_p")[0],
+        "last_n": device("last_a_n_f0")[0],
+        "last_p": device("last_a_p_f0")[0],
     }
 
 
@@ -55,6 +64,22 @@ class Sizing(unittest.TestCase):
         defaults, _ = deck_sizes((ROOT / "benches/shifter_sizing.sp").read_text())
         self.assertNotEqual(netlist_sizes(text), defaults)
 
+    def test_each_side_of_the_first_stage_shows(self):
+        netlist = (ROOT / "netlist/ls_channel.spice").read_text()
+        defaults, _ = deck_sizes((ROOT / "benches/shifter_sizing.sp").read_text())
+        widths = {side: re.search(rf"^Xfirst_{side} .* w=(\S+) l=", netlist, re.M).group(1) for side in ("a_n", "a_p", "b_n", "b_p")}
+        for side, name in (("b_n", "first_n"), ("b_p", "first_p"), ("a_n", "first_complement_n"), ("a_p", "first_complement_p")):
+            changed = netlist_sizes(re.sub(rf"^(Xfirst_{side} .* w=)\S+", r"\g<1>0.6", netlist, flags=re.M))
+            self.assertEqual(changed[name], 0.6)
+            self.assertNotEqual(changed, defaults)
+        # the two sides swapped
+        self.assertNotEqual((widths["a_n"], widths["a_p"]), (widths["b_n"], widths["b_p"]), "the sides are alike, so a swap cannot show")
+        swapped = netlist
+        for a, b in (("a_n", "b_n"), ("a_p", "b_p")):
+            swapped = re.sub(rf"^(Xfirst_{a} .* w=)\S+", rf"\g<1>{widths[b]}", swapped, flags=re.M)
+            swapped = re.sub(rf"^(Xfirst_{b} .* w=)\S+", rf"\g<1>{widths[a]}", swapped, flags=re.M)
+        self.assertNotEqual(netlist_sizes(swapped), defaults)
+
     def test_missing_lines_fail(self):
         with self.assertRaisesRegex(ValueError, "no .param line"):
             deck_sizes("title\n.end\n")
@@ -62,6 +87,9 @@ class Sizing(unittest.TestCase):
             deck_sizes(".param pulldown=1.5 load_w=0.42 load_l=0.5 first_n=0.5 first_p=1 last_n=1.5 last_p=3\n")
         with self.assertRaisesRegex(ValueError, "0 nfet fingers"):
             netlist_sizes("Xpull_a latch_a in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5\n")
+        netlist = (ROOT / "netlist/ls_channel.spice").read_text()
+        with self.assertRaisesRegex(ValueError, "no first_a_p"):
+            netlist_sizes(re.sub(r"^Xfirst_a_p .*\n", "", netlist, flags=re.M))
 
 
 def slowest_edge(path, low=0.3, high=2.7):
