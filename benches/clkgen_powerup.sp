@@ -10,7 +10,7 @@ vvdd vdd 0 0
 vvddh vddh 0 {vddh}
 * Each latch is steered into a held state. With the pull-downs off its low node rests where the leakages balance,
 * from near 0 V at ss to about half of vddh at ff, and its inverters conduct. An operating point left to itself may
-* settle with both latch nodes high and draw almost nothing, as the leak bench's channel does at tt and ff.
+* settle with both latch nodes high and draw almost nothing, as the schematic channel of tests/test_leak.py does.
 .nodeset v(xdut.xchannel_phi1.latch_a)=0 v(xdut.xchannel_phi1.latch_b)={vddh}
 .nodeset v(xdut.xchannel_phi1d.latch_a)=0 v(xdut.xchannel_phi1d.latch_b)={vddh}
 .nodeset v(xdut.xchannel_phi2.latch_a)=0 v(xdut.xchannel_phi2.latch_b)={vddh}

@@ -416,9 +416,12 @@ vdd to vss.
    * - load_a, load_b
      - pfet_g5v0d10v5
      - 0.42 µm
-   * - first stage of each buffer
+   * - first stage of side B, towards ``out``
      - nfet_g5v0d10v5 and pfet_g5v0d10v5
-     - 0.75 µm and 1.5 µm
+     - 1.2 µm and 0.8 µm
+   * - first stage of side A, towards ``outb``
+     - nfet_g5v0d10v5 and pfet_g5v0d10v5
+     - 1.25 µm and 1.0 µm
    * - last stage of each buffer
      - nfet_g5v0d10v5 and pfet_g5v0d10v5
      - three fingers of 1.5 µm and of 3.5 µm
@@ -439,11 +442,11 @@ the floorplan gives them.
 The sizes come from ``make size-shifter``, which runs ``benches/shifter_sizing.sp`` at ss and at
 fs with 1.62 V in, 3.0 V out and 200 fF on each output. The deck carries the channel's
 topology with the junction areas of the layout and, on each node, the wiring capacitance of the
-extracted channel. It leaves out the contacts' resistance, so it reads low. For the chosen
-channel at ss and 125 °C it gives a delay of 1.76 ns and an edge of 0.78 ns, where the
-extracted channel gives 1.93 ns and 0.85 ns. At fs the pull-downs are weakest against the latch
-pfets. Energy is that of one 50 ns period from the supplies and the input, and the edge is the
-slower 10 to 90 % edge of ``out``.
+extracted channel. It leaves out the contacts' resistance, so it reads low. For the former
+design, with equal first stages, at ss and 125 °C it gives a delay of 1.76 ns and an edge of
+0.78 ns, where the extracted channel gave 1.93 ns and 0.85 ns. At fs the pull-downs are weakest
+against the latch pfets. Energy is that of one 50 ns period from the supplies and the input, and
+the edge is the slower 10 to 90 % edge of ``out``.
 
 .. list-table:: Sizing runs of ``make size-shifter``, delay and edge in ns, energy in pJ
    :header-rows: 1
@@ -455,84 +458,99 @@ slower 10 to 90 % edge of ``out``.
      - Energy, ss 125 °C
      - Delay, fs -40 °C
    * - chosen
+     - 1.39
+     - 1.69
+     - 0.91
+     - 4.92
+     - 1.35
+   * - pull-downs of 2 µm
+     - 1.30
+     - 1.60
+     - 0.90
+     - 4.92
+     - 1.21
+   * - pull-downs of 1 µm
+     - 1.72
+     - 2.00
+     - 0.91
+     - 4.96
+     - 1.96
+   * - pull-downs of 0.75 µm
+     - 2.52
+     - 2.50
+     - 0.91
+     - 5.04
+     - 5.02
+   * - latch pfets of 0.5 µm by 1 µm
+     - 1.58
+     - 1.99
+     - 0.91
+     - 4.94
+     - 1.45
+   * - equal first stages of 0.75 µm and 1.5 µm, the former design
      - 1.44
      - 1.76
      - 0.78
      - 4.90
      - 1.36
-   * - pull-downs of 2 µm
-     - 1.36
-     - 1.69
-     - 0.78
-     - 4.90
-     - 1.24
-   * - pull-downs of 1 µm
-     - 1.73
-     - 2.02
-     - 0.78
-     - 4.94
-     - 1.91
-   * - pull-downs of 0.75 µm
-     - 2.49
-     - 2.46
-     - 0.78
-     - 5.03
-     - 4.97
-   * - latch pfets of 0.5 µm by 1 µm
-     - 1.75
-     - 2.24
-     - 0.80
-     - 4.92
-     - 1.61
-   * - first stage of 0.5 µm and 1 µm
-     - 1.49
-     - 1.84
-     - 0.84
-     - 4.89
-     - 1.39
-   * - first stage of 1 µm and 2 µm
-     - 1.44
-     - 1.75
-     - 0.75
-     - 4.94
-     - 1.37
    * - last stage of 4.5 µm and 9 µm
-     - 1.45
-     - 1.78
+     - 1.34
+     - 1.63
      - 0.88
-     - 4.83
-     - 1.39
+     - 4.84
+     - 1.31
    * - last stage of 1.5 µm and 3 µm
-     - 1.89
-     - 2.29
+     - 1.79
+     - 2.15
      - 2.35
      - 4.38
-     - 1.70
+     - 1.62
    * - last stage of 6 µm and 12 µm
-     - 1.45
-     - 1.78
-     - 0.72
-     - 5.07
-     - 1.38
+     - 1.40
+     - 1.70
+     - 0.81
+     - 5.12
+     - 1.35
    * - the first latch, 0.84 µm and 0.5 µm by 1 µm
-     - 2.11
-     - 2.58
-     - 0.80
-     - 4.96
-     - 2.19
+     - 1.93
+     - 2.32
+     - 0.91
+     - 4.98
+     - 2.02
 
 At ss every candidate meets the delay limit of 3 ns, so the edge, the energy and the delay at fs
-choose. The switch gates need edges of at most 1 ns, and the channel holds its own edge into 200 fF
-15 % under that after extraction. Since the deck reads the edge 8 % low, that is an edge of at most
-0.78 ns in the deck. The last stage of 1.5 µm and 3 µm would meet the delay with the least energy,
-but its edge is 2.35 ns, and that of 4.5 µm and 9 µm is 0.88 ns. The chosen last stage of 4.5 µm
-and 10.5 µm with a first stage of 0.75 µm and 1.5 µm gives 0.78 ns. The candidates that also hold
-0.78 ns, with narrower pull-downs, a larger first stage or a larger last stage, take more energy,
-and the pull-downs of 2 µm take as much and a taller row. The last stage's fingers of 1.5 µm set
-the height of the nfet row, so pull-downs up to that width cost no area, and the widest of them
-gives the latch the shortest fight and the least energy. Wider ones would raise the row. The latch
-pfets of 0.42 µm by 0.5 µm are the least that the kit draws. They pull the latch nodes up faster
-than the first latch's pfets of 0.5 µm by 1 µm, which also carry more gate on the other node.
+choose. Every candidate but the former design carries the chosen first stages, which favour their
+nfets to align the outputs at the top switch (finding T1). The former design, with equal first
+stages of 0.75 µm and 1.5 µm, shows what that alignment costs or gains. The chosen first stages
+shorten the delay at ss and 125 °C from 1.76 ns to 1.69 ns and add 0.02 pJ, but they slow the edge
+from 0.78 ns to 0.91 ns. The switch gates need edges of at most 1 ns, and the former design held
+its own edge into 200 fF 15 % under that after extraction, where the deck read it 8 % low. The
+chosen channel's 0.91 ns is 0.97 ns after extraction (``signoff run signoff/mdac.toml``, ss at
+125 °C), which leaves 3 %.
+
+The last stage of 1.5 µm and 3 µm would meet the delay with the least energy, but its edge is
+2.35 ns. With the chosen first stages, the last stage of 4.5 µm and 9 µm gives a shorter delay, an
+edge of 0.88 ns and less energy than the chosen 4.5 µm and 10.5 µm, and that of 6 µm and 12 µm
+gives 0.81 ns for 0.20 pJ more. The last stage was chosen with the former first stages, and a
+change of it would move the alignment that the chosen first stages were tuned for. The pull-downs
+of 2 µm shorten the delay but take as much energy as the chosen ones and a taller row, and narrower
+ones take more delay and more energy. The last stage's fingers of 1.5 µm set the height of the nfet
+row, so pull-downs up to that width cost no area, and the widest of them gives the latch the
+shortest fight and the least energy. Wider ones would raise the row. The latch pfets of 0.42 µm by
+0.5 µm are the least that the kit draws. They pull the latch nodes up faster than the first latch's
+pfets of 0.5 µm by 1 µm, which also carry more gate on the other node.
+
+The latch node that is pulled down moves first, and the one that rises through its pfet load
+follows about 0.2 ns later at tt. With equal buffers, the output that follows the rising node
+came 0.38 ns late at the top-switch gates at tt, and the pfet of the top switch turned off alone
+(finding T1). The first stages therefore favour their nfets, which pass a rising latch node on, over
+their pfets, which pass a falling one, and side A, whose ``outb`` drives the wider pfet gates of the
+switches, is the stronger. Since the latch and the buffers are thick-oxide devices on the same
+supply, the skew that this adds tracks the latch's own across corners and temperatures. The sizes
+were chosen on the extracted generator driving the extracted ``stage1_core``, where the channel's
+wiring doubles the skew that a schematic shows. They replace a first stage of 0.75 µm and 1.5 µm on
+both sides, whose skew is given under ``clkgen`` and which the sizing runs above carry as one
+candidate.
 
 The sign-off runs two benches on the extracted channel, with the wires' resistance extracted
 too. ``benches/shifter.sp`` drives ``in`` with the high half of a 20 MHz clock and 0.2 ns edges
@@ -554,49 +572,50 @@ current of the third channel, which no row bounds. ``make figures`` prints them 
      - Limit
    * - delay_ns
      - ss, -40 °C
-     - 1.60 ns
+     - 1.51 ns
      - at most 3 ns
    * - delay_ns
      - ss, 125 °C
-     - 1.93 ns
+     - 1.82 ns
      - at most 3 ns
    * - delay_ns
      - tt, sf, fs and ff at their own temperatures
-     - 1.31, 1.29, 1.36 and 0.94 ns
+     - 1.26, 1.22, 1.34 and 0.94 ns
      - at most 3 ns, stretch
    * - edge_ns
      - ss at -40 °C and 125 °C
-     - 0.62 and 0.85 ns
+     - 0.67 and 0.97 ns
      -
    * - edge_ns
      - tt, sf, fs and ff at their own temperatures
-     - 0.62, 0.64, 0.60 and 0.49 ns
+     - 0.67, 0.67, 0.69 and 0.51 ns
      -
    * - static_na
      - tt, ss, ff, sf and fs at 27 °C
-     - 0.48, 0.054, 8.11, 0.27 and 1.96 nA
+     - 0.48, 0.054, 8.10, 0.27 and 1.96 nA
      - at most 100 nA
    * - vddh_off_na
      - tt, ss, ff, sf and fs at 27 °C
-     - 5,077, 0.063, 16.7, 0.24 and 51,674 nA
+     - 8,040, 36,714, 19.9, 0.23 and 40,264 nA
      -
    * - wiring
      - extraction
-     - 38.88 fF
+     - 38.83 fF
      -
 
 With vdd at 0 V both pull-downs are off, and the latch nodes settle where the leakage of the
 devices on them balances. The operating point that ngspice finds then differs from corner to
-corner. In the extracted channel at tt it holds latch_b at vddh and leaves latch_a between the
-rails, so the first stage of side A conducts. At ss it draws 0.063 nA. The schematic netlist at
-tt, whose two sides are exactly alike, finds a point where they stay alike and draws about
+corner. In the extracted channel at tt, ss and fs it holds latch_b at vddh and leaves latch_a
+between the rails, so the first stage of side A conducts. At ff and sf latch_a rests under the
+threshold of that stage, and the channel draws less than 20 nA. The schematic netlist at tt, whose
+latch is exactly alike on both sides, finds a point where its two nodes stay alike and draws about
 0.1 nA (``tests/test_leak.py``), but such a point is not stable. The whole generator draws up to
-0.48 mA from vddh at ff and -40 °C until vdd comes up (``clkgen_powerup``, under ``clkgen``), and
+0.35 mA from vddh at ff and -40 °C until vdd comes up (``clkgen_powerup``, under ``clkgen``), and
 vdd must come up before vddh.
 
 The fault ``half_pulldown`` (``tests/faults/half_pulldown.patch``) halves the pull-downs to
-0.75 µm. The sign-off catches it by ls_delay, with 3.09 ns at ss and -40 °C on the extracted
-channel. The sizing deck, which reads low, gives 2.49 ns for the same channel.
+0.75 µm. The sign-off catches it by ls_delay, with 3.05 ns at ss and -40 °C on the extracted
+channel. The sizing deck, which reads low, gives 2.52 ns for the same channel.
 
 clkgen_core
 -----------
@@ -631,12 +650,26 @@ low and its complement high. Four releases follow from the sensed pairs.
      - φ2d fall
 
 Each release passes an RC section of ``rpoly_s1`` into ``rc_load`` before it reaches its gate, so
-that a fixed part of the gap and of the advance tracks the poly's sheet resistance. φ1 is clk and
-release_2, φ2 is the inverse of clk and release_1, φ1d is φ1 or the inverse of release_1a, and φ2d
-is φ2 or the inverse of release_2a, so a delayed phase rises with its phase and falls after the
-early phase is off at both rails. The decisions are decoded at vdd as dp·¬dn, ¬(dp ⊕ dn) and
-dn·¬dp, and each gates φ2d into one drive, so dp = dn = 1 selects vcm. Every drive leaves through
-an ``inv_x2``.
+that a fixed part of the gap and of the advance tracks the poly's sheet resistance. The sections of
+release_1a and release_2a are read by one ``inv_x1`` each, whose output and its inverse serve every
+gate that reads them.
+
+The early phase of each group is held in an SR latch of two nand gates. The latch of φ1 is set
+when clk is high, release_2 has passed its section, release_1 is high and the latch of φ2 is
+reset. It is reset when clk is low, φ1 is on at both rails (``phi1_on``, a nor2 of the two sensed
+rails) and release_1a's section reads φ1 on. The latch of φ2 is the mirror image with the inverse
+of clk. A drive that has risen is therefore not lowered before its phase is on, and a drive that has
+fallen is not raised again before its delayed phase is off, however short clk's high or low time
+(finding P1). The other group waits for the latch as well as for the sensed rails, so a drive still
+inside its channel is never taken for off. Where both latches come up set, phase 1 wins, since the
+latch of φ2 holds reset while that of φ1 is set (finding C2). The reset waits for the section of
+the early phase, so that the delayed phase, which is the latch or the inverse of that section, never
+falls and rises again (finding C1).
+
+φ1d is φ1's latch or the inverse of release_1a's section, and φ2d is φ2's latch or the inverse of
+release_2a's section, so a delayed phase rises with its phase and falls after the early phase is off
+at both rails. The decisions are decoded at vdd as dp·¬dn, ¬(dp ⊕ dn) and dn·¬dp, and each gates
+φ2d into one drive, so dp = dn = 1 selects vcm. Every drive leaves through an ``inv_x2``.
 
 .. list-table:: Ports of clkgen_core
    :header-rows: 1
@@ -667,17 +700,18 @@ an ``inv_x2``.
 The core stands in three rows of gates, each with a channel of met3 tracks above it. The rows hold
 the parts in a fixed floorplan, the first two the phase-1 and phase-2 logic with their sense
 inverters at the right end behind 2.4 µm of well space, and the third the four resistors, the
-decoder and the four gate loads. The resistors lie flat and stack on their shared ring sides at a
-pitch of 1.60 µm, under one rpm, since their own implants would stand closer than rpm.2 allows. In
-each channel the tracks are packed by the left-edge rule, and a met2 wire drops from each track
-onto each pin at the middle of its site. Because met3 crosses the gates freely, a channel starts
+decoder, the four gate loads and the two inverters that read the RC section of release_1a. The
+resistors lie flat and stack on their shared ring sides at a pitch of 1.60 µm, under one rpm,
+since their own implants would stand closer than rpm.2 allows. In each channel the tracks are
+packed by the left-edge rule, and a met2 wire drops from each track onto each pin at the middle of
+its site. Because met3 crosses the gates freely, a channel starts
 0.3 µm above the highest pin of its row. A net with pins in two rows joins its tracks on a met4
 wire. The drives leave at the bottom edge on met4, the sense inputs at the right edge and clk, dp and
 dn at the left edge on met3, where ``clkgen`` takes them. A met2 wire at the right joins the vdd
 rails of the three rows. A p+ ring on vss encloses the whole, 1 µm from it. The sense inverters'
 n-well is on vdd and keeps 2.4 µm from the thin-oxide wells, over the 2.0 µm of nwell.8. ``make
 check-rings`` holds the p+ ring around every transistor and the vdd well's space from every n-well
-on another net. The core measures 60.62 µm by 35.89 µm, 2,175.7 µm² in ``signoff run
+on another net. The core measures 63.5 µm by 36.52 µm, 2,319.0 µm² in ``signoff run
 signoff/mdac.toml``. Drawn in one row it measured 149.63 µm by 32.73 µm, which made the tile too
 wide (finding G1).
 
@@ -709,34 +743,35 @@ with channels of 3 ns whose complements come 1 ns later.
      - Gap, 3 ns channels
      - Advance, 3 ns channels
    * - tt
-     - 1.78 ns at 27 °C
-     - 1.75 ns at 27 °C
-     - 3.75 ns at -40 °C
-     - 3.67 ns at -40 °C
+     - 2.06 ns at 27 °C
+     - 2.29 ns at 27 °C
+     - 4.05 ns at -40 °C
+     - 4.16 ns at -40 °C
    * - ss
-     - 2.29 ns at 125 °C
-     - 2.26 ns at 125 °C
-     - 4.21 ns at 125 °C
-     - 4.15 ns at 125 °C
+     - 2.71 ns at 125 °C
+     - 3.01 ns at 125 °C
+     - 4.66 ns at 125 °C
+     - 4.85 ns at 125 °C
    * - ff
-     - 1.41 ns at -40 °C
-     - 1.39 ns at -40 °C
-     - 3.47 ns at -40 °C
-     - 3.41 ns at -40 °C
-   * - sf
-     - 1.82 ns at 125 °C
-     - 1.80 ns at 125 °C
-     - 3.74 ns at 27 °C
-     - 3.65 ns at 27 °C
-   * - fs
-     - 1.74 ns at -40 °C
-     - 1.70 ns at -40 °C
-     - 3.78 ns at -40 °C
+     - 1.61 ns at -40 °C
+     - 1.77 ns at -40 °C
+     - 3.69 ns at -40 °C
      - 3.71 ns at -40 °C
+   * - sf
+     - 2.11 ns at 125 °C
+     - 2.31 ns at 125 °C
+     - 4.05 ns at -40 °C
+     - 4.16 ns at 125 °C
+   * - fs
+     - 2.01 ns at -40 °C
+     - 2.26 ns at -40 °C
+     - 4.08 ns at -40 °C
+     - 4.18 ns at -40 °C
 
-The least gap is 1.41 ns and the least advance 1.39 ns, both at ff and -40 °C with channels of
-0.5 ns. The slowest 10 to 90 % edge on a rail is 0.53 ns in every run, the stand-ins' own. A
-channel of 3 ns adds about 2 ns to each figure, since every release waits for a rail to switch.
+The least gap is 1.61 ns and the least advance 1.77 ns, both at ff and -40 °C with channels of
+0.5 ns. The slowest 10 to 90 % edge on a rail is 0.50 ns in every run with channels of 0.5 ns and
+0.53 ns in every run with channels of 3 ns, the stand-ins' own. A channel of 3 ns adds about 2 ns
+to each figure, since every release waits for a rail to switch.
 
 The bench ``clkgen_decision`` holds clk low, so that φ2d stays high, and steps dp and dn through
 +1, 0, -1 and 0. setup_ns is the slowest delay from a decision input to a gated drive that it
@@ -758,24 +793,27 @@ which a gated net moves 0.15 ns before its decision edge, and hold hold_ns at 0.
      - setup_ns
      - hold_ns
    * - tt, 27 °C
-     - 0.35 ns
+     - 0.36 ns
      - -0.27 ns
    * - ss, 125 °C
-     - 0.48 ns
+     - 0.50 ns
      - -0.38 ns
    * - ff, -40 °C
-     - 0.26 ns
-     - -0.20 ns
+     - 0.27 ns
+     - -0.19 ns
    * - sf, 27 °C
-     - 0.36 ns
+     - 0.38 ns
      - -0.27 ns
    * - fs, 27 °C
      - 0.35 ns
      - -0.27 ns
 
-The unit tests of ``clkgen_core`` evaluate its gates as logic. They hold a phase low while any net
-of the other group or its complement is on, hold a delayed phase high while either rail of its
-early phase is on, and select one gated drive for each decision, vcm for dp = dn = 1.
+The unit tests of ``clkgen_core`` evaluate its gates as logic from a given state of the two
+latches. They hold a phase low while any net of the other group or its complement is on, hold a
+delayed phase high while either rail of its early phase is on, and select one gated drive for each
+decision, vcm for dp = dn = 1. They also hold a set latch high while its phase is not yet on at both
+rails or its section still reads it off, hold a reset latch low while its delayed phase is on, keep
+phase 2 low while phase 1's latch is set, and let phase 1 win where both latches are set.
 
 clkgen
 ------
@@ -828,11 +866,11 @@ from the core and the block, encloses the whole. The slots are chosen so that th
 leave the core in the order of their lanes. The build stops if two drive wires would cross twice, and
 ``tests/instances.rs`` holds the generator no taller than ``stage1_core``.
 
-``clkgen`` measures 63.45 µm by 80.845 µm, 5,129.6 µm² in ``signoff run signoff/mdac.toml``,
+``clkgen`` measures 66.33 µm by 81.475 µm, 5,404.2 µm² in ``signoff run signoff/mdac.toml``,
 against the 2,600 µm² that the floorplan gives the clock logic and the seven channels. The core
-takes 2,175.7 µm² of it and the block of channels 2,056 µm², of which the channels themselves fill
-1,641.6 µm². Standing beside the 71.82 µm of ``stage1_core``, it makes the tile at least 135.27 µm
-by 82.63 µm, 11,177 µm² before the tile's rings, shields and routing, which leaves 3,823 µm², 34 %
+takes 2,319.0 µm² of it and the block of channels 2,056 µm², of which the channels themselves fill
+1,641.6 µm². Standing beside the 71.82 µm of ``stage1_core``, it makes the tile at least 138.15 µm
+by 82.63 µm, 11,415 µm² before the tile's rings, shields and routing, which leaves 3,585 µm², 31 %
 of that, under the 15,000 µm² limit.
 
 The architecture gives the φ2d channel a dummy load of two DAC switches (finding R12), so that its
@@ -863,124 +901,206 @@ the gap at 0.5 ns and the advance at 0.1 ns at least, at every corner and at -40
      - gated delay
    * - tt
      - -40 °C
-     - 1.52 ns
-     - 1.51 ns
-     - 0.34 ns
-     - 5.78 ns
-     - 5.76 ns
-   * - tt
-     - 27 °C
-     - 1.56 ns
-     - 1.56 ns
-     - 0.40 ns
-     - 6.20 ns
-     - 6.17 ns
-   * - tt
-     - 125 °C
-     - 1.66 ns
-     - 1.67 ns
-     - 0.52 ns
-     - 6.90 ns
-     - 6.87 ns
-   * - ss
-     - -40 °C
-     - 2.31 ns
-     - 2.28 ns
-     - 0.40 ns
-     - 8.30 ns
-     - 8.26 ns
-   * - ss
-     - 27 °C
-     - 2.22 ns
-     - 2.19 ns
-     - 0.47 ns
-     - 8.48 ns
-     - 8.45 ns
-   * - ss
-     - 125 °C
-     - 2.23 ns
-     - 2.23 ns
-     - 0.61 ns
-     - 9.05 ns
-     - 9.01 ns
-   * - ff
-     - -40 °C
-     - 1.14 ns
-     - 1.14 ns
-     - 0.32 ns
-     - 4.47 ns
-     - 4.46 ns
-   * - ff
-     - 27 °C
-     - 1.20 ns
-     - 1.21 ns
-     - 0.37 ns
-     - 4.86 ns
-     - 4.85 ns
-   * - ff
-     - 125 °C
-     - 1.31 ns
-     - 1.33 ns
-     - 0.46 ns
-     - 5.49 ns
-     - 5.48 ns
-   * - sf
-     - -40 °C
-     - 1.51 ns
-     - 1.48 ns
-     - 0.35 ns
-     - 5.78 ns
-     - 5.76 ns
-   * - sf
-     - 27 °C
-     - 1.50 ns
-     - 1.48 ns
-     - 0.41 ns
-     - 6.08 ns
-     - 6.05 ns
-   * - sf
-     - 125 °C
-     - 1.55 ns
-     - 1.55 ns
-     - 0.49 ns
-     - 6.67 ns
-     - 6.65 ns
-   * - fs
-     - -40 °C
-     - 1.62 ns
-     - 1.61 ns
-     - 0.34 ns
-     - 6.01 ns
-     - 5.98 ns
-   * - fs
-     - 27 °C
-     - 1.68 ns
-     - 1.69 ns
-     - 0.42 ns
-     - 6.48 ns
-     - 6.45 ns
-   * - fs
-     - 125 °C
-     - 1.81 ns
-     - 1.83 ns
-     - 0.56 ns
+     - 2.20 ns
+     - 2.53 ns
+     - 0.39 ns
      - 7.25 ns
-     - 7.21 ns
+     - 7.23 ns
+   * - tt
+     - 27 °C
+     - 2.27 ns
+     - 2.59 ns
+     - 0.47 ns
+     - 7.61 ns
+     - 7.58 ns
+   * - tt
+     - 125 °C
+     - 2.41 ns
+     - 2.74 ns
+     - 0.60 ns
+     - 8.24 ns
+     - 8.21 ns
+   * - ss
+     - -40 °C
+     - 3.31 ns
+     - 3.79 ns
+     - 0.45 ns
+     - 10.57 ns
+     - 10.54 ns
+   * - ss
+     - 27 °C
+     - 3.26 ns
+     - 3.72 ns
+     - 0.54 ns
+     - 10.66 ns
+     - 10.64 ns
+   * - ss
+     - 125 °C
+     - 3.25 ns
+     - 3.69 ns
+     - 0.71 ns
+     - 10.97 ns
+     - 10.94 ns
+   * - ff
+     - -40 °C
+     - 1.65 ns
+     - 1.87 ns
+     - 0.34 ns
+     - 5.53 ns
+     - 5.52 ns
+   * - ff
+     - 27 °C
+     - 1.75 ns
+     - 1.98 ns
+     - 0.41 ns
+     - 5.94 ns
+     - 5.92 ns
+   * - ff
+     - 125 °C
+     - 1.91 ns
+     - 2.15 ns
+     - 0.52 ns
+     - 6.61 ns
+     - 6.59 ns
+   * - sf
+     - -40 °C
+     - 2.22 ns
+     - 2.54 ns
+     - 0.38 ns
+     - 7.33 ns
+     - 7.31 ns
+   * - sf
+     - 27 °C
+     - 2.24 ns
+     - 2.56 ns
+     - 0.46 ns
+     - 7.60 ns
+     - 7.58 ns
+   * - sf
+     - 125 °C
+     - 2.33 ns
+     - 2.65 ns
+     - 0.59 ns
+     - 8.10 ns
+     - 8.08 ns
+   * - fs
+     - -40 °C
+     - 2.26 ns
+     - 2.58 ns
+     - 0.39 ns
+     - 7.36 ns
+     - 7.33 ns
+   * - fs
+     - 27 °C
+     - 2.37 ns
+     - 2.70 ns
+     - 0.48 ns
+     - 7.81 ns
+     - 7.78 ns
+   * - fs
+     - 125 °C
+     - 2.54 ns
+     - 2.86 ns
+     - 0.62 ns
+     - 8.53 ns
+     - 8.50 ns
 
-The least gap is 1.14 ns and the least advance 1.14 ns, both at ff and -40 °C. The slowest 10 to
-90 % edge is 0.61 ns, at ss and 125 °C, under the architecture's stretch bound of 1 ns. φ2d and the
-gated copies rise within 0.04 ns of each other everywhere. The gaps are smaller than those of
-``clkgen_loop`` with 0.5 ns channels because the sense inverters trip before a falling rail reaches
-10 % of vddh, and the real channels' edges are faster than the stand-ins'. The sign-off extracts
-``clkgen`` with capacitance only, so the wire resistance that the shifter bench gives
-``ls_channel`` is left out here. One phases run takes 77 s on one thread at ff and -40 °C, and the
-fifteen runs of the bench take 11 min 32 s on two cores (``signoff sim signoff/mdac.toml
-clkgen_phases``). ``tests/test_deck_measures.py`` runs the meas lines of ``clkgen_phases``,
-``clkgen_powerup`` and both decision benches on stand-ins of known delays and currents, with the
-figure on either side of zero and a missing node, which must leave the figure unprinted.
+The least gap is 1.65 ns and the least advance 1.87 ns, both at ff and -40 °C. The slowest 10 to
+90 % edge is 0.71 ns, at ss and 125 °C, under the architecture's stretch bound of 1 ns. φ2d and the
+gated copies rise within 0.04 ns of each other everywhere. The gaps exceed those of
+``clkgen_loop`` with 0.5 ns channels at every corner and temperature, by 0.04 ns at sf and -40 °C
+up to 0.54 ns at ss and 125 °C. The sign-off extracts ``clkgen`` with capacitance only, so the
+wire resistance that the shifter bench gives ``ls_channel`` is left out here. One phases run
+takes 77 s on one thread at ff and -40 °C, and the fifteen runs of the bench take 11 min 32 s on
+two cores (``signoff sim signoff/mdac.toml clkgen_phases``). ``tests/test_deck_measures.py`` runs
+the meas lines of ``clkgen_phases``, ``clkgen_powerup`` and both decision benches on stand-ins of
+known delays and currents, with the figure on either side of zero and a missing node, which must
+leave the figure unprinted.
+
+benches/clocks.py also prints skew_PHASE_ns for every phase, the crossing of vddh/2 by the
+complement less that by the true rail, the largest in magnitude over the run. The top switch opens
+at the sampling instant, so the skew of φ1 has a goal of ±0.1 ns at every corner and temperature
+(finding T1). With equal first stages in the channels, the complement of φ1 rose up to 0.63 ns
+late. The skewed first stages of ``ls_channel`` bring it within 0.08 ns everywhere, with the
+complement now a little early. No goal holds the skews of the other phases, and
+``make figures`` lists them.
+
+.. list-table:: Skew of φ1 at the gates of stage1_core, before and after the skewed first stages, from ``signoff sim signoff/mdac.toml clkgen_phases`` on the generator before the change and ``signoff run signoff/mdac.toml`` after it
+   :header-rows: 1
+
+   * - Corner
+     - -40 °C, before
+     - -40 °C, after
+     - 27 °C, before
+     - 27 °C, after
+     - 125 °C, before
+     - 125 °C, after
+   * - tt
+     - +0.327 ns
+     - -0.031 ns
+     - +0.379 ns
+     - -0.026 ns
+     - +0.455 ns
+     - -0.027 ns
+   * - ss
+     - +0.461 ns
+     - -0.031 ns
+     - +0.533 ns
+     - -0.040 ns
+     - +0.631 ns
+     - -0.041 ns
+   * - ff
+     - +0.226 ns
+     - -0.067 ns
+     - +0.261 ns
+     - -0.070 ns
+     - +0.316 ns
+     - -0.078 ns
+   * - sf
+     - +0.334 ns
+     - -0.029 ns
+     - +0.388 ns
+     - -0.022 ns
+     - +0.461 ns
+     - -0.019 ns
+   * - fs
+     - +0.319 ns
+     - -0.038 ns
+     - +0.372 ns
+     - -0.036 ns
+     - +0.448 ns
+     - -0.042 ns
+
+The bench ``clkgen_residue`` runs the ×2 residue of the extracted ``stage1_core`` with the phases of
+the extracted ``clkgen``, wired as in ``clkgen_phases``, at 20 MHz and d = 0. The amplifier is the
+VCVS of ``core_residue``, with a DC gain of 1e5 and one pole at 1 GHz gain-bandwidth, and the bench
+switches that hold ampinp and ampinn at vcm and return the amplifier output to vcm run on the
+generator's own φ1 (finding N1). The input steps to 0 V, +0.4 V and -0.4 V differential in the gap
+before each phase 1, the first conversion clearing the flip switch's memory, and
+``benches/residue.py`` reads the gain error from the last two. A goal holds it within 0.2 % at tt,
+ss and ff.
+
+.. list-table:: Gain error of stage1_core with the phases of clkgen, before the change from the bench's first runs with ``signoff sim``, after it from ``signoff run signoff/mdac.toml``
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+   * - tt, 27 °C
+     - -0.205 %
+     - -0.027 %
+   * - ss, 125 °C
+     - -0.200 %
+     - -0.032 %
+   * - ff, -40 °C
+     - -0.074 %
+     - +0.014 %
+
+The largest error, 0.032 % at ss, lies 0.068 % under 0.1 %, where the core with ideal phases gives
+0.010 to 0.011 %. One run takes about 2 min 15 s on one thread.
 
 The bench ``clkgen_startup`` starts every channel latch in the wrong state with ``.ic``, each
-holding its phase high, with clk low and d = +1. ``benches/startup.py`` counts a switch on while its
+holding its phase high, and both latches of the early phases reset, with clk low and d = +1. ``benches/startup.py`` counts a switch on while its
 true rail is above 10 % of vddh or its complement below 90 %. overlap_ns is the time after the
 first 0.2 ns during which a switch of each group is on, low_ns the time during which every switch
 is off before the first one turns on again, and release_ns the time at which it does.
@@ -993,26 +1113,70 @@ is off before the first one turns on again, and release_ns the time at which it 
      - low_ns
      - release_ns
    * - tt, 27 °C
-     - 3.37 ns
-     - 1.57 ns
-     - 5.17 ns
+     - 3.85 ns
+     - 2.23 ns
+     - 6.38 ns
    * - ss, 125 °C
-     - 5.05 ns
-     - 2.25 ns
-     - 7.57 ns
+     - 5.69 ns
+     - 3.21 ns
+     - 9.25 ns
 
-Both groups are off for at least 1.57 ns before the first phase is released. The overlap lasts while
+Both groups are off for at least 2.23 ns before the first phase is released. The overlap lasts while
 the core pulls the wrong phases down in turn, the early phases and then the delayed ones, and it
 stays under the 8 ns that two channel delays at their 3 ns limit and 2 ns of sensing and release
 logic allow.
+
+The bench ``clkgen_startup_sweep`` starts as ``clkgen_startup`` and moves clk's first rise from
+4 ns to 11 ns in steps of 0.2 ns, across the first release. ``benches/transition.py`` counts from
+the first release on. overlap_after_ns is the time during which a switch of each group conducts,
+and runts counts the rails that leave their level by more than 5 % of vddh and return without
+reaching 90 % of the other, and the rails that swing fully and back while their complement holds.
+The bench ``clkgen_short_pulse`` runs at 20 MHz and gives clk one low pulse and one high pulse of
+1 ns, shorter than a channel's delay, and the same script counts over the whole written run. It
+also prints missed, the clk half periods whose early phase makes no full turn-on of its own. Goals
+hold the overlap and the runts of both benches at zero at tt and ss (finding P1).
+
+.. list-table:: Overlap and runts after the first release, before the held latches from ``signoff sim signoff/mdac.toml clkgen_startup_sweep clkgen_short_pulse`` with the first rise from 3 to 9 ns, after them from ``signoff run signoff/mdac.toml``
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Before
+     - After
+   * - clkgen_startup_sweep
+     - tt
+     - overlap in 8 of 31 runs, up to 2.71 ns, and 33 runts in 8 runs
+     - none in 36 runs
+   * - clkgen_startup_sweep
+     - ss
+     - overlap in 10 of 31 runs, up to 4.52 ns, and 55 runts in 11 runs
+     - none in 36 runs
+   * - clkgen_short_pulse
+     - tt
+     - no overlap, 2 runts
+     - none
+   * - clkgen_short_pulse
+     - ss
+     - no overlap, 2 runts
+     - none
+
+The 1 ns pulses are ignored. Where clk falls for that long during phase 1, φ1 still turns off,
+turns on again once its delayed phase is off, and phase 2 does not rise, so missed counts the pulse
+and the rest of the half period that it cut. The phases follow a single clk high or low time from 6.5 ns at tt
+and 27 °C and from 9 ns at ss and 125 °C, each after settled phases (``signoff sim
+signoff/mdac.toml clkgen_short_pulse --at pulse=...`` from 1 ns to 12 ns, in steps of 0.5 ns near
+the edge). These are the shortest clk high and low times of the generator. The half period after a
+short one was not run at these widths, so two short times in a row are not covered. Before the
+latches, the review of the change found 4 ns at tt and 5 ns at ss on the schematic. The 20 MHz
+clock gives 25 ns.
 
 With vdd at 0 V the pull-downs of every channel are off, and each latch can rest in a latched state
 whose low node settles where the leakages balance, near 0 V at ss and about half of vddh at ff. Its
 inverters then conduct. The bench ``clkgen_powerup`` steers every latch into that state with
 ``.nodeset`` and prints the vddh current of the whole generator. The leak bench of ``ls_channel``
-runs at 27 °C and leaves its operating point unsteered. It finds the latched state at tt and fs,
-where seven channels draw 35.5 µA and 361.7 µA against the 35.8 µA and 347.9 µA of ``clkgen``, and
-the unlatched one at the other corners.
+runs at 27 °C and leaves its operating point unsteered. It finds a latched state at every corner,
+whose low node lets the first stage of side A conduct at tt, ss and fs. At tt and fs seven channels
+draw 56.3 µA and 281.8 µA against the 56.7 µA and 287.6 µA of ``clkgen``.
 
 .. list-table:: vddh current with vdd at 0 V, from ``signoff run signoff/mdac.toml``
    :header-rows: 1
@@ -1021,20 +1185,20 @@ the unlatched one at the other corners.
      - clkgen, vddh_off_ua, at the corner's temperature
      - ls_channel, vddh_off_na, at 27 °C
    * - tt
-     - 35.83 µA at 27 °C
-     - 5,077 nA
+     - 56.74 µA at 27 °C
+     - 8,040 nA
    * - ss
-     - 0.0069 µA at 125 °C
-     - 0.063 nA
+     - 0.0072 µA at 125 °C
+     - 36,714 nA
    * - ff
-     - 481.2 µA at -40 °C
-     - 16.7 nA
+     - 348.1 µA at -40 °C
+     - 19.9 nA
    * - sf
-     - 0.0017 µA at 27 °C
-     - 0.24 nA
+     - 0.0016 µA at 27 °C
+     - 0.23 nA
    * - fs
-     - 347.9 µA at 27 °C
-     - 51,674 nA
+     - 287.6 µA at 27 °C
+     - 40,264 nA
 
 vdd must therefore come up before vddh, and go down after it. With vdd up, the core drives every
 channel and no static path remains.
@@ -1051,20 +1215,20 @@ of these delays and hold_ns minus the fastest, as in ``clkgen_decision``.
      - setup_ns
      - hold_ns
    * - tt, 27 °C
-     - 1.49 ns
-     - -1.07 ns
+     - 1.38 ns
+     - -1.22 ns
    * - ss, 125 °C
-     - 2.22 ns
-     - -1.55 ns
+     - 2.05 ns
+     - -1.77 ns
    * - ff, -40 °C
-     - 1.06 ns
-     - -0.79 ns
+     - 1.02 ns
+     - -0.89 ns
    * - sf, 27 °C
-     - 1.46 ns
-     - -1.04 ns
+     - 1.35 ns
+     - -1.19 ns
    * - fs, 27 °C
-     - 1.56 ns
-     - -1.15 ns
+     - 1.46 ns
+     - -1.29 ns
 
 Stage cores
 -----------

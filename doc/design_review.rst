@@ -694,3 +694,226 @@ The whole clock generator
        ``clkgen``, and the phases bench loads each with the gates of ``stage1_core``.
      - ``clkgen_phases`` in ``signoff run signoff/mdac.toml``. The tile's phase ports and their
        stated load stay pending as ``unbuilt:cell:stage1_tile:phase_ports``.
+
+Review of the tile plan and probe of the clock generator
+--------------------------------------------------------
+
+Before the tile is drawn, its plan was reviewed by working cases on the extracted ``clkgen`` and
+``stage1_core`` with decks written apart from the project's benches, and the built generator was
+probed with the resistance of its wires and with clk edges at other times during start-up. Those
+decks are not in this repository, except the skew sweep of T1, which ``make review-skew`` runs. The
+generator acts on T1 and P1 now. The other findings wait for the tile or for the next release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - high
+     - The extracted generator driving the extracted core gave -0.204 % of gain error at tt, over
+       the 0.2 % limit, against +0.0105 % with ideal phases. The complement of φ1 rose 0.38 ns
+       after φ1 fell, so the pfet of the top switch turned off alone.
+     - The φ1 channel aligns its two outputs within ±0.1 ns at the top-switch gates at every
+       corner and temperature, the phases bench prints the skew of every phase, and a residue
+       bench runs the core with the generator's own phases.
+     - phases_skew_phi1 of ``clkgen_phases`` and clkgen_gain_error of ``clkgen_residue`` in
+       ``signoff run signoff/mdac.toml``, covered here. The tile's residue bench waits for the
+       tile.
+   * - T2
+     - medium
+     - A record of 92 s a phases run put the tile's benches at 60 to 62 minutes of CI on two
+       cores.
+     - Measured run times stand in the plan's budget, and only decks may be shortened.
+     - The step times of a clean clone on two cores in the user guide. Waits for the tile.
+   * - T3
+     - medium
+     - The phase band must cross the sump and ampinp tracks of column 0, about 84 aF a crossing
+       and 0.55 mV of offset for an unbalanced one.
+     - Phase nets cross sum and ampin only at right angles, each with its complement, the same in
+       both halves, and the coupling script reports each phase net's capacitance.
+     - The coupling table of the tile. Waits for the tile.
+   * - T4
+     - medium
+     - The generator's phase pins stand 0.63 µm apart, where a shield between two needs
+       1.23 µm, and the sense joins would need a shielded channel of about 17 µm.
+     - The generator joins each sense input inside itself and spreads its outputs to the shielded
+       pitch before its edge.
+     - The shields check of the tile and fault no_shield. Waits for the next issue.
+   * - T5
+     - low
+     - With 100 fF and 25 to 40 fF of route on each phase port, the slowest edge is 0.97 to
+       1.01 ns at ss and 125 °C.
+     - The ports are rated for the load, route included, at which the edge stays under 1 ns.
+     - The clocks bench at the rated load. Waits for the next issue.
+   * - N1
+     - medium
+     - Releasing ampin with φ1d instead of φ1 moved the gain error from +0.011 % to +0.071 %.
+     - The stage that shares the amplifier opens its share switch with φ1, and the residue
+       bench releases ampin with the generator's own φ1.
+     - ``clkgen_residue`` holds ampin with the generator's φ1, covered here. The two-stage
+       block's bench waits for the next release.
+   * - P1
+     - medium
+     - With every latch wrong and clk rising near the first release, φ2 ran to 0.27 V while its
+       complement fell fully, and the groups overlapped by 0.5 to 0.9 ns at tt and up to 3.7 ns
+       at ss.
+     - A group whose drive has risen is not lowered before it is sensed on, and the other group
+       waits for it to be sensed off.
+     - startup_sweep_overlap, startup_sweep_runts, short_pulse_overlap and short_pulse_runts in
+       ``signoff run signoff/mdac.toml``, covered here.
+   * - P2
+     - none
+     - Extraction with wire resistance gave every phases row held, and a run of 146 to 156 s with
+       ngspice's KLU solver against 21 minutes with the default one.
+     - A make target runs the tile's clocks bench on an rc extraction with the KLU solver.
+     - The rc characterisation target. Waits for the tile.
+
+The skew sweep of T1 is kept as ``tests/cases/review/skew_phi1.sp``. ``make review-skew`` runs it
+at tt and 27 °C on the extracted ``stage1_core`` of the last sign-off, with ideal phases whose
+complement of φ1 is moved as a whole, and reads the gain error with ``benches/residue.py``.
+
+.. list-table:: Gain error of stage1_core with the complement of φ1 moved, from ``make review-skew``
+   :header-rows: 1
+
+   * - Complement of φ1
+     - Gain error
+     - Review's figure
+   * - on time
+     - +0.0105 %
+     - +0.0105 %
+   * - 0.1 ns late
+     - -0.0459 %
+     - -0.059 %
+   * - 0.2 ns late
+     - -0.1144 %
+     -
+   * - 0.38 ns late
+     - -0.1715 %
+     - -0.17 %
+   * - 0.2 ns early
+     - +0.1905 %
+     - +0.269 %
+
+The on-time and 0.38 ns cases agree with the review. The 0.1 ns late and 0.2 ns early cases read
+0.01 to 0.08 % smaller in magnitude than the review's, and a time step of 10 ps instead of 50 ps and
+moving only the complement's rise changed them by under 0.002 %. The review's decks are not here,
+so the cause of the difference is not known. An early complement costs more gain than a late one of
+the same size, and 0.2 ns early already comes within 0.01 % of the limit.
+
+Review of the aligned channel and the held phases
+-------------------------------------------------
+
+Before the generator was changed for T1 and P1, a review with no part in the change worked its
+failing cases through it, from the issue, the architecture's "Clock generator" and the proposed
+change. The change skewed the buffer stages of every channel, and held the early phase of each group
+in an SR latch of two nand2 gates, set once the other group and its own delayed phase are off and
+reset once the phase is on at both rails. The review ran schematic decks of the proposed logic and
+channel with the extracted ``stage1_core`` as load. Those decks are not in this repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - high
+     - The delayed drive is the latch or the inverse of the early phase's RC section. Where the
+       latch resets as soon as its phase is on, the section has not yet passed that on, so the
+       delayed drive falls with the latch and rises again, and the other group is released. The
+       start-up sweep gave 1.58 to 1.60 ns of overlap at tt and 1.90 to 2.30 ns at ss, and short
+       clk pulses of 3 to 5 ns gave the same.
+     - Reset the latch only once its RC section reads the phase on, and let one inverter read the
+       section for both the reset and the delayed drive, so that the two share one threshold.
+     - The start-up sweep and the short-pulse bench, overlap and runts.
+   * - C2
+     - medium
+     - Both latches can come up set, since no set or reset acts while vddh is low, and nothing then
+       forces both groups low. With q1 = q2 = 1 through a vddh ramp, φ1 and φ2 both reached
+       about 1.65 V, and with both supplies up the groups overlapped by 2.7 to 3.0 ns.
+     - Phase 1 wins: the latch of phase 2 is held reset while that of phase 1 is set.
+     - The start-up cases for each latch state.
+   * - C3
+     - medium
+     - The proposed sizes (first stage 0.9 µm and 1.2 µm, last stage 4.2 µm and 10.8 µm) left
+       φ1's complement 0.101 to 0.155 ns late at ss, and a common offset of about 0.04 to
+       0.07 ns that an equal skew of both sides cannot remove.
+     - Make the complement's side stronger and tune on extracted runs at all 15 corners and
+       temperatures.
+     - phases_skew_phi1 at 15 corners and temperatures.
+   * - C4
+     - medium
+     - The skew shortens the delay of the halved pull-downs by 2.2 to 4.2 %, which would bring the
+       extracted figure of half_pulldown to about 3.02 ns against the 3 ns limit.
+     - Run half_pulldown on the extracted final channel, and keep it as a listed miss if it
+       passes, without weakening the design.
+     - Fault half_pulldown at ss and -40 °C.
+   * - C5
+     - low
+     - The shortest clk high and low times must come from the changed logic. In the review's
+       decks the phases followed clk for 4 ns at tt and 5 ns at ss.
+     - State them from the extracted generator at ss and 125 °C.
+     - The short-pulse bench on the extracted generator.
+   * - O1
+     - low
+     - While vddh is below the sense inverters' trip, every RC section reads its phase on, so every
+       delayed drive is high and φ1d and φ2d rise with vddh. The logic of the delayed drives is
+       that of the generator before the change.
+     - State it beside the supply order in the datasheet.
+     - The tile's power-up bench.
+
+The review found no failure in these cases. At 20 MHz the proposed logic gave gaps of 0.77 to
+1.33 ns and advances of 0.71 to 1.20 ns on the schematic. The start-up sweep outside the window of
+C1, 82 runs, gave no overlap, runt or lock-up, and the two latches were never set together. Clk
+pulses of 2.5 ns or less at tt and 4 ns or less at ss were ignored cleanly. With both fixes, clk
+edges at 0.02 ns steps across the race with a release set both latches for 20 ps at most, and no
+rail moved.
+
+The generator after the review
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - ID
+     - What ``clkgen`` does
+     - Covered by
+   * - C1, P1
+     - The latch of an early phase resets only once its phase is on at both rails and the RC
+       section of its release reads it on. One ``inv_x1`` reads that section for both the reset
+       and the delayed drive.
+     - startup_sweep_overlap and startup_sweep_runts, 0 in all 72 runs of ``clkgen_startup_sweep``
+       at tt and ss, and short_pulse_overlap and short_pulse_runts, 0 at tt and ss, in ``signoff
+       run signoff/mdac.toml``. The unit test
+       ``a_held_phase_waits_for_its_rc_section_to_pass_it_on`` holds the logic.
+   * - C2
+     - The latch of φ2 holds reset while that of φ1 is set.
+     - The unit test ``phase_1_wins_where_both_latches_come_up_set``. The start-up benches start
+       from both latches reset with every channel on. The other latch states and the vddh ramp
+       that the review ran are not benches here.
+   * - C3, T1
+     - Side A's first stage of 1.25 µm and 1.0 µm and side B's of 1.2 µm and 0.8 µm, chosen on
+       extracted runs at all 15 corners and temperatures.
+     - phases_skew_phi1, -0.078 to -0.019 ns, and clkgen_gain_error, 0.014 to 0.032 % at tt, ss
+       and ff, in ``signoff run signoff/mdac.toml``.
+   * - C4
+     - The fault half_pulldown is kept as it is.
+     - Caught by ls_delay with 3.048 ns at ss and -40 °C in ``signoff run signoff/mdac.toml``,
+       0.048 ns over the limit.
+   * - C5
+     - doc/cells.rst states the shortest clk high and low times from the extracted generator.
+     - short_pulse_missed of ``clkgen_short_pulse`` at the widths of ``signoff sim
+       signoff/mdac.toml clkgen_short_pulse --at pulse=...``.
+   * - O1
+     - The delayed drives follow the RC sections while vddh is low, as before the change.
+     - The tile's power-up bench and the datasheet, pending as
+       ``unbuilt:cell:stage1_tile:powerup`` and ``unbuilt:view:datasheet``.
