@@ -140,10 +140,8 @@ fn parts(library: &Library) -> (Vec<Part>, Vec<Part>, Vec<Part>) {
     logic.push(gate("on_2_complement", "nand4_x1", &complements));
     logic.push(gate("release_2", "nor2_x1", &["on_2_true", "on_2_complement", "release_2"]));
 
-    // The early phase of a group is held in a latch. It is set only once its own group is off and the other group is
-    // off and not set, and reset only once it is on at both rails and its RC section has passed that on to the delayed
-    // phase, so that no drive still inside its channel is cut short or hidden from the other group. One inverter reads
-    // each section for both the reset and the delayed phase, so that the two see it change together.
+    // A latch holds each early phase until it is on at both rails and its RC section has passed that on, so that no
+    // drive still inside its channel is cut short or hidden from the other group (finding P1 and the review's C1).
     for (phase, clock, opposite, other) in [("1", "clk", "clk_b", "2"), ("2", "clk_b", "clk", "1")] {
         let early = format!("phi{phase}");
         let (on, held, set, reset) = (format!("{early}_on"), format!("hold_{phase}"), format!("set_{phase}"), format!("reset_{phase}"));
