@@ -2,10 +2,9 @@ clkgen phases at the stage1_core switch gates, d = +1, 0 and -1 in three periods
 * signoff places each corner's .param vddh after this default, and the last one wins
 .param vddh=3.3
 .param vrefp=2.15 vcm=1.65 vrefn=1.15
-* The sign-off extracts stage1_core with capacitance only, so every gate port of a phase net is one node, and
-* each sense input joins its net here as it would at the last gate of the route.
+* The sign-off extracts stage1_core with capacitance only, so every gate port of a phase net is one node. The
+* generator joins each sense input to its phase net at the channel's output.
 xdut clk dp dn phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi2d_p phi2d_p_b phi2d_z phi2d_z_b phi2d_n phi2d_n_b
-+ phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi2d_p phi2d_p_b phi2d_z phi2d_z_b phi2d_n phi2d_n_b
 + vdd vddh vss clkgen
 * The phases see the core only through its gate charge, and every core node keeps a path to a source through a
 * switch or its junctions, so ampin and vout sit at vcm in place of the residue bench's amplifier.

@@ -2,9 +2,8 @@ clkgen decision timing at the channel outputs, dp and dn stepped while phi2d is 
 * signoff places each corner's .param vddh after this default, and the last one wins
 .param vddh=3.3
 .param vrefp=2.15 vcm=1.65 vrefn=1.15
-* the sense inputs and the core wired as in the phases bench, so that each channel drives its switch gates
+* the core wired as in the phases bench, so that each channel drives its switch gates
 xdut clk dp dn phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi2d_p phi2d_p_b phi2d_z phi2d_z_b phi2d_n phi2d_n_b
-+ phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi2d_p phi2d_p_b phi2d_z phi2d_z_b phi2d_n phi2d_n_b
 + vdd vddh vss clkgen
 xcore vcm vcm vrefp vrefn vcm sump sumn vcm vcm vcm vcm
 + phi1 phi1_b phi2 phi2_b phi1d phi1d_b phi2d phi2d_b phi1d phi1d_b phi2d_z phi2d_z_b phi2d_p phi2d_p_b phi2d_n phi2d_n_b

@@ -1,9 +1,8 @@
 clkgen vddh supply current with vdd at 0 V and every input low, as before vdd comes up
 * signoff places each corner's .param vddh after this default, and the last one wins
 .param vddh=3.3
-* clk, dp and dn at vss, and the sense inputs on the phase nets as in the phases bench
+* clk, dp and dn at vss, and each sense input on its phase net inside the generator
 xdut vss vss vss phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi2d_p phi2d_p_b phi2d_z phi2d_z_b phi2d_n phi2d_n_b
-+ phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi2d_p phi2d_p_b phi2d_z phi2d_z_b phi2d_n phi2d_n_b
 + vdd vddh vss clkgen
 vvss vss 0 0
 vvdd vdd 0 0

@@ -3,9 +3,8 @@ clkgen driving stage1_core, x2 residue at d = 0, three conversions at 0 V, +0.4 
 .param vddh=3.3
 .param vrefp=2.15 vcm=1.65 vrefn=1.15 step=0.4
 * As in the phases bench, the sign-off extracts stage1_core with capacitance only, so every gate port of a phase net
-* is one node, and each sense input joins its net here as it would at the last gate of the route.
+* is one node, and the generator joins each sense input to its phase net.
 xclkgen clk dp dn phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi2d_p phi2d_p_b phi2d_z phi2d_z_b phi2d_n phi2d_n_b
-+ phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi2d_p phi2d_p_b phi2d_z phi2d_z_b phi2d_n phi2d_n_b
 + vdd vddh vss clkgen
 xcore vinp vinn vrefp vrefn vcm sump sumn ampinp ampinn voutp voutn
 + phi1 phi1_b phi2 phi2_b phi1d phi1d_b phi2d phi2d_b phi1d phi1d_b phi2d_z phi2d_z_b phi2d_p phi2d_p_b phi2d_n phi2d_n_b

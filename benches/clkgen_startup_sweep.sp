@@ -4,9 +4,8 @@ clkgen start-up at the stage1_core switch gates with every channel latch wrong a
 .param vrefp=2.15 vcm=1.65 vrefn=1.15
 * the sign-off sweeps the first rise across the first release, which comes at 6.4 ns at tt and 9.2 ns at ss
 .param first=6n
-* the sense inputs and the core wired as in the phases bench
+* the core wired as in the phases bench, and each sense input joined to its phase net inside the generator
 xdut clk dp dn phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi2d_p phi2d_p_b phi2d_z phi2d_z_b phi2d_n phi2d_n_b
-+ phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi2d_p phi2d_p_b phi2d_z phi2d_z_b phi2d_n phi2d_n_b
 + vdd vddh vss clkgen
 xcore vcm vcm vrefp vrefn vcm sump sumn vcm vcm vcm vcm
 + phi1 phi1_b phi2 phi2_b phi1d phi1d_b phi2d phi2d_b phi1d phi1d_b phi2d_z phi2d_z_b phi2d_p phi2d_p_b phi2d_n phi2d_n_b

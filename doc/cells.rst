@@ -623,8 +623,7 @@ clkgen_core
 ``clkgen_core`` is the vdd part of the clock generator. It turns the 1.8 V clock ``clk`` and the
 decisions ``dp`` and ``dn`` into the seven drives of the level-shifter channels, and it releases
 every phase only after the other group is sensed off at the switch gates. The channels belong to
-``clkgen`` and the gate nets to the tile, which joins each sense input to the far end of its gate
-net.
+``clkgen``, which joins each sense input to its phase net at the channel's output.
 
 A sense inverter ``sense_inv`` takes each of the fourteen gate nets, a true rail and its
 complement for each of the seven phases, and returns it at vdd. A pair is off when its true rail is
@@ -688,8 +687,8 @@ at both rails. The decisions are decoded at vdd as dp·¬dn, ¬(dp ⊕ dn) and d
      - drives of the three gated φ2d channels at vdd
    * - sense_PHASE, sense_PHASE_b
      - met3
-     - true rail and complement of each of the seven phases at the far end of its gate net,
-       swinging to vddh, for example ``sense_phi2d_z_b``
+     - true rail and complement of each of the seven phases, joined to the channel's output in
+       ``clkgen`` and swinging to vddh, for example ``sense_phi2d_z_b``
    * - vdd
      - met2
      - rails of the logic and the sense inverters, and their n-wells
@@ -820,10 +819,11 @@ clkgen
 
 ``clkgen`` is the whole clock generator: ``clkgen_core`` over a block of the seven level-shifter
 channels ``ls_channel``, one for each drive of the core. Each channel turns its drive into the phase
-and its complement at vddh, and both leave the cell as ports. The fourteen sense inputs of the core
-are ports too, for the tile to join at the far end of each gate net. The generator stands left of
-the first stage's core in the tile, so it is drawn as a column no taller than ``stage1_core``, with
-the phase ports and the sense inputs at its right edge, which faces the core.
+and its complement at vddh, and both leave the cell as ports. The cell joins each of the fourteen
+sense inputs of the core to its phase net at the channel's output, through 1 to 10 Ω of met4, so
+the sense inputs are not ports. The generator stands left of the first stage's core in the tile, so
+it is drawn as a column no taller than ``stage1_core``, with the phase ports at its right edge,
+which faces the core.
 
 .. list-table:: Ports of clkgen
    :header-rows: 1
@@ -840,9 +840,6 @@ the phase ports and the sense inputs at its right edge, which faces the core.
    * - PHASE_b, for example ``phi2d_z_b``
      - met4, right edge
      - complements at vddh, the outb of each channel
-   * - sense_PHASE, sense_PHASE_b
-     - met3, right edge
-     - sense inputs of the core, joined to the far end of each gate net
    * - vdd
      - met2
      - the core and the input inverter of each channel
@@ -859,19 +856,34 @@ channels share the sides of their rings. One psdm fills the 0.11 µm between two
 rings' implants would otherwise stand closer than psdm.1 allows. The drives leave the core at its
 bottom edge on met4, turn along the gap between the core and the block at one level each, and run
 down on met3 in the lanes between the columns, where no channel draws met3, into each channel's
-input. Each output rises on met4 from its pin to a level of its own and runs to the right edge over
-the channels, which draw no met4. A met2 strap across each row of channels takes vddh from a wire
-at the left, and another takes vdd from the core's vdd wire at the right. A p+ ring on vss, 1 µm
-from the core and the block, encloses the whole. The slots are chosen so that the drive wires
-leave the core in the order of their lanes. The build stops if two drive wires would cross twice, and
-``tests/instances.rs`` holds the generator no taller than ``stage1_core``.
+input. Each output drops on met4 from its pin to a level of its own, the leftmost pin of a row
+lowest, and runs to the right edge over the channels, which draw no met4. The outputs of a row stand
+1.23 µm apart, and from the right edge of its channel's column each runs between two vss shields of
+0.3 µm on met4, 0.3 µm from it on each side, which the tile's phase band continues. A shield between
+two outputs starts at the column of the lower one. A p+ ring on vss encloses the whole, 1 µm from
+the core and the block at the left, top and bottom. Each shield is tied to the ring's right side by
+a stack of via1, via2 and via3, and the outputs narrow to met4's least width of 0.3 µm over the
+0.93 µm beside the ties, which leaves room for the met4 around each via3.
 
-``clkgen`` measures 66.33 µm by 81.475 µm, 5,404.2 µm² in ``signoff run signoff/mdac.toml``,
+Between the block and the ring stands the join column, one place every 0.63 µm for each of the
+fourteen phase nets, the net of the highest output leftmost. Each sense track of the core runs into
+the column on met3, turns down on met4 to 0.5 µm above the block, and goes on down on met3, under the
+outputs and shields of the rows above, to the level of its output, where a via3 joins the two. The
+met4 verticals stay above the block, where no output runs, and the met3 verticals stay below the
+core's tracks, so no wire crosses another on its own layer. A met2 strap across each row of channels
+takes vddh from a wire at the left, and another takes vdd from the core's vdd wire at the right. The
+slots are chosen so that the drive wires leave the core in the order of their lanes. The build stops
+if two drive wires would cross twice or if two wires of different nets that it draws on met3 or met4
+stand closer than the layer's space, and ``tests/instances.rs`` holds the generator no taller than
+``stage1_core``.
+
+``clkgen`` measures 72.42 µm by 81.475 µm, 5,900.4 µm² in ``signoff run signoff/mdac.toml``,
 against the 2,600 µm² that the floorplan gives the clock logic and the seven channels. The core
 takes 2,319.0 µm² of it and the block of channels 2,056 µm², of which the channels themselves fill
-1,641.6 µm². Standing beside the 71.82 µm of ``stage1_core``, it makes the tile at least 138.15 µm
-by 82.63 µm, 11,415 µm² before the tile's rings, shields and routing, which leaves 3,585 µm², 31 %
-of that, under the 15,000 µm² limit.
+1,641.6 µm². The join column, the ties and the shields' ends widen the cell by 6.09 µm, 496.2 µm².
+Standing beside the 71.82 µm of ``stage1_core``, it makes the tile at least 144.24 µm by 82.63 µm,
+11,919 µm² before the tile's rings, phase band and routing, which leaves 3,081 µm², 26 % of that,
+under the 15,000 µm² limit.
 
 The architecture gives the φ2d channel a dummy load of two DAC switches (finding R12), so that its
 timing matches the gated copies. Since the flip switches moved to φ2d, φ2d already drives two
@@ -881,8 +893,9 @@ that of the gated copy that each period selects.
 
 The bench ``clkgen_phases`` drives the extracted ``stage1_core`` from the extracted ``clkgen``.
 Each channel's out and outb join the gate ports of the switches that it drives in both halves, and
-each sense input joins its gate net. The sign-off extracts ``stage1_core`` with capacitance only,
-so every gate port of a net is one node, and the farthest port is the same node as the nearest.
+the generator joins each sense input to its phase net at the channel's output. The sign-off
+extracts ``stage1_core`` with capacitance only, so every gate port of a net is one node, and the
+farthest port is the same node as the nearest.
 The other ports of the core sit at vcm and the references. The clock and the decisions are those
 of ``clkgen_loop``, three periods of 50 ns with d at +1, 0 and -1, and ``benches/clocks.py``
 measures gap_ns, advance_ns and edge_ns at 10 and 90 % of vddh. The bench also prints the 50 % rise

@@ -3,7 +3,7 @@ VERSION 5.8 ;
 MACRO clkgen
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 66.33 BY 81.475 ;
+    SIZE 72.42 BY 81.475 ;
     PIN clk
         DIRECTION INOUT ;
         USE SIGNAL ;
@@ -33,7 +33,9 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 17.395 35.64 66.33 35.97 ;
+                RECT 17.395 28.2 71.16 28.53 ;
+                RECT 71.16 28.215 72.09 28.515 ;
+                RECT 72.09 28.2 72.42 28.53 ;
         END
     END phi1
     PIN phi1_b
@@ -41,7 +43,9 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 7.625 36.27 66.33 36.6 ;
+                RECT 7.625 26.97 71.16 27.3 ;
+                RECT 71.16 26.985 72.09 27.285 ;
+                RECT 72.09 26.97 72.42 27.3 ;
         END
     END phi1_b
     PIN phi1d
@@ -49,7 +53,9 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 36.625 34.38 66.33 34.71 ;
+                RECT 36.625 30.66 71.16 30.99 ;
+                RECT 71.16 30.675 72.09 30.975 ;
+                RECT 72.09 30.66 72.42 30.99 ;
         END
     END phi1d
     PIN phi1d_b
@@ -57,7 +63,9 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 26.855 35.01 66.33 35.34 ;
+                RECT 26.855 29.43 71.16 29.76 ;
+                RECT 71.16 29.445 72.09 29.745 ;
+                RECT 72.09 29.43 72.42 29.76 ;
         END
     END phi1d_b
     PIN phi2
@@ -65,7 +73,9 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 55.855 33.12 66.33 33.45 ;
+                RECT 55.855 33.12 71.16 33.45 ;
+                RECT 71.16 33.135 72.09 33.435 ;
+                RECT 72.09 33.12 72.42 33.45 ;
         END
     END phi2
     PIN phi2_b
@@ -73,7 +83,9 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 46.085 33.75 66.33 34.08 ;
+                RECT 46.085 31.89 71.16 32.22 ;
+                RECT 71.16 31.905 72.09 32.205 ;
+                RECT 72.09 31.89 72.42 32.22 ;
         END
     END phi2_b
     PIN phi2d
@@ -81,7 +93,9 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 17.395 23.915 66.33 24.245 ;
+                RECT 17.395 16.475 71.16 16.805 ;
+                RECT 71.16 16.49 72.09 16.79 ;
+                RECT 72.09 16.475 72.42 16.805 ;
         END
     END phi2d
     PIN phi2d_b
@@ -89,7 +103,9 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 7.625 24.545 66.33 24.875 ;
+                RECT 7.625 15.245 71.16 15.575 ;
+                RECT 71.16 15.26 72.09 15.56 ;
+                RECT 72.09 15.245 72.42 15.575 ;
         END
     END phi2d_b
     PIN phi2d_p
@@ -97,7 +113,9 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 17.395 9.67 66.33 10 ;
+                RECT 17.395 9.67 71.16 10 ;
+                RECT 71.16 9.685 72.09 9.985 ;
+                RECT 72.09 9.67 72.42 10 ;
         END
     END phi2d_p
     PIN phi2d_p_b
@@ -105,7 +123,9 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 7.625 10.3 66.33 10.63 ;
+                RECT 7.625 8.44 71.16 8.77 ;
+                RECT 71.16 8.455 72.09 8.755 ;
+                RECT 72.09 8.44 72.42 8.77 ;
         END
     END phi2d_p_b
     PIN phi2d_z
@@ -113,7 +133,9 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 36.625 22.655 66.33 22.985 ;
+                RECT 36.625 18.935 71.16 19.265 ;
+                RECT 71.16 18.95 72.09 19.25 ;
+                RECT 72.09 18.935 72.42 19.265 ;
         END
     END phi2d_z
     PIN phi2d_z_b
@@ -121,7 +143,9 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 26.855 23.285 66.33 23.615 ;
+                RECT 26.855 17.705 71.16 18.035 ;
+                RECT 71.16 17.72 72.09 18.02 ;
+                RECT 72.09 17.705 72.42 18.035 ;
         END
     END phi2d_z_b
     PIN phi2d_n
@@ -129,7 +153,9 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 55.855 21.395 66.33 21.725 ;
+                RECT 55.855 21.395 71.16 21.725 ;
+                RECT 71.16 21.41 72.09 21.71 ;
+                RECT 72.09 21.395 72.42 21.725 ;
         END
     END phi2d_n
     PIN phi2d_n_b
@@ -137,121 +163,11 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 46.085 22.025 66.33 22.355 ;
+                RECT 46.085 20.165 71.16 20.495 ;
+                RECT 71.16 20.18 72.09 20.48 ;
+                RECT 72.09 20.165 72.42 20.495 ;
         END
     END phi2d_n_b
-    PIN sense_phi1
-        DIRECTION INOUT ;
-        USE SIGNAL ;
-        PORT
-            LAYER met3 ;
-                RECT 48.82 49.65 66.33 49.98 ;
-        END
-    END sense_phi1
-    PIN sense_phi1_b
-        DIRECTION INOUT ;
-        USE SIGNAL ;
-        PORT
-            LAYER met3 ;
-                RECT 51.22 48.39 66.33 48.72 ;
-        END
-    END sense_phi1_b
-    PIN sense_phi1d
-        DIRECTION INOUT ;
-        USE SIGNAL ;
-        PORT
-            LAYER met3 ;
-                RECT 53.62 47.76 66.33 48.09 ;
-        END
-    END sense_phi1d
-    PIN sense_phi1d_b
-        DIRECTION INOUT ;
-        USE SIGNAL ;
-        PORT
-            LAYER met3 ;
-                RECT 56.02 50.28 66.33 50.61 ;
-        END
-    END sense_phi1d_b
-    PIN sense_phi2
-        DIRECTION INOUT ;
-        USE SIGNAL ;
-        PORT
-            LAYER met3 ;
-                RECT 58.42 49.02 66.33 49.35 ;
-        END
-    END sense_phi2
-    PIN sense_phi2_b
-        DIRECTION INOUT ;
-        USE SIGNAL ;
-        PORT
-            LAYER met3 ;
-                RECT 60.82 51.54 66.33 51.87 ;
-        END
-    END sense_phi2_b
-    PIN sense_phi2d
-        DIRECTION INOUT ;
-        USE SIGNAL ;
-        PORT
-            LAYER met3 ;
-                RECT 42.58 63.165 66.33 63.495 ;
-        END
-    END sense_phi2d
-    PIN sense_phi2d_b
-        DIRECTION INOUT ;
-        USE SIGNAL ;
-        PORT
-            LAYER met3 ;
-                RECT 44.98 58.755 66.33 59.085 ;
-        END
-    END sense_phi2d_b
-    PIN sense_phi2d_p
-        DIRECTION INOUT ;
-        USE SIGNAL ;
-        PORT
-            LAYER met3 ;
-                RECT 47.38 60.645 66.33 60.975 ;
-        END
-    END sense_phi2d_p
-    PIN sense_phi2d_p_b
-        DIRECTION INOUT ;
-        USE SIGNAL ;
-        PORT
-            LAYER met3 ;
-                RECT 49.78 58.125 66.33 58.455 ;
-        END
-    END sense_phi2d_p_b
-    PIN sense_phi2d_z
-        DIRECTION INOUT ;
-        USE SIGNAL ;
-        PORT
-            LAYER met3 ;
-                RECT 52.18 60.015 66.33 60.345 ;
-        END
-    END sense_phi2d_z
-    PIN sense_phi2d_z_b
-        DIRECTION INOUT ;
-        USE SIGNAL ;
-        PORT
-            LAYER met3 ;
-                RECT 54.58 59.385 66.33 59.715 ;
-        END
-    END sense_phi2d_z_b
-    PIN sense_phi2d_n
-        DIRECTION INOUT ;
-        USE SIGNAL ;
-        PORT
-            LAYER met3 ;
-                RECT 56.98 61.905 66.33 62.235 ;
-        END
-    END sense_phi2d_n
-    PIN sense_phi2d_n_b
-        DIRECTION INOUT ;
-        USE SIGNAL ;
-        PORT
-            LAYER met3 ;
-                RECT 59.38 61.275 66.33 61.605 ;
-        END
-    END sense_phi2d_n_b
     PIN vdd
         DIRECTION INOUT ;
         USE POWER ;
@@ -273,23 +189,23 @@ MACRO clkgen
         USE GROUND ;
         PORT
             LAYER met1 ;
-                RECT 0.125 0.125 66.205 0.415 ;
-                RECT 0.125 81.06 66.205 81.35 ;
+                RECT 0.125 0.125 71.77 0.415 ;
+                RECT 0.125 81.06 71.77 81.35 ;
                 RECT 0.125 0.415 0.415 81.06 ;
-                RECT 65.915 0.415 66.205 81.06 ;
+                RECT 71.48 0.415 71.77 81.06 ;
         END
     END vss
     OBS
         LAYER li1 ;
-            RECT 0.125 0.125 66.205 81.35 ;
+            RECT 0.125 0.125 71.77 81.35 ;
         LAYER met1 ;
             RECT 0.415 1.54 64.79 79.935 ;
         LAYER met2 ;
-            RECT 3.6 3.025 63.16 78.665 ;
+            RECT 3.6 3.025 71.81 78.665 ;
         LAYER met3 ;
-            RECT 1.54 4.57 64.79 78.645 ;
+            RECT 1.54 4.57 71.79 78.645 ;
         LAYER met4 ;
-            RECT 4.825 9.67 56.185 78.015 ;
+            RECT 4.825 7.825 72.42 78.015 ;
     END
 END clkgen
 END LIBRARY

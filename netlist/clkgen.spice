@@ -151,8 +151,8 @@ Xlast_b_p_f1 out stage_b vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=0.5
 Xlast_b_p_f2 out stage_b vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=0.5
 Xinverter in inb vdd vss inv_lv
 .ends ls_channel
-.subckt clkgen clk dp dn phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi2d_p phi2d_p_b phi2d_z phi2d_z_b phi2d_n phi2d_n_b sense_phi1 sense_phi1_b sense_phi1d sense_phi1d_b sense_phi2 sense_phi2_b sense_phi2d sense_phi2d_b sense_phi2d_p sense_phi2d_p_b sense_phi2d_z sense_phi2d_z_b sense_phi2d_n sense_phi2d_n_b vdd vddh vss
-Xcore clk dp dn drive_phi1 drive_phi1d drive_phi2 drive_phi2d drive_phi2d_p drive_phi2d_z drive_phi2d_n sense_phi1 sense_phi1_b sense_phi1d sense_phi1d_b sense_phi2 sense_phi2_b sense_phi2d sense_phi2d_b sense_phi2d_p sense_phi2d_p_b sense_phi2d_z sense_phi2d_z_b sense_phi2d_n sense_phi2d_n_b vdd vss clkgen_core
+.subckt clkgen clk dp dn phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi2d_p phi2d_p_b phi2d_z phi2d_z_b phi2d_n phi2d_n_b vdd vddh vss
+Xcore clk dp dn drive_phi1 drive_phi1d drive_phi2 drive_phi2d drive_phi2d_p drive_phi2d_z drive_phi2d_n phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi2d_p phi2d_p_b phi2d_z phi2d_z_b phi2d_n phi2d_n_b vdd vss clkgen_core
 Xchannel_phi1 drive_phi1 phi1 phi1_b vdd vddh vss ls_channel
 Xchannel_phi2d drive_phi2d phi2d phi2d_b vdd vddh vss ls_channel
 Xchannel_phi2d_p drive_phi2d_p phi2d_p phi2d_p_b vdd vddh vss ls_channel

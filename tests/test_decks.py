@@ -27,5 +27,40 @@ class OneThread(unittest.TestCase):
         self.assertGreater(started, 3)
 
 
+def short_instances(deck, ports):
+    """The instances in the text of a deck of a cell in ports that name other than one net for each port, as
+    (instance, nets, ports)."""
+    found = []
+    for line in deck.replace("\n+", " ").splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0][0] in "xX" and words[-1] in ports and len(words) - 2 != len(ports[words[-1]]):
+            found.append((words[0], len(words) - 2, len(ports[words[-1]])))
+    return found
+
+
+class PortOrder(unittest.TestCase):
+    PORTS = {"clkgen": ["clk", "phi1", "vss"]}
+
+    def test_every_instance_of_a_built_cell_names_one_net_for_each_port(self):
+        ports = {}
+        for netlist in ROOT.glob("netlist/*.spice"):
+            for name, names in re.findall(r"(?m)^\.subckt (\S+) (.*)$", netlist.read_text()):
+                ports[name] = names.split()
+        self.assertIn("clkgen", ports)
+        decks = sorted(ROOT.glob("benches/*.sp"))
+        instances = [deck for deck in decks if re.search(r"(?m)^\+.* clkgen$", deck.read_text())]
+        self.assertGreater(len(instances), 5)
+        for deck in decks:
+            with self.subTest(deck.name):
+                self.assertEqual(short_instances(deck.read_text(), ports), [])
+
+    def test_an_instance_with_a_net_more_or_less_is_found(self):
+        self.assertEqual(short_instances("xdut clk phi1\n+ vss clkgen\n", self.PORTS), [])
+        self.assertEqual(short_instances("xdut clk phi1 sense_phi1\n+ vss clkgen\n", self.PORTS), [("xdut", 4, 3)])
+        self.assertEqual(short_instances("xdut clk\n+ vss clkgen\n", self.PORTS), [("xdut", 2, 3)])
+        # a cell that no netlist holds is not judged
+        self.assertEqual(short_instances("xdut clk\n+ vss other\n", self.PORTS), [])
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -5,8 +5,8 @@ use crate::cell::{Cell, Use};
 use crate::clock::nonoverlap::PHASES;
 use crate::geometry::{Point, Rect, Shape, Transform};
 use crate::leaf::guard_ring::GuardRing;
-use crate::route::{horizontal, vertical, TRACK};
-use crate::tech::{Doping, Layer, IMPLANT_DIFF, MET3, MET4, THIN, VIA1, VIA3};
+use crate::route::{horizontal, vertical, PAD, TRACK, TRACK_PITCH};
+use crate::tech::{Doping, Layer, IMPLANT_DIFF, MET3, MET4, THIN, VIA1, VIA2, VIA3};
 
 /// channels side by side keep nwell.8 between a vdd and a vddh well, and stacked they share ring sides
 const COLUMN_PITCH: i64 = 19_230;
@@ -23,16 +23,20 @@ const LANE_PAD: i64 = VIA3.size + 2 * VIA3.below_end;
 const LANE_PITCH: i64 = LANE_PAD + MET3.space;
 const GAP: i64 = 1000;
 const RING_GAP: i64 = 1000;
+const SHIELD: i64 = MET4.width;
+/// an output between two shields, as the tile's phase band carries it
+const SHIELDED: i64 = WIRE + 2 * MET4.space + SHIELD;
+/// a met4 and a met3 vertical share each place of the join column
+const JOIN_PITCH: i64 = if PITCH > TRACK_PITCH { PITCH } else { TRACK_PITCH };
+const JOIN_END: i64 = VIA3.size / 2 + VIA3.below_end;
+/// m3.6, 0.24 um2 of met3 over the track's width
+const TIE_LENGTH: i64 = 240_000 / TRACK / 10 * 10 + 10;
 
 pub fn ports() -> Vec<String> {
     let mut ports: Vec<String> = ["clk", "dp", "dn"].iter().map(|s| s.to_string()).collect();
     for phase in PHASES {
         ports.push(phase.to_string());
         ports.push(format!("{phase}_b"));
-    }
-    for phase in PHASES {
-        ports.push(format!("sense_{phase}"));
-        ports.push(format!("sense_{phase}_b"));
     }
     ports.extend(["vdd", "vddh", "vss"].map(String::from));
     ports
@@ -57,9 +61,35 @@ fn levels(wires: &[(i64, i64)]) -> Result<Vec<usize>, String> {
     Ok(level)
 }
 
+/// Shapes of different nets on one layer keep that layer's space.
+fn spaced(wires: &[(String, Layer, Rect)]) -> Result<(), String> {
+    if wires.is_empty() {
+        return Err("clkgen: no wires to check".to_string());
+    }
+    for (k, (net, layer, rect)) in wires.iter().enumerate() {
+        let space = match layer {
+            Layer::Met3 => MET3.space,
+            Layer::Met4 => MET4.space,
+            _ => return Err(format!("clkgen: no space is known for {layer:?}")),
+        };
+        for (other, _, other_rect) in wires[k + 1..].iter().filter(|w| w.1 == *layer && w.0 != *net) {
+            if !rect.apart(other_rect, space) {
+                return Err(format!("clkgen: {net} and {other} stand closer than {space} nm on {layer:?}"));
+            }
+        }
+    }
+    Ok(())
+}
+
+/// a shape of the generator's own wiring, kept for the spacing check
+fn draw(cell: &mut Cell, wires: &mut Vec<(String, Layer, Rect)>, net: &str, layer: Layer, rect: Rect) {
+    cell.add(layer, rect);
+    wires.push((net.to_string(), layer, rect));
+}
+
 /// The whole clock generator: clkgen_core over a block of the seven level-shifter channels, inside
-/// a p+ ring on vss. The phases and the sense inputs leave at the right edge, clk, dp and dn at the
-/// left.
+/// a p+ ring on vss. Each sense input of the core meets its phase in a column right of the block, and
+/// the phases leave at the right edge between vss shields, clk, dp and dn at the left.
 pub fn compile(core: &Rc<Cell>, channel: &Rc<Cell>) -> Result<Cell, String> {
     let names = ports();
     let port_names: Vec<&str> = names.iter().map(String::as_str).collect();
@@ -116,6 +146,8 @@ pub fn compile(core: &Rc<Cell>, channel: &Rc<Cell>) -> Result<Cell, String> {
     for (port, net) in bound.iter_mut() {
         if PHASES.contains(&port.as_str()) {
             *net = format!("drive_{port}");
+        } else if let Some(phase) = port.strip_prefix("sense_") {
+            *net = phase.to_string();
         }
     }
     let bound: Vec<(&str, &str)> = bound.iter().map(|(p, n)| (p.as_str(), n.as_str())).collect();
@@ -128,48 +160,111 @@ pub fn compile(core: &Rc<Cell>, channel: &Rc<Cell>) -> Result<Cell, String> {
     }
 
     // drives
+    let mut wires: Vec<(String, Layer, Rect)> = Vec::new();
     for (index, phase) in PHASES.iter().enumerate() {
+        let drive = format!("drive_{phase}");
         let from = core_at.rect(&drive_pins[index]);
         let (x, lane) = (from.centre().x, lanes[phase]);
         let y = level_y(index);
-        cell.add(Layer::Met4, vertical(x, y - WIRE / 2, from.y0 + WIRE, WIRE));
-        cell.add(Layer::Met4, horizontal(y, x.min(lane) - WIRE / 2, x.max(lane) + WIRE / 2, WIRE));
+        draw(&mut cell, &mut wires, &drive, Layer::Met4, vertical(x, y - WIRE / 2, from.y0 + WIRE, WIRE));
+        draw(&mut cell, &mut wires, &drive, Layer::Met4, horizontal(y, x.min(lane) - WIRE / 2, x.max(lane) + WIRE / 2, WIRE));
         cell.shapes.push(Shape::via(&VIA3, Point::new(lane, y)));
-        cell.add(Layer::Met3, Rect::square(Point::new(lane, y), LANE_PAD));
+        draw(&mut cell, &mut wires, &drive, Layer::Met3, Rect::square(Point::new(lane, y), LANE_PAD));
         let (_, row, column) = SLOTS.iter().find(|s| s.0 == *phase).copied().expect("a slot");
         let target = slot(row, column).rect(&input);
         let stub_y = target.centre().y;
-        cell.add(Layer::Met3, vertical(lane, stub_y - TRACK / 2, y + TRACK / 2, TRACK));
-        cell.add(Layer::Met3, horizontal(stub_y, lane - TRACK / 2, target.x0 + TRACK, TRACK));
+        draw(&mut cell, &mut wires, &drive, Layer::Met3, vertical(lane, stub_y - TRACK / 2, y + TRACK / 2, TRACK));
+        draw(&mut cell, &mut wires, &drive, Layer::Met3, horizontal(stub_y, lane - TRACK / 2, target.x0 + TRACK, TRACK));
     }
 
-    // phases out at the right edge, the leftmost pin turning highest
-    // the ring's implant reaches past its tap to the cell's edge
-    let right_edge = core.bbox().width() + RING_GAP + GuardRing::WIDTH + IMPLANT_DIFF;
-    let mut outputs: Vec<(usize, String, Rect)> = Vec::new();
+    // outputs of each row from the left, on levels below their pins, the leftmost pin turning lowest
+    let mut outputs: Vec<(usize, usize, String, Rect)> = Vec::new();
     for (phase, row, column) in SLOTS {
         let t = slot(row, column);
-        outputs.push((row, format!("{phase}_b"), t.rect(&outb)));
-        outputs.push((row, phase.to_string(), t.rect(&out)));
+        outputs.push((row, column, format!("{phase}_b"), t.rect(&outb)));
+        outputs.push((row, column, phase.to_string(), t.rect(&out)));
     }
-    outputs.sort_by_key(|(row, _, rect)| (*row, rect.x0));
-    for row in 0..rows as usize {
-        let in_row: Vec<&(usize, String, Rect)> = outputs.iter().filter(|o| o.0 == row).collect();
-        for (index, (_, net, rect)) in in_row.iter().enumerate() {
-            let from = rect.centre();
-            let y = from.y + (in_row.len() - 1 - index) as i64 * PITCH;
-            cell.shapes.push(Shape::via(&VIA3, from));
-            cell.add(Layer::Met4, vertical(from.x, from.y - WIRE / 2, y + WIRE / 2, WIRE));
-            cell.pin(net, Layer::Met4, &[horizontal(y, from.x - WIRE / 2, right_edge, WIRE)], Use::Signal);
+    outputs.sort_by_key(|(row, _, _, rect)| (*row, rect.x0));
+    let output_rows: Vec<Vec<&(usize, usize, String, Rect)>> = (0..rows as usize).map(|row| outputs.iter().filter(|o| o.0 == row).collect()).collect();
+    let mut level: BTreeMap<&str, i64> = BTreeMap::new();
+    for in_row in &output_rows {
+        for (index, (_, _, net, rect)) in in_row.iter().enumerate() {
+            level.insert(net, rect.centre().y - (in_row.len() - 1 - index) as i64 * SHIELDED);
         }
     }
 
-    // sense inputs and the clock and decision reach the edges
+    // join column right of the block and clear of the core's met4, the highest output's join leftmost
+    let block_right = block_x + block_width;
+    let core_met4 = core.flattened().shapes.iter().filter(|s| s.layer == Layer::Met4).map(|s| core_at.rect(&s.rect).x1).max().unwrap_or(i64::MIN);
+    let first = (block_right + MET3.space + TRACK / 2).max(core_met4 + MET4.space + WIRE / 2);
+    let mut joined: Vec<&str> = level.keys().copied().collect();
+    joined.sort_by_key(|net| -level[net]);
+    let join_x = |k: usize| first + k as i64 * JOIN_PITCH;
+
+    // the shields' ties on the ring's right side, a join's pitch past the last join
+    let core_right = core_at.rect(&core.bbox()).x1;
+    let tie_x = (join_x(joined.len() - 1) + JOIN_PITCH).max(core_right + RING_GAP + GuardRing::WIDTH / 2);
+    // beside the ties the outputs narrow to met4's least width, and they widen again before the edge
+    let narrow = (tie_x - WIRE / 2 - MET4.space, tie_x + WIRE / 2 + MET4.space);
+    let right_edge = (narrow.1 + WIRE).max(tie_x + GuardRing::WIDTH / 2 + IMPLANT_DIFF);
+
+    // outputs
+    for (_, _, net, rect) in &outputs {
+        let from = rect.centre();
+        let y = level[net.as_str()];
+        cell.shapes.push(Shape::via(&VIA3, from));
+        draw(&mut cell, &mut wires, net, Layer::Met4, vertical(from.x, y - WIRE / 2, from.y + WIRE / 2, WIRE));
+        let runs = [horizontal(y, from.x - WIRE / 2, narrow.0, WIRE), horizontal(y, narrow.0, narrow.1, MET4.width), horizontal(y, narrow.1, right_edge, WIRE)];
+        cell.pin(net, Layer::Met4, &runs, Use::Signal);
+        wires.extend(runs.map(|run| (net.clone(), Layer::Met4, run)));
+    }
+
+    // shields on both sides of each output from its channel's column to the edge, tied to the ring
+    for (row, in_row) in output_rows.iter().enumerate() {
+        let (Some(lowest), Some(highest)) = (in_row.first(), in_row.last()) else {
+            return Err(format!("clkgen: row {row} has no channel"));
+        };
+        let edge = |column: usize| slot(row, column).rect(&size).x1;
+        let mut shields = vec![(level[lowest.2.as_str()] - SHIELDED / 2, edge(lowest.1))];
+        for pair in in_row.windows(2) {
+            shields.push(((level[pair[0].2.as_str()] + level[pair[1].2.as_str()]) / 2, edge(pair[0].1)));
+        }
+        shields.push((level[highest.2.as_str()] + SHIELDED / 2, edge(highest.1)));
+        for (y, start) in shields {
+            let tie = Point::new(tie_x, y);
+            draw(&mut cell, &mut wires, "vss", Layer::Met4, horizontal(y, start, right_edge, SHIELD));
+            draw(&mut cell, &mut wires, "vss", Layer::Met4, Rect::square(tie, WIRE));
+            draw(&mut cell, &mut wires, "vss", Layer::Met3, vertical(tie_x, y - TIE_LENGTH / 2, y + TIE_LENGTH / 2, TRACK));
+            cell.add(Layer::Met2, Rect::square(tie, PAD));
+            for cut in [&VIA1, &VIA2, &VIA3] {
+                cell.shapes.push(Shape::via(cut, tie));
+            }
+        }
+    }
+
+    // each sense input meets its output in the join column, on met4 down to just above the block and on met3 below
+    let turn = block_height + GAP / 2;
+    for (k, net) in joined.iter().enumerate() {
+        let x = join_x(k);
+        let track = core_at.rect(&core.pin_rect(&format!("sense_{net}"))?);
+        if x - JOIN_END < track.x0 {
+            return Err(format!("clkgen: the sense track of {net} starts right of its join"));
+        }
+        let (y, low) = (track.centre().y, level[net]);
+        draw(&mut cell, &mut wires, net, Layer::Met3, Rect::new((x - JOIN_END).min(track.x1), track.y0, (x + JOIN_END).max(track.x1), track.y1));
+        draw(&mut cell, &mut wires, net, Layer::Met4, vertical(x, turn - WIRE / 2, y + WIRE / 2, WIRE));
+        draw(&mut cell, &mut wires, net, Layer::Met3, vertical(x, low - JOIN_END, turn + JOIN_END, TRACK));
+        for y in [y, turn, low] {
+            cell.shapes.push(Shape::via(&VIA3, Point::new(x, y)));
+        }
+    }
+    spaced(&wires)?;
+
+    // clock and decisions at the left edge
     let left_edge = -RING_GAP - GuardRing::WIDTH - IMPLANT_DIFF;
-    for port in core.ports.iter().filter(|p| p.starts_with("sense_") || ["clk", "dp", "dn"].contains(&p.as_str())) {
+    for port in ["clk", "dp", "dn"] {
         let rect = core_at.rect(&core.pin_rect(port)?);
-        let wire = if port.starts_with("sense_") { Rect::new(rect.x0, rect.y0, right_edge, rect.y1) } else { Rect::new(left_edge, rect.y0, rect.x1, rect.y1) };
-        cell.pin(port, Layer::Met3, &[wire], Use::Signal);
+        cell.pin(port, Layer::Met3, &[Rect::new(left_edge, rect.y0, rect.x1, rect.y1)], Use::Signal);
     }
 
     // supplies: vdd on the right, vddh on the left, each on a met2 strap across every block row
@@ -208,7 +303,7 @@ pub fn compile(core: &Rc<Cell>, channel: &Rc<Cell>) -> Result<Cell, String> {
         cell.add(Layer::Met1, Rect::new(a.x1 - GuardRing::WIDTH, a.y0, b.x0 + GuardRing::WIDTH, a.y1));
     }
 
-    let inner = Rect::new(-RING_GAP, -RING_GAP, right_edge - IMPLANT_DIFF - GuardRing::WIDTH, core_y + core.bbox().height() + RING_GAP);
+    let inner = Rect::new(-RING_GAP, -RING_GAP, tie_x - GuardRing::WIDTH / 2, core_y + core.bbox().height() + RING_GAP);
     let ring = GuardRing { inner, doping: Doping::P, oxide: THIN };
     cell.place(&ring, "ring", Transform::shift(0, 0), &[("tap", "vss")])?;
     // to the outer ring
@@ -245,18 +340,29 @@ mod tests {
         compile(&core, &channel).unwrap()
     }
 
+    fn phase_nets() -> Vec<String> {
+        PHASES.iter().flat_map(|p| [p.to_string(), format!("{p}_b")]).collect()
+    }
+
+    /// met4 at the right edge, the outputs and the shields
+    fn at_the_edge(cell: &Cell, height: i64) -> Vec<Rect> {
+        let edge = cell.bbox().x1;
+        cell.shapes.iter().filter(|s| s.layer == Layer::Met4 && s.rect.x1 == edge && s.rect.height() == height).map(|s| s.rect).collect()
+    }
+
     #[test]
-    fn phases_and_sense_inputs_leave_at_the_right_edge_and_the_inputs_at_the_left() {
+    fn phases_leave_at_the_right_edge_and_the_inputs_at_the_left() {
         let cell = generator();
         let bbox = cell.bbox();
         assert_eq!(cell.ports, ports());
+        assert!(!cell.ports.iter().any(|p| p.starts_with("sense_")));
         for port in &cell.ports {
             let rects: Vec<Rect> = cell.pins.iter().filter(|p| &p.name == port).map(|p| p.rect).collect();
             assert!(!rects.is_empty(), "{port}");
             if ["clk", "dp", "dn"].contains(&port.as_str()) {
                 assert!(rects.iter().any(|r| r.x0 == bbox.x0), "{port} at the left edge");
             } else if !["vdd", "vddh", "vss"].contains(&port.as_str()) {
-                assert!(rects.iter().any(|r| r.x1 == bbox.x1), "{port} at the right edge");
+                assert!(rects.iter().any(|r| r.x1 == bbox.x1 && r.height() == WIRE), "{port} at the right edge");
             }
         }
         assert_eq!(cell.instances.iter().filter(|i| i.cell.name == "ls_channel").count(), 7);
@@ -264,6 +370,122 @@ mod tests {
             let channel = cell.instances.iter().find(|i| i.name == format!("channel_{phase}")).unwrap();
             assert_eq!(channel.nets[..3], [format!("drive_{phase}"), phase.to_string(), format!("{phase}_b")]);
         }
+        let core = cell.instances.iter().find(|i| i.name == "core").unwrap();
+        for net in phase_nets() {
+            let index = core.cell.ports.iter().position(|p| *p == format!("sense_{net}")).unwrap();
+            assert_eq!(core.nets[index], net);
+        }
+    }
+
+    #[test]
+    fn each_output_stands_between_two_shields_at_the_shielded_pitch() {
+        let cell = generator();
+        let (outputs, shields) = (at_the_edge(&cell, WIRE), at_the_edge(&cell, SHIELD));
+        assert_eq!(outputs.len(), 14);
+        // seven shields beside each of the two rows of six outputs, and three beside the row of two
+        assert_eq!(shields.len(), 17);
+        for output in &outputs {
+            for side in [-1, 1] {
+                let y = output.centre().y + side * SHIELDED / 2;
+                assert!(shields.iter().any(|s| s.centre().y == y), "{output:?}");
+            }
+            let neighbours = outputs.iter().filter(|o| (o.centre().y - output.centre().y).abs() == SHIELDED).count();
+            assert!(neighbours >= 1, "{output:?}");
+        }
+        // every shield starts at the right edge of a channel's column
+        let columns: Vec<i64> = cell.instances.iter().filter(|i| i.cell.name == "ls_channel").map(|i| i.transform.rect(&i.cell.bbox()).x1).collect();
+        for shield in &shields {
+            let whole = cell.shapes.iter().find(|s| s.layer == Layer::Met4 && s.rect.height() == SHIELD && s.rect.y0 == shield.y0 && s.rect.x1 == shield.x1).unwrap();
+            assert!(columns.contains(&whole.rect.x0), "{shield:?}");
+        }
+    }
+
+    #[test]
+    fn every_shield_ties_to_the_ring_through_a_stack() {
+        let cell = generator();
+        let ring = cell.pin_rects("vss").into_iter().max_by_key(|r| r.x1).unwrap();
+        assert!(ring.height() > ring.width());
+        for shield in at_the_edge(&cell, SHIELD) {
+            let tie = Point::new(ring.centre().x, shield.centre().y);
+            for cut in [&VIA1, &VIA2, &VIA3] {
+                assert!(cell.shapes.contains(&Shape::via(cut, tie)), "{:?} at {tie:?}", cut.layer);
+            }
+            assert!(cell.shapes.iter().any(|s| s.layer == Layer::Met4 && s.rect == Rect::square(tie, WIRE)));
+            assert!(ring.y0 < tie.y && tie.y < ring.y1);
+        }
+    }
+
+    /// top-level met3 and met4 in groups that touch or meet through a via3
+    fn groups(shapes: &[Shape]) -> Vec<usize> {
+        fn root(parent: &mut [usize], k: usize) -> usize {
+            let mut k = k;
+            while parent[k] != k {
+                parent[k] = parent[parent[k]];
+                k = parent[k];
+            }
+            k
+        }
+        let metal = |layer: Layer| layer == Layer::Met3 || layer == Layer::Met4;
+        let mut parent: Vec<usize> = (0..shapes.len()).collect();
+        for (i, a) in shapes.iter().enumerate() {
+            for (j, b) in shapes.iter().enumerate().skip(i + 1) {
+                let (r, q) = (a.rect, b.rect);
+                let touching = r.x0 <= q.x1 && q.x0 <= r.x1 && r.y0 <= q.y1 && q.y0 <= r.y1;
+                let overlapping = r.x0 < q.x1 && q.x0 < r.x1 && r.y0 < q.y1 && q.y0 < r.y1;
+                let via = (a.layer == Layer::Via3 && metal(b.layer)) || (b.layer == Layer::Via3 && metal(a.layer));
+                if (metal(a.layer) && a.layer == b.layer && touching) || (via && overlapping) {
+                    let (x, y) = (root(&mut parent, i), root(&mut parent, j));
+                    parent[x] = y;
+                }
+            }
+        }
+        (0..shapes.len()).map(|k| root(&mut parent, k)).collect()
+    }
+
+    #[test]
+    fn each_sense_input_meets_its_own_output_and_no_other() {
+        let cell = generator();
+        let core = cell.instances.iter().find(|i| i.name == "core").unwrap();
+        let mut shapes: Vec<Shape> = cell.shapes.iter().filter(|s| [Layer::Met3, Layer::Met4, Layer::Via3].contains(&s.layer)).cloned().collect();
+        let sense_at = shapes.len();
+        let nets = phase_nets();
+        for net in &nets {
+            shapes.push(Shape::new(Layer::Met3, core.transform.rect(&core.cell.pin_rect(&format!("sense_{net}")).unwrap())));
+        }
+        let group = groups(&shapes);
+        let edge = cell.bbox().x1;
+        let output_group = |net: &str| {
+            let pin = cell.pins.iter().find(|p| p.name == net && p.rect.x1 == edge).unwrap().rect;
+            group[shapes.iter().position(|s| s.layer == Layer::Met4 && s.rect == pin).unwrap()]
+        };
+        for (k, net) in nets.iter().enumerate() {
+            for (other, other_net) in nets.iter().enumerate() {
+                assert_eq!(group[sense_at + k] == output_group(other_net), k == other, "sense_{net} and {other_net}");
+            }
+        }
+        for shield in at_the_edge(&cell, SHIELD) {
+            let shield_group = group[shapes.iter().position(|s| s.rect == shield).unwrap()];
+            assert!(nets.iter().all(|net| output_group(net) != shield_group), "{shield:?}");
+        }
+    }
+
+    #[test]
+    fn wires_of_two_nets_keep_the_space_of_their_layer() {
+        let wire = |net: &str, layer: Layer, x0: i64, y0: i64| (net.to_string(), layer, Rect::new(x0, y0, x0 + 1000, y0 + 330));
+        assert!(spaced(&[wire("a", Layer::Met4, 0, 0), wire("b", Layer::Met4, 0, 630)]).is_ok());
+        // one grid step closer, in both orders
+        let close = [wire("a", Layer::Met4, 0, 0), wire("b", Layer::Met4, 0, 625)];
+        assert!(spaced(&close).unwrap_err().contains("a and b stand closer than 300 nm on Met4"));
+        assert!(spaced(&[close[1].clone(), close[0].clone()]).unwrap_err().contains("b and a"));
+        assert!(spaced(&[wire("a", Layer::Met3, 0, 0), wire("b", Layer::Met3, 0, 625)]).unwrap_err().contains("on Met3"));
+        // corners closer than the space on both axes
+        assert!(spaced(&[wire("a", Layer::Met4, 0, 0), wire("b", Layer::Met4, 1295, 625)]).is_err());
+        assert!(spaced(&[wire("a", Layer::Met4, 0, 0), wire("b", Layer::Met4, 1300, 625)]).is_ok());
+        // a net may touch itself, and two layers may cross
+        assert!(spaced(&[wire("a", Layer::Met4, 0, 0), wire("a", Layer::Met4, 0, 330)]).is_ok());
+        assert!(spaced(&[wire("a", Layer::Met3, 0, 0), wire("b", Layer::Met4, 0, 0)]).is_ok());
+        assert!(spaced(&[]).unwrap_err().contains("no wires"));
+        assert!(spaced(&[wire("a", Layer::Met2, 0, 0)]).unwrap_err().contains("no space is known for Met2"));
     }
 
     #[test]
