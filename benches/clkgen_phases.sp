@@ -12,6 +12,16 @@ xcore vcm vcm vrefp vrefn vcm sump sumn vcm vcm vcm vcm
 + phi1 phi1_b phi2 phi2_b phi1d phi1d_b phi2d phi2d_b phi1d phi1d_b phi2d_z phi2d_z_b phi2d_p phi2d_p_b phi2d_n phi2d_n_b
 + phi1 phi1_b phi2 phi2_b phi1d phi1d_b phi2d phi2d_b phi1d phi1d_b phi2d_z phi2d_z_b phi2d_p phi2d_p_b phi2d_n phi2d_n_b
 + vddh vss stage1_core
+* The load that each exported phase port is rated for, route included, for the later stage and the comparators.
+.param rated=75f
+crated_phi1 phi1 0 {rated}
+crated_phi1_b phi1_b 0 {rated}
+crated_phi1d phi1d 0 {rated}
+crated_phi1d_b phi1d_b 0 {rated}
+crated_phi2 phi2 0 {rated}
+crated_phi2_b phi2_b 0 {rated}
+crated_phi2d phi2d 0 {rated}
+crated_phi2d_b phi2d_b 0 {rated}
 vvss vss 0 0
 vvdd vdd 0 {vdd}
 vvddh vddh 0 {vddh}
