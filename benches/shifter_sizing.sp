@@ -1,7 +1,7 @@
 ls_channel sizing, 1.62 V in, 3.0 V out, 200 fF on each output
 * models.spice holds the kit's .lib line of one corner, as `make size-shifter` writes it
 .include models.spice
-.param pulldown=1.5 load_w=0.42 load_l=0.5 first_n=1.2 first_p=0.8 first_complement_n=1.25 first_complement_p=1 last_n=1.5 last_p=3.5
+.param pulldown=1.5 load_w=0.42 load_l=0.5 first_n=1.13 first_p=0.87 first_complement_n=1.22 first_complement_p=1.04 last_n=1.5 last_p=3.5
 * Each source and drain is 0.29 um long as drawn, and in the last stage two columns serve three
 * fingers. The wiring capacitance of each node is that of ls_channel as extracted by signoff.
 .param side=0.29 shared={2/3}
@@ -43,10 +43,10 @@ set num_threads=1
 compose pulldown values 1.5 2 1 0.75 1.5 1.5 1.5 1.5 1.5 0.84
 compose load_w values 0.42 0.42 0.42 0.42 0.5 0.42 0.42 0.42 0.42 0.5
 compose load_l values 0.5 0.5 0.5 0.5 1 0.5 0.5 0.5 0.5 1
-compose first_n values 1.2 1.2 1.2 1.2 1.2 0.75 1.2 1.2 1.2 1.2
-compose first_p values 0.8 0.8 0.8 0.8 0.8 1.5 0.8 0.8 0.8 0.8
-compose first_complement_n values 1.25 1.25 1.25 1.25 1.25 0.75 1.25 1.25 1.25 1.25
-compose first_complement_p values 1 1 1 1 1 1.5 1 1 1 1
+compose first_n values 1.13 1.13 1.13 1.13 1.13 0.75 1.13 1.13 1.13 1.13
+compose first_p values 0.87 0.87 0.87 0.87 0.87 1.5 0.87 0.87 0.87 0.87
+compose first_complement_n values 1.22 1.22 1.22 1.22 1.22 0.75 1.22 1.22 1.22 1.22
+compose first_complement_p values 1.04 1.04 1.04 1.04 1.04 1.5 1.04 1.04 1.04 1.04
 compose last_n values 1.5 1.5 1.5 1.5 1.5 1.5 1.5 0.5 2 1.5
 compose last_p values 3.5 3.5 3.5 3.5 3.5 3.5 3 1 4 3.5
 let k = 0

@@ -41,8 +41,8 @@ pub fn ls_channel() -> Channel {
         name: "ls_channel".to_string(),
         pulldown: 1500,
         load: (420, 500),
-        first: (1200, 800),
-        first_complement: (1250, 1000),
+        first: (1130, 870),
+        first_complement: (1220, 1040),
         last: (4500, 10500),
         finger: 3500,
     }
