@@ -418,10 +418,10 @@ vdd to vss.
      - 0.42 µm
    * - first stage of side B, towards ``out``
      - nfet_g5v0d10v5 and pfet_g5v0d10v5
-     - 1.2 µm and 0.8 µm
+     - 1.13 µm and 0.87 µm
    * - first stage of side A, towards ``outb``
      - nfet_g5v0d10v5 and pfet_g5v0d10v5
-     - 1.25 µm and 1.0 µm
+     - 1.22 µm and 1.04 µm
    * - last stage of each buffer
      - nfet_g5v0d10v5 and pfet_g5v0d10v5
      - three fingers of 1.5 µm and of 3.5 µm
@@ -458,35 +458,35 @@ the edge is the slower 10 to 90 % edge of ``out``.
      - Energy, ss 125 °C
      - Delay, fs -40 °C
    * - chosen
-     - 1.39
-     - 1.69
-     - 0.91
-     - 4.92
-     - 1.35
-   * - pull-downs of 2 µm
+     - 1.33
+     - 1.62
+     - 0.88
+     - 4.91
      - 1.30
-     - 1.60
-     - 0.90
-     - 4.92
-     - 1.21
+   * - pull-downs of 2 µm
+     - 1.24
+     - 1.52
+     - 0.87
+     - 4.91
+     - 1.16
    * - pull-downs of 1 µm
-     - 1.72
-     - 2.00
-     - 0.91
-     - 4.96
-     - 1.96
+     - 1.66
+     - 1.92
+     - 0.88
+     - 4.95
+     - 1.91
    * - pull-downs of 0.75 µm
-     - 2.52
-     - 2.50
-     - 0.91
+     - 2.45
+     - 2.43
+     - 0.88
      - 5.04
-     - 5.02
+     - 5.01
    * - latch pfets of 0.5 µm by 1 µm
      - 1.58
-     - 1.99
-     - 0.91
+     - 2.00
+     - 0.88
      - 4.94
-     - 1.45
+     - 1.46
    * - equal first stages of 0.75 µm and 1.5 µm, the former design
      - 1.44
      - 1.76
@@ -494,44 +494,44 @@ the edge is the slower 10 to 90 % edge of ``out``.
      - 4.90
      - 1.36
    * - last stage of 4.5 µm and 9 µm
-     - 1.34
-     - 1.63
-     - 0.88
+     - 1.32
+     - 1.59
+     - 0.86
      - 4.84
-     - 1.31
+     - 1.26
    * - last stage of 1.5 µm and 3 µm
-     - 1.79
+     - 1.80
      - 2.15
      - 2.35
      - 4.38
      - 1.62
    * - last stage of 6 µm and 12 µm
-     - 1.40
-     - 1.70
-     - 0.81
-     - 5.12
-     - 1.35
+     - 1.34
+     - 1.62
+     - 0.78
+     - 5.11
+     - 1.30
    * - the first latch, 0.84 µm and 0.5 µm by 1 µm
-     - 1.93
-     - 2.32
-     - 0.91
-     - 4.98
-     - 2.02
+     - 1.94
+     - 2.33
+     - 0.88
+     - 4.97
+     - 2.03
 
 At ss every candidate meets the delay limit of 3 ns, so the edge, the energy and the delay at fs
 choose. Every candidate but the former design carries the chosen first stages, which favour their
 nfets to align the outputs at the top switch (finding T1). The former design, with equal first
 stages of 0.75 µm and 1.5 µm, shows what that alignment costs or gains. The chosen first stages
-shorten the delay at ss and 125 °C from 1.76 ns to 1.69 ns and add 0.02 pJ, but they slow the edge
-from 0.78 ns to 0.91 ns. The switch gates need edges of at most 1 ns, and the former design held
+shorten the delay at ss and 125 °C from 1.76 ns to 1.62 ns and add 0.01 pJ, but they slow the edge
+from 0.78 ns to 0.88 ns. The switch gates need edges of at most 1 ns, and the former design held
 its own edge into 200 fF 15 % under that after extraction, where the deck read it 8 % low. The
-chosen channel's 0.91 ns is 0.97 ns after extraction (``signoff run signoff/mdac.toml``, ss at
-125 °C), which leaves 3 %.
+chosen channel's 0.88 ns is 0.94 ns after extraction (``signoff run signoff/mdac.toml``, ss at
+125 °C), which leaves 6 %.
 
 The last stage of 1.5 µm and 3 µm would meet the delay with the least energy, but its edge is
 2.35 ns. With the chosen first stages, the last stage of 4.5 µm and 9 µm gives a shorter delay, an
-edge of 0.88 ns and less energy than the chosen 4.5 µm and 10.5 µm, and that of 6 µm and 12 µm
-gives 0.81 ns for 0.20 pJ more. The last stage was chosen with the former first stages, and a
+edge of 0.86 ns and less energy than the chosen 4.5 µm and 10.5 µm, and that of 6 µm and 12 µm
+gives 0.78 ns for 0.20 pJ more. The last stage was chosen with the former first stages, and a
 change of it would move the alignment that the chosen first stages were tuned for. The pull-downs
 of 2 µm shorten the delay but take as much energy as the chosen ones and a taller row, and narrower
 ones take more delay and more energy. The last stage's fingers of 1.5 µm set the height of the nfet
@@ -547,10 +547,12 @@ came 0.38 ns late at the top-switch gates at tt, and the pfet of the top switch 
 their pfets, which pass a falling one, and side A, whose ``outb`` drives the wider pfet gates of the
 switches, is the stronger. Since the latch and the buffers are thick-oxide devices on the same
 supply, the skew that this adds tracks the latch's own across corners and temperatures. The sizes
-were chosen on the extracted generator driving the extracted ``stage1_core``, where the channel's
-wiring doubles the skew that a schematic shows. They replace a first stage of 0.75 µm and 1.5 µm on
-both sides, whose skew is given under ``clkgen`` and which the sizing runs above carry as one
-candidate.
+were chosen on the extracted generator driving the extracted ``stage1_core`` with the rated 75 fF
+on each exported phase port, where the channel's wiring doubles the skew that a schematic shows.
+The first choice, made without that load, was 1.2 µm and 0.8 µm on side B and 1.25 µm and 1.0 µm
+on side A. Once the load was added, its skew of φ1 reached -0.108 ns at ff and 125 °C, over the
+goal of ±0.1 ns. The sizes replace a first stage of 0.75 µm and 1.5 µm on both sides, whose skew
+is given under ``clkgen`` and which the sizing runs above carry as one candidate.
 
 The sign-off runs two benches on the extracted channel, with the wires' resistance extracted
 too. ``benches/shifter.sp`` drives ``in`` with the high half of a 20 MHz clock and 0.2 ns edges
@@ -572,23 +574,23 @@ current of the third channel, which no row bounds. ``make figures`` prints them 
      - Limit
    * - delay_ns
      - ss, -40 °C
-     - 1.51 ns
+     - 1.45 ns
      - at most 3 ns
    * - delay_ns
      - ss, 125 °C
-     - 1.82 ns
+     - 1.75 ns
      - at most 3 ns
    * - delay_ns
      - tt, sf, fs and ff at their own temperatures
-     - 1.26, 1.22, 1.34 and 0.94 ns
+     - 1.21, 1.17, 1.29 and 0.90 ns
      - at most 3 ns, stretch
    * - edge_ns
      - ss at -40 °C and 125 °C
-     - 0.67 and 0.97 ns
+     - 0.65 and 0.94 ns
      -
    * - edge_ns
      - tt, sf, fs and ff at their own temperatures
-     - 0.67, 0.67, 0.69 and 0.51 ns
+     - 0.65, 0.65, 0.67 and 0.50 ns
      -
    * - static_na
      - tt, ss, ff, sf and fs at 27 °C
@@ -596,11 +598,11 @@ current of the third channel, which no row bounds. ``make figures`` prints them 
      - at most 100 nA
    * - vddh_off_na
      - tt, ss, ff, sf and fs at 27 °C
-     - 8,040, 36,714, 19.9, 0.23 and 40,264 nA
+     - 7,851, 25,663, 19.7, 0.23 and 41,548 nA
      -
    * - wiring
      - extraction
-     - 38.83 fF
+     - 38.82 fF
      -
 
 With vdd at 0 V both pull-downs are off, and the latch nodes settle where the leakage of the
@@ -610,12 +612,12 @@ between the rails, so the first stage of side A conducts. At ff and sf latch_a r
 threshold of that stage, and the channel draws less than 20 nA. The schematic netlist at tt, whose
 latch is exactly alike on both sides, finds a point where its two nodes stay alike and draws about
 0.1 nA (``tests/test_leak.py``), but such a point is not stable. The whole generator draws up to
-0.35 mA from vddh at ff and -40 °C until vdd comes up (``clkgen_powerup``, under ``clkgen``), and
+0.36 mA from vddh at ff and -40 °C until vdd comes up (``clkgen_powerup``, under ``clkgen``), and
 vdd must come up before vddh.
 
 The fault ``half_pulldown`` (``tests/faults/half_pulldown.patch``) halves the pull-downs to
-0.75 µm. The sign-off catches it by ls_delay, with 3.05 ns at ss and -40 °C on the extracted
-channel. The sizing deck, which reads low, gives 2.52 ns for the same channel.
+0.75 µm. The sign-off catches it by ls_delay, with 3.023 ns at ss and -40 °C on the extracted
+channel. The sizing deck, which reads low, gives 2.45 ns for the same channel.
 
 clkgen_core
 -----------
@@ -881,6 +883,8 @@ stand closer than the layer's space, and ``tests/instances.rs`` holds the genera
 against the 2,600 µm² that the floorplan gives the clock logic and the seven channels. The core
 takes 2,319.0 µm² of it and the block of channels 2,056 µm², of which the channels themselves fill
 1,641.6 µm². The join column, the ties and the shields' ends widen the cell by 6.09 µm, 496.2 µm².
+Before the latches of the early phases and the join column, it measured 63.45 µm by 80.845 µm,
+5,129.6 µm², so the two add 770.8 µm², 15 %.
 Standing beside the 71.82 µm of ``stage1_core``, it makes the tile at least 144.24 µm by 82.63 µm,
 11,919 µm² before the tile's rings, phase band and routing, which leaves 3,081 µm², 26 % of that,
 under the 15,000 µm² limit.
@@ -890,6 +894,16 @@ timing matches the gated copies. Since the flip switches moved to φ2d, φ2d alr
 switches, one in each half, as each gated copy does, and the dummy would double its load (finding
 G4). ``clkgen`` therefore carries no dummy, and the phases bench prints the delay of φ2d beside
 that of the gated copy that each period selects.
+
+The exported phase ports, φ1, φ1d, φ2 and φ2d and their complements, are rated for 75 fF each on top
+of the gates of ``stage1_core``, the route in the tile included, for the later stage and the
+comparators. At ss and 125 °C, where the edges are slowest, ``signoff sim signoff/mdac.toml
+clkgen_phases --corner ss --at temp=125 --at rated=50f,75f,100f`` gave the slowest 10 to 90 % edge
+as 0.86 ns with 50 fF, 0.93 ns with 75 fF and 1.00 ns with 100 fF, and the gap as 3.34 to 3.40 ns,
+with the channels' first choice of first stages. The phases bench carries 75 fF as an ideal
+capacitor on each exported port, and with the chosen first stages the edge is 0.92 ns there, 8 %
+under the architecture's 1 ns. The gated copies of φ2d drive only the DAC switches of the tile and
+are not rated.
 
 The bench ``clkgen_phases`` drives the extracted ``stage1_core`` from the extracted ``clkgen``.
 Each channel's out and outb join the gate ports of the switches that it drives in both halves, and
@@ -914,131 +928,136 @@ the gap at 0.5 ns and the advance at 0.1 ns at least, at every corner and at -40
      - gated delay
    * - tt
      - -40 °C
-     - 2.20 ns
-     - 2.53 ns
-     - 0.39 ns
-     - 7.25 ns
-     - 7.23 ns
+     - 2.21 ns
+     - 2.51 ns
+     - 0.52 ns
+     - 7.65 ns
+     - 7.56 ns
    * - tt
      - 27 °C
      - 2.27 ns
-     - 2.59 ns
-     - 0.47 ns
-     - 7.61 ns
-     - 7.58 ns
+     - 2.57 ns
+     - 0.61 ns
+     - 8.07 ns
+     - 7.96 ns
    * - tt
      - 125 °C
      - 2.41 ns
-     - 2.74 ns
-     - 0.60 ns
-     - 8.24 ns
-     - 8.21 ns
+     - 2.71 ns
+     - 0.78 ns
+     - 8.77 ns
+     - 8.65 ns
    * - ss
      - -40 °C
      - 3.31 ns
-     - 3.79 ns
-     - 0.45 ns
-     - 10.57 ns
-     - 10.54 ns
+     - 3.75 ns
+     - 0.59 ns
+     - 11.05 ns
+     - 10.94 ns
    * - ss
      - 27 °C
      - 3.26 ns
-     - 3.72 ns
-     - 0.54 ns
-     - 10.66 ns
-     - 10.64 ns
+     - 3.67 ns
+     - 0.71 ns
+     - 11.22 ns
+     - 11.10 ns
    * - ss
      - 125 °C
-     - 3.25 ns
-     - 3.69 ns
-     - 0.71 ns
-     - 10.97 ns
-     - 10.94 ns
+     - 3.26 ns
+     - 3.65 ns
+     - 0.92 ns
+     - 11.62 ns
+     - 11.48 ns
    * - ff
      - -40 °C
-     - 1.65 ns
-     - 1.87 ns
-     - 0.34 ns
-     - 5.53 ns
-     - 5.52 ns
-   * - ff
-     - 27 °C
-     - 1.75 ns
-     - 1.98 ns
-     - 0.41 ns
-     - 5.94 ns
-     - 5.92 ns
-   * - ff
-     - 125 °C
-     - 1.91 ns
-     - 2.15 ns
-     - 0.52 ns
-     - 6.61 ns
-     - 6.59 ns
-   * - sf
-     - -40 °C
-     - 2.22 ns
-     - 2.54 ns
-     - 0.38 ns
-     - 7.33 ns
-     - 7.31 ns
-   * - sf
-     - 27 °C
-     - 2.24 ns
-     - 2.56 ns
+     - 1.70 ns
+     - 1.89 ns
      - 0.46 ns
-     - 7.60 ns
-     - 7.58 ns
+     - 5.87 ns
+     - 5.81 ns
+   * - ff
+     - 27 °C
+     - 1.78 ns
+     - 1.99 ns
+     - 0.54 ns
+     - 6.33 ns
+     - 6.24 ns
+   * - ff
+     - 125 °C
+     - 1.95 ns
+     - 2.16 ns
+     - 0.69 ns
+     - 7.04 ns
+     - 6.95 ns
+   * - sf
+     - -40 °C
+     - 2.20 ns
+     - 2.50 ns
+     - 0.51 ns
+     - 7.73 ns
+     - 7.64 ns
+   * - sf
+     - 27 °C
+     - 2.23 ns
+     - 2.52 ns
+     - 0.60 ns
+     - 8.06 ns
+     - 7.96 ns
    * - sf
      - 125 °C
-     - 2.33 ns
-     - 2.65 ns
-     - 0.59 ns
-     - 8.10 ns
-     - 8.08 ns
+     - 2.32 ns
+     - 2.60 ns
+     - 0.76 ns
+     - 8.64 ns
+     - 8.51 ns
    * - fs
      - -40 °C
-     - 2.26 ns
-     - 2.58 ns
-     - 0.39 ns
-     - 7.36 ns
-     - 7.33 ns
+     - 2.29 ns
+     - 2.59 ns
+     - 0.53 ns
+     - 7.76 ns
+     - 7.68 ns
    * - fs
      - 27 °C
-     - 2.37 ns
-     - 2.70 ns
-     - 0.48 ns
-     - 7.81 ns
-     - 7.78 ns
+     - 2.39 ns
+     - 2.69 ns
+     - 0.64 ns
+     - 8.27 ns
+     - 8.17 ns
    * - fs
      - 125 °C
-     - 2.54 ns
-     - 2.86 ns
-     - 0.62 ns
-     - 8.53 ns
-     - 8.50 ns
+     - 2.57 ns
+     - 2.87 ns
+     - 0.82 ns
+     - 9.06 ns
+     - 8.94 ns
 
-The least gap is 1.65 ns and the least advance 1.87 ns, both at ff and -40 °C. The slowest 10 to
-90 % edge is 0.71 ns, at ss and 125 °C, under the architecture's stretch bound of 1 ns. φ2d and the
-gated copies rise within 0.04 ns of each other everywhere. The gaps exceed those of
-``clkgen_loop`` with 0.5 ns channels at every corner and temperature, by 0.04 ns at sf and -40 °C
-up to 0.54 ns at ss and 125 °C. The sign-off extracts ``clkgen`` with capacitance only, so the
-wire resistance that the shifter bench gives ``ls_channel`` is left out here. One phases run
-takes 77 s on one thread at ff and -40 °C, and the fifteen runs of the bench take 11 min 32 s on
-two cores (``signoff sim signoff/mdac.toml clkgen_phases``). ``tests/test_deck_measures.py`` runs
-the meas lines of ``clkgen_phases``, ``clkgen_powerup`` and both decision benches on stand-ins of
-known delays and currents, with the figure on either side of zero and a missing node, which must
-leave the figure unprinted.
+The least gap is 1.70 ns and the least advance 1.89 ns, both at ff and -40 °C. The slowest 10 to
+90 % edge is 0.92 ns, at ss and 125 °C, under the architecture's stretch bound of 1 ns. φ2d, which
+carries the rated 75 fF, rises 0.07 to 0.15 ns after the gated copies, which carry none. The gaps
+exceed those of ``clkgen_loop`` with 0.5 ns channels at every corner and temperature, by 0.03 ns at
+sf and -40 °C up to 0.55 ns at ss and 125 °C. The sign-off extracts ``clkgen`` with capacitance
+only, so the wire resistance that the shifter bench gives ``ls_channel`` is left out here. One
+phases run takes 77 s on one thread at ff and -40 °C, and the fifteen runs of the bench take
+11 min 32 s on two cores (``signoff sim signoff/mdac.toml clkgen_phases``).
+``tests/test_deck_measures.py`` runs the meas lines of ``clkgen_phases``, ``clkgen_powerup`` and
+both decision benches on stand-ins of known delays and currents, with the figure on either side of
+zero and a missing node, which must leave the figure unprinted.
 
 benches/clocks.py also prints skew_PHASE_ns for every phase, the crossing of vddh/2 by the
 complement less that by the true rail, the largest in magnitude over the run. The top switch opens
 at the sampling instant, so the skew of φ1 has a goal of ±0.1 ns at every corner and temperature
-(finding T1). With equal first stages in the channels, the complement of φ1 rose up to 0.63 ns
-late. The skewed first stages of ``ls_channel`` bring it within 0.08 ns everywhere, with the
-complement now a little early. No goal holds the skews of the other phases, and
-``make figures`` lists them.
+(finding T1). With equal first stages in the channels, the complement of φ1 rose up to 0.63 ns late.
+With the rated 75 fF on each exported port, the skewed first stages of ``ls_channel`` bring it
+within 0.07 ns everywhere, from 0.060 ns early at ss and 27 °C to 0.063 ns late at ss and 125 °C. A
+lighter load moves the skew at the fall of φ1 positive, by about 0.03 to 0.05 ns at no added load.
+With the channels' first choice of first stages, 1.2 µm and 0.8 µm on side B and 1.25 µm and 1.0 µm
+on side A, that skew was +0.022 ns at no load against -0.024 ns with 75 fF at ss and 125 °C
+(``signoff sim signoff/mdac.toml clkgen_phases``). At ff and 125 °C it was -0.079 ns at no load, on
+the generator before the join column, against -0.108 ns with 75 fF. No goal holds the skews of the
+other phases, and ``make figures`` lists them.
 
-.. list-table:: Skew of φ1 at the gates of stage1_core, before and after the skewed first stages, from ``signoff sim signoff/mdac.toml clkgen_phases`` on the generator before the change and ``signoff run signoff/mdac.toml`` after it
+.. list-table:: Skew of φ1 at the gates of stage1_core, before and after the skewed first stages, from ``signoff sim signoff/mdac.toml clkgen_phases`` on the generator before the change without the rated load and ``signoff run signoff/mdac.toml`` after it with the rated 75 fF on each exported port
    :header-rows: 1
 
    * - Corner
@@ -1050,48 +1069,48 @@ complement now a little early. No goal holds the skews of the other phases, and
      - 125 °C, after
    * - tt
      - +0.327 ns
-     - -0.031 ns
+     - -0.006 ns
      - +0.379 ns
-     - -0.026 ns
+     - -0.014 ns
      - +0.455 ns
-     - -0.027 ns
+     - -0.012 ns
    * - ss
      - +0.461 ns
-     - -0.031 ns
+     - -0.047 ns
      - +0.533 ns
-     - -0.040 ns
+     - -0.060 ns
      - +0.631 ns
-     - -0.041 ns
+     - +0.063 ns
    * - ff
      - +0.226 ns
-     - -0.067 ns
+     - -0.055 ns
      - +0.261 ns
-     - -0.070 ns
+     - -0.053 ns
      - +0.316 ns
-     - -0.078 ns
+     - -0.056 ns
    * - sf
      - +0.334 ns
-     - -0.029 ns
+     - -0.028 ns
      - +0.388 ns
-     - -0.022 ns
+     - -0.034 ns
      - +0.461 ns
-     - -0.019 ns
+     - -0.038 ns
    * - fs
      - +0.319 ns
-     - -0.038 ns
+     - -0.022 ns
      - +0.372 ns
-     - -0.036 ns
+     - -0.017 ns
      - +0.448 ns
-     - -0.042 ns
+     - +0.023 ns
 
 The bench ``clkgen_residue`` runs the ×2 residue of the extracted ``stage1_core`` with the phases of
-the extracted ``clkgen``, wired as in ``clkgen_phases``, at 20 MHz and d = 0. The amplifier is the
-VCVS of ``core_residue``, with a DC gain of 1e5 and one pole at 1 GHz gain-bandwidth, and the bench
-switches that hold ampinp and ampinn at vcm and return the amplifier output to vcm run on the
-generator's own φ1 (finding N1). The input steps to 0 V, +0.4 V and -0.4 V differential in the gap
-before each phase 1, the first conversion clearing the flip switch's memory, and
-``benches/residue.py`` reads the gain error from the last two. A goal holds it within 0.2 % at tt,
-ss and ff.
+the extracted ``clkgen``, wired as in ``clkgen_phases`` but without the rated load on the exported
+ports, at 20 MHz and d = 0. The amplifier is the VCVS of ``core_residue``, with a DC gain of 1e5 and
+one pole at 1 GHz gain-bandwidth, and the bench switches that hold ampinp and ampinn at vcm and
+return the amplifier output to vcm run on the generator's own φ1 (finding N1). The input steps to
+0 V, +0.4 V and -0.4 V differential in the gap before each phase 1, the first conversion clearing
+the flip switch's memory, and ``benches/residue.py`` reads the gain error from the last two. A goal
+holds it within 0.2 % at tt, ss and ff.
 
 .. list-table:: Gain error of stage1_core with the phases of clkgen, before the change from the bench's first runs with ``signoff sim``, after it from ``signoff run signoff/mdac.toml``
    :header-rows: 1
@@ -1101,15 +1120,15 @@ ss and ff.
      - After
    * - tt, 27 °C
      - -0.205 %
-     - -0.027 %
+     - -0.043 %
    * - ss, 125 °C
      - -0.200 %
-     - -0.032 %
+     - -0.055 %
    * - ff, -40 °C
      - -0.074 %
-     - +0.014 %
+     - +0.001 %
 
-The largest error, 0.032 % at ss, lies 0.068 % under 0.1 %, where the core with ideal phases gives
+The largest error, 0.055 % at ss, lies 0.045 % under 0.1 %, where the core with ideal phases gives
 0.010 to 0.011 %. One run takes about 2 min 15 s on one thread.
 
 The bench ``clkgen_startup`` starts every channel latch in the wrong state with ``.ic``, each
@@ -1127,14 +1146,14 @@ is off before the first one turns on again, and release_ns the time at which it 
      - release_ns
    * - tt, 27 °C
      - 3.85 ns
-     - 2.23 ns
-     - 6.38 ns
+     - 2.18 ns
+     - 6.34 ns
    * - ss, 125 °C
-     - 5.69 ns
-     - 3.21 ns
-     - 9.25 ns
+     - 5.70 ns
+     - 3.12 ns
+     - 9.17 ns
 
-Both groups are off for at least 2.23 ns before the first phase is released. The overlap lasts while
+Both groups are off for at least 2.18 ns before the first phase is released. The overlap lasts while
 the core pulls the wrong phases down in turn, the early phases and then the delayed ones, and it
 stays under the 8 ns that two channel delays at their 3 ns limit and 2 ns of sensing and release
 logic allow.
@@ -1189,7 +1208,7 @@ inverters then conduct. The bench ``clkgen_powerup`` steers every latch into tha
 ``.nodeset`` and prints the vddh current of the whole generator. The leak bench of ``ls_channel``
 runs at 27 °C and leaves its operating point unsteered. It finds a latched state at every corner,
 whose low node lets the first stage of side A conduct at tt, ss and fs. At tt and fs seven channels
-draw 56.3 µA and 281.8 µA against the 56.7 µA and 287.6 µA of ``clkgen``.
+draw 55.0 µA and 290.8 µA against the 55.4 µA and 297.0 µA of ``clkgen``.
 
 .. list-table:: vddh current with vdd at 0 V, from ``signoff run signoff/mdac.toml``
    :header-rows: 1
@@ -1198,20 +1217,20 @@ draw 56.3 µA and 281.8 µA against the 56.7 µA and 287.6 µA of ``clkgen``.
      - clkgen, vddh_off_ua, at the corner's temperature
      - ls_channel, vddh_off_na, at 27 °C
    * - tt
-     - 56.74 µA at 27 °C
-     - 8,040 nA
+     - 55.39 µA at 27 °C
+     - 7,851 nA
    * - ss
      - 0.0072 µA at 125 °C
-     - 36,714 nA
+     - 25,663 nA
    * - ff
-     - 348.1 µA at -40 °C
-     - 19.9 nA
+     - 359.4 µA at -40 °C
+     - 19.7 nA
    * - sf
      - 0.0016 µA at 27 °C
      - 0.23 nA
    * - fs
-     - 287.6 µA at 27 °C
-     - 40,264 nA
+     - 297.0 µA at 27 °C
+     - 41,548 nA
 
 vdd must therefore come up before vddh, and go down after it. With vdd up, the core drives every
 channel and no static path remains.
@@ -1228,20 +1247,20 @@ of these delays and hold_ns minus the fastest, as in ``clkgen_decision``.
      - setup_ns
      - hold_ns
    * - tt, 27 °C
-     - 1.38 ns
-     - -1.22 ns
+     - 1.41 ns
+     - -1.24 ns
    * - ss, 125 °C
-     - 2.05 ns
-     - -1.77 ns
+     - 2.11 ns
+     - -1.80 ns
    * - ff, -40 °C
      - 1.02 ns
-     - -0.89 ns
+     - -0.91 ns
    * - sf, 27 °C
-     - 1.35 ns
-     - -1.19 ns
+     - 1.38 ns
+     - -1.20 ns
    * - fs, 27 °C
-     - 1.46 ns
-     - -1.29 ns
+     - 1.48 ns
+     - -1.32 ns
 
 Stage cores
 -----------

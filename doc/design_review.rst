@@ -49,9 +49,9 @@ the plan's review, which are not in this repository.
      - A level-shifter channel with one inverting driver per side misses 3 ns at SS and 125 °C.
      - The channel is a latch with a two-stage buffer on each side. Its last stage is sized for
        its edge into 200 fF, and its latch for the least energy at no extra area, which leaves
-       36 % of the delay limit at ss and 125 °C.
+       42 % of the delay limit at ss and 125 °C.
      - The shifter bench on the extracted ``ls_channel`` in ``signoff run signoff/mdac.toml``,
-       ls_delay 1.60 ns at ss and -40 °C and 1.93 ns at 125 °C, and ls_delay_corners at the
+       ls_delay 1.45 ns at ss and -40 °C and 1.75 ns at 125 °C, and ls_delay_corners at the
        other corners. The sizing runs of ``make size-shifter``.
    * - R4
      - high
@@ -62,7 +62,7 @@ the plan's review, which are not in this repository.
        shifter bench reports an output that does not cross within its window as the window
        length, which fails the row.
      - The fault half_pulldown, caught by ls_delay in ``signoff run signoff/mdac.toml`` with
-       3.09 ns at ss and -40 °C, and ``tests/test_shifter.py``.
+       3.023 ns at ss and -40 °C, and ``tests/test_shifter.py``.
    * - R5
      - high
      - The flip switch's turn-off charge reaches the amplifier input through the share switch,
@@ -667,11 +667,11 @@ The whole clock generator
      - What ``clkgen`` does
      - Covered by
    * - G1, G2
-     - ``clkgen_core`` stands in three rows 60.62 µm wide over a block of three rows of channels,
-       with its resistors laid flat. The core measures 2,175.7 µm² and ``clkgen`` 63.45 µm by
-       80.845 µm, 5,129.6 µm², against the floorplan's 2,600 µm² for the clock logic and the
-       channels. Beside the 71.82 µm of ``stage1_core`` the tile is at least 135.27 µm by
-       82.63 µm, 11,177 µm² before its rings, shields and routing.
+     - ``clkgen_core`` stands in three rows 63.5 µm wide over a block of three rows of channels,
+       with its resistors laid flat. The core measures 2,319.0 µm² and ``clkgen`` 72.42 µm by
+       81.475 µm, 5,900.4 µm², against the floorplan's 2,600 µm² for the clock logic and the
+       channels. Beside the 71.82 µm of ``stage1_core`` the tile is at least 144.24 µm by
+       82.63 µm, 11,919 µm² before its rings, phase band and routing.
      - The areas of ``clkgen_core`` and ``clkgen`` in ``signoff run signoff/mdac.toml``, and
        ``the_generator_is_no_taller_than_the_first_stage_core`` in ``tests/instances.rs``. The
        tile's area row stays pending.
@@ -679,7 +679,8 @@ The whole clock generator
      - ``clkgen`` carries no dummy load on the φ2d channel. φ2d drives the two flip switches, as
        each gated copy drives two DAC switches.
      - phases_phi2d_delay against phases_gated_delay of ``clkgen_phases`` in ``signoff run
-       signoff/mdac.toml``, within 0.04 ns of each other at every corner and temperature.
+       signoff/mdac.toml``. φ2d, which carries the rated 75 fF, rises 0.07 to 0.15 ns after the
+       gated copies, which carry none.
    * - G5
      - The channels stand 19.23 µm apart across and 11.725 µm apart up, and one psdm fills the gap
        between two columns.
@@ -702,7 +703,8 @@ Before the tile is drawn, its plan was reviewed by working cases on the extracte
 ``stage1_core`` with decks written apart from the project's benches, and the built generator was
 probed with the resistance of its wires and with clk edges at other times during start-up. Those
 decks are not in this repository, except the skew sweep of T1, which ``make review-skew`` runs. The
-generator acts on T1 and P1 now. The other findings wait for the tile or for the next release.
+generator acts on T1, P1, T4 and T5. The other findings wait for the tile or for the next
+release.
 
 .. list-table::
    :header-rows: 1
@@ -743,13 +745,16 @@ generator acts on T1 and P1 now. The other findings wait for the tile or for the
        1.23 µm, and the sense joins would need a shielded channel of about 17 µm.
      - The generator joins each sense input inside itself and spreads its outputs to the shielded
        pitch before its edge.
-     - The shields check of the tile and fault no_shield. Waits for the next issue.
+     - ``clkgen`` joins every sense input in a column at its right edge and runs its outputs at
+       1.23 µm between vss shields, checked by the drc, lvs and pex of ``clkgen`` in ``signoff run
+       signoff/mdac.toml``. The shields check of the tile and fault no_shield wait for the tile.
    * - T5
      - low
      - With 100 fF and 25 to 40 fF of route on each phase port, the slowest edge is 0.97 to
        1.01 ns at ss and 125 °C.
      - The ports are rated for the load, route included, at which the edge stays under 1 ns.
-     - The clocks bench at the rated load. Waits for the next issue.
+     - The exported ports are rated for 75 fF, and ``clkgen_phases`` carries it in ``signoff run
+       signoff/mdac.toml``. The tile's clocks bench at the rated load waits for the tile.
    * - N1
      - medium
      - Releasing ampin with φ1d instead of φ1 moved the gain error from +0.011 % to +0.071 %.
@@ -901,16 +906,18 @@ The generator after the review
        from both latches reset with every channel on. The other latch states and the vddh ramp
        that the review ran are not benches here.
    * - C3, T1
-     - Side A's first stage of 1.25 µm and 1.0 µm and side B's of 1.2 µm and 0.8 µm, chosen on
-       extracted runs at all 15 corners and temperatures.
-     - phases_skew_phi1, -0.078 to -0.019 ns, and clkgen_gain_error, 0.014 to 0.032 % at tt, ss
+     - Side A's first stage of 1.22 µm and 1.04 µm and side B's of 1.13 µm and 0.87 µm, chosen on
+       extracted runs at all 15 corners and temperatures with the rated 75 fF on each exported
+       phase port.
+     - phases_skew_phi1, -0.060 to +0.063 ns, and clkgen_gain_error, 0.001 to 0.055 % at tt, ss
        and ff, in ``signoff run signoff/mdac.toml``.
    * - C4
      - The fault half_pulldown is kept as it is.
-     - Caught by ls_delay with 3.048 ns at ss and -40 °C in ``signoff run signoff/mdac.toml``,
-       0.048 ns over the limit.
+     - Caught by ls_delay with 3.023 ns at ss and -40 °C in ``signoff run signoff/mdac.toml``,
+       0.023 ns over the limit.
    * - C5
-     - doc/cells.rst states the shortest clk high and low times from the extracted generator.
+     - "Compiled cells", under clkgen, states the shortest clk high and low times from the extracted
+       generator.
      - short_pulse_missed of ``clkgen_short_pulse`` at the widths of ``signoff sim
        signoff/mdac.toml clkgen_short_pulse --at pulse=...``.
    * - O1

@@ -2,7 +2,7 @@
 
 Plaxel compiles the switched-capacitor front stages of a 1.5-bit-per-stage pipeline ADC on SKY130. One Rust program, `plaxel`, places typed leaf cells and writes the GDS, the LEF and the SPICE netlist of every cell from that one placement. The stages follow the flip-around MDAC of "A Low-Power Reconfigurable Analog-to-Digital Converter" (sections III-B, IV and VI-C).
 
-This version sizes the first stage from a kT/C noise budget and holds the common-centroid Cs/Cf capacitor arrays `caparray_4` to `caparray_32`, the first-stage transmission gate `tg_s1`, the cells of the clock generator (the inverter `inv_lv`, the series resistor `rpoly_s1`, the level-shifter channel `ls_channel`, the gate cells `inv_x1` to `nor3_x1`, the sense inverter `sense_inv`, the gate load `rc_load`, the nonoverlap core `clkgen_core` and the whole clock generator `clkgen`, the core over seven channels), and the stage cores `stage1_core` to `stage4_core`, each an array with the bottom-plate switches of its 1.5-bit MDAC. The bench `core_residue` of `signoff run signoff/mdac.toml` holds the residue gain of each extracted core within 0.2 % at tt, ss and ff. The first-stage tile comes next. `signoff/pending` lists every item that is not built or not met yet, and while it holds a row this is a version, not a release.
+This version sizes the first stage from a kT/C noise budget and holds the common-centroid Cs/Cf capacitor arrays `caparray_4` to `caparray_32`, the first-stage transmission gate `tg_s1`, the cells of the clock generator (the inverter `inv_lv`, the series resistor `rpoly_s1`, the level-shifter channel `ls_channel`, the gate cells `inv_x1` to `nor3_x1`, the sense inverter `sense_inv`, the gate load `rc_load`, the nonoverlap core `clkgen_core` and the whole clock generator `clkgen`, the core over seven channels), and the stage cores `stage1_core` to `stage4_core`, each an array with the bottom-plate switches of its 1.5-bit MDAC. The bench `core_residue` of `signoff run signoff/mdac.toml` holds the residue gain of each extracted core within 0.2 % at tt, ss and ff, and `clkgen_residue` holds that of the first core within 0.2 % with the phases of the extracted `clkgen`. The first-stage tile comes next. `signoff/pending` lists every item that is not built or not met yet, and while it holds a row this is a version, not a release.
 
 ## Commands
 
