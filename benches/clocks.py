@@ -46,16 +46,22 @@ def half_periods(path, columns):
     begins. The run before the first crossing is not read, since the generator may still be starting
     there. The deck therefore writes from the end of start-up and runs until the edges of its last
     half period have settled."""
-    times, clock = columns["time"], columns[CLOCK]
-    middle = (min(clock) + max(clock)) / 2
-    found = crossings(times, clock, [middle] * len(times))
-    rises, falls = (sum(way == direction for _, way in found) for direction in (RISE, FALL))
+    found = clock_halves(columns)
+    rises, falls = (sum(way == direction for *_, way in found) for direction in (RISE, FALL))
     if not (rises and falls):
         raise Failed(f"{path}: {CLOCK} rises {counted(rises)} and falls {counted(falls)} in the run, "
                      "where both transitions are measured")
+    return [(start, end, *((PHASE_2, PHASE_1) if way == RISE else (PHASE_1, PHASE_2))) for start, end, way in found]
+
+
+def clock_halves(columns):
+    """(start, end, direction of clk at the start) of each half period, from a crossing of the middle
+    of clk's swing to the next one or to the end of the run."""
+    times, clock = columns["time"], columns[CLOCK]
+    middle = (min(clock) + max(clock)) / 2
+    found = crossings(times, clock, [middle] * len(times))
     ends = [time for time, _ in found[1:]] + [times[-1]]
-    return [(start, end, *((PHASE_2, PHASE_1) if way == RISE else (PHASE_1, PHASE_2)))
-            for (start, way), end in zip(found, ends)]
+    return [(start, end, way) for (start, way), end in zip(found, ends)]
 
 
 def rail_edge(path, column, marks, start, end, direction):

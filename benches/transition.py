@@ -3,7 +3,7 @@ import sys
 from collections import namedtuple
 
 from batch import FALL, RISE, Failed, at, crossings, post
-from clocks import CLOCK, COLUMNS, EARLY, HIGH, LOW, NETS, PHASE_1, PHASE_2, RAIL, percent
+from clocks import CLOCK, COLUMNS, EARLY, HIGH, LOW, NETS, PHASE_1, PHASE_2, RAIL, clock_halves, percent
 from startup import released, spans, stretches, table
 
 WAVEFORMS = "transition.txt"
@@ -129,11 +129,6 @@ def depth(runt):
     return runt.reach if runt.level == LOW else 1 - runt.reach
 
 
-def fully(columns, net, on):
-    true, complement = (level(share(columns, f"v({net}{side})", -1)) for side in ("", "_b"))
-    return (true, complement) == ((HIGH, LOW) if on else (LOW, HIGH))
-
-
 def followed(path, columns):
     """Where the run ends, every rail must hold a level, the early phase of the group that clk selects
     must be fully on and the other group fully off, so that the phases have settled to follow clk."""
@@ -147,25 +142,13 @@ def followed(path, columns):
         if level(share(columns, column, -1)) is None:
             raise Failed(f"{path}: {column} is at {percent(share(columns, column, -1))} of vddh where the run ends "
                          f"at {times[-1]:g} ns, between its levels")
-    if not fully(columns, EARLY[group], True):
+    if state(columns, EARLY[group], times[-1]) is not True:
         raise Failed(f"{path}: {EARLY[group]} is not fully on where the run ends at {times[-1]:g} ns with clk "
                      f"{words}, so the phases do not yet follow clk")
     for net in OTHER[group]:
-        if not fully(columns, net, False):
+        if state(columns, net, times[-1]) is not False:
             raise Failed(f"{path}: {net} is not fully off where the run ends at {times[-1]:g} ns with clk "
                          f"{words}, so the phases do not yet follow clk")
-
-
-def clock_halves(path, columns):
-    """(start, end, group) of each half period of clk, from a crossing of the middle of clk's swing to
-    the next one or to the end of the run. clk high selects phase 1 and clk low phase 2."""
-    times, clock = columns["time"], columns[CLOCK]
-    middle = (min(clock) + max(clock)) / 2
-    found = crossings(times, clock, [middle] * len(times))
-    if not found:
-        raise Failed(f"{path}: {CLOCK} never crosses {middle:g} V in the run, where its half periods begin")
-    ends = [time for time, _ in found[1:]] + [times[-1]]
-    return [(start, end, PHASE_1 if way == RISE else PHASE_2) for (start, way), end in zip(found, ends)]
 
 
 def state(columns, net, time):
@@ -205,7 +188,11 @@ def missed(path, columns):
     period that finds none is missed. A half period that the latches stretch, but that still gives one
     full phase pulse of its own, is followed. One that they ignore is missed, and so is the rest of the
     half period that it interrupted wherever the phase that was on stays on through it."""
-    halves = clock_halves(path, columns)
+    halves = [(start, end, PHASE_1 if way == RISE else PHASE_2) for start, end, way in clock_halves(columns)]
+    if not halves:
+        clock = columns[CLOCK]
+        raise Failed(f"{path}: {CLOCK} never crosses {(min(clock) + max(clock)) / 2:g} V in the run, "
+                     "where its half periods begin")
     first = halves[0][0]
     waiting = {group: [time for time in turn_ons(columns, EARLY[group]) if time >= first]
                for group in (PHASE_1, PHASE_2)}
