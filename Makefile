@@ -10,7 +10,7 @@ RINGS := caparray_%:dummy tg_%:pring,nwell ls_%:pring,nwell stage%_core:dummy,pr
 ring_parts = $(word 2,$(subst :, ,$(firstword $(foreach entry,$(RINGS),$(if $(filter $(firstword $(subst :, ,$(entry))),$(1)),$(entry))))))
 RINGED := $(strip $(foreach cell,$(CELLS),$(patsubst %:none,,$(patsubst %:,%,build/gds/$(cell).gds:$(call ring_parts,$(cell))))))
 
-.PHONY: all build views unit checks check-centroid check-rings check-readback check-capacitance check-noise check-residue review-sense-well review-powerup review-thirty review-skew size-shifter signoff figures coupling check-coupling pending test
+.PHONY: all build views unit checks check-centroid check-rings check-implants check-readback check-capacitance check-noise check-residue review-sense-well review-powerup review-thirty review-skew size-shifter signoff figures coupling check-coupling pending test
 
 all: build
 
@@ -34,6 +34,10 @@ check-centroid: build
 check-rings: build
 	$(PYTHON) checks/rings.py $(RINGED)
 
+# the arrays hold no diffusion, which the check refuses
+check-implants: build
+	$(PYTHON) checks/implants.py $(filter-out $(ARRAYS:%=build/gds/%.gds),$(CELLS:%=build/gds/%.gds))
+
 check-readback: build
 	$(PYTHON) checks/readback.py $(foreach c,$(CELLS),build/gds/$(c).gds build/placed/$(c).txt build/lef/$(c).lef)
 
@@ -47,7 +51,7 @@ check-noise: build
 check-residue: build
 	$(PYTHON) benches/residue_feedback.py
 
-checks: check-centroid check-rings check-readback check-capacitance check-noise check-residue
+checks: check-centroid check-rings check-implants check-readback check-capacitance check-noise check-residue
 
 # second design review, case 2
 review-sense-well:

@@ -49,7 +49,8 @@ finger, stop the build. A column holds a via1 from a finger width of 1 µm up.
 ``GuardRing`` draws a closed tap ring of 0.29 µm around a given inner rectangle, with li and met1
 over the whole ring and its implant 0.125 µm beyond both edges. An n ring lies in an n-well that
 covers the ring and all it encloses, 0.18 µm beyond the tap, or 0.33 µm for thick oxide, where
-hvi covers the same area. Its one port is the tap.
+hvi covers the same area. Hvi over a thick-oxide p ring reaches 0.18 µm beyond the tap, the
+enclosure of diff/tap.22. Its one port is the tap.
 
 ``HighPoResistor`` draws res_high_po of one of the widths that the kit models (0.35, 0.69, 1.41,
 2.85 and 5.73 µm) with its body under the poly-resistor marker. A head of 2.08 µm beyond each
@@ -132,7 +133,7 @@ vddh is 3.0 V.
      - at most 1,000 Ω
    * - area
      - layout
-     - 114.14 µm² (12.42 µm by 9.19 µm)
+     - 116.53 µm² (12.53 µm by 9.3 µm)
      -
 
 The same bench at the other extreme and the typical corner, run by ``signoff sim
@@ -218,12 +219,14 @@ rail alternate, a met1 strap joins the outputs along the diffusion's edge beside
 column under the strap reaches its tap on li. Other rail columns reach their rail on met1.
 
 Every cell of a row has the same height. A vss rail of met1 over a p+ tap runs along the bottom and
-a vdd rail of met1 over an n+ tap along the top, both across the whole cell. The implants, the
+a vdd rail of met1 over an n+ tap along the top, both rails across the whole cell. The implants, the
 n-well over the pfets and the npc over the gate contacts also cross the whole cell, and every
 diffusion keeps the n-well's reach from the cell's sides. The cells of a row therefore abut in any
-order and either way round, with their rails, p+ taps, implants and wells joined, and each passes
-DRC on its own. The n+ tap stops the n-well's reach short of each side, so that the well still
-encloses it at the end of a row.
+order and either way round, with their rails, implants and wells joined, and each passes DRC on its
+own. Both taps stop the n-well's reach short of each side, so that at the end of a row the well
+still encloses the n+ tap and the p+ implant encloses the p+ tap by psd.5b's 0.125 µm. The p+
+implant reaches 0.18 µm below the p+ tap, which is also the enclosure of diff/tap.22 that hvi
+needs around the tap of the thick-oxide row.
 
 A cell is a whole number of sites of 0.48 µm wide, and each signal pin stands at the middle of a
 site, so the pins of a row stay at least 0.48 µm apart however its cells abut. An input is a met1
@@ -244,15 +247,15 @@ pfets' outputs. A router can thus drop a met2 wire onto every pin from a met3 tr
    * - thin oxide
      - the gates and ``rc_load``
      - 1.3 µm and 2.6 µm
-     - 0.13 to 0.42 µm
-     - 5.57 to 5.86 µm
-     - 6.04 µm
+     - 0.18 to 0.47 µm
+     - 5.62 to 5.91 µm
+     - 6.09 µm
    * - thick oxide
      - ``sense_inv``
      - 0.75 µm and 1.5 µm
-     - 0.13 to 0.42 µm
-     - 4.14 to 4.43 µm
-     - 4.76 µm
+     - 0.18 to 0.47 µm
+     - 4.19 to 4.48 µm
+     - 4.81 µm
 
 .. list-table:: Ports of the gate cells
    :header-rows: 1
@@ -295,56 +298,56 @@ come from ``signoff run signoff/mdac.toml``.
      - not a
      - 0.65 µm
      - 1.3 µm
-     - 1.44 µm by 6.04 µm
-     - 8.70 µm²
+     - 1.44 µm by 6.09 µm
+     - 8.77 µm²
    * - inv_x2
      - not a
      - 1 µm
      - 2 µm
-     - 1.44 µm by 6.04 µm
-     - 8.70 µm²
+     - 1.44 µm by 6.09 µm
+     - 8.77 µm²
    * - nand2_x1
      - not (a and b)
      - 1.3 µm in series
      - 1.3 µm
-     - 1.92 µm by 6.04 µm
-     - 11.60 µm²
+     - 1.92 µm by 6.09 µm
+     - 11.69 µm²
    * - nand3_x1
      - not (a and b and c)
      - 1.3 µm in series
      - 1.3 µm
-     - 2.40 µm by 6.04 µm
-     - 14.50 µm²
+     - 2.40 µm by 6.09 µm
+     - 14.62 µm²
    * - nand4_x1
      - not (a and b and c and d)
      - 1.3 µm in series
      - 1.3 µm
-     - 2.88 µm by 6.04 µm
-     - 17.40 µm²
+     - 2.88 µm by 6.09 µm
+     - 17.54 µm²
    * - nor2_x1
      - not (a or b)
      - 0.65 µm
      - 2.6 µm in series
-     - 1.92 µm by 6.04 µm
-     - 11.60 µm²
+     - 1.92 µm by 6.09 µm
+     - 11.69 µm²
    * - nor3_x1
      - not (a or b or c)
      - 0.65 µm
      - 2.6 µm in series
-     - 2.40 µm by 6.04 µm
-     - 14.50 µm²
+     - 2.40 µm by 6.09 µm
+     - 14.62 µm²
    * - sense_inv
      - not a
      - 0.75 µm, 0.5 µm long
      - 1.5 µm, 0.5 µm long
-     - 2.40 µm by 4.76 µm
-     - 11.42 µm²
+     - 2.40 µm by 4.81 µm
+     - 11.54 µm²
    * - rc_load
      - none
      - 1.3 µm, 4.62 µm long
      -
-     - 6.24 µm by 6.04 µm
-     - 37.69 µm²
+     - 6.24 µm by 6.09 µm
+     - 38.00 µm²
 
 ``inv_x2`` has the sizes of ``inv_lv``, which ``ls_channel`` keeps. ``rc_load`` holds 6.01 µm² of
 gate, 50.0 fF at the Cox of nfet_01v8, which is 8.32 fF/µm² from its toxe of 4.148 nm. The kit's tt
@@ -435,7 +438,8 @@ and the outputs run on met3 over the pfets. The drops are 0.2 µm wide between p
 which keeps the latch and buffer nodes light. The inverter stands to the right, its n-well on
 vdd 2.0 µm from the vddh well, the space of nwell.8 in Magic's full rules. Hvi covers the
 thick-oxide rows and keeps 0.7 µm from that well. The p+ ring on vss is of thin oxide, since a
-ring under hvi would turn the inverter's devices into thick-oxide ones. The cell measures
+ring under hvi would turn the inverter's devices into thick-oxide ones, and hvi keeps the 0.18 µm
+of diff/tap.23 from it. The cell measures
 19.12 µm by 12.265 µm, 234.51 µm², and seven channels take 1,641.55 µm² of the 1,800 µm² that
 the floorplan gives them.
 
@@ -712,7 +716,7 @@ dn at the left edge on met3, where ``clkgen`` takes them. A met2 wire at the rig
 rails of the three rows. A p+ ring on vss encloses the whole, 1 µm from it. The sense inverters'
 n-well is on vdd and keeps 2.4 µm from the thin-oxide wells, over the 2.0 µm of nwell.8. ``make
 check-rings`` holds the p+ ring around every transistor and the vdd well's space from every n-well
-on another net. The core measures 63.5 µm by 36.52 µm, 2,319.0 µm² in ``signoff run
+on another net. The core measures 63.5 µm by 36.62 µm, 2,325.4 µm² in ``signoff run
 signoff/mdac.toml``. Drawn in one row it measured 149.63 µm by 32.73 µm, which made the tile too
 wide (finding G1).
 
@@ -750,26 +754,26 @@ with channels of 3 ns whose complements come 1 ns later.
      - 4.16 ns at -40 °C
    * - ss
      - 2.71 ns at 125 °C
-     - 3.01 ns at 125 °C
+     - 3.00 ns at 125 °C
      - 4.66 ns at 125 °C
      - 4.85 ns at 125 °C
    * - ff
      - 1.61 ns at -40 °C
-     - 1.77 ns at -40 °C
+     - 1.76 ns at -40 °C
      - 3.69 ns at -40 °C
-     - 3.71 ns at -40 °C
+     - 3.73 ns at -40 °C
    * - sf
      - 2.11 ns at 125 °C
      - 2.31 ns at 125 °C
      - 4.05 ns at -40 °C
-     - 4.16 ns at 125 °C
+     - 4.16 ns at 27 °C
    * - fs
      - 2.01 ns at -40 °C
      - 2.26 ns at -40 °C
      - 4.08 ns at -40 °C
-     - 4.18 ns at -40 °C
+     - 4.17 ns at -40 °C
 
-The least gap is 1.61 ns and the least advance 1.77 ns, both at ff and -40 °C with channels of
+The least gap is 1.61 ns and the least advance 1.76 ns, both at ff and -40 °C with channels of
 0.5 ns. The slowest 10 to 90 % edge on a rail is 0.50 ns in every run with channels of 0.5 ns and
 0.53 ns in every run with channels of 3 ns, the stand-ins' own. A channel of 3 ns adds about 2 ns
 to each figure, since every release waits for a rail to switch.
@@ -806,7 +810,7 @@ which a gated net moves 0.15 ns before its decision edge, and hold hold_ns at 0.
      - 0.38 ns
      - -0.27 ns
    * - fs, 27 °C
-     - 0.35 ns
+     - 0.36 ns
      - -0.27 ns
 
 The unit tests of ``clkgen_core`` evaluate its gates as logic from a given state of the two
@@ -879,14 +883,14 @@ if two drive wires would cross twice or if two wires of different nets that it d
 stand closer than the layer's space, and ``tests/instances.rs`` holds the generator no taller than
 ``stage1_core``.
 
-``clkgen`` measures 72.42 µm by 81.475 µm, 5,900.4 µm² in ``signoff run signoff/mdac.toml``,
+``clkgen`` measures 72.42 µm by 81.575 µm, 5,907.7 µm² in ``signoff run signoff/mdac.toml``,
 against the 2,600 µm² that the floorplan gives the clock logic and the seven channels. The core
-takes 2,319.0 µm² of it and the block of channels 2,056 µm², of which the channels themselves fill
-1,641.6 µm². The join column, the ties and the shields' ends widen the cell by 6.09 µm, 496.2 µm².
-Before the latches of the early phases and the join column, it measured 63.45 µm by 80.845 µm,
-5,129.6 µm², so the two add 770.8 µm², 15 %.
-Standing beside the 71.82 µm of ``stage1_core``, it makes the tile at least 144.24 µm by 82.63 µm,
-11,919 µm² before the tile's rings, phase band and routing, which leaves 3,081 µm², 26 % of that,
+takes 2,325.4 µm² of it and the block of channels 2,056 µm², of which the channels themselves fill
+1,641.6 µm². The join column, the ties and the shields' ends widen the cell by 6.09 µm, 496.8 µm².
+Before the latches of the early phases and the join column, and with gate rows 0.05 µm lower, it
+measured 63.45 µm by 80.845 µm, 5,129.6 µm², so the two added 770.8 µm², 15 %.
+Standing beside the 71.93 µm of ``stage1_core``, it makes the tile at least 144.35 µm by 82.74 µm,
+11,943 µm² before the tile's rings, phase band and routing, which leaves 3,057 µm², 26 % of that,
 under the 15,000 µm² limit.
 
 The architecture gives the φ2d channel a dummy load of two DAC switches (finding R12), so that its
@@ -932,7 +936,7 @@ the gap at 0.5 ns and the advance at 0.1 ns at least, at every corner and at -40
      - 2.51 ns
      - 0.52 ns
      - 7.65 ns
-     - 7.56 ns
+     - 7.57 ns
    * - tt
      - 27 °C
      - 2.27 ns
@@ -1030,7 +1034,7 @@ the gap at 0.5 ns and the advance at 0.1 ns at least, at every corner and at -40
      - 2.87 ns
      - 0.82 ns
      - 9.06 ns
-     - 8.94 ns
+     - 8.95 ns
 
 The least gap is 1.70 ns and the least advance 1.89 ns, both at ff and -40 °C. The slowest 10 to
 90 % edge is 0.92 ns, at ss and 125 °C, under the architecture's stretch bound of 1 ns. φ2d, which
@@ -1073,10 +1077,10 @@ other phases, and ``make figures`` lists them.
      - +0.379 ns
      - -0.014 ns
      - +0.455 ns
-     - -0.012 ns
+     - -0.011 ns
    * - ss
      - +0.461 ns
-     - -0.047 ns
+     - -0.046 ns
      - +0.533 ns
      - -0.060 ns
      - +0.631 ns
@@ -1126,7 +1130,7 @@ holds it within 0.2 % at tt, ss and ff.
      - -0.055 %
    * - ff, -40 °C
      - -0.074 %
-     - +0.001 %
+     - -0.0005 %
 
 The largest error, 0.055 % at ss, lies 0.045 % under 0.1 %, where the core with ideal phases gives
 0.010 to 0.011 %. One run takes about 2 min 15 s on one thread.
@@ -1256,7 +1260,7 @@ of these delays and hold_ns minus the fastest, as in ``clkgen_decision``.
      - 1.02 ns
      - -0.91 ns
    * - sf, 27 °C
-     - 1.38 ns
+     - 1.39 ns
      - -1.20 ns
    * - fs, 27 °C
      - 1.48 ns
@@ -1408,28 +1412,28 @@ it and vout in the same way.
      - 3 × 5 µm
      - 6 × 5 µm
      - 3 by 3
-     - 71.82 µm by 82.63 µm
+     - 71.93 µm by 82.74 µm
    * - stage2_core
      - 4
      - 249.98 fF
      - 2 × 3.75 µm
      - 3 × 5 µm
      - 3 by 3
-     - 52.86 µm by 82.63 µm
+     - 52.97 µm by 82.74 µm
    * - stage3_core
      - 2
      - 124.99 fF
      - 1 × 3.75 µm
      - 2 × 3.75 µm
      - 3 by 3
-     - 43.38 µm by 78.88 µm
+     - 43.49 µm by 78.99 µm
    * - stage4_core
      - 1
      - 62.50 fF
      - 1 × 1.88 µm
      - 1 × 3.75 µm
      - 4 by 3
-     - 51.34 µm by 64.50 µm
+     - 51.45 µm by 64.61 µm
 
 Each device of a switch takes the fewest fingers of at most 5 µm. The two straps need a finger of
 1.43 µm at least, and the fingers from 1.57 µm to 1.63 µm cannot hold them either, because their
@@ -1443,9 +1447,11 @@ A switch narrower than those of the committed arrays leaves its column too littl
 tracks to land between the array's bottom-plate wires, as with unit sides of 2 µm to 3 µm. The
 compiler then spreads the columns by 1, 2 or 4 µm, takes the block of least area that can be
 wired, and joins the rings of neighbouring switches over the gap in tap and met1, with psdm and
-hvi over the whole gap. With the committed unit side every core is wired without a spread. A
-copy built with a 2 µm unit side, whose cores all take a spread, passed drc and lvs in
-``signoff run signoff/mdac.toml --only drc,lvs`` with the cell list of that build.
+hvi over the whole gap. The tap and met1 span the rings' height only, inside their implant and
+hvi. With the committed unit side every core is wired without a spread. A copy built with a 2 µm
+unit side (``tests/cases/stages_two.toml``), whose cores all take a spread, passed drc and lvs in
+``signoff run signoff/mdac.toml --only drc,lvs`` with the cell list of that build, and the unit
+tests hold its cores to the implants check.
 
 The figures below come from ``signoff run signoff/mdac.toml``, which extracts each core with
 Magic and runs the bench ``core_residue`` on the four extracted cores at tt, ss and ff. The
@@ -1469,29 +1475,29 @@ last conversions, and gain_dev_pct, its signed value.
      - ss
      - ff
    * - stage1_core
-     - 5,934.49 µm²
-     - 761.51 fF
+     - 5,951.49 µm²
+     - 761.68 fF
      - 0.0103 %
      - 0.0097 %
      - 0.0111 %
    * - stage2_core
-     - 4,367.82 µm²
-     - 502.38 fF
+     - 4,382.74 µm²
+     - 502.56 fF
      - 0.0087 %
      - 0.0084 %
-     - 0.0097 %
+     - 0.0096 %
    * - stage3_core
-     - 3,421.81 µm²
-     - 359.25 fF
-     - 0.0083 %
+     - 3,435.28 µm²
+     - 359.45 fF
+     - 0.0082 %
      - 0.0082 %
      - 0.0094 %
    * - stage4_core
-     - 3,311.43 µm²
-     - 303.19 fF
-     - 0.0512 %
-     - 0.0456 %
-     - 0.0592 %
+     - 3,324.18 µm²
+     - 303.41 fF
+     - 0.0515 %
+     - 0.0459 %
+     - 0.0596 %
 
 Every gain deviation is positive. The schematic netlists give +0.0142 %, +0.0135 %, +0.0149 % and
 +0.0138 % at tt (``signoff sim signoff/mdac.toml core_residue --corner tt --schematic``), so the
@@ -1559,10 +1565,10 @@ to voutp in stages 1 to 4.
      - 3.120
      - 1.557
    * - sumn to cfn
-     - 11.164
-     - 5.875
-     - 3.198
-     - 1.778
+     - 11.165
+     - 5.876
+     - 3.199
+     - 1.779
    * - sump to vinp
      - 0.005
      - 0.023
@@ -1592,7 +1598,7 @@ to voutp in stages 1 to 4.
      - 0.512
      - 0.432
      - 0.410
-     - 0.126
+     - 0.127
    * - sumn to csp
      - 0.501
      - 0.394
@@ -1621,8 +1627,8 @@ to voutp in stages 1 to 4.
    * - sumn to cfn, added
      - 0.044
      - 0.162
-     - 0.187
-     - 0.226
+     - 0.188
+     - 0.227
    * - sump to csp, array
      - 11.014
      - 5.665
@@ -1666,9 +1672,9 @@ to voutp in stages 1 to 4.
 
 ``make check-coupling`` compares one pair with a hand estimate from its drawn run length and
 spacing. It takes the two facing met2 bus rows of ``stage1_core`` with the longest common run,
-vrefn and vrefp, 71.82 µm side by side 0.4 µm apart. Magic's sidewall rule for met2 gives
-50/(s + 0.3) aF/µm, 71.4 aF/µm at 0.4 µm, so 5.130 fF, and the two crossings of a met3 track over
-the other row add 0.193 fF. The extraction gives 5.317 fF, 0.1 % below the estimate of 5.323 fF.
+vrefn and vrefp, 71.93 µm side by side 0.4 µm apart. Magic's sidewall rule for met2 gives
+50/(s + 0.3) aF/µm, 71.4 aF/µm at 0.4 µm, so 5.138 fF, and the two crossings of a met3 track over
+the other row add 0.193 fF. The extraction gives 5.325 fF, 0.1 % below the estimate of 5.331 fF.
 The check fails beyond 30 %.
 
 The bench ``settling`` samples a 1 V differential step on the extracted ``stage1_core`` at ss and

@@ -280,7 +280,8 @@ Layout checks
 The sign-off does not judge centroids, rings or the writers, so the project checks them on the GDS
 with the klayout module. Each check takes the cells that ``signoff/mdac.toml`` lists and fails when
 it cannot read its input, so a listed cell that was not built fails. The centroid check takes the
-arrays, the rings check every cell with rings, and the read-back check every cell.
+arrays, the rings check every cell with rings, the implants check every cell but the arrays, which
+hold no diffusion, and the read-back check every cell.
 
 The rings check takes each cell with the parts that it must hold, as
 ``build/gds/CELL.gds:PART,...``. The Makefile names them in ``RINGS`` by cell pattern, and a cell
@@ -337,7 +338,56 @@ switches passed the second case.
        nearer than 2.0 µm (nwell.8) to an n-well on another net. In a cell held to vdd wells but
        not to n-well rings, a thick-oxide pfet whose n-well reaches no labelled net of the cell
        also fails
+   * - implants
+     - ``make check-implants``
+     - a rule of the implants table below fails
    * - readback
      - ``make check-readback``
      - the shapes and labels read back from the GDS differ from those placed, or a LEF pin has
        no label of its name on its layer inside its shape
+
+The implants check holds the rules of the kit's periphery list on the source and drain implants
+and on hvi that the kit's KLayout deck does not run. Magic's rules do not see them as drawn either,
+as Magic reads its device layers from diffusion, implant and hvi together and writes the implants
+and hvi anew. The check takes the merged layers of the flattened cell, and each rule that fails
+gives its name, the number of places and the first three. The rules named diff/tap carry Magic's
+names, which the periphery list gives as hvdifftap.21 to .23.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Holds
+     - Value
+   * - nsd.5a, psd.5a
+     - enclosure of a diffusion by its implant, except on an edge that butts a tap
+     - 0.125 µm
+   * - nsd.5b, psd.5b
+     - enclosure of a tap by its implant, except on an edge that butts a diffusion
+     - 0.125 µm
+   * - nsd.7, psd.7
+     - space of an implant to a diffusion or tap of the other doping, except at a butting edge
+     - 0.13 µm
+   * - n/psd.9
+     - every diffusion and tap lies under an implant
+     -
+   * - diff/tap.21
+     - no diffusion or tap straddles hvi
+     -
+   * - diff/tap.22
+     - enclosure by hvi of a diffusion or tap under it
+     - 0.18 µm
+   * - diff/tap.23
+     - space of hvi to a diffusion or tap outside it
+     - 0.18 µm
+
+The unit tests hold each rule at its value and one grid step short, and build the cells with the
+case patch ``tests/cases/implants_short.patch``, which runs the p tap of the gate rows to the
+cell's sides, gives a thick-oxide p+ ring hvi only as far as its implant and brings the hvi of a
+channel's nfets to 0.125 µm from the channel's p+ ring. The check must refuse ``inv_x1`` by
+psd.5b, ``tg_s1`` by diff/tap.22 and ``ls_channel`` by diff/tap.23.
+
+The function ``tip`` of the same script holds hvntm.3, the tip implant that must enclose an n
+diffusion under hvi by 0.185 µm. No cell draws hvntm yet, so ``make check-implants`` does not run
+it. The unit test that holds the built ``tg_s1``, ``ls_channel`` and ``sense_inv`` to it fails and
+is a listed miss, and the README names it under known issues.

@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO clkgen
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 72.42 BY 81.475 ;
+    SIZE 72.42 BY 81.575 ;
     PIN clk
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 0 47.76 6.18 48.09 ;
+                RECT 0 47.81 6.18 48.14 ;
         END
     END clk
     PIN dp
@@ -17,7 +17,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 0 73.275 30.29 73.605 ;
+                RECT 0 73.375 30.29 73.705 ;
         END
     END dp
     PIN dn
@@ -25,7 +25,7 @@ MACRO clkgen
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 0 72.645 30.77 72.975 ;
+                RECT 0 72.745 30.77 73.075 ;
         END
     END dn
     PIN phi1
@@ -173,7 +173,7 @@ MACRO clkgen
         USE POWER ;
         PORT
             LAYER met2 ;
-                RECT 62.84 43.665 63.16 72.19 ;
+                RECT 62.84 43.665 63.16 72.34 ;
         END
     END vdd
     PIN vddh
@@ -190,22 +190,22 @@ MACRO clkgen
         PORT
             LAYER met1 ;
                 RECT 0.125 0.125 71.77 0.415 ;
-                RECT 0.125 81.06 71.77 81.35 ;
-                RECT 0.125 0.415 0.415 81.06 ;
-                RECT 71.48 0.415 71.77 81.06 ;
+                RECT 0.125 81.16 71.77 81.45 ;
+                RECT 0.125 0.415 0.415 81.16 ;
+                RECT 71.48 0.415 71.77 81.16 ;
         END
     END vss
     OBS
         LAYER li1 ;
-            RECT 0.125 0.125 71.77 81.35 ;
+            RECT 0.125 0.125 71.77 81.45 ;
         LAYER met1 ;
-            RECT 0.415 1.54 64.79 79.935 ;
+            RECT 0.415 1.54 64.79 80.035 ;
         LAYER met2 ;
-            RECT 3.6 3.025 71.81 78.665 ;
+            RECT 3.6 3.025 71.81 78.765 ;
         LAYER met3 ;
-            RECT 1.54 4.57 71.79 78.645 ;
+            RECT 1.54 4.57 71.79 78.745 ;
         LAYER met4 ;
-            RECT 4.825 7.825 72.42 78.015 ;
+            RECT 4.825 7.825 72.42 78.115 ;
     END
 END clkgen
 END LIBRARY

@@ -3,14 +3,14 @@ VERSION 5.8 ;
 MACRO clkgen_core
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 63.5 BY 36.52 ;
+    SIZE 63.5 BY 36.62 ;
     PIN clk
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 0.125 4.22 4.765 4.55 ;
-                RECT 0.125 14.585 3.805 14.915 ;
+                RECT 0.125 4.27 4.765 4.6 ;
+                RECT 0.125 14.685 3.805 15.015 ;
         END
     END clk
     PIN dp
@@ -18,7 +18,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 0.125 29.735 28.875 30.065 ;
+                RECT 0.125 29.835 28.875 30.165 ;
         END
     END dp
     PIN dn
@@ -26,7 +26,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 0.125 29.105 29.355 29.435 ;
+                RECT 0.125 29.205 29.355 29.535 ;
         END
     END dn
     PIN phi1
@@ -34,7 +34,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 14.01 0.125 14.34 8.33 ;
+                RECT 14.01 0.125 14.34 8.38 ;
         END
     END phi1
     PIN phi1d
@@ -42,7 +42,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 18.81 0.125 19.14 10.22 ;
+                RECT 18.81 0.125 19.14 10.27 ;
         END
     END phi1d
     PIN phi2
@@ -50,7 +50,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 27.45 0.125 27.78 5.18 ;
+                RECT 27.45 0.125 27.78 5.23 ;
         END
     END phi2
     PIN phi2d
@@ -58,7 +58,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 11.13 0.125 11.46 19.955 ;
+                RECT 11.13 0.125 11.46 20.055 ;
         END
     END phi2d
     PIN phi2d_p
@@ -66,7 +66,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 15.12 0.125 15.45 14.915 ;
+                RECT 15.12 0.125 15.45 15.015 ;
         END
     END phi2d_p
     PIN phi2d_z
@@ -74,7 +74,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 17.22 0.125 17.55 21.215 ;
+                RECT 17.22 0.125 17.55 21.315 ;
         END
     END phi2d_z
     PIN phi2d_n
@@ -82,7 +82,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met4 ;
-                RECT 21.21 0.125 21.54 19.325 ;
+                RECT 21.21 0.125 21.54 19.425 ;
         END
     END phi2d_n
     PIN sense_phi1
@@ -90,7 +90,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 47.405 6.11 63.375 6.44 ;
+                RECT 47.405 6.16 63.375 6.49 ;
         END
     END sense_phi1
     PIN sense_phi1_b
@@ -98,7 +98,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 49.805 4.85 63.375 5.18 ;
+                RECT 49.805 4.9 63.375 5.23 ;
         END
     END sense_phi1_b
     PIN sense_phi1d
@@ -106,7 +106,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 52.205 4.22 63.375 4.55 ;
+                RECT 52.205 4.27 63.375 4.6 ;
         END
     END sense_phi1d
     PIN sense_phi1d_b
@@ -114,7 +114,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 54.605 6.74 63.375 7.07 ;
+                RECT 54.605 6.79 63.375 7.12 ;
         END
     END sense_phi1d_b
     PIN sense_phi2
@@ -122,7 +122,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 57.005 5.48 63.375 5.81 ;
+                RECT 57.005 5.53 63.375 5.86 ;
         END
     END sense_phi2
     PIN sense_phi2_b
@@ -130,7 +130,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 59.405 8 63.375 8.33 ;
+                RECT 59.405 8.05 63.375 8.38 ;
         END
     END sense_phi2_b
     PIN sense_phi2d
@@ -138,7 +138,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 41.165 19.625 63.375 19.955 ;
+                RECT 41.165 19.725 63.375 20.055 ;
         END
     END sense_phi2d
     PIN sense_phi2d_b
@@ -146,7 +146,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 43.565 15.215 63.375 15.545 ;
+                RECT 43.565 15.315 63.375 15.645 ;
         END
     END sense_phi2d_b
     PIN sense_phi2d_p
@@ -154,7 +154,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 45.965 17.105 63.375 17.435 ;
+                RECT 45.965 17.205 63.375 17.535 ;
         END
     END sense_phi2d_p
     PIN sense_phi2d_p_b
@@ -162,7 +162,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 48.365 14.585 63.375 14.915 ;
+                RECT 48.365 14.685 63.375 15.015 ;
         END
     END sense_phi2d_p_b
     PIN sense_phi2d_z
@@ -170,7 +170,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 50.765 16.475 63.375 16.805 ;
+                RECT 50.765 16.575 63.375 16.905 ;
         END
     END sense_phi2d_z
     PIN sense_phi2d_z_b
@@ -178,7 +178,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 53.165 15.845 63.375 16.175 ;
+                RECT 53.165 15.945 63.375 16.275 ;
         END
     END sense_phi2d_z_b
     PIN sense_phi2d_n
@@ -186,7 +186,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 55.565 18.365 63.375 18.695 ;
+                RECT 55.565 18.465 63.375 18.795 ;
         END
     END sense_phi2d_n
     PIN sense_phi2d_n_b
@@ -194,7 +194,7 @@ MACRO clkgen_core
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 57.965 17.735 63.375 18.065 ;
+                RECT 57.965 17.835 63.375 18.165 ;
         END
     END sense_phi2d_n_b
     PIN vdd
@@ -202,7 +202,7 @@ MACRO clkgen_core
         USE POWER ;
         PORT
             LAYER met2 ;
-                RECT 61.425 0.125 61.745 28.65 ;
+                RECT 61.425 0.125 61.745 28.8 ;
         END
     END vdd
     PIN vss
@@ -211,22 +211,22 @@ MACRO clkgen_core
         PORT
             LAYER met1 ;
                 RECT 0.125 0.125 63.375 0.415 ;
-                RECT 0.125 36.105 63.375 36.395 ;
-                RECT 0.125 0.415 0.415 36.105 ;
-                RECT 63.085 0.415 63.375 36.105 ;
+                RECT 0.125 36.205 63.375 36.495 ;
+                RECT 0.125 0.415 0.415 36.205 ;
+                RECT 63.085 0.415 63.375 36.205 ;
         END
     END vss
     OBS
         LAYER li1 ;
-            RECT 0.125 0.125 63.375 36.395 ;
+            RECT 0.125 0.125 63.375 36.495 ;
         LAYER met1 ;
-            RECT 0.415 1.545 61.745 29.59 ;
+            RECT 0.415 1.595 61.745 29.69 ;
         LAYER met2 ;
-            RECT 2.975 2.045 60.415 35.125 ;
+            RECT 2.975 2.095 60.415 35.225 ;
         LAYER met3 ;
-            RECT 3.28 4.22 60.445 35.105 ;
+            RECT 3.28 4.27 60.445 35.205 ;
         LAYER met4 ;
-            RECT 3.45 4.22 35.94 34.475 ;
+            RECT 3.45 4.27 35.94 34.575 ;
     END
 END clkgen_core
 END LIBRARY

@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO nand2_x1
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 1.92 BY 6.04 ;
+    SIZE 1.92 BY 6.09 ;
     PIN a
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 0.59 2.185 0.85 2.505 ;
+                RECT 0.59 2.235 0.85 2.555 ;
         END
     END a
     PIN b
@@ -17,7 +17,7 @@ MACRO nand2_x1
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 1.07 2.185 1.33 2.505 ;
+                RECT 1.07 2.235 1.33 2.555 ;
         END
     END b
     PIN out
@@ -25,7 +25,7 @@ MACRO nand2_x1
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 1.55 0.805 1.81 5.185 ;
+                RECT 1.55 0.855 1.81 5.235 ;
         END
     END out
     PIN vdd
@@ -33,7 +33,7 @@ MACRO nand2_x1
         USE POWER ;
         PORT
             LAYER met1 ;
-                RECT 0 5.57 1.92 5.86 ;
+                RECT 0 5.62 1.92 5.91 ;
         END
     END vdd
     PIN vss
@@ -41,14 +41,14 @@ MACRO nand2_x1
         USE GROUND ;
         PORT
             LAYER met1 ;
-                RECT 0 0.13 1.92 0.42 ;
+                RECT 0 0.18 1.92 0.47 ;
         END
     END vss
     OBS
         LAYER li1 ;
-            RECT 0 0.19 1.92 5.8 ;
+            RECT 0 0.24 1.92 5.85 ;
         LAYER met1 ;
-            RECT 0.35 0.275 1.84 5.155 ;
+            RECT 0.35 0.325 1.84 5.205 ;
     END
 END nand2_x1
 END LIBRARY

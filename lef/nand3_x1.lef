@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO nand3_x1
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 2.4 BY 6.04 ;
+    SIZE 2.4 BY 6.09 ;
     PIN a
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 0.59 2.185 0.85 2.505 ;
+                RECT 0.59 2.235 0.85 2.555 ;
         END
     END a
     PIN b
@@ -17,7 +17,7 @@ MACRO nand3_x1
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 1.07 2.185 1.33 2.505 ;
+                RECT 1.07 2.235 1.33 2.555 ;
         END
     END b
     PIN c
@@ -25,7 +25,7 @@ MACRO nand3_x1
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 1.55 2.185 1.81 2.505 ;
+                RECT 1.55 2.235 1.81 2.555 ;
         END
     END c
     PIN out
@@ -33,7 +33,7 @@ MACRO nand3_x1
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 2.03 0.805 2.29 5.185 ;
+                RECT 2.03 0.855 2.29 5.235 ;
         END
     END out
     PIN vdd
@@ -41,7 +41,7 @@ MACRO nand3_x1
         USE POWER ;
         PORT
             LAYER met1 ;
-                RECT 0 5.57 2.4 5.86 ;
+                RECT 0 5.62 2.4 5.91 ;
         END
     END vdd
     PIN vss
@@ -49,14 +49,14 @@ MACRO nand3_x1
         USE GROUND ;
         PORT
             LAYER met1 ;
-                RECT 0 0.13 2.4 0.42 ;
+                RECT 0 0.18 2.4 0.47 ;
         END
     END vss
     OBS
         LAYER li1 ;
-            RECT 0 0.19 2.4 5.8 ;
+            RECT 0 0.24 2.4 5.85 ;
         LAYER met1 ;
-            RECT 0.35 0.275 2.32 5.715 ;
+            RECT 0.35 0.325 2.32 5.765 ;
     END
 END nand3_x1
 END LIBRARY

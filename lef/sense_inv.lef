@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO sense_inv
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 2.4 BY 4.76 ;
+    SIZE 2.4 BY 4.81 ;
     PIN a
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 1.07 1.745 1.33 2.065 ;
+                RECT 1.07 1.795 1.33 2.115 ;
         END
     END a
     PIN out
@@ -17,7 +17,7 @@ MACRO sense_inv
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 1.55 0.82 1.81 3.725 ;
+                RECT 1.55 0.87 1.81 3.775 ;
         END
     END out
     PIN vdd
@@ -25,7 +25,7 @@ MACRO sense_inv
         USE POWER ;
         PORT
             LAYER met1 ;
-                RECT 0 4.14 2.4 4.43 ;
+                RECT 0 4.19 2.4 4.48 ;
         END
     END vdd
     PIN vss
@@ -33,14 +33,14 @@ MACRO sense_inv
         USE GROUND ;
         PORT
             LAYER met1 ;
-                RECT 0 0.13 2.4 0.42 ;
+                RECT 0 0.18 2.4 0.47 ;
         END
     END vss
     OBS
         LAYER li1 ;
-            RECT 0 0.19 2.4 4.37 ;
+            RECT 0 0.24 2.4 4.42 ;
         LAYER met1 ;
-            RECT 0.675 0.275 1.84 4.285 ;
+            RECT 0.675 0.325 1.84 4.335 ;
     END
 END sense_inv
 END LIBRARY

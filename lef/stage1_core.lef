@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO stage1_core
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 71.82 BY 82.63 ;
+    SIZE 71.93 BY 82.74 ;
     PIN vinp
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 4 35.61 4.4 ;
+                RECT 0 4 35.665 4.4 ;
         END
     END vinp
     PIN vinn
@@ -17,7 +17,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 36.21 4 71.82 4.4 ;
+                RECT 36.265 4 71.93 4.4 ;
         END
     END vinn
     PIN vrefp
@@ -25,7 +25,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 2.4 71.82 2.8 ;
+                RECT 0 2.4 71.93 2.8 ;
         END
     END vrefp
     PIN vrefn
@@ -33,7 +33,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 1.6 71.82 2 ;
+                RECT 0 1.6 71.93 2 ;
         END
     END vrefn
     PIN vcm
@@ -41,7 +41,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 4.8 71.82 5.2 ;
+                RECT 0 4.8 71.93 5.2 ;
         END
     END vcm
     PIN sump
@@ -49,7 +49,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met5 ;
-                RECT 7.43 35.79 9.03 72.98 ;
+                RECT 7.485 35.9 9.085 73.09 ;
         END
     END sump
     PIN sumn
@@ -57,7 +57,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met5 ;
-                RECT 62.79 35.79 64.39 72.98 ;
+                RECT 62.845 35.9 64.445 73.09 ;
         END
     END sumn
     PIN ampinp
@@ -65,7 +65,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 5.6 12.005 6 ;
+                RECT 0 5.6 12.06 6 ;
         END
     END ampinp
     PIN ampinn
@@ -73,7 +73,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 59.815 5.6 71.82 6 ;
+                RECT 59.87 5.6 71.93 6 ;
         END
     END ampinn
     PIN voutp
@@ -81,7 +81,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 3.2 35.61 3.6 ;
+                RECT 0 3.2 35.665 3.6 ;
         END
     END voutp
     PIN voutn
@@ -89,7 +89,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 36.21 3.2 71.82 3.6 ;
+                RECT 36.265 3.2 71.93 3.6 ;
         END
     END voutn
     PIN top_p_g
@@ -97,8 +97,8 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 9 32.885 11.09 33.145 ;
-                RECT 9 23.385 11.09 23.645 ;
+                RECT 9.055 32.94 11.145 33.2 ;
+                RECT 9.055 23.44 11.145 23.7 ;
         END
     END top_p_g
     PIN top_p_gb
@@ -106,8 +106,8 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 2.485 32.885 6.735 33.145 ;
-                RECT 2.485 23.385 6.735 23.645 ;
+                RECT 2.54 32.94 6.79 33.2 ;
+                RECT 2.54 23.44 6.79 23.7 ;
         END
     END top_p_gb
     PIN share_p_g
@@ -115,7 +115,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 9 13.885 11.09 14.145 ;
+                RECT 9.055 13.94 11.145 14.2 ;
         END
     END share_p_g
     PIN share_p_gb
@@ -123,7 +123,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 2.485 13.885 6.735 14.145 ;
+                RECT 2.54 13.94 6.79 14.2 ;
         END
     END share_p_gb
     PIN sample_f_p_g
@@ -131,7 +131,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 20.88 32.885 22.97 33.145 ;
+                RECT 20.935 32.94 23.025 33.2 ;
         END
     END sample_f_p_g
     PIN sample_f_p_gb
@@ -139,7 +139,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 14.365 32.885 18.615 33.145 ;
+                RECT 14.42 32.94 18.67 33.2 ;
         END
     END sample_f_p_gb
     PIN flip_p_g
@@ -147,7 +147,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 32.76 32.885 34.85 33.145 ;
+                RECT 32.815 32.94 34.905 33.2 ;
         END
     END flip_p_g
     PIN flip_p_gb
@@ -155,7 +155,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 26.245 32.885 30.495 33.145 ;
+                RECT 26.3 32.94 30.55 33.2 ;
         END
     END flip_p_gb
     PIN sample_s_p_g
@@ -163,7 +163,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 20.88 23.385 22.97 23.645 ;
+                RECT 20.935 23.44 23.025 23.7 ;
         END
     END sample_s_p_g
     PIN sample_s_p_gb
@@ -171,7 +171,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 14.365 23.385 18.615 23.645 ;
+                RECT 14.42 23.44 18.67 23.7 ;
         END
     END sample_s_p_gb
     PIN dac_z_p_g
@@ -179,7 +179,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 32.76 23.385 34.85 23.645 ;
+                RECT 32.815 23.44 34.905 23.7 ;
         END
     END dac_z_p_g
     PIN dac_z_p_gb
@@ -187,7 +187,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 26.245 23.385 30.495 23.645 ;
+                RECT 26.3 23.44 30.55 23.7 ;
         END
     END dac_z_p_gb
     PIN dac_p_p_g
@@ -195,7 +195,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 20.88 13.885 22.97 14.145 ;
+                RECT 20.935 13.94 23.025 14.2 ;
         END
     END dac_p_p_g
     PIN dac_p_p_gb
@@ -203,7 +203,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 14.365 13.885 18.615 14.145 ;
+                RECT 14.42 13.94 18.67 14.2 ;
         END
     END dac_p_p_gb
     PIN dac_n_p_g
@@ -211,7 +211,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 32.76 13.885 34.85 14.145 ;
+                RECT 32.815 13.94 34.905 14.2 ;
         END
     END dac_n_p_g
     PIN dac_n_p_gb
@@ -219,7 +219,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 26.245 13.885 30.495 14.145 ;
+                RECT 26.3 13.94 30.55 14.2 ;
         END
     END dac_n_p_gb
     PIN top_n_g
@@ -227,8 +227,8 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 60.73 32.885 62.82 33.145 ;
-                RECT 60.73 23.385 62.82 23.645 ;
+                RECT 60.785 32.94 62.875 33.2 ;
+                RECT 60.785 23.44 62.875 23.7 ;
         END
     END top_n_g
     PIN top_n_gb
@@ -236,8 +236,8 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 65.085 32.885 69.335 33.145 ;
-                RECT 65.085 23.385 69.335 23.645 ;
+                RECT 65.14 32.94 69.39 33.2 ;
+                RECT 65.14 23.44 69.39 23.7 ;
         END
     END top_n_gb
     PIN share_n_g
@@ -245,7 +245,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 60.73 13.885 62.82 14.145 ;
+                RECT 60.785 13.94 62.875 14.2 ;
         END
     END share_n_g
     PIN share_n_gb
@@ -253,7 +253,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 65.085 13.885 69.335 14.145 ;
+                RECT 65.14 13.94 69.39 14.2 ;
         END
     END share_n_gb
     PIN sample_f_n_g
@@ -261,7 +261,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 48.85 32.885 50.94 33.145 ;
+                RECT 48.905 32.94 50.995 33.2 ;
         END
     END sample_f_n_g
     PIN sample_f_n_gb
@@ -269,7 +269,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 53.205 32.885 57.455 33.145 ;
+                RECT 53.26 32.94 57.51 33.2 ;
         END
     END sample_f_n_gb
     PIN flip_n_g
@@ -277,7 +277,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 36.97 32.885 39.06 33.145 ;
+                RECT 37.025 32.94 39.115 33.2 ;
         END
     END flip_n_g
     PIN flip_n_gb
@@ -285,7 +285,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 41.325 32.885 45.575 33.145 ;
+                RECT 41.38 32.94 45.63 33.2 ;
         END
     END flip_n_gb
     PIN sample_s_n_g
@@ -293,7 +293,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 48.85 23.385 50.94 23.645 ;
+                RECT 48.905 23.44 50.995 23.7 ;
         END
     END sample_s_n_g
     PIN sample_s_n_gb
@@ -301,7 +301,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 53.205 23.385 57.455 23.645 ;
+                RECT 53.26 23.44 57.51 23.7 ;
         END
     END sample_s_n_gb
     PIN dac_z_n_g
@@ -309,7 +309,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 36.97 23.385 39.06 23.645 ;
+                RECT 37.025 23.44 39.115 23.7 ;
         END
     END dac_z_n_g
     PIN dac_z_n_gb
@@ -317,7 +317,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 41.325 23.385 45.575 23.645 ;
+                RECT 41.38 23.44 45.63 23.7 ;
         END
     END dac_z_n_gb
     PIN dac_p_n_g
@@ -325,7 +325,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 48.85 13.885 50.94 14.145 ;
+                RECT 48.905 13.94 50.995 14.2 ;
         END
     END dac_p_n_g
     PIN dac_p_n_gb
@@ -333,7 +333,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 53.205 13.885 57.455 14.145 ;
+                RECT 53.26 13.94 57.51 14.2 ;
         END
     END dac_p_n_gb
     PIN dac_n_n_g
@@ -341,7 +341,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 36.97 13.885 39.06 14.145 ;
+                RECT 37.025 13.94 39.115 14.2 ;
         END
     END dac_n_n_g
     PIN dac_n_n_gb
@@ -349,7 +349,7 @@ MACRO stage1_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 41.325 13.885 45.575 14.145 ;
+                RECT 41.38 13.94 45.63 14.2 ;
         END
     END dac_n_n_gb
     PIN vddh
@@ -357,7 +357,7 @@ MACRO stage1_core
         USE POWER ;
         PORT
             LAYER met2 ;
-                RECT 0 0.8 71.82 1.2 ;
+                RECT 0 0.8 71.93 1.2 ;
         END
     END vddh
     PIN vss
@@ -365,22 +365,22 @@ MACRO stage1_core
         USE GROUND ;
         PORT
             LAYER met2 ;
-                RECT 0 0 71.82 0.4 ;
+                RECT 0 0 71.93 0.4 ;
         END
     END vss
     OBS
         LAYER li1 ;
-            RECT 0.125 6.725 71.695 34.665 ;
+            RECT 0.18 6.78 71.75 34.72 ;
         LAYER met1 ;
-            RECT 0 6.725 71.82 39.29 ;
+            RECT 0 6.78 71.93 39.4 ;
         LAYER met2 ;
-            RECT 1.155 9.655 70.665 69.495 ;
+            RECT 1.21 9.71 70.72 69.605 ;
         LAYER met3 ;
-            RECT 1.175 0.01 70.645 82.63 ;
+            RECT 1.23 0.01 70.7 82.74 ;
         LAYER met4 ;
-            RECT 1.6 30.855 70.22 82.63 ;
+            RECT 1.655 30.91 70.275 82.74 ;
         LAYER met5 ;
-            RECT 7.43 30.645 64.39 37.39 ;
+            RECT 7.485 30.7 64.445 37.5 ;
     END
 END stage1_core
 END LIBRARY

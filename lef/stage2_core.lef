@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO stage2_core
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 52.86 BY 82.63 ;
+    SIZE 52.97 BY 82.74 ;
     PIN vinp
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 4 26.13 4.4 ;
+                RECT 0 4 26.185 4.4 ;
         END
     END vinp
     PIN vinn
@@ -17,7 +17,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 26.73 4 52.86 4.4 ;
+                RECT 26.785 4 52.97 4.4 ;
         END
     END vinn
     PIN vrefp
@@ -25,7 +25,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 2.4 52.86 2.8 ;
+                RECT 0 2.4 52.97 2.8 ;
         END
     END vrefp
     PIN vrefn
@@ -33,7 +33,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 1.6 52.86 2 ;
+                RECT 0 1.6 52.97 2 ;
         END
     END vrefn
     PIN vcm
@@ -41,7 +41,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 4.8 52.86 5.2 ;
+                RECT 0 4.8 52.97 5.2 ;
         END
     END vcm
     PIN sump
@@ -49,7 +49,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met5 ;
-                RECT 11.79 35.79 13.39 72.98 ;
+                RECT 11.845 35.9 13.445 73.09 ;
         END
     END sump
     PIN sumn
@@ -57,7 +57,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met5 ;
-                RECT 39.47 35.79 41.07 72.98 ;
+                RECT 39.525 35.9 41.125 73.09 ;
         END
     END sumn
     PIN ampinp
@@ -65,7 +65,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 5.6 8.845 6 ;
+                RECT 0 5.6 8.9 6 ;
         END
     END ampinp
     PIN ampinn
@@ -73,7 +73,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 44.015 5.6 52.86 6 ;
+                RECT 44.07 5.6 52.97 6 ;
         END
     END ampinn
     PIN voutp
@@ -81,7 +81,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 3.2 26.13 3.6 ;
+                RECT 0 3.2 26.185 3.6 ;
         END
     END voutp
     PIN voutn
@@ -89,7 +89,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 26.73 3.2 52.86 3.6 ;
+                RECT 26.785 3.2 52.97 3.6 ;
         END
     END voutn
     PIN top_p_g
@@ -97,8 +97,8 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 6.595 31.635 7.965 31.895 ;
-                RECT 6.595 22.135 7.965 22.395 ;
+                RECT 6.65 31.69 8.02 31.95 ;
+                RECT 6.65 22.19 8.02 22.45 ;
         END
     END top_p_g
     PIN top_p_gb
@@ -106,8 +106,8 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 2.38 32.885 4.47 33.145 ;
-                RECT 2.38 23.385 4.47 23.645 ;
+                RECT 2.435 32.94 4.525 33.2 ;
+                RECT 2.435 23.44 4.525 23.7 ;
         END
     END top_p_gb
     PIN share_p_g
@@ -115,7 +115,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 6.595 12.635 7.965 12.895 ;
+                RECT 6.65 12.69 8.02 12.95 ;
         END
     END share_p_g
     PIN share_p_gb
@@ -123,7 +123,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 2.38 13.885 4.47 14.145 ;
+                RECT 2.435 13.94 4.525 14.2 ;
         END
     END share_p_gb
     PIN sample_f_p_g
@@ -131,7 +131,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 15.315 31.635 16.685 31.895 ;
+                RECT 15.37 31.69 16.74 31.95 ;
         END
     END sample_f_p_g
     PIN sample_f_p_gb
@@ -139,7 +139,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 11.1 32.885 13.19 33.145 ;
+                RECT 11.155 32.94 13.245 33.2 ;
         END
     END sample_f_p_gb
     PIN flip_p_g
@@ -147,7 +147,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 24.035 31.635 25.405 31.895 ;
+                RECT 24.09 31.69 25.46 31.95 ;
         END
     END flip_p_g
     PIN flip_p_gb
@@ -155,7 +155,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 19.82 32.885 21.91 33.145 ;
+                RECT 19.875 32.94 21.965 33.2 ;
         END
     END flip_p_gb
     PIN sample_s_p_g
@@ -163,7 +163,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 15.315 22.135 16.685 22.395 ;
+                RECT 15.37 22.19 16.74 22.45 ;
         END
     END sample_s_p_g
     PIN sample_s_p_gb
@@ -171,7 +171,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 11.1 23.385 13.19 23.645 ;
+                RECT 11.155 23.44 13.245 23.7 ;
         END
     END sample_s_p_gb
     PIN dac_z_p_g
@@ -179,7 +179,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 24.035 22.135 25.405 22.395 ;
+                RECT 24.09 22.19 25.46 22.45 ;
         END
     END dac_z_p_g
     PIN dac_z_p_gb
@@ -187,7 +187,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 19.82 23.385 21.91 23.645 ;
+                RECT 19.875 23.44 21.965 23.7 ;
         END
     END dac_z_p_gb
     PIN dac_p_p_g
@@ -195,7 +195,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 15.315 12.635 16.685 12.895 ;
+                RECT 15.37 12.69 16.74 12.95 ;
         END
     END dac_p_p_g
     PIN dac_p_p_gb
@@ -203,7 +203,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 11.1 13.885 13.19 14.145 ;
+                RECT 11.155 13.94 13.245 14.2 ;
         END
     END dac_p_p_gb
     PIN dac_n_p_g
@@ -211,7 +211,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 24.035 12.635 25.405 12.895 ;
+                RECT 24.09 12.69 25.46 12.95 ;
         END
     END dac_n_p_g
     PIN dac_n_p_gb
@@ -219,7 +219,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 19.82 13.885 21.91 14.145 ;
+                RECT 19.875 13.94 21.965 14.2 ;
         END
     END dac_n_p_gb
     PIN top_n_g
@@ -227,8 +227,8 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 44.895 31.635 46.265 31.895 ;
-                RECT 44.895 22.135 46.265 22.395 ;
+                RECT 44.95 31.69 46.32 31.95 ;
+                RECT 44.95 22.19 46.32 22.45 ;
         END
     END top_n_g
     PIN top_n_gb
@@ -236,8 +236,8 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 48.39 32.885 50.48 33.145 ;
-                RECT 48.39 23.385 50.48 23.645 ;
+                RECT 48.445 32.94 50.535 33.2 ;
+                RECT 48.445 23.44 50.535 23.7 ;
         END
     END top_n_gb
     PIN share_n_g
@@ -245,7 +245,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 44.895 12.635 46.265 12.895 ;
+                RECT 44.95 12.69 46.32 12.95 ;
         END
     END share_n_g
     PIN share_n_gb
@@ -253,7 +253,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 48.39 13.885 50.48 14.145 ;
+                RECT 48.445 13.94 50.535 14.2 ;
         END
     END share_n_gb
     PIN sample_f_n_g
@@ -261,7 +261,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 36.175 31.635 37.545 31.895 ;
+                RECT 36.23 31.69 37.6 31.95 ;
         END
     END sample_f_n_g
     PIN sample_f_n_gb
@@ -269,7 +269,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 39.67 32.885 41.76 33.145 ;
+                RECT 39.725 32.94 41.815 33.2 ;
         END
     END sample_f_n_gb
     PIN flip_n_g
@@ -277,7 +277,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 27.455 31.635 28.825 31.895 ;
+                RECT 27.51 31.69 28.88 31.95 ;
         END
     END flip_n_g
     PIN flip_n_gb
@@ -285,7 +285,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 30.95 32.885 33.04 33.145 ;
+                RECT 31.005 32.94 33.095 33.2 ;
         END
     END flip_n_gb
     PIN sample_s_n_g
@@ -293,7 +293,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 36.175 22.135 37.545 22.395 ;
+                RECT 36.23 22.19 37.6 22.45 ;
         END
     END sample_s_n_g
     PIN sample_s_n_gb
@@ -301,7 +301,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 39.67 23.385 41.76 23.645 ;
+                RECT 39.725 23.44 41.815 23.7 ;
         END
     END sample_s_n_gb
     PIN dac_z_n_g
@@ -309,7 +309,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 27.455 22.135 28.825 22.395 ;
+                RECT 27.51 22.19 28.88 22.45 ;
         END
     END dac_z_n_g
     PIN dac_z_n_gb
@@ -317,7 +317,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 30.95 23.385 33.04 23.645 ;
+                RECT 31.005 23.44 33.095 23.7 ;
         END
     END dac_z_n_gb
     PIN dac_p_n_g
@@ -325,7 +325,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 36.175 12.635 37.545 12.895 ;
+                RECT 36.23 12.69 37.6 12.95 ;
         END
     END dac_p_n_g
     PIN dac_p_n_gb
@@ -333,7 +333,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 39.67 13.885 41.76 14.145 ;
+                RECT 39.725 13.94 41.815 14.2 ;
         END
     END dac_p_n_gb
     PIN dac_n_n_g
@@ -341,7 +341,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 27.455 12.635 28.825 12.895 ;
+                RECT 27.51 12.69 28.88 12.95 ;
         END
     END dac_n_n_g
     PIN dac_n_n_gb
@@ -349,7 +349,7 @@ MACRO stage2_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 30.95 13.885 33.04 14.145 ;
+                RECT 31.005 13.94 33.095 14.2 ;
         END
     END dac_n_n_gb
     PIN vddh
@@ -357,7 +357,7 @@ MACRO stage2_core
         USE POWER ;
         PORT
             LAYER met2 ;
-                RECT 0 0.8 52.86 1.2 ;
+                RECT 0 0.8 52.97 1.2 ;
         END
     END vddh
     PIN vss
@@ -365,22 +365,22 @@ MACRO stage2_core
         USE GROUND ;
         PORT
             LAYER met2 ;
-                RECT 0 0 52.86 0.4 ;
+                RECT 0 0 52.97 0.4 ;
         END
     END vss
     OBS
         LAYER li1 ;
-            RECT 0.125 6.725 52.735 34.665 ;
+            RECT 0.18 6.78 52.79 34.72 ;
         LAYER met1 ;
-            RECT 0 6.725 52.86 39.29 ;
+            RECT 0 6.78 52.97 39.4 ;
         LAYER met2 ;
-            RECT 1.155 9.335 51.705 69.495 ;
+            RECT 1.21 9.39 51.76 69.605 ;
         LAYER met3 ;
-            RECT 1.175 0.01 51.685 82.63 ;
+            RECT 1.23 0.01 51.74 82.74 ;
         LAYER met4 ;
-            RECT 3.76 29.915 49.1 82.63 ;
+            RECT 3.815 29.97 49.155 82.74 ;
         LAYER met5 ;
-            RECT 7.24 29.705 45.62 37.39 ;
+            RECT 7.295 29.76 45.675 37.5 ;
     END
 END stage2_core
 END LIBRARY

@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO stage3_core
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 43.38 BY 78.88 ;
+    SIZE 43.49 BY 78.99 ;
     PIN vinp
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 4 21.39 4.4 ;
+                RECT 0 4 21.445 4.4 ;
         END
     END vinp
     PIN vinn
@@ -17,7 +17,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 21.99 4 43.38 4.4 ;
+                RECT 22.045 4 43.49 4.4 ;
         END
     END vinn
     PIN vrefp
@@ -25,7 +25,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 2.4 43.38 2.8 ;
+                RECT 0 2.4 43.49 2.8 ;
         END
     END vrefp
     PIN vrefn
@@ -33,7 +33,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 1.6 43.38 2 ;
+                RECT 0 1.6 43.49 2 ;
         END
     END vrefn
     PIN vcm
@@ -41,7 +41,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 4.8 43.38 5.2 ;
+                RECT 0 4.8 43.49 5.2 ;
         END
     END vcm
     PIN sump
@@ -49,7 +49,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met5 ;
-                RECT 13.97 32.04 15.57 69.23 ;
+                RECT 14.025 32.15 15.625 69.34 ;
         END
     END sump
     PIN sumn
@@ -57,7 +57,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met5 ;
-                RECT 27.81 32.04 29.41 69.23 ;
+                RECT 27.865 32.15 29.465 69.34 ;
         END
     END sumn
     PIN ampinp
@@ -65,7 +65,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 5.6 7.265 6 ;
+                RECT 0 5.6 7.32 6 ;
         END
     END ampinp
     PIN ampinn
@@ -73,7 +73,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 36.115 5.6 43.38 6 ;
+                RECT 36.17 5.6 43.49 6 ;
         END
     END ampinn
     PIN voutp
@@ -81,7 +81,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 3.2 21.39 3.6 ;
+                RECT 0 3.2 21.445 3.6 ;
         END
     END voutp
     PIN voutn
@@ -89,7 +89,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 21.99 3.2 43.38 3.6 ;
+                RECT 22.045 3.2 43.49 3.6 ;
         END
     END voutn
     PIN top_p_g
@@ -97,8 +97,8 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 5.935 29.135 6.255 29.395 ;
-                RECT 5.935 20.885 6.255 21.145 ;
+                RECT 5.99 29.19 6.31 29.45 ;
+                RECT 5.99 20.94 6.31 21.2 ;
         END
     END top_p_g
     PIN top_p_gb
@@ -106,8 +106,8 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 2.345 29.135 3.715 29.395 ;
-                RECT 2.345 20.885 3.715 21.145 ;
+                RECT 2.4 29.19 3.77 29.45 ;
+                RECT 2.4 20.94 3.77 21.2 ;
         END
     END top_p_gb
     PIN share_p_g
@@ -115,7 +115,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 5.935 12.635 6.255 12.895 ;
+                RECT 5.99 12.69 6.31 12.95 ;
         END
     END share_p_g
     PIN share_p_gb
@@ -123,7 +123,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 2.345 12.635 3.715 12.895 ;
+                RECT 2.4 12.69 3.77 12.95 ;
         END
     END share_p_gb
     PIN sample_f_p_g
@@ -131,7 +131,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 13.075 29.135 13.395 29.395 ;
+                RECT 13.13 29.19 13.45 29.45 ;
         END
     END sample_f_p_g
     PIN sample_f_p_gb
@@ -139,7 +139,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 9.485 29.135 10.855 29.395 ;
+                RECT 9.54 29.19 10.91 29.45 ;
         END
     END sample_f_p_gb
     PIN flip_p_g
@@ -147,7 +147,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 20.215 29.135 20.535 29.395 ;
+                RECT 20.27 29.19 20.59 29.45 ;
         END
     END flip_p_g
     PIN flip_p_gb
@@ -155,7 +155,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 16.625 29.135 17.995 29.395 ;
+                RECT 16.68 29.19 18.05 29.45 ;
         END
     END flip_p_gb
     PIN sample_s_p_g
@@ -163,7 +163,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 13.075 20.885 13.395 21.145 ;
+                RECT 13.13 20.94 13.45 21.2 ;
         END
     END sample_s_p_g
     PIN sample_s_p_gb
@@ -171,7 +171,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 9.485 20.885 10.855 21.145 ;
+                RECT 9.54 20.94 10.91 21.2 ;
         END
     END sample_s_p_gb
     PIN dac_z_p_g
@@ -179,7 +179,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 20.215 20.885 20.535 21.145 ;
+                RECT 20.27 20.94 20.59 21.2 ;
         END
     END dac_z_p_g
     PIN dac_z_p_gb
@@ -187,7 +187,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 16.625 20.885 17.995 21.145 ;
+                RECT 16.68 20.94 18.05 21.2 ;
         END
     END dac_z_p_gb
     PIN dac_p_p_g
@@ -195,7 +195,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 13.075 12.635 13.395 12.895 ;
+                RECT 13.13 12.69 13.45 12.95 ;
         END
     END dac_p_p_g
     PIN dac_p_p_gb
@@ -203,7 +203,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 9.485 12.635 10.855 12.895 ;
+                RECT 9.54 12.69 10.91 12.95 ;
         END
     END dac_p_p_gb
     PIN dac_n_p_g
@@ -211,7 +211,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 20.215 12.635 20.535 12.895 ;
+                RECT 20.27 12.69 20.59 12.95 ;
         END
     END dac_n_p_g
     PIN dac_n_p_gb
@@ -219,7 +219,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 16.625 12.635 17.995 12.895 ;
+                RECT 16.68 12.69 18.05 12.95 ;
         END
     END dac_n_p_gb
     PIN top_n_g
@@ -227,8 +227,8 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 37.125 29.135 37.445 29.395 ;
-                RECT 37.125 20.885 37.445 21.145 ;
+                RECT 37.18 29.19 37.5 29.45 ;
+                RECT 37.18 20.94 37.5 21.2 ;
         END
     END top_n_g
     PIN top_n_gb
@@ -236,8 +236,8 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 39.665 29.135 41.035 29.395 ;
-                RECT 39.665 20.885 41.035 21.145 ;
+                RECT 39.72 29.19 41.09 29.45 ;
+                RECT 39.72 20.94 41.09 21.2 ;
         END
     END top_n_gb
     PIN share_n_g
@@ -245,7 +245,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 37.125 12.635 37.445 12.895 ;
+                RECT 37.18 12.69 37.5 12.95 ;
         END
     END share_n_g
     PIN share_n_gb
@@ -253,7 +253,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 39.665 12.635 41.035 12.895 ;
+                RECT 39.72 12.69 41.09 12.95 ;
         END
     END share_n_gb
     PIN sample_f_n_g
@@ -261,7 +261,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 29.985 29.135 30.305 29.395 ;
+                RECT 30.04 29.19 30.36 29.45 ;
         END
     END sample_f_n_g
     PIN sample_f_n_gb
@@ -269,7 +269,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 32.525 29.135 33.895 29.395 ;
+                RECT 32.58 29.19 33.95 29.45 ;
         END
     END sample_f_n_gb
     PIN flip_n_g
@@ -277,7 +277,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 22.845 29.135 23.165 29.395 ;
+                RECT 22.9 29.19 23.22 29.45 ;
         END
     END flip_n_g
     PIN flip_n_gb
@@ -285,7 +285,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 25.385 29.135 26.755 29.395 ;
+                RECT 25.44 29.19 26.81 29.45 ;
         END
     END flip_n_gb
     PIN sample_s_n_g
@@ -293,7 +293,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 29.985 20.885 30.305 21.145 ;
+                RECT 30.04 20.94 30.36 21.2 ;
         END
     END sample_s_n_g
     PIN sample_s_n_gb
@@ -301,7 +301,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 32.525 20.885 33.895 21.145 ;
+                RECT 32.58 20.94 33.95 21.2 ;
         END
     END sample_s_n_gb
     PIN dac_z_n_g
@@ -309,7 +309,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 22.845 20.885 23.165 21.145 ;
+                RECT 22.9 20.94 23.22 21.2 ;
         END
     END dac_z_n_g
     PIN dac_z_n_gb
@@ -317,7 +317,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 25.385 20.885 26.755 21.145 ;
+                RECT 25.44 20.94 26.81 21.2 ;
         END
     END dac_z_n_gb
     PIN dac_p_n_g
@@ -325,7 +325,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 29.985 12.635 30.305 12.895 ;
+                RECT 30.04 12.69 30.36 12.95 ;
         END
     END dac_p_n_g
     PIN dac_p_n_gb
@@ -333,7 +333,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 32.525 12.635 33.895 12.895 ;
+                RECT 32.58 12.69 33.95 12.95 ;
         END
     END dac_p_n_gb
     PIN dac_n_n_g
@@ -341,7 +341,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 22.845 12.635 23.165 12.895 ;
+                RECT 22.9 12.69 23.22 12.95 ;
         END
     END dac_n_n_g
     PIN dac_n_n_gb
@@ -349,7 +349,7 @@ MACRO stage3_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 25.385 12.635 26.755 12.895 ;
+                RECT 25.44 12.69 26.81 12.95 ;
         END
     END dac_n_n_gb
     PIN vddh
@@ -357,7 +357,7 @@ MACRO stage3_core
         USE POWER ;
         PORT
             LAYER met2 ;
-                RECT 0 0.8 43.38 1.2 ;
+                RECT 0 0.8 43.49 1.2 ;
         END
     END vddh
     PIN vss
@@ -365,22 +365,22 @@ MACRO stage3_core
         USE GROUND ;
         PORT
             LAYER met2 ;
-                RECT 0 0 43.38 0.4 ;
+                RECT 0 0 43.49 0.4 ;
         END
     END vss
     OBS
         LAYER li1 ;
-            RECT 0.125 6.725 43.255 30.915 ;
+            RECT 0.18 6.78 43.31 30.97 ;
         LAYER met1 ;
-            RECT 0 6.725 43.38 35.54 ;
+            RECT 0 6.78 43.49 35.65 ;
         LAYER met2 ;
-            RECT 1.155 9.335 42.225 65.745 ;
+            RECT 1.21 9.39 42.28 65.855 ;
         LAYER met3 ;
-            RECT 1.175 0.01 42.205 78.88 ;
+            RECT 1.23 0.01 42.26 78.99 ;
         LAYER met4 ;
-            RECT 3.36 27.415 40.02 78.88 ;
+            RECT 3.415 27.47 40.075 78.99 ;
         LAYER met5 ;
-            RECT 4.66 27.205 38.72 33.64 ;
+            RECT 4.715 27.26 38.775 33.75 ;
     END
 END stage3_core
 END LIBRARY

@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO stage4_core
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 51.34 BY 64.5 ;
+    SIZE 51.45 BY 64.61 ;
     PIN vinp
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 4 25.37 4.4 ;
+                RECT 0 4 25.425 4.4 ;
         END
     END vinp
     PIN vinn
@@ -17,7 +17,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 25.97 4 51.34 4.4 ;
+                RECT 26.025 4 51.45 4.4 ;
         END
     END vinn
     PIN vrefp
@@ -25,7 +25,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 2.4 51.34 2.8 ;
+                RECT 0 2.4 51.45 2.8 ;
         END
     END vrefp
     PIN vrefn
@@ -33,7 +33,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 1.6 51.34 2 ;
+                RECT 0 1.6 51.45 2 ;
         END
     END vrefn
     PIN vcm
@@ -41,7 +41,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 4.8 51.34 5.2 ;
+                RECT 0 4.8 51.45 5.2 ;
         END
     END vcm
     PIN sump
@@ -49,7 +49,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met5 ;
-                RECT 17.95 32.04 19.55 54.85 ;
+                RECT 18.005 32.15 19.605 54.96 ;
         END
     END sump
     PIN sumn
@@ -57,7 +57,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met5 ;
-                RECT 31.79 32.04 33.39 54.85 ;
+                RECT 31.845 32.15 33.445 54.96 ;
         END
     END sumn
     PIN ampinp
@@ -65,7 +65,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 5.6 6.475 6 ;
+                RECT 0 5.6 6.53 6 ;
         END
     END ampinp
     PIN ampinn
@@ -73,7 +73,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 44.865 5.6 51.34 6 ;
+                RECT 44.92 5.6 51.45 6 ;
         END
     END ampinn
     PIN voutp
@@ -81,7 +81,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 0 3.2 25.37 3.6 ;
+                RECT 0 3.2 25.425 3.6 ;
         END
     END voutp
     PIN voutn
@@ -89,7 +89,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 25.97 3.2 51.34 3.6 ;
+                RECT 26.025 3.2 51.45 3.6 ;
         END
     END voutn
     PIN top_p_g
@@ -97,8 +97,8 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 5.145 27.265 5.465 27.525 ;
-                RECT 5.145 19.015 5.465 19.275 ;
+                RECT 5.2 27.32 5.52 27.58 ;
+                RECT 5.2 19.07 5.52 19.33 ;
         END
     END top_p_g
     PIN top_p_gb
@@ -106,8 +106,8 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 2.475 29.135 2.795 29.395 ;
-                RECT 2.475 20.885 2.795 21.145 ;
+                RECT 2.53 29.19 2.85 29.45 ;
+                RECT 2.53 20.94 2.85 21.2 ;
         END
     END top_p_gb
     PIN share_p_g
@@ -115,7 +115,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 5.145 10.765 5.465 11.025 ;
+                RECT 5.2 10.82 5.52 11.08 ;
         END
     END share_p_g
     PIN share_p_gb
@@ -123,7 +123,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 2.475 12.635 2.795 12.895 ;
+                RECT 2.53 12.69 2.85 12.95 ;
         END
     END share_p_gb
     PIN sample_f_p_g
@@ -131,7 +131,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 11.495 27.265 11.815 27.525 ;
+                RECT 11.55 27.32 11.87 27.58 ;
         END
     END sample_f_p_g
     PIN sample_f_p_gb
@@ -139,7 +139,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 8.825 29.135 9.145 29.395 ;
+                RECT 8.88 29.19 9.2 29.45 ;
         END
     END sample_f_p_gb
     PIN flip_p_g
@@ -147,7 +147,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 17.845 27.265 18.165 27.525 ;
+                RECT 17.9 27.32 18.22 27.58 ;
         END
     END flip_p_g
     PIN flip_p_gb
@@ -155,7 +155,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 15.175 29.135 15.495 29.395 ;
+                RECT 15.23 29.19 15.55 29.45 ;
         END
     END flip_p_gb
     PIN sample_s_p_g
@@ -163,7 +163,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 24.195 27.265 24.515 27.525 ;
+                RECT 24.25 27.32 24.57 27.58 ;
         END
     END sample_s_p_g
     PIN sample_s_p_gb
@@ -171,7 +171,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 21.525 29.135 21.845 29.395 ;
+                RECT 21.58 29.19 21.9 29.45 ;
         END
     END sample_s_p_gb
     PIN dac_z_p_g
@@ -179,7 +179,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 11.495 19.015 11.815 19.275 ;
+                RECT 11.55 19.07 11.87 19.33 ;
         END
     END dac_z_p_g
     PIN dac_z_p_gb
@@ -187,7 +187,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 8.825 20.885 9.145 21.145 ;
+                RECT 8.88 20.94 9.2 21.2 ;
         END
     END dac_z_p_gb
     PIN dac_p_p_g
@@ -195,7 +195,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 17.845 19.015 18.165 19.275 ;
+                RECT 17.9 19.07 18.22 19.33 ;
         END
     END dac_p_p_g
     PIN dac_p_p_gb
@@ -203,7 +203,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 15.175 20.885 15.495 21.145 ;
+                RECT 15.23 20.94 15.55 21.2 ;
         END
     END dac_p_p_gb
     PIN dac_n_p_g
@@ -211,7 +211,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 24.195 19.015 24.515 19.275 ;
+                RECT 24.25 19.07 24.57 19.33 ;
         END
     END dac_n_p_g
     PIN dac_n_p_gb
@@ -219,7 +219,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 21.525 20.885 21.845 21.145 ;
+                RECT 21.58 20.94 21.9 21.2 ;
         END
     END dac_n_p_gb
     PIN top_n_g
@@ -227,8 +227,8 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 45.875 27.265 46.195 27.525 ;
-                RECT 45.875 19.015 46.195 19.275 ;
+                RECT 45.93 27.32 46.25 27.58 ;
+                RECT 45.93 19.07 46.25 19.33 ;
         END
     END top_n_g
     PIN top_n_gb
@@ -236,8 +236,8 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 48.545 29.135 48.865 29.395 ;
-                RECT 48.545 20.885 48.865 21.145 ;
+                RECT 48.6 29.19 48.92 29.45 ;
+                RECT 48.6 20.94 48.92 21.2 ;
         END
     END top_n_gb
     PIN share_n_g
@@ -245,7 +245,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 45.875 10.765 46.195 11.025 ;
+                RECT 45.93 10.82 46.25 11.08 ;
         END
     END share_n_g
     PIN share_n_gb
@@ -253,7 +253,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 48.545 12.635 48.865 12.895 ;
+                RECT 48.6 12.69 48.92 12.95 ;
         END
     END share_n_gb
     PIN sample_f_n_g
@@ -261,7 +261,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 39.525 27.265 39.845 27.525 ;
+                RECT 39.58 27.32 39.9 27.58 ;
         END
     END sample_f_n_g
     PIN sample_f_n_gb
@@ -269,7 +269,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 42.195 29.135 42.515 29.395 ;
+                RECT 42.25 29.19 42.57 29.45 ;
         END
     END sample_f_n_gb
     PIN flip_n_g
@@ -277,7 +277,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 33.175 27.265 33.495 27.525 ;
+                RECT 33.23 27.32 33.55 27.58 ;
         END
     END flip_n_g
     PIN flip_n_gb
@@ -285,7 +285,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 35.845 29.135 36.165 29.395 ;
+                RECT 35.9 29.19 36.22 29.45 ;
         END
     END flip_n_gb
     PIN sample_s_n_g
@@ -293,7 +293,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 26.825 27.265 27.145 27.525 ;
+                RECT 26.88 27.32 27.2 27.58 ;
         END
     END sample_s_n_g
     PIN sample_s_n_gb
@@ -301,7 +301,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 29.495 29.135 29.815 29.395 ;
+                RECT 29.55 29.19 29.87 29.45 ;
         END
     END sample_s_n_gb
     PIN dac_z_n_g
@@ -309,7 +309,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 39.525 19.015 39.845 19.275 ;
+                RECT 39.58 19.07 39.9 19.33 ;
         END
     END dac_z_n_g
     PIN dac_z_n_gb
@@ -317,7 +317,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 42.195 20.885 42.515 21.145 ;
+                RECT 42.25 20.94 42.57 21.2 ;
         END
     END dac_z_n_gb
     PIN dac_p_n_g
@@ -325,7 +325,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 33.175 19.015 33.495 19.275 ;
+                RECT 33.23 19.07 33.55 19.33 ;
         END
     END dac_p_n_g
     PIN dac_p_n_gb
@@ -333,7 +333,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 35.845 20.885 36.165 21.145 ;
+                RECT 35.9 20.94 36.22 21.2 ;
         END
     END dac_p_n_gb
     PIN dac_n_n_g
@@ -341,7 +341,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 26.825 19.015 27.145 19.275 ;
+                RECT 26.88 19.07 27.2 19.33 ;
         END
     END dac_n_n_g
     PIN dac_n_n_gb
@@ -349,7 +349,7 @@ MACRO stage4_core
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 29.495 20.885 29.815 21.145 ;
+                RECT 29.55 20.94 29.87 21.2 ;
         END
     END dac_n_n_gb
     PIN vddh
@@ -357,7 +357,7 @@ MACRO stage4_core
         USE POWER ;
         PORT
             LAYER met2 ;
-                RECT 0 0.8 51.34 1.2 ;
+                RECT 0 0.8 51.45 1.2 ;
         END
     END vddh
     PIN vss
@@ -365,22 +365,22 @@ MACRO stage4_core
         USE GROUND ;
         PORT
             LAYER met2 ;
-                RECT 0 0 51.34 0.4 ;
+                RECT 0 0 51.45 0.4 ;
         END
     END vss
     OBS
         LAYER li1 ;
-            RECT 0.125 6.725 51.215 30.915 ;
+            RECT 0.18 6.78 51.27 30.97 ;
         LAYER met1 ;
-            RECT 0 6.725 51.34 35.54 ;
+            RECT 0 6.78 51.45 35.65 ;
         LAYER met2 ;
-            RECT 1.155 8.875 50.185 51.365 ;
+            RECT 1.21 8.93 50.24 51.475 ;
         LAYER met3 ;
-            RECT 1.175 0.01 50.165 64.5 ;
+            RECT 1.23 0.01 50.22 64.61 ;
         LAYER met4 ;
-            RECT 3.6 26.015 47.74 64.5 ;
+            RECT 3.655 26.07 47.795 64.61 ;
         LAYER met5 ;
-            RECT 3.87 25.805 47.47 33.64 ;
+            RECT 3.925 25.86 47.525 33.75 ;
     END
 END stage4_core
 END LIBRARY

@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO tg_s1
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 12.42 BY 9.19 ;
+    SIZE 12.53 BY 9.3 ;
     PIN a
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 1.03 3.055 10.34 3.635 ;
+                RECT 1.085 3.11 10.395 3.69 ;
         END
     END a
     PIN b
@@ -17,7 +17,7 @@ MACRO tg_s1
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 1.03 5.555 10.34 6.135 ;
+                RECT 1.085 5.61 10.395 6.19 ;
         END
     END b
     PIN g
@@ -25,7 +25,7 @@ MACRO tg_s1
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 1.33 7.285 3.42 7.545 ;
+                RECT 1.385 7.34 3.475 7.6 ;
         END
     END g
     PIN gb
@@ -33,7 +33,7 @@ MACRO tg_s1
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 5.685 7.285 9.935 7.545 ;
+                RECT 5.74 7.34 9.99 7.6 ;
         END
     END gb
     PIN vddh
@@ -41,10 +41,10 @@ MACRO tg_s1
         USE POWER ;
         PORT
             LAYER met1 ;
-                RECT 4.375 1.175 11.245 1.465 ;
-                RECT 4.375 7.725 11.245 8.015 ;
-                RECT 4.375 1.465 4.665 7.725 ;
-                RECT 10.955 1.465 11.245 7.725 ;
+                RECT 4.43 1.23 11.3 1.52 ;
+                RECT 4.43 7.78 11.3 8.07 ;
+                RECT 4.43 1.52 4.72 7.78 ;
+                RECT 11.01 1.52 11.3 7.78 ;
         END
     END vddh
     PIN vss
@@ -52,17 +52,17 @@ MACRO tg_s1
         USE GROUND ;
         PORT
             LAYER met1 ;
-                RECT 0.125 0.125 12.295 0.415 ;
-                RECT 0.125 8.775 12.295 9.065 ;
-                RECT 0.125 0.415 0.415 8.775 ;
-                RECT 12.005 0.415 12.295 8.775 ;
+                RECT 0.18 0.18 12.35 0.47 ;
+                RECT 0.18 8.83 12.35 9.12 ;
+                RECT 0.18 0.47 0.47 8.83 ;
+                RECT 12.06 0.47 12.35 8.83 ;
         END
     END vss
     OBS
         LAYER li1 ;
-            RECT 0.125 0.125 12.295 9.065 ;
+            RECT 0.18 0.18 12.35 9.12 ;
         LAYER met1 ;
-            RECT 1.06 2.29 10.31 6.9 ;
+            RECT 1.115 2.345 10.365 6.955 ;
     END
 END tg_s1
 END LIBRARY

@@ -230,6 +230,8 @@ pub const MET1_AREA: i64 = 83_000;
 pub const POLY_ENDCAP: i64 = 130;
 /// nsd.5a and psd.5a
 pub const IMPLANT_DIFF: i64 = 125;
+/// diff/tap.22 and .23, hvi around a thick-oxide diffusion or tap and clear of a thin one
+pub const HVI_DIFF: i64 = 180;
 /// nsd.1 and psd.1, separate implants
 pub const IMPLANT_SPACE: i64 = 380;
 /// diffusion to an opposite-implant ring

@@ -11,13 +11,14 @@ PLAXEL = ROOT / "build/target/release/plaxel"
 REFUSED = 2
 
 
-def build(plaxel, config, timeout=120):
-    """The finished run of plaxel build on config, which either built or refused the input. A missing
-    binary, a crash, a panic or a time-out raises, so that it is an error of the test that calls it."""
+def build(plaxel, config, timeout=120, out=None):
+    """The finished run of plaxel build on config, which either built or refused the input, into out or
+    a folder that is gone after. A missing binary, a crash, a panic or a time-out raises, so that it is
+    an error of the test that calls it."""
     if not Path(plaxel).is_file():
         raise FileNotFoundError(f"{plaxel}: no such file")
     with tempfile.TemporaryDirectory() as folder:
-        done = subprocess.run([str(plaxel), "build", "--config", str(config), "--out", str(Path(folder) / "out")],
+        done = subprocess.run([str(plaxel), "build", "--config", str(config), "--out", str(out or Path(folder) / "out")],
                               capture_output=True, text=True, timeout=timeout)
     if done.returncode == REFUSED and done.stderr.startswith("plaxel: "):
         return done

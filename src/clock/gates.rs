@@ -4,7 +4,7 @@ use crate::leaf::mos::{Contact, Stack, PAD_WIDTH, STACK_RISE};
 use crate::leaf::{cuts, microns, square, Leaf};
 use crate::route::vertical;
 use crate::tech::{
-    Doping, Layer, MosModel, Oxide, DIFF_LICON, GRID, LICON, LICON_SPACE, MCON, MCON_SPACE, NPC_LICON, TAP_LICON_END, THICK, THIN,
+    Doping, Layer, MosModel, Oxide, DIFF_LICON, GRID, HVI_DIFF, LICON, LICON_SPACE, MCON, MCON_SPACE, NPC_LICON, TAP_LICON_END, THICK, THIN,
     VIA1,
 };
 
@@ -13,9 +13,9 @@ use crate::tech::{
 pub const SITE: i64 = 480;
 /// the taps' diffusion across the row
 const TAP: i64 = LICON + 2 * DIFF_LICON;
-/// The p+ implant reaches this far below the tap, so that the tap keeps diff/tap.11's 0.13 um from the n-well of a
-/// row stacked below.
-const BELOW: i64 = 130;
+/// The p+ implant and a thick row's hvi reach this far below the tap, diff/tap.22's 0.18 um, which also keeps the
+/// tap diff/tap.11's 0.13 um from the n-well of a row stacked below. Both rows keep it, so that their rails line up.
+const BELOW: i64 = HVI_DIFF;
 const VIA_REACH: i64 = VIA1.size / 2 + VIA1.below_end;
 /// met2 of an output
 const OUT_WIDTH: i64 = VIA1.size + 2 * VIA1.above;
@@ -97,8 +97,10 @@ impl Row {
             cell.add(Layer::Hvi, Rect::new(0, 0, width, height));
         }
         let mut rails = Vec::new();
-        // The n tap stops the n-well's reach short of the cell's sides, which a row's end needs, and the rail joins.
-        for (tap, inset) in [(self.vss_tap(), 0), (self.vdd_tap(), self.oxide.nwell_enclosure)] {
+        // Both taps stop short of the cell's sides, the n tap by the n-well's reach and the p tap by as much, which
+        // keeps the implant and hvi around a tap at a row's end, and the rails join.
+        let inset = self.oxide.nwell_enclosure;
+        for tap in [self.vss_tap(), self.vdd_tap()] {
             // cuts clear the neighbour's
             let y = tap + DIFF_LICON;
             let rail = Rect::new(0, tap, width, tap + TAP);
@@ -515,7 +517,7 @@ mod tests {
             assert_eq!(cell.bbox().height(), THIN_ROW.height(), "{}", cell.name);
         }
         assert_eq!(sense_inv().compile().unwrap().bbox().height(), THICK_ROW.height());
-        assert_eq!((THIN_ROW.height(), THICK_ROW.height()), (6040, 4760));
+        assert_eq!((THIN_ROW.height(), THICK_ROW.height()), (6090, 4810));
     }
 
     #[test]
@@ -615,7 +617,7 @@ mod tests {
         let rail = |name: &str| left.pins.iter().find(|p| p.name == name).unwrap().rect;
         let (vss, vdd) = (rail("vss"), rail("vdd"));
         assert_eq!(rails, [(vss.y0, vss.y1), (vdd.y0, vdd.y1)], "{what}: the rails join");
-        assert_eq!(profile(&a, Layer::Tap, x), [(vss.y0, vss.y1)], "{what}: the p taps join");
+        assert!(profile(&a, Layer::Tap, x).is_empty(), "{what}: the taps stop short of the side");
         assert_eq!(profile(&a, Layer::Nwell, x).len(), 1, "{what}: the wells join");
         assert_eq!(profile(&a, Layer::Nwell, x)[0].1, height);
         // other shapes keep spaces

@@ -8,7 +8,7 @@ use crate::leaf::microns;
 use crate::leaf::mos::Mos;
 use crate::route::{horizontal, vertical, PAD, TRACK, TRACK_PITCH};
 use crate::tech::{
-    Doping, Layer, MosModel, HVI_LV_WELL, HV_NWELL_SPACE, IMPLANT_DIFF, MET1, MET2, MV_DIFF_LV_WELL, RING_CLEAR, THICK,
+    Doping, Layer, MosModel, HVI_DIFF, HVI_LV_WELL, HV_NWELL_SPACE, IMPLANT_DIFF, MET1, MET2, MV_DIFF_LV_WELL, RING_CLEAR, THICK,
     THICK_TAP_SPACE, THIN, VIA1, VIA2,
 };
 
@@ -265,7 +265,7 @@ impl Channel {
         let nfet_area = bbox(&nfets);
         cell.add(Layer::Nsdm, nfet_area.grown(IMPLANT_DIFF));
         cell.add(Layer::Psdm, bbox(&pfets).grown(IMPLANT_DIFF));
-        let thick = well.union(&nfet_area.grown(RING_CLEAR - IMPLANT_DIFF));
+        let thick = well.union(&nfet_area.grown(RING_CLEAR - HVI_DIFF));
         cell.add(Layer::Hvi, thick);
 
         // inverter clear of the thick devices

@@ -1,7 +1,7 @@
 use crate::geometry::{Rect, Shape};
 use crate::leaf::{cuts, square, Device, Leaf};
 use crate::tech::{
-    Doping, Layer, Oxide, DIFF_LICON, IMPLANT_DIFF, LICON, LICON_SPACE, MCON, MCON_SPACE, MET1_MCON_END, TAP_LICON_END,
+    Doping, Layer, Oxide, DIFF_LICON, HVI_DIFF, IMPLANT_DIFF, LICON, LICON_SPACE, MCON, MCON_SPACE, MET1_MCON_END, TAP_LICON_END,
 };
 
 /// closed tap ring around inner
@@ -69,7 +69,7 @@ impl Leaf for GuardRing {
             shapes.push(Shape::new(Layer::Nwell, well));
         }
         if self.oxide.thick {
-            shapes.push(Shape::new(Layer::Hvi, self.well().unwrap_or(self.outer().grown(IMPLANT_DIFF))));
+            shapes.push(Shape::new(Layer::Hvi, self.well().unwrap_or(self.outer().grown(HVI_DIFF))));
         }
         shapes
     }

@@ -4,7 +4,7 @@ use crate::array::PORTS;
 use crate::cell::{Cell, Use};
 use crate::geometry::{Rect, Transform};
 use crate::stage::switches::{Gate, Half, Place, Switch, PLACES, SUMMING};
-use crate::tech::Layer;
+use crate::tech::{Layer, IMPLANT_DIFF};
 
 /// bus rows from the top, p and n nets
 pub const BUSES: [(&str, &str); 8] = [
@@ -159,7 +159,8 @@ pub fn join_rows(cell: &mut Cell, gate: &Gate, block: Block) {
                     let fill = Rect::new(above.x0, below.y1, above.x1, above.y0);
                     let (top, bottom) = (lower.rect(&gate.ring_top), upper.rect(&gate.ring_bottom));
                     let bridge = Rect::new(top.x0, top.y0, top.x1, bottom.y1);
-                    cell.add(Layer::Psdm, fill);
+                    // the rings' implant stops short of the hvi at the cells' edges
+                    cell.add(Layer::Psdm, bridge.grown(IMPLANT_DIFF));
                     cell.add(Layer::Hvi, fill);
                     cell.add(Layer::Tap, bridge);
                     cell.add(Layer::Met1, bridge);
@@ -183,8 +184,10 @@ pub fn join_columns(cell: &mut Cell, gate: &Gate, block: Block) {
             cell.add(Layer::Psdm, Rect::new(x0, bottom.y0, x1, a.y1));
             cell.add(Layer::Hvi, Rect::new(x0, bottom.y0, x1, a.y1));
             for row in (0..block.rows).filter(|row| block.holds(left, *row) && block.holds(right, *row)) {
-                let cell_rect = block.place(gate, left_half, left, row).rect(&gate.bbox);
-                let bridge = Rect::new(x0, cell_rect.y0, x1, cell_rect.y1);
+                // the bridge spans the ring, inside its implant and hvi
+                let place = block.place(gate, left_half, left, row);
+                let (low, high) = (place.rect(&gate.ring_bottom), place.rect(&gate.ring_top));
+                let bridge = Rect::new(x0, low.y0.min(high.y0), x1, low.y1.max(high.y1));
                 cell.add(Layer::Tap, bridge);
                 cell.add(Layer::Met1, bridge);
             }

@@ -12,6 +12,7 @@ This version sizes the first stage from a kT/C noise budget and holds the common
 | `make test` | runs the unit tests, the project's layout checks and `signoff run signoff/mdac.toml`, then the coupling check, and prints the figures of the sign-off, the coupling table, `signoff/pending` and the listed misses |
 | `make figures` | prints every figure of the last sign-off, one line for each corner and temperature, and each line that a bench printed, with the figures that no row bounds |
 | `make check-noise` | compares the compiler's sampled noise kT/(Cs + Cf) with an ngspice `.noise` run, which `make test` also does |
+| `make check-implants` | holds every cell with diffusion to the kit's rules on implants and hvi that the kit's KLayout deck does not run, which `make test` also does |
 | `make check-residue` | runs the residue bench on the schematic `stage1_core` without and with 2.5 fF from ampin to vout, and holds the change of gain against the hand calculation, which `make test` also does |
 | `make coupling` | prints the extracted coupling between the summing node, the amplifier input and the other signals of every stage core, from the last sign-off |
 | `make check-coupling` | compares the extracted coupling of the longest facing bus rows of `stage1_core` with a hand estimate from their run length and spacing |
@@ -24,6 +25,12 @@ This version sizes the first stage from a kT/C noise budget and holds the common
 `make views` copies the built LEF and netlists over the committed ones in `lef/` and `netlist/`. The sign-off holds the committed views equal to the built ones. The layout checks and `make views` take the cells that `signoff/mdac.toml` lists, so a listed cell that was not built fails.
 
 A test case that fails and is kept as a known fault is marked as an expected failure and listed with its reason in `tests/misses.txt`, which `make test` prints.
+
+## Known issues
+
+| Name | Issue |
+|---|---|
+| hvntm.3 | No cell draws hvntm, the tip implant of the thick-oxide nfets, which the kit's rule hvntm.3 wants 0.185 µm around each n diffusion under hvi. Every thick-oxide nfet misses it, one in `tg_s1` and `sense_inv`, six in `ls_channel`, and so the cells that place them, 18 in each stage core, 14 in `clkgen_core` and 56 in `clkgen`. Magic ignores hvntm when it reads the GDS, so LVS and extraction do not see it, and neither the kit's KLayout deck nor Magic's rules find it missing. The unit test `tests/test_implants.py BuiltTip` holds the built cells to the rule and is a listed miss. |
 
 ## Tools
 
