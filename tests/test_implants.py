@@ -84,7 +84,7 @@ class Implants(Case):
                 if near == 130:
                     self.passes(shapes)
                 else:
-                    self.fails(shapes, r"(n|p)sd\.7: 1 of")
+                    self.fails(shapes, rf"{'n' if first == NSDM else 'p'}sd\.7: 1 of")
 
     def test_diffusion_without_an_implant_fails(self):
         self.fails([(DIFF, db.Box(0, 0, 1000, 1000))], r"n/psd\.9: 1 of")
