@@ -381,7 +381,7 @@ names, which the periphery list gives as hvdifftap.21 to .23.
      - space of hvi to a diffusion or tap outside it
      - 0.18 µm
 
-The unit tests hold each rule at its value and one grid step short, and build the cells with the
+The unit tests hold each rule that has a value at that value and one grid step short, and build the cells with the
 case patch ``tests/cases/implants_short.patch``, which runs the p tap of the gate rows to the
 cell's sides, gives a thick-oxide p+ ring hvi only as far as its implant and brings the hvi of a
 channel's nfets to 0.125 µm from the channel's p+ ring. The check must refuse ``inv_x1`` by

@@ -53,9 +53,12 @@ class Case(unittest.TestCase):
 
 
 class Implants(Case):
-    def test_enclosure_of_a_diffusion_at_the_rule_passes_and_one_grid_short_fails(self):
+    def test_enclosure_of_a_diffusion_at_the_rule_passes_and_one_grid_short_fails_for_either_implant(self):
         self.passes(nfet(enclosure=125))
         self.fails(nfet(enclosure=120), r"nsd\.5a: 4 of")
+        diffusion = db.Box(0, 0, 1000, 1000)
+        self.passes([(DIFF, diffusion), (PSDM, diffusion.enlarged(125, 125))])
+        self.fails([(DIFF, diffusion), (PSDM, diffusion.enlarged(125, 120))], r"psd\.5a: 2 of")
 
     def test_enclosure_of_a_tap_one_grid_short_fails_for_either_implant(self):
         tap = db.Box(0, 0, 1000, 290)
