@@ -12,7 +12,7 @@ sys.path[:0] = [str(ROOT / "checks"), str(HERE)]
 import implants  # noqa: E402
 from layout import CheckError  # noqa: E402
 from test_build import PLAXEL, build  # noqa: E402
-from test_checks import patched  # noqa: E402
+from test_checks import Case as LayoutCase, patched  # noqa: E402
 
 import klayout.db as db  # noqa: E402
 
@@ -31,16 +31,13 @@ def nfet(x=0, enclosure=125, hvi=None, hvntm=None):
     return shapes
 
 
-class Case(unittest.TestCase):
-    def setUp(self):
-        self.dir = Path(self.enterContext(tempfile.TemporaryDirectory()))
-
+class Case(LayoutCase):
     def write(self, shapes, name="cell"):
         layout = db.Layout()
         top = layout.create_cell(name)
         for spec, box in shapes:
             top.shapes(layout.layer(*spec)).insert(box)
-        path = self.dir / f"{name}.gds"
+        path = self.path(f"{name}.gds")
         layout.write(str(path))
         return path
 
@@ -125,11 +122,9 @@ class Hvi(Case):
 class Inputs(Case):
     def test_missing_garbled_and_empty_files_fail(self):
         with self.assertRaisesRegex(CheckError, "no such file"):
-            implants.check(self.dir / "none.gds")
-        garbled = self.dir / "garbled.gds"
-        garbled.write_bytes(b"\x00\x06\x00\x02\x00\x03this is no stream")
+            implants.check(self.path("none.gds"))
         with self.assertRaisesRegex(CheckError, "cannot be read"):
-            implants.check(garbled)
+            implants.check(self.garbled())
         self.fails([(HVI, db.Box(0, 0, 1000, 1000))], "holds no diffusion or tap")
 
     def test_main_exits_one_on_a_fault_and_zero_when_clean(self):
